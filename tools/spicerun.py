@@ -1,0 +1,132 @@
+"""Corner headers, ngspice runs and figure parsing shared by the benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "julep.limits.toml"
+BLOCKS = ["bias", "reg", "ring", "buf", "div", "pfd", "cp", "lf"]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", re.M)
+
+# ngspice keeps going after these, so a run that printed one is void
+FATAL = [
+    r"timestep too small",
+    r"simulation\(s\) aborted",
+    r"doAnalyses: .*",
+    r"^Error[: ].*",
+    r"error: measure\s+\S+",
+    r"meas\w*\s+\w+\s+\S+.*failed!",
+    r"singular matrix",
+    r"gmin stepping failed",
+    r"unknown subckt",
+    r"could not find a valid modelname",
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    """The corners of the locked limits, by name."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner_name, seed=1):
+    """The model, temperature and parameter lines of one corner, as signoff writes them."""
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner_name:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    try:
+        corner = corners()[corner_name]
+    except KeyError:
+        raise SimulationError(f"no corner named {corner_name!r} in {LIMITS.name}") from None
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [
+        f"* {corner_name}",
+        f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+        f".option seed={seed}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {name}={value}" for name, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(blocks=BLOCKS):
+    """The subcircuits of the named blocks: signoff's copy when it runs us, else ip/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "".join((ROOT / "ip" / f"{block}.sp").read_text() + "\n" for block in blocks)
+
+
+def corner_value(corner_name, key):
+    """vdd, temp or a corner parameter such as cscale."""
+    corner = corners()[corner_name]
+    if key in ("vdd", "temp", "process"):
+        return corner[key]
+    return corner["params"][key]
+
+
+def _spiceinit(folder):
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return os.environ["SPICE_USERINIT_DIR"]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+    )
+    return str(folder)
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in batch mode and return its printed figures; raise on any sign of failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    deck_path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=_spiceinit(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log_path.write_text(done.stdout)
+    check(done.stdout, done.returncode, log_path)
+    return figures(done.stdout)
+
+
+def check(text, returncode=0, where="ngspice"):
+    """Raise SimulationError when a log shows an abort, an error or a failed measure."""
+    if returncode != 0:
+        raise SimulationError(f"{where}: ngspice exited {returncode}")
+    for pattern in FATAL:
+        found = re.search(pattern, text, re.I | re.M)
+        if found:
+            raise SimulationError(f"{where}: {found.group(0).strip()}")
+    if "Doing analysis at TEMP" not in text and "Initial Transient Solution" not in text:
+        raise SimulationError(f"{where}: no analysis ran")
+
+
+def figures(text):
+    """Every 'name = number' line, the last value of each name winning."""
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def read_vectors(path):
+    """Rows of numbers from an ngspice wrdata file, past its line of names if it has one."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows:
+        raise SimulationError(f"{path.name} is empty")
+    if rows[0] and not re.fullmatch(NUMBER, rows[0][0]):
+        rows = rows[1:]
+    try:
+        table = [[float(word) for word in row] for row in rows]
+    except ValueError:
+        raise SimulationError(f"{path.name} holds a line that is not numbers") from None
+    return table
