@@ -1,18 +1,32 @@
-"""Copy one ASAP7 standard cell, with its parasitic subcircuits, into a file that ngspice can load."""
+"""Copy one ASAP7 standard cell into a file that ngspice can load, as its schematic or its extracted netlist."""
 
 import os
 import re
 import sys
 from pathlib import Path
 
-LIBRARY = "asap7sc7p5t_28_L.sp"
+LIBRARY = "asap7sc7p5t_28_L"
 
 
-def cell_text(name, library=None):
-    """The cell's subcircuit and the PM_ subcircuits it calls, with devices renamed for the OSDI model."""
-    library = Path(library or Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / LIBRARY)
-    if not library.exists():
-        raise FileNotFoundError(f"{library} is missing")
+def _library(suffix):
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / f"{LIBRARY}.{suffix}"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing")
+    return path
+
+
+def cell_text(name, view="schematic"):
+    """The cell with devices renamed for the OSDI model, its ports in the extracted netlist's order.
+
+    The extracted view carries milliohm-scale resistors against attofarad capacitors. With trap
+    integration those nodes stall the time step in long oscillator runs, so benches take the
+    schematic view unless they ask for the other.
+    """
+    if view == "schematic":
+        return _schematic(name)
+    if view != "extracted":
+        raise ValueError(f"no view named {view!r}")
+    library = _library("sp")
     text = library.read_text()
     blocks = re.findall(r"(?ims)^\.subckt\s+(\S+).*?^\.ends", text)
     bodies = {match.group(1): match.group(0) for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends", text)}
@@ -28,6 +42,16 @@ def cell_text(name, library=None):
         body = re.sub(r"\s+\$[XY]=\S+", "", body)
         out.append(body)
     return "\n".join(out) + "\n"
+
+
+def _schematic(name):
+    ports = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", _library("sp").read_text())
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends", _library("cdl").read_text())
+    if not ports or not body:
+        raise KeyError(f"{name} is not a cell of {LIBRARY}")
+    devices = [line for line in body.group(0).splitlines()[1:-1] if line.strip()]
+    devices = [re.sub(r"\s+w=\S+", "", re.sub(r"^M", "N", line), flags=re.I) for line in devices]
+    return f".subckt {name} {ports.group(1).strip()}\n" + "\n".join(devices) + "\n.ends\n"
 
 
 def main():

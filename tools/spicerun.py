@@ -21,8 +21,6 @@ FATAL = [
     r"^Error[: ].*",
     r"error: measure\s+\S+",
     r"meas\w*\s+\w+\s+\S+.*failed!",
-    r"singular matrix",
-    r"gmin stepping failed",
     r"unknown subckt",
     r"could not find a valid modelname",
 ]

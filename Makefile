@@ -1,0 +1,56 @@
+CORNER ?= tt
+N ?= 16
+PYTHON ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/julep.toml
+
+.PHONY: setup test loop model vco devices dr5 plots signoff pending bringup budget wireload2x flow clean
+
+# SET-UP
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# TESTS
+test: setup
+	$(PY) -m pytest -q tests
+	signoff validate $(CONFIG)
+
+# BENCHES
+loop: setup
+	$(PY) benches/loop.py loop --corner $(CORNER) --dir build/loop/$(CORNER)
+
+model: setup
+	$(PY) benches/loop.py model --corner $(CORNER) --dir build/model/$(CORNER)
+
+vco: setup
+	$(PY) benches/vco.py --corner $(CORNER) --dir build/vco/$(CORNER)
+
+devices: setup
+	$(PY) tools/devices.py build/devices
+
+dr5: setup
+	$(PY) benches/buf_dr5.py --dir build/dr5
+
+plots: setup
+	$(PY) tools/plots.py tuning build/vco/tt/tuning.csv doc/tuning_tt.png
+	$(PY) tools/plots.py lock build/loop/tt/lock.csv doc/lock_tt.png
+
+# SIGN-OFF
+signoff: setup
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# NOT BUILT YET
+bringup budget wireload2x flow:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

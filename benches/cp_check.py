@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+import argparse
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import kitcell  # noqa: E402
+import spicerun  # noqa: E402
+
+ICP = 12.5e-6
+VCTRL_POINTS = (0.35, 0.45, 0.55)
+CODES = (0, 16, 31)
+EDGE = 15e-12
+PRESET_WINDOW = 256e-9
+SETTLE_BAND = 5e-3
+LEAK_LIMIT = 15e-9
+INVERTER = "INVx1_ASAP7_75t_L"
+
+# Iup must sit inside the trim span at every VCTRL, with this share of Icp to spare
+SPAN_MARGIN = 0.02
+
+
+def code_bits(code):
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 31:
+        raise ValueError(f"trim code {code!r} is not an integer from 0 to 31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def pwl(start, changes, vdd):
+    """A PWL source text for a logic level starting at start and flipping at each (time, level)."""
+    points = [(0.0, start)]
+    for moment, level in changes:
+        if level != points[-1][1]:
+            points += [(moment, points[-1][1]), (moment + EDGE, level)]
+    return "pwl(" + " ".join(f"{moment:.4e} {level * vdd:g}" for moment, level in points) + ")"
+
+
+def driven(name, start, changes, vdd):
+    """Drive a pin through a kit inverter from a source of the opposite level."""
+    inverse = [(moment, 1 - level) for moment, level in changes]
+    return (f"V{name} s_{name} 0 {pwl(1 - start, inverse, vdd)}\n"
+            f"Xd{name} 0 vdd s_{name} {name} {INVERTER}\n")
+
+
+def fixture(corner, code, *, up=(0, []), dn=(0, []), cal_rst=(1, []), cal_clk=(0, []),
+            pump_en=1, preset=(0, []), vtap=0.45):
+    """The pump with its filter, real-edged inputs and a loaded cmp_out, ready for an analysis."""
+    vdd = spicerun.corner_value(corner, "vdd")
+    lines = [spicerun.header(corner), spicerun.netlist(["bias", "cp", "lf"]), kitcell.cell_text(INVERTER)]
+    lines.append(f"Vsup vdd 0 {vdd}\n")
+
+    # The default chgtol stalls the step at the comparator decision, where nodes carry only cwire.
+    lines.append(".option method=trap maxord=1 chgtol=1e-16\n")
+
+    # BIAS AND TAP
+    lines.append(f"Vbias_en s_bias_en 0 {vdd}\nRbias_en s_bias_en bias_en 1k\n")
+    lines.append("Rtsel0 tsel0 0 1k\nRtsel1 tsel1 0 1k\n")
+    lines.append("Xbias vdd 0 bias_en tsel0 tsel1 icp ireg vtap_bias bias\n")
+    lines.append("Nireg ireg ireg 0 0 nmos_lvt l=42n nfin=4\n")
+    lines.append(f"Vtap s_vtap 0 {vtap}\nRtap s_vtap vtap 10k\n")
+
+    # STATIC CONTROLS
+    for bit, level in enumerate(code_bits(code)):
+        lines.append(f"Vtrim{bit} s_trim{bit} 0 {level * vdd}\nRtrim{bit} s_trim{bit} trim{bit} 1k\n")
+    lines.append(f"Ven s_pump_en 0 {pump_en * vdd}\nRen s_pump_en pump_en 1k\n")
+
+    # CLOCKED CONTROLS
+    lines.append(driven("up", up[0], up[1], vdd))
+    lines.append(driven("upb", 1 - up[0], [(moment, 1 - level) for moment, level in up[1]], vdd))
+    lines.append(driven("dn", dn[0], dn[1], vdd))
+    lines.append(driven("dnb", 1 - dn[0], [(moment, 1 - level) for moment, level in dn[1]], vdd))
+    lines.append(driven("cal_rst", cal_rst[0], cal_rst[1], vdd))
+    lines.append(driven("cal_clk", cal_clk[0], cal_clk[1], vdd))
+    lines.append(driven("preset", preset[0], preset[1], vdd))
+
+    # PUMP, FILTER AND LOAD
+    lines.append("Xcp vdd 0 up upb dn dnb vc icp trim0 trim1 trim2 trim3 trim4 pump_en preset vtap "
+                 "cal_rst cal_clk cmp_out cp\n")
+    lines.append("Xlf vctrl 0 lf\n")
+    lines.append(f"Xload 0 vdd cmp_out cmp_load {INVERTER}\n")
+    return "".join(lines)
+
+
+def held(vctrl):
+    """Hold VCTRL with a source; the ammeter sees the current the pump puts into it."""
+    return f"Vam vc vctrl 0\nVhold vctrl 0 {vctrl}\n"
+
+
+def pump_currents(corner, vctrl, code, folder):
+    """Iup and Idn into VCTRL, each averaged over the flat part of a 10 ns pulse."""
+    deck = (f"cp currents {corner} vctrl={vctrl} code={code}\n"
+            + fixture(corner, code, up=(0, [(2e-9, 1), (12e-9, 0)]), dn=(0, [(14e-9, 1), (24e-9, 0)]))
+            + held(vctrl)
+            + ".control\ntran 5p 26n 0 20p\n"
+            + "meas tran iup avg i(vam) from=5n to=12n\n"
+            + "meas tran idn avg i(vam) from=17n to=24n\nprint iup idn\n.endc\n.end\n")
+    result = spicerun.run(deck, folder, f"currents_{vctrl:.2f}_{code}")
+    for name in ("iup", "idn"):
+        if name not in result:
+            raise spicerun.SimulationError(f"{name} was not measured")
+    # i(vam) flows from vc to vctrl, so UP is positive and DN negative
+    return result["iup"], -result["idn"]
+
+
+def leakage(corner, vctrl, folder):
+    """Current from the idle pump into VCTRL with preset low, from an operating point."""
+    deck = (f"cp leakage {corner} vctrl={vctrl}\n" + fixture(corner, 16) + held(vctrl)
+            + ".control\nop\nlet leak = i(vam)\nprint leak\n.endc\n.end\n")
+    result = spicerun.run(deck, folder, f"leak_{vctrl:.2f}")
+    if "leak" not in result:
+        raise spicerun.SimulationError("leak was not printed")
+    return result["leak"]
+
+
+def settling_time(times, values, target, band=SETTLE_BAND):
+    """Time after which values stay within band of target; None when the end is outside it."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("waveform needs matching time and value columns")
+    outside = [index for index, value in enumerate(values) if abs(value - target) > band]
+    if not outside:
+        return times[0]
+    last = outside[-1]
+    if last == len(values) - 1:
+        return None
+    return times[last + 1]
+
+
+def preset_run(corner, vtap, folder, stop=1.5e-6):
+    """Charge the filter from 0 V with preset high from 1 ns; settling of VCTRL and of C1."""
+    deck = (f"cp preset {corner} vtap={vtap}\n"
+            + fixture(corner, 16, pump_en=0, preset=(0, [(1e-9, 1)]), vtap=vtap)
+            + "Vam vc vctrl 0\n.ic v(vctrl)=0 v(xlf.nz)=0\n"
+            + f".tran 50p {stop:g} 0 0.5n\n"
+            + ".control\nrun\nset wr_singlescale\nwrdata preset.txt v(vctrl) v(xlf.nz)\n.endc\n.end\n")
+    spicerun.run(deck, folder, "preset")
+    table = spicerun.read_vectors(Path(folder) / "preset.txt")
+    times = [row[0] - 1e-9 for row in table]
+    vctrl = [row[1] for row in table]
+    stored = [row[2] for row in table]
+    return settling_time(times, vctrl, vtap), settling_time(times, stored, vtap), vctrl[-1] - vtap
+
+
+def main():
+    parser = argparse.ArgumentParser(description="charge pump currents, trim span, preset and leakage")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    options = parser.parse_args()
+    folder = Path(options.dir or ROOT / "build" / "cp" / options.corner)
+    started = time.process_time()
+    failures = []
+
+    # PUMP CURRENTS
+    for vctrl in VCTRL_POINTS:
+        currents = {code: pump_currents(options.corner, vctrl, code, folder) for code in CODES}
+        up = currents[16][0]
+        tag = f"{round(vctrl * 100):d}"
+        print(f"iup_ua_{tag} = {up * 1e6:.3f}")
+        for code in CODES:
+            down = currents[code][1]
+            print(f"idn_ua_{tag}_code{code} = {down * 1e6:.3f}")
+            print(f"mismatch_pct_{tag}_code{code} = {(up - down) / ICP * 100:.2f}")
+        low, high = currents[0][1], currents[31][1]
+        if not low + SPAN_MARGIN * ICP < up < high - SPAN_MARGIN * ICP:
+            failures.append(f"Iup at {vctrl} V is outside the trim span")
+        if abs(up - ICP) > 0.1 * ICP:
+            failures.append(f"Iup at {vctrl} V is more than 10% from 12.5 uA")
+
+    # LEAKAGE
+    worst = max((leakage(options.corner, vctrl, folder) for vctrl in VCTRL_POINTS), key=abs)
+    print(f"leak_na = {worst * 1e9:.3f}")
+    if abs(worst) > LEAK_LIMIT:
+        failures.append("VCTRL leakage above 15 nA")
+
+    # PRESET
+    vtap = max(VCTRL_POINTS)
+    vctrl_time, stored_time, error = preset_run(options.corner, vtap, folder)
+    print(f"preset_vctrl_ns = {vctrl_time * 1e9:.1f}" if vctrl_time is not None else "preset_vctrl_ns = -1")
+    print(f"preset_c1_ns = {stored_time * 1e9:.1f}" if stored_time is not None else "preset_c1_ns = -1")
+    print(f"preset_error_mv = {error * 1e3:.2f}")
+    if vctrl_time is None or vctrl_time > PRESET_WINDOW:
+        failures.append("VCTRL does not settle within 5 mV of vtap in 256 ns")
+
+    print(f"cpu_s = {time.process_time() - started + child_seconds():.1f}")
+    for failure in failures:
+        print(f"FAIL: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,322 @@
+"""Model and loop benches: block measurements, the fitted linear loop, and the whole PLL on transistors."""
+
+import argparse
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
+
+import kitcell  # noqa: E402
+import phase  # noqa: E402
+import spicerun  # noqa: E402
+import cp_check  # noqa: E402
+import trim  # noqa: E402
+import vco  # noqa: E402
+from model import loop as model  # noqa: E402
+
+FREF = 250e6
+TREF = 1 / FREF
+N_LOOP = 16
+N_ALL = (10, 12, 14, 16)
+VMID = 0.45
+START_TOLERANCE = 2e-4
+PHASE_STEP = 40e-12
+SETTLE_REF_CYCLES = 64  # after the pump is enabled; the behavioural loop settles a 40 ps step in about 20, and the last 40 are the lock window
+EDGE = 20e-12
+DRIVE_OHMS = 1000
+INVERTER = "INVx1_ASAP7_75t_L"
+PREVIEW_FB_EDGES = 4
+# POWER-UP
+# Every node starts at 0 V with the supply, so the first step is a consistent state. The ring is
+# held by rst while VREG rises, which keeps it out of its even-loop latch state, and the loop
+# filter starts charged to the start VCTRL as the preset leaves it.
+RAMP = 1e-9
+RST_RELEASE = 4e-9
+SETTLED = 20e-9
+
+# With a 2.5 ps cap the step collapsed at ff on a divider edge, where a TSPC node carries only its
+# wire load; 1.25 ps held at every corner.
+MAX_STEP = 1.25e-12
+
+
+# CONTROL BITS
+
+def band_bits(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+
+
+def trim_bits(code):
+    return {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def nsel_bits(n):
+    code = (n - 10) // 2
+    return {"nsel0": code & 1, "nsel1": (code >> 1) & 1}
+
+
+def drive(name, level, vdd, changes=()):
+    """A control bit from a PWL source through a real source resistance; changes are (time, level).
+
+    Every bit rises with the supply ramp, as the controller's outputs would."""
+    points = [(0.0, 0), (RAMP, level)]
+    for when, new in changes:
+        points += [(when, points[-1][1]), (when + EDGE, new)]
+    pwl = " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points)
+    return f"V{name} drv_{name} 0 PWL({pwl})\nR{name} drv_{name} {name} {DRIVE_OHMS}\n"
+
+
+# DECKS
+
+def loads(vdd):
+    """Serializer inputs: a kit inverter each, with wire to 10 fF, on their own supply."""
+    lines = []
+    for out in ("ck_i", "ck_q", "ck_ib", "ck_qb"):
+        lines.append(f"Xld_{out} 0 vser {out} ld_{out}_y {INVERTER}")
+        lines.append(f"Cld_{out} {out} 0 9f")
+        # the serializer's own next stage; a bare inverter output stalls trap integration
+        lines.append(f"Cld_{out}_y ld_{out}_y 0 1f")
+    return "\n".join(lines) + "\n"
+
+
+def band_ic(vreg):
+    """The band capacitors' switch terminals start at their DC level, VREG, as a running ring holds them.
+
+    From 0 V they would charge through 200 kOhm for tens of ns and drag the frequency with them."""
+    nodes = [f"v(xpll.xring.s{bit}_{phase})={vreg:.6f}" for bit in range(4) for phase in range(8)]
+    return "".join(f".ic {' '.join(nodes[start:start + 8])}\n" for start in range(0, len(nodes), 8))
+
+
+def supplies(vdd):
+    ramp = f"PWL(0 0 {RAMP:.3e} {vdd})"
+    return f"Vdd vdd 0 {ramp}\nVdrv vdrv 0 {ramp}\nVser vser 0 {ramp}\n"
+
+
+def oscillator(corner, band, vctrl, folder, guess=None):
+    """Frequency in Hz of the regulated ring with its buffers, from the vco bench's own run."""
+    guess_ghz = guess / 1e9 if guess else 0.9 * N_LOOP * FREF / 1e9
+    return vco.measure(corner, band, vctrl, guess_ghz, folder, folder / "inverter.sp")[0] * 1e9
+
+
+def choose_band(corner, target, folder):
+    """The controller's band search at vmid: binary search, then the nearer neighbour."""
+    measured = {}
+
+    def at(band):
+        if band not in measured:
+            measured[band] = oscillator(corner, band, VMID, folder)
+        return measured[band]
+
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        if at(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [band for band in (low - 1, low, low + 1) if 0 <= band <= 15]
+    best = min(candidates, key=lambda band: abs(at(band) - target))
+    return best, measured
+
+
+def start_vctrl(corner, band, target, folder, tries=12):
+    """Bisection on the transistor oscillator for N·fref within START_TOLERANCE (secant steps, bracketed)."""
+    low, high = 0.35, 0.55
+    f_low = oscillator(corner, band, low, folder)
+    f_high = oscillator(corner, band, high, folder)
+    if not f_low <= target <= f_high:
+        raise spicerun.SimulationError(f"band {band} spans {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz and misses the target")
+    for attempt in range(tries):
+        guess = low + (target - f_low) * (high - low) / (f_high - f_low)
+        guess = min(max(guess, low + 0.1 * (high - low)), high - 0.1 * (high - low)) if attempt % 3 == 2 else guess
+        frequency = oscillator(corner, band, guess, folder, target)
+        if abs(frequency / target - 1) < START_TOLERANCE:
+            return guess, frequency
+        if frequency < target:
+            low, f_low = guess, frequency
+        else:
+            high, f_high = guess, frequency
+    raise spicerun.SimulationError(f"no VCTRL within {START_TOLERANCE:.0e} of the target after {tries} runs")
+
+
+def kvco_at(corner, band, vctrl, folder, target_hz, step=5e-3):
+    up = oscillator(corner, band, vctrl + step, folder, target_hz)
+    down = oscillator(corner, band, vctrl - step, folder, target_hz)
+    return (up - down) / (2 * step)
+
+
+# MODEL BENCH
+
+def measure_blocks(corner, folder):
+    target = N_LOOP * FREF
+    band, by_band = choose_band(corner, target, folder)
+    vctrl, frequency = start_vctrl(corner, band, target, folder)
+    kvco = kvco_at(corner, band, vctrl, folder, target)
+    code = trim.search(corner, vctrl, folder / "trim")
+    up, down = cp_check.pump_currents(corner, vctrl, code, folder / "trim")
+    return {"band": band, "vctrl": vctrl, "frequency": frequency, "kvco": kvco,
+            "code": code, "icp": (up + down) / 2, "by_band": by_band}
+
+
+def loop_parameters(corner, blocks, n):
+    rscale = spicerun.corner_value(corner, "rscale")
+    cscale = spicerun.corner_value(corner, "cscale")
+    # Kvco/f holds across N in one band, so Kvco scales with N·fref.
+    kvco = blocks["kvco"] * n / N_LOOP
+    return model.LoopParameters(icp=blocks["icp"], r=2.6e3 * rscale, c1=85e-12 * cscale, c2=1.4e-12 * cscale,
+                                kvco_hz_per_v=kvco, n=n, fref=FREF, f_reg_pole=150e6, t_delay=TREF / 2)
+
+
+def model_figures(corner, blocks):
+    summary = model.sweep({n: loop_parameters(corner, blocks, n) for n in N_ALL})
+    return {"bw_min_mhz": summary["bw_min"] / 1e6, "bw_max_mhz": summary["bw_max"] / 1e6,
+            "peaking_db": summary["peaking_max"]}
+
+
+# LOOP BENCH
+
+def pll_deck(corner, blocks, stop, ref_edges, pump_on, probe):
+    vdd = spicerun.corner_value(corner, "vdd")
+    vctrl = blocks["vctrl"]
+    bits = ({"bias_en": 1, "reg_en": 1, "preset": 0, "tsel0": 0, "tsel1": 0, "cal_rst": 1, "cal_clk": 0}
+            | band_bits(blocks["band"]) | trim_bits(blocks["code"]) | nsel_bits(N_LOOP))
+    sources = "".join(drive(name, level, vdd) for name, level in bits.items())
+    sources += drive("ring_rst", 1, vdd, [(RST_RELEASE, 0)])
+    sources += drive("pump_en", 0, vdd, [(pump_on, 1)] if pump_on else [])
+    if ref_edges:
+        points = [(0.0, 0.0)]
+        for rise, fall in ref_edges:
+            points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+        pwl = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+        # the inverter drives REF, so its source is the complement
+        ref_source = f"Vref refsrc 0 PWL({' '.join(f'{t:.6e} {vdd - v:g}' for t, v in points)})\n"
+    else:
+        ref_source = f"Vref refsrc 0 {vdd}\n"
+    return f"""julep-clock loop at N = {N_LOOP}
+{spicerun.header(corner)}
+{spicerun.netlist()}
+{(ROOT / 'ip' / 'pll.sp').read_text()}
+.include {INVERTER}.sp
+{supplies(vdd)}{ref_source}Xrefdrv 0 vdrv refsrc ref {INVERTER}
+Cref ref 0 {{cwire}}
+Xpll vdd 0 ref nsel0 nsel1 band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ bias_en reg_en ring_rst pump_en preset tsel0 tsel1 cal_rst cal_clk cmp_out
++ ck_i ck_q ck_ib ck_qb fb vctrl vreg pll
+{sources}
+{loads(vdd)}
+.ic v(vctrl)={vctrl:.6f} v(xpll.xlf.nz)={vctrl:.6f}
+{band_ic(vctrl)}
+.options method=trap chgtol=1e-16
+.control
+tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e} uic
+wrdata {probe} v(ref) v(fb) v(vctrl) i(vdd)
+quit
+.endc
+.end
+"""
+
+
+def reference_edges(fb_edges, first_index):
+    """REF rises PHASE_STEP ahead of each FB edge from first_index, with one extra early pulse to clear the PFD."""
+    start = fb_edges[first_index] - PHASE_STEP
+    previous = fb_edges[first_index - 1] if first_index > 0 else 0.0
+    extra = max(previous + 0.3e-9, start - 1.5e-9)
+    if start - extra < 0.8e-9:
+        raise spicerun.SimulationError("no room for the clearing REF pulse before the first paired edge")
+    edges = [(extra, extra + 0.4e-9)]
+    for k in range(SETTLE_REF_CYCLES + 4):
+        rise = start + k * TREF
+        edges.append((rise, rise + TREF / 2))
+    return edges
+
+
+def run_loop(corner, blocks, folder):
+    vdd = spicerun.corner_value(corner, "vdd")
+
+    # free-running preview with the pump off, for the FB edge times
+    preview_stop = SETTLED + (PREVIEW_FB_EDGES + 0.5) * TREF
+    spicerun.run(pll_deck(corner, blocks, preview_stop, [], None, "preview.txt"), folder, "preview")
+    time_s, (ref, fb, vctrl, current), _ = phase.read_wrdata(folder / "preview.txt")
+    fb_edges = phase.rising_edges(time_s, fb, vdd / 2)
+    first = int(np.searchsorted(fb_edges, SETTLED))
+    if len(fb_edges) - first < 3:
+        raise spicerun.SimulationError(f"the free-running PLL gave {len(fb_edges)} FB edges")
+    start_error = float(np.mean(np.diff(fb_edges[first + 1:]))) * FREF - 1
+
+    # closed loop: pump on just after the first paired FB edge
+    edges = reference_edges(list(fb_edges), first)
+    pump_on = fb_edges[first] + 0.3e-9
+    stop = edges[1][0] + (SETTLE_REF_CYCLES + 0.5) * TREF
+    spicerun.run(pll_deck(corner, blocks, stop, edges, pump_on, "loop.txt"), folder, "loop")
+    time_s, (ref, fb, vctrl, current), _ = phase.read_wrdata(folder / "loop.txt")
+    t_ref = phase.rising_edges(time_s, ref, vdd / 2)
+    t_fb = phase.rising_edges(time_s, fb, vdd / 2)
+    t_ref, t_fb = t_ref[t_ref > pump_on], t_fb[t_fb > pump_on]
+    figures = phase.lock_figures(t_ref, t_fb, tref=TREF, window=phase.LOCK_WINDOW, t_stop=time_s[-1])
+    window_start = time_s[-1] - phase.LOCK_WINDOW * TREF
+    power = phase.power(time_s, vdd, current, window_start, time_s[-1])
+    write_lock_record(folder / "lock.csv", time_s, vctrl, *phase.phase_errors(t_ref, t_fb, TREF, time_s[-1]))
+    vctrl_end = float(np.mean(vctrl[time_s > window_start]))
+    return figures | {"start_error": start_error, "power": power, "vctrl_end": vctrl_end}
+
+
+def write_lock_record(path, time_s, vctrl, ref_edges, errors):
+    """time, vctrl and the phase error at each REF edge (empty between edges), for the lock plot."""
+    step = max(1, len(time_s) // 4000)
+    rows = {float(t): (float(v), "") for t, v in zip(time_s[::step], vctrl[::step])}
+    for edge, error in zip(ref_edges, errors):
+        rows[float(edge)] = (float(np.interp(edge, time_s, vctrl)), f"{error:.6e}")
+    lines = ["time,vctrl,error"] + [f"{t:.6e},{v:.6f},{e}" for t, (v, e) in sorted(rows.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("part", choices=["model", "loop"])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    options = parser.parse_args()
+    folder = Path(options.dir or f"build/{options.part}/{options.corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
+    (folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
+    (folder / "trim").mkdir(exist_ok=True)
+    (folder / "trim" / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
+    began = time.time()
+
+    blocks = measure_blocks(options.corner, folder)
+    print(f"band = {blocks['band']}")
+    print(f"vctrl_start = {blocks['vctrl']:.6f}")
+    print(f"f_start_ghz = {blocks['frequency'] / 1e9:.6f}")
+    print(f"kvco_ghz_per_v = {blocks['kvco'] / 1e9:.4f}")
+    print(f"trim_code = {blocks['code']}")
+    print(f"icp_ua = {blocks['icp'] * 1e6:.3f}")
+    for name, value in model_figures(options.corner, blocks).items():
+        print(f"{name} = {value:.4f}")
+
+    if options.part == "loop":
+        result = run_loop(options.corner, blocks, folder)
+        print(f"start_error_pct = {result['start_error'] * 100:.5f}")
+        print(f"locked = {int(result['locked'])}")
+        print(f"spe_ps = {result['spe_ps']:.3f}")
+        print(f"spe_sign = {result['spe_sign']:+d}")
+        print(f"drift_ps_per_cycle = {result['drift_ps_per_cycle']:.4f}")
+        print(f"vctrl_lock = {result['vctrl_end']:.5f}")
+        print(f"power_mw = {result['power'] * 1e3:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"wall_s = {time.time() - began:.1f}")
+
+
+if __name__ == "__main__":
+    main()

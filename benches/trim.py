@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cp_check  # noqa: E402
+import spicerun  # noqa: E402
+
+BITS = 5
+PERIOD = 4e-9
+STROBE_READ = 1.5e-9
+
+
+class TrimPinned(RuntimeError):
+    """Every decision went one way, so the balance lies outside the trim range."""
+
+    def __init__(self, code):
+        super().__init__(f"trim search pinned at code {code}")
+        self.code = code
+
+
+def binary_search(decide):
+    """MSB-first search; decide(code) is True when DN is still too weak at that code.
+
+    Returns the largest code at which DN is too weak (0 when none is) and whether the
+    search is pinned, meaning the balance is below code 0 or above code 31.
+    """
+    code = 0
+    decisions = []
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        weak = decide(trial)
+        if not isinstance(weak, bool):
+            raise TypeError(f"decision at code {trial} is {weak!r}, not a bool")
+        decisions.append(weak)
+        if weak:
+            code = trial
+    if all(decisions):
+        return code, True
+
+    # Code 0 is never a trial, so an all-low search checks it once more.
+    if not any(decisions):
+        weak = decide(0)
+        if not isinstance(weak, bool):
+            raise TypeError(f"decision at code 0 is {weak!r}, not a bool")
+        return 0, not weak
+    return code, False
+
+
+def decision(level, vdd):
+    """Read cmp_out as a logic level; a level between the rails is no decision."""
+    if level is None or not -0.1 * vdd < level < 1.1 * vdd:
+        raise spicerun.SimulationError(f"cmp_out read {level!r}, not a level")
+    if 0.2 * vdd < level < 0.8 * vdd:
+        raise spicerun.SimulationError(f"cmp_out at {level:.3f} V did not resolve")
+    return level > 0.5 * vdd
+
+
+def compare(corner, vctrl, code, folder):
+    """One calibration cycle on transistors: precharge, integrate one period, strobe, read."""
+    vdd = spicerun.corner_value(corner, "vdd")
+    release, strobe = PERIOD, 2 * PERIOD
+    deck = (f"cp trim step {corner} vctrl={vctrl} code={code}\n"
+            + cp_check.fixture(corner, code, cal_rst=(1, [(release, 0), (strobe + 1e-9, 1)]),
+                               cal_clk=(0, [(strobe, 1), (strobe + PERIOD / 2, 0)]))
+            + f"Vam vc vctrl 0\nVhold s_hold 0 {vctrl}\nRhold s_hold vctrl 1Meg\n"
+            + f".ic v(vctrl)={vctrl} v(xlf.nz)={vctrl}\n"
+            + f".control\ntran 2p {strobe + STROBE_READ + 0.5e-9:g} 0 5p\n"
+            + f"meas tran cmp find v(cmp_out) at={strobe + STROBE_READ:g}\n"
+            + f"meas tran vrep find v(xcp.vrep) at={strobe:g}\n"
+            + f"meas tran vnow find v(vctrl) at={strobe:g}\n"
+            + "let swing_mv = (vrep - vnow) * 1000\nprint cmp swing_mv\n.endc\n.end\n")
+    result = spicerun.run(deck, folder, f"step_{code:02d}")
+    return decision(result.get("cmp"), vdd), result.get("swing_mv")
+
+
+def search(corner, vctrl, folder):
+    """Trim code found on transistors at this corner and VCTRL; raises TrimPinned at an end."""
+    folder = Path(folder)
+    trace = []
+
+    def decide(code):
+        weak, swing = compare(corner, vctrl, code, folder)
+        trace.append((code, weak, swing))
+        return weak
+
+    code, pinned = binary_search(decide)
+    for step, (trial, weak, swing) in enumerate(trace):
+        print(f"step {step}: code {trial:2d} cmp_out {int(weak)} vrep-vctrl {swing:.1f} mV")
+    if pinned:
+        raise TrimPinned(code)
+    return code
+
+
+def main():
+    parser = argparse.ArgumentParser(description="DN trim search on transistors")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vctrl", type=float, default=0.45)
+    parser.add_argument("--dir", default=None)
+    options = parser.parse_args()
+    folder = Path(options.dir or cp_check.ROOT / "build" / "cp" / f"trim_{options.corner}")
+    try:
+        code = search(options.corner, options.vctrl, folder)
+        pinned = 0
+    except TrimPinned as error:
+        code, pinned = error.code, 1
+    print(f"trim_code = {code}")
+    print(f"trim_pinned = {pinned}")
+    up, down = cp_check.pump_currents(options.corner, options.vctrl, code, folder)
+    print(f"residual_pct = {(up - down) / cp_check.ICP * 100:.2f}")
+    return 1 if pinned else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,244 @@
+"""Tuning range, band overlap and gain of the regulated ring, every band at vlow, vmid and vhigh."""
+
+import argparse
+import csv
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import kitcell  # noqa: E402
+import spicerun  # noqa: E402
+
+BANDS = range(16)
+VLOW, VMID, VHIGH = 0.35, 0.45, 0.55
+KVCO_STEP = 0.01
+KVCO_TARGET_GHZ = 4.0
+INVERTER = "INVx1_ASAP7_75t_L"
+
+SETTLE_S = 1.5e-9        # regulator settling from the initial conditions
+MEASURE_PERIODS = 2
+STEPS_PER_PERIOD = 50
+# Steps above about 3 ps can put NaN into the BSIM-CMG state on a ring edge, after which
+# every smaller step fails too. A run where that still happens is repeated with half the cap.
+MAX_STEP_S = 2.5e-12
+FIRST_GUESS_GHZ = {VLOW: 0.55, VMID: 1.2, VHIGH: 2.0}
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# MEASUREMENTS
+
+def frequency(time_s, signal, periods=3):
+    """Frequency in Hz over the last rising zero crossings of a differential signal."""
+    time_s = np.asarray(time_s, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != signal.shape or len(time_s) < 3:
+        raise MeasurementError("time and signal must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("waveform holds a value that is not a number")
+    if np.any(np.diff(time_s) <= 0):
+        raise MeasurementError("time does not increase")
+    rising = np.where((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    if len(rising) < periods + 1:
+        raise MeasurementError(f"only {len(rising)} rising crossings, {periods + 1} needed")
+    rising = rising[-(periods + 1):]
+    fraction = -signal[rising] / (signal[rising + 1] - signal[rising])
+    crossings = time_s[rising] + fraction * (time_s[rising + 1] - time_s[rising])
+    return periods / (crossings[-1] - crossings[0])
+
+
+def band_overlap_pct(table, bands=BANDS, low=VLOW, high=VHIGH):
+    """Least overlap of adjacent bands, as a share of the wider of the two spans, in percent.
+
+    table maps (band, vctrl) to frequency; a band's span is f(high) - f(low), and band b + 1
+    overlaps band b by f_b(high) - f_(b+1)(low)."""
+    bands = list(bands)
+    if len(bands) < 2:
+        raise MeasurementError("overlap needs at least two bands")
+    worst = None
+    for lower, upper in zip(bands, bands[1:]):
+        try:
+            spans = [table[(band, high)] - table[(band, low)] for band in (lower, upper)]
+            overlap = table[(lower, high)] - table[(upper, low)]
+        except KeyError as missing:
+            raise MeasurementError(f"no frequency for band and vctrl {missing}") from None
+        if min(spans) <= 0:
+            raise MeasurementError(f"band {lower} or {upper} does not rise with vctrl")
+        share = 100.0 * overlap / max(spans)
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def slope(frequency_low, frequency_high, step):
+    """Gain from two frequencies a step apart, in the frequency unit per volt."""
+    if step <= 0:
+        raise MeasurementError("the step must be positive")
+    return (frequency_high - frequency_low) / step
+
+
+def kvco_band(table, vmid=VMID, target=KVCO_TARGET_GHZ, bands=BANDS):
+    """Lowest band whose frequency at vmid reaches the target, else the top band."""
+    bands = sorted(bands)
+    try:
+        reached = [band for band in bands if table[(band, vmid)] >= target]
+    except KeyError as missing:
+        raise MeasurementError(f"no frequency for band and vctrl {missing}") from None
+    return reached[0] if reached else bands[-1]
+
+
+# DECK
+
+def deck(corner, band, vctrl, step_s, stop_s, inverter_path, gate=None):
+    bits = "\n".join(f"Vband{bit} band{bit}_src 0 {{vdd*{(band >> bit) & 1}}}\n"
+                     f"Rband{bit} band{bit}_src band{bit} 1k\nCband{bit} band{bit} 0 1f" for bit in range(4))
+    snapshot = " ".join(f"v(p{k})={vctrl * (0.5 + 0.5 * np.sin(np.pi * (0.125 - k / 4))):.4f}" for k in range(8))
+    gate_ic = "" if gate is None else f" v(xreg.gate)={gate:.4f}"
+    loads = "\n".join(f"Xload_{name} 0 vdd {name} {name}_y {INVERTER}\nCwire_{name} {name} 0 10f"
+                      for name in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
+    return f"""vco band {band} vctrl {vctrl}
+{spicerun.header(corner)}
+.include {inverter_path}
+{spicerun.netlist(["bias", "reg", "ring", "buf"])}
+
+* SUPPLY AND CONTROLS
+Vdd vdd 0 {{vdd}}
+Vbias_en bias_en_src 0 {{vdd}}
+Rbias_en bias_en_src bias_en 1k
+Cbias_en bias_en 0 1f
+Vreg_en reg_en_src 0 {{vdd}}
+Rreg_en reg_en_src reg_en 1k
+Creg_en reg_en 0 1f
+Rtsel0 tsel0 0 1k
+Rtsel1 tsel1 0 1k
+{bits}
+
+* VCTRL THROUGH THE FILTER RESISTOR
+Vctrl vctrl_src 0 {vctrl}
+Rctrl vctrl_src vctrl {{2.6k*rscale}}
+
+* RING START
+* The phases start from a snapshot of the running ring and VREG from VCTRL. A held rst makes
+* the operating point fight the ring and fail to converge, so rst stays low here. The frozen
+* ring draws far more than the running one, so the pass gate starts from the value that the
+* previous band settled to, when there is one.
+Vrst rst_in 0 {{vdd}}
+Xrst 0 vdd rst_in rst {INVERTER}
+.ic {snapshot} v(vreg)={vctrl}{gate_ic}
+
+* BLOCKS
+Xbias vdd 0 bias_en tsel0 tsel1 icp ireg vtap bias
+Xreg vdd 0 vctrl vreg reg_en ireg reg
+Xring vreg 0 rst band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xbuf vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ck_i ck_q ck_ib ck_qb ck_div buf
+
+* LOADS
+Nicp icp icp vdd vdd pmos_lvt l=42n nfin=4
+Cvtap vtap 0 1f
+{loads}
+Xload_div 0 vdd ck_div ck_div_y {INVERTER}
+
+.option method=trap
+.tran {step_s:.4g} {stop_s:.4g} 0 {step_s:.4g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.txt v(p0)-v(p4) v(vreg) v(xreg.gate)
+.endc
+.end
+"""
+
+
+def measure(corner, band, vctrl, guess_ghz, folder, inverter_path, gate=None):
+    """Run one point, rerunning if the guess set too coarse a step or too short a run, and
+    with a halved step cap, at most twice, if the step collapsed."""
+    cap = MAX_STEP_S
+    for _ in range(4):
+        period = 1e-9 / guess_ghz
+        step = min(period / STEPS_PER_PERIOD, cap)
+        stop = SETTLE_S + (MEASURE_PERIODS + 1) * period
+        name = f"b{band:02d}_v{round(vctrl * 1000)}"
+        try:
+            spicerun.run(deck(corner, band, vctrl, step, stop, inverter_path, gate), folder, name)
+        except spicerun.SimulationError:
+            log = folder / f"{name}.log"
+            collapsed = log.exists() and "timestep too small" in log.read_text().lower()
+            if not collapsed or cap < MAX_STEP_S / 3:
+                raise
+            cap /= 2
+            continue
+        rows = np.array(spicerun.read_vectors(folder / "wave.txt"))
+        (folder / "wave.txt").rename(folder / f"{name}.txt")
+        settled = rows[:, 0] > SETTLE_S
+        try:
+            hertz = frequency(rows[settled, 0], rows[settled, 1], MEASURE_PERIODS)
+        except MeasurementError:
+            guess_ghz *= 0.5
+            continue
+        if hertz * step * STEPS_PER_PERIOD <= 1.25:
+            last = rows[:, 0] > rows[-1, 0] - 1 / hertz
+            return hertz / 1e9, float(np.mean(rows[settled, 2])), float(np.mean(rows[last, 3]))
+        guess_ghz = hertz / 1e9
+    raise spicerun.SimulationError(f"band {band} at {vctrl} V gave no steady frequency")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args()
+    folder = Path(arguments.dir or f"build/ring/vco_{arguments.corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+
+    inverter_path = folder / "inverter.sp"
+    inverter_path.write_text(kitcell.cell_text(INVERTER))
+
+    table, supply, gate = {}, {}, {}
+    for vctrl in (VLOW, VMID, VHIGH):
+        guess, previous = FIRST_GUESS_GHZ[vctrl], None
+        for band in BANDS:
+            table[(band, vctrl)], supply[(band, vctrl)], previous = measure(
+                arguments.corner, band, vctrl, guess, folder, inverter_path, previous)
+            gate[(band, vctrl)] = previous
+            guess = table[(band, vctrl)] * 1.1
+            print(f"band {band:2d} vctrl {vctrl:.2f} V: {table[(band, vctrl)]:.3f} GHz, "
+                  f"vreg {supply[(band, vctrl)]:.4f} V", flush=True)
+
+    # GAIN AT VMID
+    band = kvco_band(table)
+    around = [measure(arguments.corner, band, vctrl, table[(band, VMID)], folder, inverter_path,
+                      gate[(band, VMID)])[0]
+              for vctrl in (VMID - KVCO_STEP, VMID + KVCO_STEP)]
+    kvco = slope(around[0], around[1], 2 * KVCO_STEP)
+
+    with open(folder / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "f_ghz", "vreg_v"])
+        for (band_row, vctrl), value in sorted(table.items()):
+            writer.writerow([band_row, vctrl, f"{value:.5f}", f"{supply[(band_row, vctrl)]:.5f}"])
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() - started + children.ru_utime + children.ru_stime
+    print(f"kvco_band = {band}")
+    print(f"fmin_ghz = {min(table[(b, VLOW)] for b in BANDS):.4f}")
+    print(f"fmax_ghz = {max(table[(b, VHIGH)] for b in BANDS):.4f}")
+    print(f"fmin_vmid_ghz = {min(table[(b, VMID)] for b in BANDS):.4f}")
+    print(f"fmax_vmid_ghz = {max(table[(b, VMID)] for b in BANDS):.4f}")
+    print(f"overlap_pct = {band_overlap_pct(table):.2f}")
+    print(f"kvco_ghz_per_v = {kvco:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, MeasurementError, OSError, KeyError) as failure:
+        sys.exit(f"vco: {failure}")

@@ -1,0 +1,136 @@
+* SELF-CALIBRATED CHARGE PUMP
+.subckt cp vdd vss up upb dn dnb vctrl icp trim0 trim1 trim2 trim3 trim4 pump_en preset vtap cal_rst cal_clk cmp_out
+
+* BIAS
+* The 10 uA diode sets 0.05 uA/fin, weak inversion, so the sources saturate
+* within about 4 UT and keep headroom at ss with VCTRL at 0.55 V. 200 fins halve
+* the pump to 12.5 uA, because the measured Kvco of 16 to 24 GHz/V put the loop
+* at 28 MHz with 25 uA.
+Npd icp icp vdd vdd pmos_lvt l=42n nfin=200
+Cpb icp vdd {200f*cscale}
+
+* DN TRIM DAC
+* Base 93 fins is 75% of nominal, LSB 2 fins. The switched branches feed the
+* NMOS diode, so main and replica DN sinks follow one gate and track the code.
+Npb nbias icp vdd vdd pmos_lvt l=42n nfin=93
+Np0 d0 icp vdd vdd pmos_lvt l=42n nfin=2
+Np1 d1 icp vdd vdd pmos_lvt l=42n nfin=4
+Np2 d2 icp vdd vdd pmos_lvt l=42n nfin=8
+Np3 d3 icp vdd vdd pmos_lvt l=42n nfin=16
+Np4 d4 icp vdd vdd pmos_lvt l=42n nfin=32
+Ns0 d0 trim0 nbias vss nmos_lvt l=21n nfin=4
+Ns1 d1 trim1 nbias vss nmos_lvt l=21n nfin=4
+Ns2 d2 trim2 nbias vss nmos_lvt l=21n nfin=4
+Ns3 d3 trim3 nbias vss nmos_lvt l=21n nfin=4
+Ns4 d4 trim4 nbias vss nmos_lvt l=21n nfin=4
+Nnd nbias nbias vss vss nmos_lvt l=42n nfin=145
+Cnb nbias vss {200f*cscale}
+
+* MAIN SOURCES
+* 250 fins each for a 0.9 mV Vth sigma; 12.5 uA from 1.25x the diode and
+* 250/145 of the DAC current.
+Nup nup icp vdd vdd pmos_lvt l=42n nfin=250
+Ndn ndn nbias vss vss nmos_lvt l=42n nfin=250
+
+* STEERING
+Nsu1 xu upb nup vdd pmos_lvt l=21n nfin=16
+Nsu2 vctrl enb xu vdd pmos_lvt l=21n nfin=16
+Nsu3 dump up nup vdd pmos_lvt l=21n nfin=16
+Nsu4 dump pump_en nup vdd pmos_lvt l=21n nfin=16
+Nsd1 xd dn ndn vss nmos_lvt l=21n nfin=16
+Nsd2 vctrl pump_en xd vss nmos_lvt l=21n nfin=16
+Nsd3 dump dnb ndn vss nmos_lvt l=21n nfin=16
+Nsd4 dump enb ndn vss nmos_lvt l=21n nfin=16
+Cdump dump vss {500f*cscale}
+
+* CONTROL INVERTERS
+Nie1 enb pump_en vss vss nmos_lvt l=21n nfin=2
+Nie2 enb pump_en vdd vdd pmos_lvt l=21n nfin=2
+Nip1 presetb preset vss vss nmos_lvt l=21n nfin=2
+Nip2 presetb preset vdd vdd pmos_lvt l=21n nfin=2
+Nir1 rstb cal_rst vss vss nmos_lvt l=21n nfin=2
+Nir2 rstb cal_rst vdd vdd pmos_lvt l=21n nfin=2
+
+* DUMP BUFFER
+* Pair A follows VCTRL. Pair B, with a tail switched on by preset alone, takes
+* hundreds of uA to charge the filter and makes the output follow vtap.
+Nba1 oa vctrl ta vss nmos_lvt l=42n nfin=32
+Nba2 dump dump ta vss nmos_lvt l=42n nfin=32
+Nbt1 ta nbias vss vss nmos_lvt l=42n nfin=400
+Nbb1 oa vtap tb vss nmos_lvt l=21n nfin=64
+Nbb2 dump vctrl tb vss nmos_lvt l=21n nfin=64
+Nbt2 tb preset vss vss nmos_lvt l=42n nfin=16
+Nbl1 oa oa vdd vdd pmos_lvt l=42n nfin=192
+Nbl2 dump oa vdd vdd pmos_lvt l=42n nfin=192
+Npre vctrl presetb dump vdd pmos_lvt l=21n nfin=64
+
+* REPLICA
+* While parked the replica currents go to the dump node and vrep sits on VCTRL
+* through an idle switch, so no mismatch current reaches VCTRL. Crep makes one
+* LSB over 4 ns about 18 mV. The replica sink is half an LSB weaker than the
+* main one, so the search, which stops at the last code with DN too weak,
+* lands on the code nearest the balance.
+Nrup nru icp vdd vdd pmos_lvt l=42n nfin=250
+Nrdn nrd nbias vss vss nmos_lvt l=42n nfin=248
+Nru1 vrep cal_rst nru vdd pmos_lvt l=21n nfin=16
+Nru2 dump rstb nru vdd pmos_lvt l=21n nfin=16
+Nrd1 vrep rstb nrd vss nmos_lvt l=21n nfin=16
+Nrd2 dump cal_rst nrd vss nmos_lvt l=21n nfin=16
+Nrsw vrep rstb vctrl vdd pmos_lvt l=21n nfin=4
+Crep vrep vss {50f*cscale}
+
+* STRONGARM COMPARATOR
+Nct tn cal_clk vss vss nmos_lvt l=21n nfin=16
+Nci1 xp vrep tn vss nmos_lvt l=21n nfin=16
+Nci2 xn vctrl tn vss nmos_lvt l=21n nfin=16
+Ncn1 op on xp vss nmos_lvt l=21n nfin=8
+Ncn2 on op xn vss nmos_lvt l=21n nfin=8
+Ncp1 op on vdd vdd pmos_lvt l=21n nfin=8
+Ncp2 on op vdd vdd pmos_lvt l=21n nfin=8
+Ncr1 op cal_clk vdd vdd pmos_lvt l=21n nfin=4
+Ncr2 on cal_clk vdd vdd pmos_lvt l=21n nfin=4
+Ncr3 xp cal_clk vdd vdd pmos_lvt l=21n nfin=4
+Ncr4 xn cal_clk vdd vdd pmos_lvt l=21n nfin=4
+
+* DECISION LATCH
+Nla1 cmp_out op vdd vdd pmos_lvt l=21n nfin=2
+Nla2 cmp_out qb vdd vdd pmos_lvt l=21n nfin=2
+Nla3 cmp_out op la vss nmos_lvt l=21n nfin=2
+Nla4 la qb vss vss nmos_lvt l=21n nfin=2
+Nlb1 qb on vdd vdd pmos_lvt l=21n nfin=2
+Nlb2 qb cmp_out vdd vdd pmos_lvt l=21n nfin=2
+Nlb3 qb on lb vss nmos_lvt l=21n nfin=2
+Nlb4 lb cmp_out vss vss nmos_lvt l=21n nfin=2
+
+* WIRE LOADS
+Cw1 nbias vss {cwire}
+Cw2 d0 vss {cwire}
+Cw3 d1 vss {cwire}
+Cw4 d2 vss {cwire}
+Cw5 d3 vss {cwire}
+Cw6 d4 vss {cwire}
+Cw7 nup vss {cwire}
+Cw8 ndn vss {cwire}
+Cw9 xu vss {cwire}
+Cw10 xd vss {cwire}
+Cw11 dump vss {cwire}
+Cw12 enb vss {cwire}
+Cw13 presetb vss {cwire}
+Cw14 rstb vss {cwire}
+Cw15 oa vss {cwire}
+Cw16 ta vss {cwire}
+Cw17 tb vss {cwire}
+Cw18 vrep vss {cwire}
+Cw29 nru vss {cwire}
+Cw30 nrd vss {cwire}
+Cw19 tn vss {cwire}
+Cw20 xp vss {cwire}
+Cw21 xn vss {cwire}
+Cw22 op vss {cwire}
+Cw23 on vss {cwire}
+Cw24 qb vss {cwire}
+Cw25 la vss {cwire}
+Cw26 lb vss {cwire}
+Cw27 cmp_out vss {cwire}
+Cw28 vctrl vss {cwire}
+.ends cp

@@ -1,0 +1,212 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+TREF = 4e-9
+LOCK_WINDOW = 40
+DRIFT_LIMIT = 0.5e-12  # s per reference cycle
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path):
+    """Time and signal columns of an ngspice wrdata file, with or without wr_singlescale."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path.name} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    names = None
+    if lines and not _is_number(lines[0][0]):
+        names, lines = lines[0], lines[1:]
+    if len(lines) < 2:
+        raise ValueError(f"{path.name} holds fewer than two samples")
+    try:
+        table = np.array([[float(word) for word in line] for line in lines])
+    except ValueError:
+        raise ValueError(f"{path.name} holds a line that is not numbers") from None
+    if table.ndim != 2 or table.shape[1] < 2:
+        raise ValueError(f"{path.name} has ragged or single columns")
+
+    # without wr_singlescale every vector brings its own copy of time
+    width = table.shape[1]
+    paired = width % 2 == 0 and all(np.array_equal(table[:, 0], table[:, k]) for k in range(2, width, 2))
+    if paired and width > 2:
+        columns = [table[:, k] for k in range(1, width, 2)]
+        names = names[1::2] if names else None
+    else:
+        columns = [table[:, k] for k in range(1, width)]
+        names = names[1:] if names else None
+    time = table[:, 0]
+    _check_finite(time, *columns)
+
+    # ngspice repeats a time stamp at source breakpoints: keep the last sample of each
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path.name}: time goes backwards")
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], [column[keep] for column in columns], names
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def _check_finite(*arrays):
+    for array in arrays:
+        if not np.all(np.isfinite(array)):
+            raise ValueError("waveform holds NaN or infinity")
+
+
+# EDGES
+
+def rising_edges(time, voltage, threshold, rearm=None):
+    """Times where voltage rises through threshold, by linear interpolation.
+
+    A crossing counts only after the signal has been below rearm (default 80% of threshold)
+    since the previous one, so a slow edge with a little ringing is one edge.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.ndim != 1:
+        raise ValueError("time and voltage must be one-dimensional and of equal length")
+    _check_finite(time, voltage)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not increasing")
+    rearm = 0.8 * threshold if rearm is None else rearm
+
+    crossings = np.nonzero((voltage[:-1] < threshold) & (voltage[1:] >= threshold))[0]
+    low = np.nonzero(voltage < rearm)[0]
+    edges = []
+    last = -1
+    for k in crossings:
+        below = np.searchsorted(low, k, side="right") - 1
+        if below < 0 or low[below] <= last:
+            continue
+        fraction = (threshold - voltage[k]) / (voltage[k + 1] - voltage[k])
+        edges.append(time[k] + fraction * (time[k + 1] - time[k]))
+        last = k
+    return np.array(edges)
+
+
+def _check_edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError(f"{name} edges must be a list of times")
+    _check_finite(edges)
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} edges are not increasing")
+    return edges
+
+
+# PHASE ERROR
+
+def phase_errors(t_ref, t_fb, tref=TREF, t_stop=None):
+    """FB edge minus the nearest REF edge, one value per REF cycle, positive when FB lags.
+
+    Only REF edges whose half-cycle neighbourhood is covered by the record are used. The
+    record is taken to end half a cycle after the last FB edge unless t_stop is given.
+    """
+    t_ref = _check_edges(t_ref, "REF")
+    t_fb = _check_edges(t_fb, "FB")
+    if len(t_ref) == 0 or len(t_fb) == 0:
+        raise ValueError("no REF or no FB edge")
+    start = t_fb[0] - tref / 2
+    stop = t_fb[-1] + tref / 2 if t_stop is None else t_stop - tref / 2
+    used = t_ref[(t_ref >= start) & (t_ref <= stop)]
+
+    # nearest FB edge to each REF edge
+    index = np.searchsorted(t_fb, used)
+    before = np.clip(index - 1, 0, len(t_fb) - 1)
+    after = np.clip(index, 0, len(t_fb) - 1)
+    nearer = np.where(np.abs(t_fb[before] - used) <= np.abs(t_fb[after] - used), before, after)
+    return used, t_fb[nearer] - used
+
+
+def lock_figures(t_ref, t_fb, tref=TREF, window=LOCK_WINDOW, t_stop=None):
+    """Lock, static phase error and drift over the last window reference cycles."""
+    used, errors = phase_errors(t_ref, t_fb, tref, t_stop)
+    t_fb = np.asarray(t_fb, dtype=float)
+    if len(errors) < window:
+        raise ValueError(f"{len(errors)} reference cycles, the lock window needs {window}")
+    used, errors = used[-window:], errors[-window:]
+
+    mean = float(np.mean(errors))
+    drift = float(np.polyfit(np.arange(window), errors, 1)[0])
+
+    # an extra or missing FB edge inside the window is a slip, whatever the pairing says
+    counted = np.count_nonzero((t_fb >= used[0] - tref / 2) & (t_fb < used[-1] + tref / 2))
+    in_step = counted == window
+    locked = in_step and bool(np.all(np.abs(errors) < tref / 8)) and abs(drift) < DRIFT_LIMIT
+    return {
+        "locked": 1 if locked else 0,
+        "spe_ps": abs(mean) * 1e12,
+        "spe_sign": 1 if mean >= 0 else -1,
+        "drift_ps_per_cycle": drift * 1e12,
+        "max_error_ps": float(np.max(np.abs(errors))) * 1e12,
+    }
+
+
+def measure_lock(path, vdd, tref=TREF, window=LOCK_WINDOW):
+    """lock_figures from a wrdata file of v(ref) and v(fb), in that order."""
+    time, columns, _ = read_wrdata(path)
+    if len(columns) < 2:
+        raise ValueError(f"{Path(path).name} needs v(ref) and v(fb)")
+    t_ref = rising_edges(time, columns[0], vdd / 2)
+    t_fb = rising_edges(time, columns[1], vdd / 2)
+    return lock_figures(t_ref, t_fb, tref, window, t_stop=time[-1])
+
+
+# FREQUENCY AND POWER
+
+def frequency(edges, start=None, stop=None):
+    """Mean frequency from the first to the last rising edge inside [start, stop]."""
+    edges = _check_edges(edges, "clock")
+    start = -math.inf if start is None else start
+    stop = math.inf if stop is None else stop
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 2:
+        raise ValueError("fewer than two edges to time a frequency")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def power(time, vdd, current, start, stop):
+    """Mean of -vdd * i(source) over [start, stop], weighted by time because steps vary."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    vdd = np.broadcast_to(np.asarray(vdd, dtype=float), time.shape)
+    _check_finite(time, vdd, current)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not increasing")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("power window lies outside the record")
+
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    drawn = -np.interp(grid, time, vdd) * np.interp(grid, time, current)
+    return float(np.trapezoid(drawn, grid) / (stop - start))
+
+
+# MODEL AGREEMENT
+
+def model_error_pct(model_errors, measured_errors, initial_error, settle=10):
+    """Worst cycle-by-cycle gap between two phase-error records, as a share of the initial error.
+
+    Both records start at the same REF edge. Each is taken from its own settled value, the mean
+    of its last settle cycles, so a static phase error in one loop alone is not counted.
+    """
+    model_errors = np.asarray(model_errors, dtype=float)
+    measured_errors = np.asarray(measured_errors, dtype=float)
+    _check_finite(model_errors, measured_errors)
+    if not (np.isfinite(initial_error) and initial_error != 0):
+        raise ValueError("initial error must be finite and not zero")
+    length = min(len(model_errors), len(measured_errors))
+    if length < 2 * settle:
+        raise ValueError(f"{length} common cycles, need at least {2 * settle}")
+    model_errors, measured_errors = model_errors[:length], measured_errors[:length]
+
+    model_errors = model_errors - np.mean(model_errors[-settle:])
+    measured_errors = measured_errors - np.mean(measured_errors[-settle:])
+    return float(np.max(np.abs(model_errors - measured_errors)) / abs(initial_error) * 100)

@@ -73,7 +73,7 @@ Every block is one subcircuit in `ip/NAME.sp`, and `ip/pll.sp` only connects the
 
 | Port | Direction | Meaning |
 |---|---|---|
-| up, upb, dn, dnb | in | from pfd; up sources Icp = 25 uA into vctrl, dn sinks it |
+| up, upb, dn, dnb | in | from pfd; up sources Icp = 12.5 uA into vctrl, dn sinks it |
 | vctrl | inout | the filter node |
 | icp | in | 10 uA bias, drawn out of the pump's PMOS diode |
 | trim0 to trim4 | in | DN current from 75% (0) to 125% (31) of nominal |
