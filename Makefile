@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/julep.toml
 
-.PHONY: setup test loop model vco devices dr5 plots signoff pending bringup budget wireload2x flow clean
+.PHONY: setup test loop model vco startup devices dr5 plots signoff pending bringup budget wireload2x flow clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -29,6 +29,9 @@ model: setup
 
 vco: setup
 	$(PY) benches/vco.py --corner $(CORNER) --dir build/vco/$(CORNER)
+
+startup: setup
+	$(PY) benches/startup.py --all --dir build/startup
 
 devices: setup
 	$(PY) tools/devices.py build/devices

@@ -53,7 +53,11 @@ def fixture(corner, code, *, up=(0, []), dn=(0, []), cal_rst=(1, []), cal_clk=(0
     lines.append(f"Vsup vdd 0 {vdd}\n")
 
     # The default chgtol stalls the step at the comparator decision, where nodes carry only cwire.
-    lines.append(".option method=trap maxord=1 chgtol=1e-16\n")
+    lines.append(".option method=trap chgtol=1e-16\n")
+
+    # The decision latch is bistable, and an operating point at its metastable middle makes the
+    # first steps regenerate so fast that the step collapses. Start it in one state.
+    lines.append(f".ic v(cmp_out)=0 v(xcp.qb)={vdd}\n")
 
     # BIAS AND TAP
     lines.append(f"Vbias_en s_bias_en 0 {vdd}\nRbias_en s_bias_en bias_en 1k\n")

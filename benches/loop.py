@@ -124,8 +124,8 @@ def choose_band(corner, target, folder):
     return best, measured
 
 
-def start_vctrl(corner, band, target, folder, tries=12):
-    """Bisection on the transistor oscillator for N·fref within START_TOLERANCE (secant steps, bracketed)."""
+def start_vctrl(corner, band, target, folder, tolerance=START_TOLERANCE, tries=12):
+    """Bisection on the transistor oscillator for N·fref within a tolerance (secant steps, bracketed)."""
     low, high = 0.35, 0.55
     f_low = oscillator(corner, band, low, folder)
     f_high = oscillator(corner, band, high, folder)
@@ -135,13 +135,13 @@ def start_vctrl(corner, band, target, folder, tries=12):
         guess = low + (target - f_low) * (high - low) / (f_high - f_low)
         guess = min(max(guess, low + 0.1 * (high - low)), high - 0.1 * (high - low)) if attempt % 3 == 2 else guess
         frequency = oscillator(corner, band, guess, folder, target)
-        if abs(frequency / target - 1) < START_TOLERANCE:
+        if abs(frequency / target - 1) < tolerance:
             return guess, frequency
         if frequency < target:
             low, f_low = guess, frequency
         else:
             high, f_high = guess, frequency
-    raise spicerun.SimulationError(f"no VCTRL within {START_TOLERANCE:.0e} of the target after {tries} runs")
+    raise spicerun.SimulationError(f"no VCTRL within {tolerance:.0e} of the target after {tries} runs")
 
 
 def kvco_at(corner, band, vctrl, folder, target_hz, step=5e-3):
@@ -152,30 +152,43 @@ def kvco_at(corner, band, vctrl, folder, target_hz, step=5e-3):
 
 # MODEL BENCH
 
+def lock_point(corner, n, folder, tolerance=START_TOLERANCE):
+    """Band, VCTRL and Kvco where the loop locks at N, found on the transistor oscillator."""
+    target = n * FREF
+    band, _ = choose_band(corner, target, folder)
+    vctrl, frequency = start_vctrl(corner, band, target, folder, tolerance)
+    return {"band": band, "vctrl": vctrl, "frequency": frequency, "kvco": kvco_at(corner, band, vctrl, folder, target)}
+
+
 def measure_blocks(corner, folder):
-    target = N_LOOP * FREF
-    band, by_band = choose_band(corner, target, folder)
-    vctrl, frequency = start_vctrl(corner, band, target, folder)
-    kvco = kvco_at(corner, band, vctrl, folder, target)
-    code = trim.search(corner, vctrl, folder / "trim")
-    up, down = cp_check.pump_currents(corner, vctrl, code, folder / "trim")
-    return {"band": band, "vctrl": vctrl, "frequency": frequency, "kvco": kvco,
-            "code": code, "icp": (up + down) / 2, "by_band": by_band}
+    """The N = 16 lock point, and the trim code and pump current found there on transistors."""
+    point = lock_point(corner, N_LOOP, folder)
+    code = trim.search(corner, point["vctrl"], folder / "trim")
+    up, down = cp_check.pump_currents(corner, point["vctrl"], code, folder / "trim")
+    return point | {"code": code, "icp": (up + down) / 2}
 
 
-def loop_parameters(corner, blocks, n):
+def loop_parameters(corner, icp, kvco, n):
     rscale = spicerun.corner_value(corner, "rscale")
     cscale = spicerun.corner_value(corner, "cscale")
-    # Kvco/f holds across N in one band, so Kvco scales with N·fref.
-    kvco = blocks["kvco"] * n / N_LOOP
-    return model.LoopParameters(icp=blocks["icp"], r=2.6e3 * rscale, c1=85e-12 * cscale, c2=1.4e-12 * cscale,
+    # The regulator pole is the plan's figure; the regulator bench has not measured it yet.
+    return model.LoopParameters(icp=icp, r=2.6e3 * rscale, c1=85e-12 * cscale, c2=1.4e-12 * cscale,
                                 kvco_hz_per_v=kvco, n=n, fref=FREF, f_reg_pole=150e6, t_delay=TREF / 2)
 
 
-def model_figures(corner, blocks):
-    summary = model.sweep({n: loop_parameters(corner, blocks, n) for n in N_ALL})
-    return {"bw_min_mhz": summary["bw_min"] / 1e6, "bw_max_mhz": summary["bw_max"] / 1e6,
-            "peaking_db": summary["peaking_max"]}
+def model_figures(corner, blocks, points):
+    """Bandwidth and peaking at each N with the Kvco of that N's own lock point."""
+    by_n = {n: loop_parameters(corner, blocks["icp"], points[n]["kvco"], n) for n in N_ALL}
+    summary = model.sweep(by_n)
+    figures = {"bw_min_mhz": summary["bw_min"] / 1e6, "bw_max_mhz": summary["bw_max"] / 1e6,
+               "peaking_db": summary["peaking_max"]}
+    for n in N_ALL:
+        figures[f"band_n{n}"] = points[n]["band"]
+        figures[f"vctrl_n{n}"] = points[n]["vctrl"]
+        figures[f"kvco_ghz_per_v_n{n}"] = points[n]["kvco"] / 1e9
+        figures[f"bw_mhz_n{n}"] = model.bandwidth_hz(by_n[n]) / 1e6
+        figures[f"peaking_db_n{n}"] = model.peaking_db(by_n[n])
+    return figures
 
 
 # LOOP BENCH
@@ -302,8 +315,13 @@ def main():
     print(f"kvco_ghz_per_v = {blocks['kvco'] / 1e9:.4f}")
     print(f"trim_code = {blocks['code']}")
     print(f"icp_ua = {blocks['icp'] * 1e6:.3f}")
-    for name, value in model_figures(options.corner, blocks).items():
-        print(f"{name} = {value:.4f}")
+
+    if options.part == "model":
+        # the other N need their lock points only to 0.5%, which moves Kvco by far less
+        points = {n: lock_point(options.corner, n, folder, 5e-3) for n in N_ALL if n != N_LOOP}
+        points[N_LOOP] = blocks
+        for name, value in model_figures(options.corner, blocks, points).items():
+            print(f"{name} = {value:.4f}")
 
     if options.part == "loop":
         result = run_loop(options.corner, blocks, folder)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -71,8 +72,27 @@ def compare(corner, vctrl, code, folder):
             + f"meas tran vrep find v(xcp.vrep) at={strobe:g}\n"
             + f"meas tran vnow find v(vctrl) at={strobe:g}\n"
             + "let swing_mv = (vrep - vnow) * 1000\nprint cmp swing_mv\n.endc\n.end\n")
-    result = spicerun.run(deck, folder, f"step_{code:02d}")
+    result = run_robust(deck, folder, f"step_{code:02d}")
     return decision(result.get("cmp"), vdd), result.get("swing_mv")
+
+
+# A decision near balance regenerates slowly and then very fast, and the trapezoidal step can
+# collapse there. The same deck is then rerun with backward Euler and a finer step, then gear.
+FALLBACKS = [("method=trap", "5p"), ("method=trap maxord=1", "1p"), ("method=gear", "0.5p")]
+
+
+def run_robust(deck, folder, name):
+    failure = None
+    for method, step in FALLBACKS:
+        trial = deck.replace(".option method=trap ", f".option {method} ")
+        trial = re.sub(r"(?m)^(tran \S+ \S+ 0 )\S+$", rf"\g<1>{step}", trial)
+        try:
+            return spicerun.run(trial, folder, name)
+        except spicerun.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            failure = error
+    raise failure
 
 
 def search(corner, vctrl, folder):

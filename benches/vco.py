@@ -221,7 +221,7 @@ def main():
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "vctrl_v", "f_ghz", "vreg_v"])
+        writer.writerow(["band", "vctrl", "ghz", "vreg"])
         for (band_row, vctrl), value in sorted(table.items()):
             writer.writerow([band_row, vctrl, f"{value:.5f}", f"{supply[(band_row, vctrl)]:.5f}"])
 

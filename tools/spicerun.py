@@ -98,12 +98,12 @@ def run(deck, folder, name="run"):
 
 def check(text, returncode=0, where="ngspice"):
     """Raise SimulationError when a log shows an abort, an error or a failed measure."""
-    if returncode != 0:
-        raise SimulationError(f"{where}: ngspice exited {returncode}")
     for pattern in FATAL:
         found = re.search(pattern, text, re.I | re.M)
         if found:
             raise SimulationError(f"{where}: {found.group(0).strip()}")
+    if returncode != 0:
+        raise SimulationError(f"{where}: ngspice exited {returncode}")
     if "Doing analysis at TEMP" not in text and "Initial Transient Solution" not in text:
         raise SimulationError(f"{where}: no analysis ran")
 

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import kitcell  # noqa: E402
+import phase  # noqa: E402
+import spicerun  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+BANDS = (0, 15)
+N_DIV = 16
+NSEL = {"nsel0": 1, "nsel1": 1}
+VMID = 0.45
+INVERTER = "INVx1_ASAP7_75t_L"
+
+# POWER-UP TIMING
+RAMP = 1e-9
+RST_RELEASE = 6e-9
+STOP = 20e-9
+EDGE = 20e-12
+DRIVE_OHMS = 1000
+
+# A 2.5 ps cap has collapsed to "timestep too small" at ff on a divider edge
+MAX_STEP = 1.25e-12
+
+# START CRITERION
+STABLE_EDGES = 8
+PERIOD_TOLERANCE = 0.05
+FINAL_PERIODS = 8
+
+
+# MEASUREMENT
+
+def periods_settled(edges, release, count=STABLE_EDGES, tolerance=PERIOD_TOLERANCE, final=FINAL_PERIODS):
+    """Time from release until count rising edges in a row each close a period within tolerance of the final one.
+
+    The final period is the mean of the last final periods of the record. Returns None when the
+    record never settles that way, and raises on input that can't be timed.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a finite list of times")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges are not increasing")
+    if not np.isfinite(release):
+        raise ValueError("release time must be finite")
+    if count < 1 or final < 1:
+        raise ValueError("count and final must be positive")
+
+    edges = edges[edges > release]
+    if len(edges) < max(count, final) + 1:
+        return None
+    periods = np.diff(edges)
+    target = float(np.mean(periods[-final:]))
+    good = np.abs(periods / target - 1) <= tolerance
+
+    # periods[k] closes at edges[k + 1]
+    run = 0
+    for k, inside in enumerate(good):
+        run = run + 1 if inside else 0
+        if run == count:
+            return float(edges[k + 1] - release)
+    return None
+
+
+def period_drift(edges, span=5e-9):
+    """Slope of the clock period over the last span of the record, in percent of the last period per ns."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be increasing finite times")
+    late = edges[edges >= edges[-1] - span] if len(edges) else edges
+    if len(late) < 4:
+        raise ValueError("fewer than four edges to fit a drift")
+    periods = np.diff(late)
+    slope = np.polyfit(late[1:], periods, 1)[0]
+    return float(slope / periods[-1] * 100 * 1e-9)
+
+
+def running(edges, start, stop, count=STABLE_EDGES, gap=2e-9):
+    """True when at least count rising edges fall in [start, stop] and the last is within gap of stop."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a finite list of times")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    return len(inside) >= count and stop - inside[-1] <= gap
+
+
+def toggles(rising, falling, release):
+    """True when fb both rises and falls after the release, whichever comes first."""
+    counts = []
+    for edges in (rising, falling):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+            raise ValueError("edges must be a finite list of times")
+        counts.append(np.count_nonzero(edges > release))
+    return min(counts) >= 1
+
+
+# DECK
+
+def drive(name, level, vdd, release=None):
+    """A control pin from a PWL source through 1 kOhm, rising with the supply and optionally falling at release."""
+    points = [(0.0, 0.0), (RAMP, level * vdd)]
+    if release is not None:
+        points += [(release, level * vdd), (release + EDGE, 0.0)]
+    pwl = " ".join(f"{t:.4e} {v:g}" for t, v in points)
+    return f"V{name} drv_{name} 0 PWL({pwl})\nR{name} drv_{name} {name} {DRIVE_OHMS}\n"
+
+
+def deck(corner, band, hold, probe):
+    vdd = spicerun.corner_value(corner, "vdd")
+    bits = {"bias_en": 1, "reg_en": 1, "tsel0": 0, "tsel1": 0} | NSEL
+    bits |= {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    pins = "".join(drive(name, level, vdd) for name, level in bits.items())
+    pins += drive("rst", 1, vdd, RST_RELEASE) if hold else drive("rst", 0, vdd)
+    loads = "".join(f"Xld_{out} 0 vser {out} ld_{out} {INVERTER}\nCld_{out} {out} 0 9f\nCly_{out} ld_{out} 0 1f\n"
+                    for out in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
+    ramp = f"PWL(0 0 {RAMP:.3e} {vdd})"
+    return f"""julep-clock start-up {corner} band {band} {'with' if hold else 'without'} rst
+{spicerun.header(corner)}
+{spicerun.netlist(["bias", "reg", "ring", "buf", "div"])}
+.include {INVERTER}.sp
+
+* SUPPLIES
+Vdd vdd 0 {ramp}
+Vser vser 0 {ramp}
+
+* CONTROL PINS
+{pins}
+* BLOCKS
+Xbias vdd 0 bias_en tsel0 tsel1 icp ireg vtap bias
+Xreg vdd 0 vctrl vreg reg_en ireg reg
+Xring vreg 0 rst band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 ring
+Xbuf vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ck_i ck_q ck_ib ck_qb ck_div buf
+Xdiv vdd 0 ck_div nsel0 nsel1 fb div
+
+* CONTROL VOLTAGE
+* C1 of the filter is replaced by a held source, so VCTRL sits at vmid behind the filter
+* resistor and C2 as it would with the preset done.
+Vctrl vhold 0 {VMID}
+Rlf vhold vctrl {{2.6k*rscale}}
+Clf vctrl 0 {{1.4p*cscale}}
+
+* BIAS LOADS
+Nicp icp icp vdd vdd pmos_lvt l=42n nfin=4
+Cvtap vtap 0 1f
+
+* NEXT STAGES
+{loads}Xfb 0 vdd fb fb_load {INVERTER}
+Cfb fb_load 0 1f
+
+.ic v(vctrl)={VMID}
+.options method=trap chgtol=1e-16
+.control
+tran {MAX_STEP:.4e} {STOP:.4e} 0 {MAX_STEP:.4e} uic
+wrdata {probe} v(ck_div) v(fb) v(vreg) v(p0) v(p4) v(xdiv.ck2)
+quit
+.endc
+.end
+"""
+
+
+# CASES
+
+def run_case(corner, band, hold, folder):
+    """Start time or None, fb toggled, ck_div still running, final frequency and drift (None without edges)."""
+    name = f"b{band}_{'rst' if hold else 'free'}"
+    probe = f"{name}.dat"
+    spicerun.run(deck(corner, band, hold, probe), folder, name)
+    time, columns, _ = phase.read_wrdata(folder / probe)
+    if len(columns) < 2:
+        raise spicerun.SimulationError(f"{probe} lacks ck_div or fb")
+    vdd = spicerun.corner_value(corner, "vdd")
+    ck_edges = phase.rising_edges(time, columns[0], vdd / 2)
+    fb_edges = phase.rising_edges(time, columns[1], vdd / 2)
+    fb_falls = phase.rising_edges(time, vdd - columns[1], vdd / 2)
+    start = periods_settled(ck_edges, RST_RELEASE)
+    final = drift = None
+    late = ck_edges[ck_edges > RST_RELEASE]
+    if len(late) > FINAL_PERIODS:
+        final = 1 / float(np.mean(np.diff(late)[-FINAL_PERIODS:]))
+        drift = period_drift(late)
+    alive = running(ck_edges, RST_RELEASE, float(time[-1]))
+    return start, toggles(fb_edges, fb_falls, RST_RELEASE), alive, final, drift
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_corner(corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
+    began = cpu_seconds()
+    started = True
+    for band in BANDS:
+        try:
+            start, fb_ok, _, final, drift = run_case(corner, band, True, folder)
+        except (spicerun.SimulationError, ValueError) as error:
+            print(f"{corner} band {band}: {error}", file=sys.stderr)
+            start, fb_ok, final, drift = None, False, None, None
+        if start is None or not fb_ok:
+            started = False
+            print(f"{corner} band {band}: ring did not start or fb did not toggle", file=sys.stderr)
+        else:
+            print(f"start_ns_b{band} = {start * 1e9:.3f}")
+        if final is not None:
+            print(f"f_end_ghz_b{band} = {final / 1e9:.4f}")
+            print(f"drift_pct_per_ns_b{band} = {drift:.3f}")
+
+        # latch margin only, not a pass condition; band 0 still drifts at the end of the run, so
+        # a running ring counts here even where the start criterion is not met
+        try:
+            _, _, free_alive, _, _ = run_case(corner, band, False, folder)
+            print(f"starts_without_rst_b{band} = {int(free_alive)}")
+        except (spicerun.SimulationError, ValueError) as error:
+            print(f"{corner} band {band} without rst: {error}", file=sys.stderr)
+    print(f"cpu_s = {cpu_seconds() - began:.1f}")
+    return started
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Cold start of the oscillator path with and without ring reset.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=CORNERS)
+    parser.add_argument("--all", action="store_true", help="tt, ss and ff one after another")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    options = parser.parse_args()
+
+    corners = CORNERS if options.all else (options.corner,)
+    base = Path(options.dir or ROOT / "build" / "startup").resolve()
+    passed = True
+    for corner in corners:
+        folder = base / corner if options.all or options.dir is None else base
+        print(f"== {corner}")
+        passed = run_corner(corner, folder) and passed
+    # a ring that does not start is a figure for the row to judge; a failed simulation raises
+    print(f"startup_ok = {int(passed)}")
+
+
+if __name__ == "__main__":
+    main()

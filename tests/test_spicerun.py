@@ -1,0 +1,58 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools import spicerun  # noqa: E402
+
+GOOD = "Doing analysis at TEMP = 25.000000\nfmax_ghz = 4.125\nlocked = 1\nspe_ps = -3.5e+00\n"
+
+
+def test_figures_parse_names_and_signs():
+    assert spicerun.figures(GOOD) == {"fmax_ghz": 4.125, "locked": 1.0, "spe_ps": -3.5}
+
+
+def test_last_value_of_a_name_wins():
+    assert spicerun.figures("x = 1\nx = 2\n")["x"] == 2.0
+
+
+def test_clean_log_passes():
+    spicerun.check(GOOD, 0)
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 2.1e-08, timestep = 3.1e-24: trouble with node \"ref\"",
+    "tran simulation(s) aborted",
+    "Error: measure  cmp  find(AT) : out of interval",
+    " meas tran cmp find v(cmp_out) at=9.5e-09 failed!",
+])
+def test_abort_or_failed_measure_fails_even_with_exit_zero(line):
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.check(GOOD + line + "\n", 0)
+
+
+def test_timestep_message_survives_a_nonzero_exit():
+    with pytest.raises(spicerun.SimulationError, match="(?i)timestep too small"):
+        spicerun.check(GOOD + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 1)
+
+
+def test_nonzero_exit_fails():
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.check(GOOD, 1)
+
+
+def test_log_without_analysis_fails():
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.check("fmax_ghz = 4.1\n", 0)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.header("nokit")
+
+
+def test_header_carries_the_corner():
+    text = spicerun.header("ss")
+    assert "7nm_SS.pm" in text and ".temp 105" in text and ".param vdd=0.665" in text
+    assert ".param rscale=1.2" in text

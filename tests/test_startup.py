@@ -1,0 +1,108 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("startup", ROOT / "benches" / "startup.py")
+startup = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(startup)
+
+RELEASE = 6e-9
+PERIOD = 300e-12
+
+
+def clock(periods, first=RELEASE + 100e-12):
+    return first + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+# SETTLING TIME
+
+def test_steady_clock_settles_at_its_eighth_edge():
+    edges = clock([PERIOD] * 30)
+    start = startup.periods_settled(edges, RELEASE)
+    assert start == pytest.approx(100e-12 + 8 * PERIOD, abs=1e-15)
+
+
+def test_slow_first_periods_are_skipped():
+    # five periods at twice the final one, then steady
+    edges = clock([2 * PERIOD] * 5 + [PERIOD] * 30)
+    start = startup.periods_settled(edges, RELEASE)
+    assert start == pytest.approx(100e-12 + 10 * PERIOD + 8 * PERIOD, abs=1e-15)
+
+
+def test_period_just_outside_tolerance_breaks_the_run():
+    periods = [PERIOD] * 4 + [1.06 * PERIOD] + [PERIOD] * 30
+    start = startup.periods_settled(clock(periods), RELEASE)
+    assert start == pytest.approx(100e-12 + 4 * PERIOD + 1.06 * PERIOD + 8 * PERIOD, abs=1e-15)
+
+
+def test_edges_before_release_are_ignored():
+    edges = clock([PERIOD] * 30, first=RELEASE - 10 * PERIOD + 50e-12)
+    start = startup.periods_settled(edges, RELEASE)
+    first_after = edges[edges > RELEASE][0]
+    assert start == pytest.approx(first_after - RELEASE + 8 * PERIOD, abs=1e-15)
+
+
+def test_too_few_edges_is_no_start():
+    assert startup.periods_settled(clock([PERIOD] * 5), RELEASE) is None
+    assert startup.periods_settled([], RELEASE) is None
+
+
+def test_a_clock_that_keeps_drifting_never_settles():
+    periods = PERIOD * 1.1 ** np.arange(20)
+    assert startup.periods_settled(clock(periods), RELEASE) is None
+
+
+@pytest.mark.parametrize("edges", [[1e-9, float("nan"), 2e-9], [3e-9, 2e-9, 4e-9], [[1e-9, 2e-9]]])
+def test_garbled_edges_fail(edges):
+    with pytest.raises(ValueError):
+        startup.periods_settled(edges, RELEASE)
+
+
+# DIVIDER OUTPUT
+
+def test_fb_toggle_needs_a_rise_and_a_fall_after_release():
+    assert startup.toggles([7e-9], [12e-9], RELEASE)
+    assert startup.toggles([12e-9], [7e-9], RELEASE)
+    assert not startup.toggles([7e-9, 11e-9], [5e-9], RELEASE)
+    assert not startup.toggles([5e-9], [7e-9, 11e-9], RELEASE)
+    assert not startup.toggles([], [], RELEASE)
+    with pytest.raises(ValueError):
+        startup.toggles([7e-9, float("inf")], [8e-9], RELEASE)
+
+
+# DECK
+
+def test_deck_holds_rst_until_release_only_when_asked():
+    held = startup.deck("tt", 15, True, "wave.dat")
+    free = startup.deck("tt", 15, False, "wave.dat")
+    assert "6.0000e-09 0.7 6.0200e-09 0" in held
+    assert "Vrst drv_rst 0 PWL(0.0000e+00 0 1.0000e-09 0)" in free
+    assert ".ic v(vctrl)=0.45" in held and "uic" in held
+
+
+# DRIFT
+
+def test_drift_of_a_slowing_clock_is_positive_and_sized():
+    # each period 0.3 ps longer than the last, so 1 ps per ns against a last period near 312 ps
+    periods = PERIOD + 0.3e-12 * np.arange(40)
+    drift = startup.period_drift(clock(periods), span=5e-9)
+    assert drift == pytest.approx(0.32, rel=0.05)
+    assert startup.period_drift(clock(periods[::-1]), span=5e-9) < 0
+
+
+def test_drift_needs_edges():
+    with pytest.raises(ValueError):
+        startup.period_drift(clock([PERIOD] * 2))
+
+
+# RUNNING CLOCK
+
+def test_running_needs_enough_edges_up_to_the_end():
+    edges = clock([PERIOD] * 30)
+    assert startup.running(edges, RELEASE, edges[-1] + 100e-12)
+    assert not startup.running(edges, RELEASE, edges[-1] + 3e-9)
+    assert not startup.running(edges[:7], RELEASE, edges[6] + 100e-12)
+    assert not startup.running([], RELEASE, 20e-9)

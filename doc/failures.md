@@ -1,0 +1,137 @@
+# Design failures
+
+Each note gives what failed, the cause and the fix. Figures come from schematic runs at the corner named.
+
+## Loop integration
+
+- **Kvco twice the plan.** The vco bench measured 16.5 to 24 GHz/V at vmid (schematic, vco runs at tt, ss and ff), against the 10 GHz/V that the plan sized the filter for. With Icp = 25 uA the model put the loop at 28 MHz at tt and ff, over the 25 MHz limit. We halved the pump to 12.5 uA by doubling its bias diode to 200 fins, which keeps the 250-fin sources and gives 9 to 12 MHz in the model at every corner. R, C1 and C2 are unchanged.
+- **Step collapse in long runs.** Long transients of blocks together stopped with "timestep too small" and a time step near 1e-23 s, each time naming an unrelated node (the first node of the deck, since the solution had gone to NaN). Three causes were found. A bistable latch started from its metastable operating point regenerates faster than the step can follow, so the pump benches now start the decision latch in a set state. A deck that starts every node at 0 V while the supply is already at VDD gives the same kind of violent first steps, so the loop deck now ramps VDD from 0 V over 1 ns with every control bit rising with it, and the ring held by rst until 4 ns. With those two fixed, the whole loop at ff still collapsed at 22 ns on a divider edge with a 2.5 ps step cap (a TSPC node at -95 mV carrying only its wire load), and ran with 1.25 ps, which the loop deck now uses. Backward Euler and gear also avoided the collapse but took 1.5 to 2.5 times the CPU time.
+- **Stack nodes in the buffer.** The restorer stack nodes s0 to s7 carried only the 0.15 fF wire load, and a 3 ps step put NaN into the device state there. The kit models carry no junction capacitance, so each such node now carries an estimate of its shared diffusion, 1 fF for 24 fins.
+- **Band capacitor terminals start far from their level.** The switch terminals of the band capacitors are held at VREG through 200 kOhm, with time constants of 4 to 35 ns. Started from 0 V they dragged the free-running frequency by 0.35% over the first 50 ns (tt, band 12). The loop deck now starts them at VCTRL, which is their DC level.
+- **Pump benches on an ideal bias.** The first pump and trim benches drew the 10 uA from an ideal sink. They now use the bias block, which gives 12 uA at ff, so the measured Icp follows the corner.
+- **CPU time of the transistor loop (DR-10).** A 10 ns run of the whole deck took 66 s of CPU at tt with a 2.5 ps step cap (5022 time points, 3.5 Newton iterations a point, 4.5 ms of device evaluation an iteration, about 330 BSIM-CMG devices). At the 1.25 ps cap that the loop needs, 24 ns at ff took 244 s with other runs sharing the machine. The full run of about 290 ns therefore takes more than 20 minutes a corner, so the two-run form of the specification is needed in CI; it is not built yet.
+
+## Ring, regulator and vco bench
+
+
+### Regulator mirror too weak at ss
+
+With an 84n PMOS mirror of 32 fins the OTA mirror diode sat at 0.23 V at ss and 105 C with VCTRL at 0.55 V. The vreg-side input device fell into triode and VREG rose 75 mV above VCTRL. The cause was the mirror's Vsg at 90 uA in a slow, hot PMOS. We moved the mirror to 42n and 96 fins, which puts the diode near the pass gate voltage and brings the error under 6 mV at ss.
+
+### Regulator systematic offset from gain
+
+The first cut (tail 200 uA, 42n pair and mirror) tracked VCTRL within 15 mV at tt and had 31 dB of DC PSRR. The OTA gain was too low for the pass device's load gain. The pair was made 84n long and 64 fins wide, which gave 52 dB at tt and 42 dB at ss with a resistive load.
+
+### Transient steps above 3 ps fail in the vco deck
+
+With the buffer on the ring, any maximum step of 4 ps or more ended in "timestep too small" a few hundred picoseconds into the run, and the step collapsed to 1e-23 s. The node named in the message was an arbitrary control input. A node value went to NaN after a large step across a ring edge, and every retry failed from there. The same ring without the buffer ran at 10 ps steps. The bench now caps the step at 2.5 ps.
+
+The ff start-up run still failed this way at 2.5 ps, 0.4 ns after rst fell. It passed with the buffer removed, with 1 fF on the eight restorer midpoints (s0 to s7) of the buffer, and with a 1.25 ps cap. Those midpoints carry only {cwire}, so we take them as the source. The bench repeats a collapsed run with half the step cap, at most twice.
+
+### Regulator tail in triode at VCTRL 0.35 V
+
+With 64 input fins the tail node sat at 52 mV at VCTRL 0.35 V (tt), the tail carried 109 uA of its 200 uA, and VREG took more than 2.5 ns to settle after the ring started. The 80-fin enable switch in the tail also took part of the headroom. We doubled the pair to 128 fins and widened the switch to 320 fins, which raised the tail to 70 mV and its current to 140 uA, and VREG then settled within about 2 ns.
+
+### Operating point with rst held
+
+With rst high the operating point has p0 forced against its own inverter, and at VCTRL 0.45 V and above it failed (gmin and source stepping both, NaN on every node). The bench now starts each run from initial conditions on the eight phases and VREG, with rst low. The rst path is checked by a separate start-up run with VREG ramped from zero.
+
+### VREG not settled in short vco runs
+
+At ss the fast bands at VCTRL 0.35 V read VREG up to 16 mV above VCTRL, and band 15 read 3.63 GHz where a settled run gives 3.45 GHz. The operating point is solved with the ring frozen, which draws far more current than the running ring, so the pass gate started too low and VREG overshot for about 2 ns. The bench now starts the pass gate from the value that the previous band settled to, and the same points then read VREG within 3 mV of VCTRL.
+
+## Buffers
+
+
+- The first restorer (input NMOS, starving PMOS and cross PMOS all 16 fins, first inverter 8/12 fins) did not flip at ff, 0 C, VDD 0.735 V with VREG = 0.35 V once the bench phases had ring-like 50 ps edges. The restorer node only fell to 0.48 V in a half period, so ck_div stopped. With 15 ps phase edges it had passed, which hid the problem. The cause is contention: the input NMOS gives 7.4 uA/fin at 0.35 V while the starving PMOS still conducts with 0.385 V of gate drive. We went to 24 input fins, 8 starving fins and an 8/8 first inverter, which flips in 90 ps at that point (buf_dr5, ff).
+- Lengthening the starving PMOS to 42 nm at 16 fins, to keep 16 fins for matching, made the flip slower (146 ps at the ff point) because of the added gate and drain load, so the starving PMOS stays at 8 fins and 21 nm.
+- The bench's operating point failed with singular-matrix warnings whenever all phases started low, and also with the restorers started in the running state. Newton needed gmin and source stepping to settle the latches, and spicerun treats the warning as fatal. The bench now starts the transient with uic from initial conditions that match the phases at time zero.
+- The flip needs about 0.33 V of VREG at ff with 50 ps phase edges. At VREG = 0.30 V ck_div stops (buf_dr5 drivers at ff, scratch run), so the margin below the window edge is about 30 mV.
+
+## Divider
+
+
+- The first bench run at tt stopped in the operating point with "gmin stepping failed" and only source stepping converged. The TSPC nodes are dynamic and have no well-defined DC solution. The bench now starts the transient with `uic` from a set counter state, which also gives the power-up test its starting state. The closed-loop deck will meet the same operating point and should start with `uic` or with initial conditions on the divider.
+- A four-flop counter built only from the inverting 9-transistor TSPC flops has no working feedback gate. A CMOS gate is negative-unate in its inputs, and with four inverting flops in the loop the Johnson feedback needs a positive term, so no gate of the flop outputs gives a self-starting count of 5 to 8. Two static inverters (on q1 and on q3b) were added, which supply the literals the gate needs.
+- A Vaucher chain of 2/3 cells was dropped before any netlist was written. Dividing by 8 needs three cells, and each cell costs about 25 transistors, so the divider would have been about 90 devices against a target of 50. The shift counter with one gated flop reaches 5 to 8 with 65 devices.
+- At ff the first bench run aborted near 1 ns with "Timestep too small" (blamed on nsel0, then on the ck driver) while the flops switched together. With a 4 ps step ceiling (50 steps of a 5 GHz cycle) the trapezoidal step collapsed, and with 2 ps it ran. The bench now caps the step at a hundredth of the ck period. The select inputs are also driven by kit inverters now, in place of 1 kOhm resistors.
+- At ff the same runs then wrote repeated time stamps at the source breakpoints, because ngspice prints sub-attosecond steps with ten digits, and the edge finder refused them as time running backwards. It now keeps the last sample of each repeated time and still refuses time that decreases.
+
+## Phase-frequency detector
+
+
+- The first cut reset the latches from a NAND of the loaded up and dn outputs, followed by an inverter. The reset loop then held five stages, one of them the 1.5 fF output, and the overlap was 36 ps at tt, far above the 20 to 25 ps wanted at ss. The reset is now taken from the light internal nodes ua and da, and rstb acts on the output latch directly, so the loop is three stages.
+- With upb made by an inverter after up, the two outputs crossed at 79% of VDD on the rising edge and 21% on the falling edge, because upb trailed up by a whole stage. Both outputs are now two stages from the latch node, up through a transmission gate and an inverter, upb through two inverters.
+- A NOR of upn and dnn as the reset gate shortened the loop but made the lagging pulse 5 to 7 ps shorter than the pulses at zero offset. The two series PMOS of the NOR turn on slowly when both inputs fall together, so the reset came later at zero offset than at any other, and the gain between -10 and +10 ps rose to 1.8. The NOR was replaced by a NAND of ua and da, whose series NMOS show the effect far less.
+- The first sizing of the internal inverter ua (one fin) left it driving the upb driver, the reset NAND and the latch feedback, and it took 17 ps to rise at tt. It now has three NMOS and four PMOS fins.
+- The gain near zero offset is still above one (about 1.4 between -10 and +10 ps at tt, 1.0 from +10 to +50 ps). The leading output falls 1 to 3 ps later than the lagging one, because its internal nodes have settled further toward the rails when the reset arrives. A wider transmission gate moved the inner gain only from 1.39 to 1.29 and lengthened the overlap by 2.4 ps, so it was not kept.
+- With one-fin to three-fin output drivers and a 16.5 ps overlap at tt, the lagging and zero-offset pulses peaked at only 0.51 to 0.57 V at tt. The widths at mid-rail looked fine, but the pump switches would not have turned fully on. The drivers were widened to four and six fins and the reset NAND slowed back to three-fin NMOS, which gives full swing (95% of VDD) at tt with a 22 ps overlap. The bench now prints the lowest pulse peak.
+- Full swing and the overlap limit at ss still conflict. At ss the overlap is 28.7 ps (above 25 ps) while the lowest peak is only 91% of VDD. A stronger driver set (five and seven fins with four-fin reset NMOS) missed full swing at ss as well.
+
+## Charge pump
+
+
+### DN current 17% high at mid code
+
+The first cut gave Idn = 29.5 uA at code 16 against Iup = 25.1 uA (tt, 0.45 V, operating point). The DAC branches and the DN sinks sit at a larger drain voltage than the diodes they mirror, so every copy came out high. We widened the NMOS diode from 124 to 145 fins, which put code 16 at 25.1 uA and left the span at 75% to 123% of nominal.
+
+### Dump node pulled off VCTRL by the replica
+
+In the first cut the replica sat on vrep and was precharged through a switch to the dump node. Its mismatch current (up to 12 uA with the main pump at an untrimmed code) flowed through the buffer, whose closed-loop output resistance is about 1/gm, and the dump node sat 30 to 40 mV from VCTRL. That is close to one LSB on vrep. The replica is now steered to the dump node while cal_rst is high and vrep is precharged to VCTRL itself by an idle switch. The buffer tail was also raised to 40 uA.
+
+### Step stalls at the comparator decision
+
+The trim transient stopped with "Timestep too small" at the cal_clk edge, reported on node icp, with method trap and the default tolerances. Raising the tail of the bias diode node did not help. `.option chgtol=1e-16` clears it, because the comparator and latch nodes carry only cwire. The benches set it, and the loop deck will need it too.
+
+### Search lands one LSB low
+
+The MSB-first search keeps the last code at which DN is too weak, so the main pump was left with a residual between 0 and +1 LSB (1.5% at code 15, tt, 0.45 V). The replica sink is now 248 fins against 250 in the main sink, half an LSB weaker, so the search stops at the code nearest the balance.
+
+### Preset cannot settle the filter in 256 ns
+
+With preset high the buffer holds VCTRL, but C1 charges through R with RC = 221 ns at tt and 318 ns at ss, so C1 needs about 1 us to come within 5 mV of vtap whatever drives VCTRL. The five-transistor buffer also has a closed-loop output resistance of about 500 ohms at the preset current, so VCTRL itself stays about 30 mV below a 0.55 V tap at 300 ns (tt). Sensing VCTRL after the preset switch, in place of the dump node, removed the switch drop from the error. A two-stage preset driver is still needed to hold VCTRL within 5 mV, and the release of preset must wait for C1.
+
+### Comparator reads near-balance codes low
+
+Near the balance the comparator returned low with vrep 4 to 6 mV above VCTRL at the strobe (tt and ff, 0.45 V). The input device kicks vrep (about 50 fF) much harder than VCTRL (86 pF), so the comparator carries a systematic offset of a few mV against vrep, about a third of an LSB. At tt and 0.45 V the search stopped at code 15 (residual 1.48%) where code 16 gives -0.04%. This is not fixed yet. A larger vrep swing per LSB or a matched kickback load on the VCTRL input would reduce it.
+
+The same near-balance decisions also stalled the step ("Timestep too small") with a 20 ps maximum step. The trim deck now uses a 5 ps maximum step.
+
+### UP current falls at the top of the window at ss
+
+At ss and 0.55 V, Iup is 22.1 uA, 11.5% below nominal, because the UP source has only about 0.1 V across it. The DN span still covers it (code 0 gives 19.1 uA), so the trim absorbs it, but the pump gain drops there. This is not fixed.
+
+## Bias
+
+
+- The bias testbench aborted at the re-enable edge with a time step of 1e-22 s, reported on the kit inverter that drives bias_en. It happened with trap and with gear whenever the step cap was 100 ps, and the whole run goes through at 50 ps or below. With a 0.05 ps cap the same edge starts the core smoothly within 1 ns, so we read it as a step-control failure rather than a circuit fault. The testbench now caps the step at 20 ps.
+- With trap the zero-volt ammeters rang by several microamps once the block was off. The off currents then read -22 nA on icp and -1.7 uA of supply, while an operating point of the same state gave 0.18 nA and 2.4 nA. The testbench now runs gear, which gives the operating-point values.
+- With the core and mirror devices at 42n, ireg leaked 9.5 nA into the regulator diode at ss (105 C) with bias_en low, from the 8-fin PMOS mirror at zero Vsg. Moving the core and both output mirrors to 84n brought it to 4.9 nA and also matched icp to ireg within 2%. R1 was raised from 6.5 kOhm to 7.3 kOhm to keep 10 uA at tt.
+- The first window-average routine interpolated across a repeated time point, so a step gave 1.5 where the mean is 1.0. It now uses the stored samples inside the window. A unit test with a vertical step covers it.
+
+## Loop model and phase measurement
+
+
+- The second-order check of `bandwidth_hz` missed the closed-form −3 dB frequency by 0.2%. The code searched for exactly −3.000 dB while the formula is the half-power point (−3.010 dB), which at this slope moves the answer by 0.2%. The search now uses 10·log10(0.5).
+- scipy's `pade` warned of an ill-conditioned matrix and failed when given the Taylor series of e^(−sTd) with Td in seconds, because the coefficients span 70 decades. The test now writes the fourth-order Padé coefficients in closed form.
+- With the delay line of the time-domain model removed, every model test still passed, so a loop without its sampling delay would have gone unnoticed. We added a comparison of the phase-step response against 1/(1+G) with a Padé delay at 0, 2 and 6 ns, and a check that VCTRL stays put until the delay has passed.
+- Doubling the 0.5 ps per cycle drift limit of `lock_figures` passed every test, because the drifting cases used 1 ps per cycle. The drift cases now include ±0.6 ps per cycle, which must read as not locked.
+- Pairing each REF edge with its nearest FB edge hides an extra FB edge (a glitch at mid-cycle pairs with nothing). `lock_figures` therefore also counts the FB edges inside the window, and any count other than one per reference cycle reads as not locked.
+
+## Start-up bench
+
+### Band 0 still drifting at the end of the run
+
+The first tt run reported start_ns_b0 = 7.37 while the ring gave its first full edge 81 ps after rst fell. The ck_div period grew from 510 ps to 650 ps over the 14 ns after release and was still growing by 0.3% a ns at 20 ns. The switch terminals of the band capacitors start at 0 V and charge to VREG through 200 kOhm, so each switched capacitor engages over tens of ns (200 kOhm times 176 fF is 35 ns at tt, 51 ns at ss). The start criterion compares each period with the last ones of the record, so in band 0 it measures this drift and not the ring's own start. We kept the criterion and the cold start as they are, because the drift is real, and the bench now prints the end frequency and the drift beside each start time. The controller enables the regulator for 64 reference cycles before the band search, which covers several of these time constants.
+
+### fb counted with rising edges only
+
+At ss, band 0 runs near 1.1 GHz at the end of the run, so fb has a period near 15 ns and gave one rising edge in the 14 ns after release. The first bench version asked for two rising fb edges and reported a failure although fb had toggled. The check now asks for one rising and one falling fb edge after release.
+
+### Free-running case judged by the start criterion
+
+The first version reported starts_without_rst_b0 = 0 at tt, but the waveform shows the ring running from 4.4 ns with rst held low. The drifting band 0 period never met the start criterion. The case without rst is now judged by ck_div still toggling at the end of the run (8 rising edges after 6 ns, the last within 2 ns of the end).
+
+### fb toggles while ck_div is static
+
+During power-up the divider output toggles with no clock. At tt in band 0 fb rose every 0.43 ns from 1.0 ns to 5.7 ns while ck_div sat at 0.70 V, and at ss fb rose four times between 1.1 ns and 2.6 ns while the divide-by-2 output ck2 rose only once. We did not trace the cause inside the divider. The bench counts fb edges only after rst falls, and the controller must not count fb before the ring runs.
