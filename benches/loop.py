@@ -26,6 +26,9 @@ N_LOOP = 16
 N_ALL = (10, 12, 14, 16)
 VMID = 0.45
 START_TOLERANCE = 2e-4
+SETTLE_PRECISE = 10e-9
+PRECISE_PERIODS = 8
+KVCO_STEP = 5e-3
 PHASE_STEP = 40e-12
 SETTLE_REF_CYCLES = 64  # after the pump is enabled; the behavioural loop settles a 40 ps step in about 20, and the last 40 are the lock window
 EDGE = 20e-12
@@ -97,10 +100,19 @@ def supplies(vdd):
     return f"Vdd vdd 0 {ramp}\nVdrv vdrv 0 {ramp}\nVser vser 0 {ramp}\n"
 
 
-def oscillator(corner, band, vctrl, folder, guess=None):
-    """Frequency in Hz of the regulated ring with its buffers, from the vco bench's own run."""
+def oscillator(corner, band, vctrl, folder, guess=None, gate=None, settle=None):
+    """Frequency in Hz of the regulated ring with its buffers, and the pass gate it ended at.
+
+    A run started from the ring's snapshot leaves the regulator off its level, and it takes about
+    10 ns to settle within 0.02% (ss, band 13). Precise points therefore start from the pass gate
+    of a previous run and settle for SETTLE_PRECISE; the band search takes the vco bench's short run."""
     guess_ghz = guess / 1e9 if guess else 0.9 * N_LOOP * FREF / 1e9
-    return vco.measure(corner, band, vctrl, guess_ghz, folder, folder / "inverter.sp")[0] * 1e9
+    if settle is None:
+        hertz, _, gate = vco.measure(corner, band, vctrl, guess_ghz, folder, folder / "inverter.sp", gate)
+    else:
+        hertz, _, gate = vco.measure(corner, band, vctrl, guess_ghz, folder, folder / "inverter.sp", gate,
+                                     settle=settle, periods=PRECISE_PERIODS)
+    return hertz * 1e9, gate
 
 
 def choose_band(corner, target, folder):
@@ -110,7 +122,7 @@ def choose_band(corner, target, folder):
     def at(band):
         if band not in measured:
             measured[band] = oscillator(corner, band, VMID, folder)
-        return measured[band]
+        return measured[band][0]
 
     low, high = 0, 15
     while low < high:
@@ -121,32 +133,33 @@ def choose_band(corner, target, folder):
             high = middle
     candidates = [band for band in (low - 1, low, low + 1) if 0 <= band <= 15]
     best = min(candidates, key=lambda band: abs(at(band) - target))
-    return best, measured
+    return best, measured[best]
 
 
-def start_vctrl(corner, band, target, folder, tolerance=START_TOLERANCE, tries=12):
-    """Bisection on the transistor oscillator for N·fref within a tolerance (secant steps, bracketed)."""
-    low, high = 0.35, 0.55
-    f_low = oscillator(corner, band, low, folder)
-    f_high = oscillator(corner, band, high, folder)
-    if not f_low <= target <= f_high:
-        raise spicerun.SimulationError(f"band {band} spans {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz and misses the target")
-    for attempt in range(tries):
-        guess = low + (target - f_low) * (high - low) / (f_high - f_low)
-        guess = min(max(guess, low + 0.1 * (high - low)), high - 0.1 * (high - low)) if attempt % 3 == 2 else guess
-        frequency = oscillator(corner, band, guess, folder, target)
-        if abs(frequency / target - 1) < tolerance:
-            return guess, frequency
-        if frequency < target:
-            low, f_low = guess, frequency
-        else:
-            high, f_high = guess, frequency
+def start_vctrl(corner, band, target, folder, first, tolerance=START_TOLERANCE, tries=8):
+    """Secant search on the settled transistor oscillator for N·fref within a tolerance.
+
+    first is the band search's (frequency, pass gate) at vmid. Returns VCTRL, the frequency there,
+    and the local Kvco in Hz/V from the last two points."""
+    gate = first[1]
+    v_old = VMID
+    f_old, gate = oscillator(corner, band, v_old, folder, target, gate, SETTLE_PRECISE)
+    v_new = v_old + KVCO_STEP * (1 if f_old < target else -1)
+    for _ in range(tries):
+        f_new, gate = oscillator(corner, band, v_new, folder, target, gate, SETTLE_PRECISE)
+        slope = (f_new - f_old) / (v_new - v_old)
+        if slope <= 0:
+            raise spicerun.SimulationError(f"band {band} does not rise with VCTRL near {v_new:.4f} V")
+        if abs(f_new / target - 1) < tolerance:
+            return v_new, f_new, slope, gate
+        v_old, f_old = v_new, f_new
+        v_new = min(max(v_new + (target - f_new) / slope, 0.35), 0.55)
     raise spicerun.SimulationError(f"no VCTRL within {tolerance:.0e} of the target after {tries} runs")
 
 
-def kvco_at(corner, band, vctrl, folder, target_hz, step=5e-3):
-    up = oscillator(corner, band, vctrl + step, folder, target_hz)
-    down = oscillator(corner, band, vctrl - step, folder, target_hz)
+def kvco_at(corner, band, vctrl, folder, target_hz, gate, step=KVCO_STEP):
+    up = oscillator(corner, band, vctrl + step, folder, target_hz, gate, SETTLE_PRECISE)[0]
+    down = oscillator(corner, band, vctrl - step, folder, target_hz, gate, SETTLE_PRECISE)[0]
     return (up - down) / (2 * step)
 
 
@@ -155,9 +168,10 @@ def kvco_at(corner, band, vctrl, folder, target_hz, step=5e-3):
 def lock_point(corner, n, folder, tolerance=START_TOLERANCE):
     """Band, VCTRL and Kvco where the loop locks at N, found on the transistor oscillator."""
     target = n * FREF
-    band, _ = choose_band(corner, target, folder)
-    vctrl, frequency = start_vctrl(corner, band, target, folder, tolerance)
-    return {"band": band, "vctrl": vctrl, "frequency": frequency, "kvco": kvco_at(corner, band, vctrl, folder, target)}
+    band, first = choose_band(corner, target, folder)
+    vctrl, frequency, _, gate = start_vctrl(corner, band, target, folder, first, tolerance)
+    kvco = kvco_at(corner, band, vctrl, folder, target, gate)
+    return {"band": band, "vctrl": vctrl, "frequency": frequency, "kvco": kvco}
 
 
 def measure_blocks(corner, folder):

@@ -156,14 +156,15 @@ wrdata wave.txt v(p0)-v(p4) v(vreg) v(xreg.gate)
 """
 
 
-def measure(corner, band, vctrl, guess_ghz, folder, inverter_path, gate=None):
+def measure(corner, band, vctrl, guess_ghz, folder, inverter_path, gate=None, settle=SETTLE_S,
+            periods=MEASURE_PERIODS):
     """Run one point, rerunning if the guess set too coarse a step or too short a run, and
     with a halved step cap, at most twice, if the step collapsed."""
     cap = MAX_STEP_S
     for _ in range(4):
         period = 1e-9 / guess_ghz
         step = min(period / STEPS_PER_PERIOD, cap)
-        stop = SETTLE_S + (MEASURE_PERIODS + 1) * period
+        stop = settle + (periods + 1) * period
         name = f"b{band:02d}_v{round(vctrl * 1000)}"
         try:
             spicerun.run(deck(corner, band, vctrl, step, stop, inverter_path, gate), folder, name)
@@ -176,9 +177,9 @@ def measure(corner, band, vctrl, guess_ghz, folder, inverter_path, gate=None):
             continue
         rows = np.array(spicerun.read_vectors(folder / "wave.txt"))
         (folder / "wave.txt").rename(folder / f"{name}.txt")
-        settled = rows[:, 0] > SETTLE_S
+        settled = rows[:, 0] > settle
         try:
-            hertz = frequency(rows[settled, 0], rows[settled, 1], MEASURE_PERIODS)
+            hertz = frequency(rows[settled, 0], rows[settled, 1], periods)
         except MeasurementError:
             guess_ghz *= 0.5
             continue

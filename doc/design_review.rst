@@ -72,9 +72,43 @@ on the pending list in ``signoff/pending``.
      - The transistor loop may take 15 to 45 minutes a corner, past CI's time.
      - high
      - Every bench prints its CPU seconds; the two-run form replaces the full run in CI past 20 minutes.
-     - Every bench prints ``cpu_s``. The 10 ns timing run at ff is in ``doc/failures.md``. The two-run form is not built yet.
+     - Every bench prints ``cpu_s`` and CI prints them by bench and corner. The timing runs of the whole deck are in
+       ``doc/failures.md``. The two-run form is not built yet.
    * - DR-11
      - Through the real Kvco the VCTRL line noise grows to 2.9 ps at 10 nV/rtHz and 4.1 ps at 20 nV/rtHz.
      - medium
      - Regulator OTA input noise at most 10 nV/rtHz.
      - Not built yet (``make budget`` at ss with each source's share).
+
+A second review of the plan, also by reading alone, added three cases. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - Eight inverters in one loop have a stable DC state with p(k) = p(k+4). At cold start VREG rises from 0 V
+       in exactly that state, and every bench started the ring from a running snapshot, so a ring that can't start
+       would pass every row.
+     - high
+     - The ring's rst input pulls p0 low while VREG rises, and the loop deck starts from a supply ramp with rst held.
+     - The start-up bench (project row ``ring_startup``) ramps VDD from 0 V with every node at 0 V at tt, ss and ff in
+       bands 0 and 15, and also reports whether the ring starts with rst never asserted.
+   * - R2-2
+     - The model agreement figure is the worst gap between two settling records over the initial error. A model whose
+       bandwidth is 1.7 times off reads 19% and passes, and the bandwidth rows come from the model alone.
+     - high
+     - Compare the settling rate of both responses as well, and report the larger of the two differences.
+     - Not built yet: model agreement is still on the pending list, and its measurement must include the rate.
+   * - R2-3
+     - Range can be met at the window edge only, while the loop rows take Kvco at vmid. At ff a lowest band of 2.45 GHz
+       at 0.35 V passes range_low, but N = 10 then locks near 0.35 V where Kvco/f nearly doubles.
+     - medium
+     - Hold the end bands at vmid, and take Kvco at the VCTRL where each N locks.
+     - The project's rows ``range_low_vmid`` (at most 2.425 GHz) and ``range_high_vmid`` (at least 4.12 GHz) on the vco
+       bench; the model bench finds the band and VCTRL of each N on the transistor oscillator and uses that Kvco.

@@ -19,7 +19,25 @@ Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/pll.sp` only 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn), in ngspice with the kit's BSIM-CMG models. Each names the run that made it. Rows that are not met, or not built yet, are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest band at 0.35 V | at most 2.5 GHz | 0.669 | 0.569 | 0.932 | vco bench (`make vco`) |
+| Highest band at 0.55 V | at least 4.0 GHz | 9.46 | 7.66 | 10.91 | vco bench |
+| End bands at 0.45 V | at most 2.425, at least 4.12 GHz | 1.49, 6.68 | 1.06, 5.69 | 2.23, 7.69 | vco bench |
+| Band overlap | at least 25% | 75.2% | 65.0% | 82.3% | vco bench |
+| Kvco at 4.0 GHz, vmid | (sizes the filter) | 23.6 GHz/V | 16.5 GHz/V | 24.1 GHz/V | vco bench |
+| Loop bandwidth over N | 4 to 25 MHz | 10.9 to 12.1 MHz | | | model bench (`make model`), linear model |
+| Peaking over N | at most 1.5 dB | 0.72 dB | | | model bench, linear model |
+| Trim code and Icp at the N = 16 lock point | | 13, 12.96 uA | 12, 13.19 uA | 12, 15.33 uA | loop bench, replica and comparator on transistors |
+| Lock on transistors, N = 16 | locked | LOOP_TT_LOCK | | | loop bench (`make loop`) |
+| Static phase error | at most 10 ps | LOOP_TT_SPE | | | loop bench |
+| Power at 4.0 GHz | at most 20 mW | LOOP_TT_POWER | | | loop bench |
+
+The tt vco and model figures come from `make vco` and `make model` at tt in this revision. The ss and ff vco figures come from the vco bench run at those corners before the buffer's stack nodes gained their diffusion estimate, and move by a fraction of a percent with it. The trim codes come from the loop bench's own block measurements. The model uses the Kvco measured at each N's own lock point and Icp measured on transistors, with the plan's regulator pole of 150 MHz, which no bench has measured yet. `signoff run` prints every figure at every corner; CI's output holds the latest.
+
+![Tuning curves at tt](doc/tuning_tt.png)
 
 ## Use
 
