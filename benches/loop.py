@@ -35,6 +35,7 @@ EDGE = 20e-12
 DRIVE_OHMS = 1000
 INVERTER = "INVx1_ASAP7_75t_L"
 PREVIEW_FB_EDGES = 4
+PREVIEWS = 3
 # POWER-UP
 # Every node starts at 0 V with the supply, so the first step is a consistent state. The ring is
 # held by rst while VREG rises, which keeps it out of its even-loop latch state, and the loop
@@ -262,24 +263,40 @@ def reference_edges(fb_edges, first_index):
     return edges
 
 
-def run_loop(corner, blocks, folder):
+def preview(corner, start, folder):
+    """FB edges of the whole deck with the pump off, the first one after SETTLED, and the FB frequency error."""
     vdd = spicerun.corner_value(corner, "vdd")
-
-    # free-running preview with the pump off, for the FB edge times
     preview_stop = SETTLED + (PREVIEW_FB_EDGES + 0.5) * TREF
-    spicerun.run(pll_deck(corner, blocks, preview_stop, [], None, "preview.txt"), folder, "preview")
+    spicerun.run(pll_deck(corner, start, preview_stop, [], None, "preview.txt"), folder, "preview")
     time_s, (ref, fb, vctrl, current), _ = phase.read_wrdata(folder / "preview.txt")
     fb_edges = phase.rising_edges(time_s, fb, vdd / 2)
     first = int(np.searchsorted(fb_edges, SETTLED))
     if len(fb_edges) - first < 3:
         raise spicerun.SimulationError(f"the free-running PLL gave {len(fb_edges)} FB edges")
+    # positive when FB is slow
     start_error = float(np.mean(np.diff(fb_edges[first + 1:]))) * FREF - 1
+    return fb_edges, first, start_error
+
+
+def run_loop(corner, blocks, folder):
+    vdd = spicerun.corner_value(corner, "vdd")
+
+    # Free-running previews with the pump off. The whole deck's power-up moves the filter charge by
+    # a few tenths of a mV, so the filter's start voltage is trimmed on the deck itself until the
+    # FB frequency is within START_TOLERANCE (DR-6), at most PREVIEWS times.
+    start = dict(blocks)
+    for attempt in range(PREVIEWS):
+        fb_edges, first, start_error = preview(corner, start, folder)
+        print(f"preview {attempt}: vctrl {start['vctrl']:.6f} V, FB frequency error {start_error * 100:+.4f}%")
+        if abs(start_error) < START_TOLERANCE or attempt == PREVIEWS - 1:
+            break
+        start["vctrl"] += start_error * N_LOOP * FREF / blocks["kvco"]
 
     # closed loop: pump on just after the first paired FB edge
     edges = reference_edges(list(fb_edges), first)
     pump_on = fb_edges[first] + 0.3e-9
     stop = edges[1][0] + (SETTLE_REF_CYCLES + 0.5) * TREF
-    spicerun.run(pll_deck(corner, blocks, stop, edges, pump_on, "loop.txt"), folder, "loop")
+    spicerun.run(pll_deck(corner, start, stop, edges, pump_on, "loop.txt"), folder, "loop")
     time_s, (ref, fb, vctrl, current), _ = phase.read_wrdata(folder / "loop.txt")
     t_ref = phase.rising_edges(time_s, ref, vdd / 2)
     t_fb = phase.rising_edges(time_s, fb, vdd / 2)
@@ -289,7 +306,7 @@ def run_loop(corner, blocks, folder):
     power = phase.power(time_s, vdd, current, window_start, time_s[-1])
     write_lock_record(folder / "lock.csv", time_s, vctrl, *phase.phase_errors(t_ref, t_fb, TREF, time_s[-1]))
     vctrl_end = float(np.mean(vctrl[time_s > window_start]))
-    return figures | {"start_error": start_error, "power": power, "vctrl_end": vctrl_end}
+    return figures | {"start_error": start_error, "power": power, "vctrl_end": vctrl_end, "vctrl_ic": start["vctrl"]}
 
 
 def write_lock_record(path, time_s, vctrl, ref_edges, errors):
@@ -344,6 +361,7 @@ def main():
         print(f"spe_ps = {result['spe_ps']:.3f}")
         print(f"spe_sign = {result['spe_sign']:+d}")
         print(f"drift_ps_per_cycle = {result['drift_ps_per_cycle']:.4f}")
+        print(f"vctrl_ic = {result['vctrl_ic']:.6f}")
         print(f"vctrl_lock = {result['vctrl_end']:.5f}")
         print(f"power_mw = {result['power'] * 1e3:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
