@@ -35,7 +35,7 @@ EDGE = 20e-12
 DRIVE_OHMS = 1000
 INVERTER = "INVx1_ASAP7_75t_L"
 PREVIEW_FB_EDGES = 4
-PREVIEWS = 3
+PREVIEWS = 2
 # POWER-UP
 # Every node starts at 0 V with the supply, so the first step is a consistent state. The ring is
 # held by rst while VREG rises, which keeps it out of its even-loop latch state, and the loop
