@@ -26,6 +26,7 @@ N_LOOP = 16
 N_ALL = (10, 12, 14, 16)
 VMID = 0.45
 START_TOLERANCE = 2e-4
+SEARCH_GIVE_UP = 2e-3
 SETTLE_PRECISE = 10e-9
 PRECISE_PERIODS = 8
 KVCO_STEP = 5e-3
@@ -138,24 +139,31 @@ def choose_band(corner, target, folder):
 
 
 def start_vctrl(corner, band, target, folder, first, tolerance=START_TOLERANCE, tries=8):
-    """Secant search on the settled transistor oscillator for N·fref within a tolerance.
+    """Newton steps on the settled transistor oscillator for N·fref within a tolerance.
 
-    first is the band search's (frequency, pass gate) at vmid. Returns VCTRL, the frequency there,
-    and the local Kvco in Hz/V from the last two points."""
+    first is the band search's (frequency, pass gate) at vmid. The slope comes from the first two
+    points, KVCO_STEP apart, because near the target the points lie closer than the settling
+    residual allows a slope to be taken. After the last try the nearest point is returned if it
+    lies within SEARCH_GIVE_UP, since the loop bench trims the start again on the whole deck.
+    Returns VCTRL, the frequency there, the slope in Hz/V and the pass gate."""
     gate = first[1]
     v_old = VMID
     f_old, gate = oscillator(corner, band, v_old, folder, target, gate, SETTLE_PRECISE)
     v_new = v_old + KVCO_STEP * (1 if f_old < target else -1)
+    f_new, gate = oscillator(corner, band, v_new, folder, target, gate, SETTLE_PRECISE)
+    slope = (f_new - f_old) / (v_new - v_old)
+    if slope <= 0:
+        raise spicerun.SimulationError(f"band {band} does not rise with VCTRL near {v_new:.4f} V")
+    best = min([(v_old, f_old, gate), (v_new, f_new, gate)], key=lambda point: abs(point[1] - target))
     for _ in range(tries):
-        f_new, gate = oscillator(corner, band, v_new, folder, target, gate, SETTLE_PRECISE)
-        slope = (f_new - f_old) / (v_new - v_old)
-        if slope <= 0:
-            raise spicerun.SimulationError(f"band {band} does not rise with VCTRL near {v_new:.4f} V")
-        if abs(f_new / target - 1) < tolerance:
-            return v_new, f_new, slope, gate
-        v_old, f_old = v_new, f_new
-        v_new = min(max(v_new + (target - f_new) / slope, 0.35), 0.55)
-    raise spicerun.SimulationError(f"no VCTRL within {tolerance:.0e} of the target after {tries} runs")
+        if abs(best[1] / target - 1) < tolerance:
+            break
+        v_new = min(max(best[0] + (target - best[1]) / slope, 0.35), 0.55)
+        f_new, gate = oscillator(corner, band, v_new, folder, target, best[2], SETTLE_PRECISE)
+        best = min([best, (v_new, f_new, gate)], key=lambda point: abs(point[1] - target))
+    if abs(best[1] / target - 1) > SEARCH_GIVE_UP:
+        raise spicerun.SimulationError(f"no VCTRL within {SEARCH_GIVE_UP:.0e} of the target after {tries} runs")
+    return best[0], best[1], slope, best[2]
 
 
 def kvco_at(corner, band, vctrl, folder, target_hz, gate, step=KVCO_STEP):

@@ -24,9 +24,9 @@ All figures are from the schematic (no block is drawn), in ngspice with the kit'
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lowest band at 0.35 V | at most 2.5 GHz | 0.669 | 0.569 | 0.932 | vco bench (`make vco`) |
-| Highest band at 0.55 V | at least 4.0 GHz | 9.46 | 7.66 | 10.91 | vco bench |
+| Highest band at 0.55 V | at least 4.0 GHz | 9.46 | 7.66 | 10.93 | vco bench |
 | End bands at 0.45 V | at most 2.425, at least 4.12 GHz | 1.49, 6.68 | 1.06, 5.69 | 2.23, 7.69 | vco bench |
-| Band overlap | at least 25% | 75.2% | 65.0% | 82.3% | vco bench |
+| Band overlap | at least 25% | 75.2% | 65.0% | 82.1% | vco bench |
 | Kvco at 4.0 GHz, vmid | (sizes the filter) | 23.6 GHz/V | 16.5 GHz/V | 24.1 GHz/V | vco bench |
 | Loop bandwidth over N | 4 to 25 MHz | 10.9 to 12.1 MHz | | | model bench (`make model`), linear model |
 | Peaking over N | at most 1.5 dB | 0.72 dB | | | model bench, linear model |
@@ -35,7 +35,7 @@ All figures are from the schematic (no block is drawn), in ngspice with the kit'
 | Static phase error | at most 10 ps | LOOP_TT_SPE | | | loop bench |
 | Power at 4.0 GHz | at most 20 mW | LOOP_TT_POWER | | | loop bench |
 
-The tt vco and model figures come from `make vco` and `make model` at tt in this revision. The ss and ff vco figures come from the vco bench run at those corners before the buffer's stack nodes gained their diffusion estimate, and move by a fraction of a percent with it. The trim codes come from the loop bench's own block measurements. The model uses the Kvco measured at each N's own lock point and Icp measured on transistors, with the plan's regulator pole of 150 MHz, which no bench has measured yet. `signoff run` prints every figure at every corner; CI's output holds the latest.
+The vco figures come from the vco bench in `signoff run` on this revision (CI's run), at each corner. The model and loop figures come from the same run unless a cell says otherwise. The trim codes come from the loop bench's own block measurements. The model uses the Kvco measured at each N's own lock point and Icp measured on transistors, with the plan's regulator pole of 150 MHz, which no bench has measured yet. `signoff run` prints every figure at every corner; CI's output holds the latest.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -50,7 +50,7 @@ make loop            # the whole PLL on transistors at N = 16 (CORNER=tt by defa
 make test            # the project's tests; CI runs this, then signoff run
 ```
 
-`make setup` makes the Python environment that both use (numpy, scipy, matplotlib, pytest). Other targets:
+`make setup` makes the Python environment that both use, with the versions of numpy, scipy, matplotlib and pytest pinned in `requirements.txt` (scipy 1.18 returns NaN for the high-order step response that one model test compares against). Other targets:
 
 | Target | What it runs |
 |---|---|

@@ -9,7 +9,8 @@ Each note gives what failed, the cause and the fix. Figures come from schematic 
 - **Stack nodes in the buffer.** The restorer stack nodes s0 to s7 carried only the 0.15 fF wire load, and a 3 ps step put NaN into the device state there. The kit models carry no junction capacitance, so each such node now carries an estimate of its shared diffusion, 1 fF for 24 fins.
 - **Band capacitor terminals start far from their level.** The switch terminals of the band capacitors are held at VREG through 200 kOhm, with time constants of 4 to 35 ns. Started from 0 V they dragged the free-running frequency by 0.35% over the first 50 ns (tt, band 12). The loop deck now starts them at VCTRL, which is their DC level.
 - **Pump benches on an ideal bias.** The first pump and trim benches drew the 10 uA from an ideal sink. They now use the bias block, which gives 12 uA at ff, so the measured Icp follows the corner.
-- **CPU time of the transistor loop (DR-10).** A 10 ns run of the whole deck took 66 s of CPU at tt with a 2.5 ps step cap (5022 time points, 3.5 Newton iterations a point, 4.5 ms of device evaluation an iteration, about 330 BSIM-CMG devices). At the 1.25 ps cap that the loop needs, 24 ns at ff took 244 s with other runs sharing the machine. The full run of about 290 ns therefore takes more than 20 minutes a corner, so the two-run form of the specification is needed in CI; it is not built yet.
+- **CPU time of the transistor loop (DR-10).** A 10 ns run of the whole deck took 66 s of CPU at tt with a 2.5 ps step cap (5022 time points, 3.5 Newton iterations a point, 4.5 ms of device evaluation an iteration, about 330 BSIM-CMG devices). The same 10 ns at ff took 93 s and collapsed at 9.3 ns. At the 1.25 ps cap that the loop needs, 24 ns at ff took 244 s with other runs sharing the machine. The first whole loop runs took 57 to 60 minutes of CPU each (ss and tt, 64 settling cycles, four runs sharing the machine), so the full run takes far more than 20 minutes a corner and the two-run form of the specification is needed in CI; it is not built yet.
+- **Start frequency off by 0.5 to 1.4%.** The first loop runs at tt and ss started 0.54% and 1.38% away from 4.0 GHz, and after 64 cycles the phase error was still settling through the filter zero (R·C1 is 221 ns at tt), so neither locked. The vco bench's short run starts the ring from a snapshot with the regulator off its level, and 1.5 ns of settling left the frequency 0.5% high at ss. The loop bench now settles each start point for 10 ns from the pass gate of the previous point, and then trims the filter's start voltage on the whole deck with the pump off, because the deck's own power-up moves the filter charge by a few tenths of a mV.
 
 ## Ring, regulator and vco bench
 
