@@ -161,7 +161,7 @@ def start_vctrl(corner, band, target, folder, first, tolerance=START_TOLERANCE, 
         v_new = min(max(best[0] + (target - best[1]) / slope, 0.35), 0.55)
         f_new, gate = oscillator(corner, band, v_new, folder, target, best[2], SETTLE_PRECISE)
         best = min([best, (v_new, f_new, gate)], key=lambda point: abs(point[1] - target))
-    if abs(best[1] / target - 1) > SEARCH_GIVE_UP:
+    if abs(best[1] / target - 1) > max(tolerance, SEARCH_GIVE_UP):
         raise spicerun.SimulationError(f"no VCTRL within {SEARCH_GIVE_UP:.0e} of the target after {tries} runs")
     return best[0], best[1], slope, best[2]
 

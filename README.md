@@ -28,16 +28,25 @@ All figures are from the schematic (no block is drawn), in ngspice with the kit'
 | End bands at 0.45 V | at most 2.425, at least 4.12 GHz | 1.49, 6.68 | 1.06, 5.69 | 2.23, 7.69 | vco bench |
 | Band overlap | at least 25% | 75.2% | 65.0% | 82.1% | vco bench |
 | Kvco at 4.0 GHz, vmid | (sizes the filter) | 23.6 GHz/V | 16.5 GHz/V | 24.1 GHz/V | vco bench |
-| Loop bandwidth over N | 4 to 25 MHz | 10.9 to 12.1 MHz | | | model bench (`make model`), linear model |
-| Peaking over N | at most 1.5 dB | 0.72 dB | | | model bench, linear model |
+| Loop bandwidth over N | 4 to 25 MHz | 10.9 to 12.2 MHz | | 10.7 to 11.7 MHz | model bench (`make model`), linear model fitted to transistor runs |
+| Peaking over N | at most 1.5 dB | 0.72 dB | | 1.04 dB | model bench, linear model |
 | Trim code and Icp at the N = 16 lock point | | 13, 12.96 uA | 12, 13.19 uA | 12, 15.33 uA | loop bench, replica and comparator on transistors |
-| Lock on transistors, N = 16 | locked | LOOP_TT_LOCK | | | loop bench (`make loop`) |
-| Static phase error | at most 10 ps | LOOP_TT_SPE | | | loop bench |
-| Power at 4.0 GHz | at most 20 mW | LOOP_TT_POWER | | | loop bench |
+| Start frequency error of the whole deck | within 0.02% | 0.001% | | 0.001% | loop bench, after one trim of the filter start |
+| Lock on transistors, N = 16 | locked | locked | | | loop bench (`make loop`), 56 cycles after a 40 ps step |
+| Static phase error | at most 10 ps | 11.0 ps, FB leading | | | loop bench, mean of the last 40 cycles |
+| Power at 4.0 GHz | at most 20 mW | 2.41 mW | | | loop bench, VDD over the last 40 cycles |
 
 The vco figures come from the vco bench in `signoff run` on this revision (CI's run), at each corner. The model and loop figures come from the same run unless a cell says otherwise. The trim codes come from the loop bench's own block measurements. The model uses the Kvco measured at each N's own lock point and Icp measured on transistors, with the plan's regulator pole of 150 MHz, which no bench has measured yet. `signoff run` prints every figure at every corner; CI's output holds the latest.
 
+The loop at tt took 3737 s of CPU (62 minutes, sharing the machine with the other benches), so the full transistor loop stays far above the 20 minutes a corner that CI allows it. The two-run form of the specification is not built yet. At ss the model and loop benches stopped in their start search in CI's run. That search is mended but has not been rerun to the end, so the ss cells are empty.
+
+The static phase error of 11.0 ps is the mean over the last 40 cycles of a 56-cycle run, with the error still recovering from its undershoot by 0.13 ps a cycle. It is over the 10 ps limit and stays on the pending list.
+
 ![Tuning curves at tt](doc/tuning_tt.png)
+
+![Lock transient at tt](doc/lock_tt.png)
+
+Both plots are made by `tools/plots.py` (`make plots`) from the vco and loop benches' CSV output.
 
 ## Use
 
