@@ -49,7 +49,9 @@ on the pending list in ``signoff/pending``.
        the 8 ps that model agreement allows.
      - high
      - The start VCTRL is found by bisection on the transistor oscillator within 0.02%, and the model is anchored there.
-     - The loop bench prints ``start_error_pct``. The deliberate 0.1% model offset case is not built yet.
+     - The loop bench settles each oscillator point for 10 ns, then trims the filter's start voltage on the whole deck
+       until FB is within 0.02%, and prints ``start_error_pct`` (0.001% at tt and ff in CI's run). The deliberate 0.1%
+       model offset case is not built yet.
    * - DR-7
      - At ss the residual main-to-replica mismatch, the trim taken at 0.45 V and used at 0.55 V, PFD skew and leakage add
        to 9.7 ps at 1σ of static phase error.
