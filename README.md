@@ -32,15 +32,15 @@ All figures are from the schematic (no block is drawn), in ngspice with the kit'
 | Peaking over N | at most 1.5 dB | 0.72 dB | | 1.04 dB | model bench, linear model |
 | Trim code and Icp at the N = 16 lock point | | 13, 12.96 uA | 12, 13.19 uA | 12, 15.33 uA | loop bench, replica and comparator on transistors |
 | Start frequency error of the whole deck | within 0.02% | 0.001% | | 0.001% | loop bench, after one trim of the filter start |
-| Lock on transistors, N = 16 | locked | locked | | | loop bench (`make loop`), 56 cycles after a 40 ps step |
-| Static phase error | at most 10 ps | 11.0 ps, FB leading | | | loop bench, mean of the last 40 cycles |
-| Power at 4.0 GHz | at most 20 mW | 2.41 mW | | | loop bench, VDD over the last 40 cycles |
+| Lock on transistors, N = 16 | locked | locked | | locked | loop bench (`make loop`), 56 cycles after a 40 ps step |
+| Static phase error | at most 10 ps | 11.0 ps, FB leading | | 11.4 ps, FB leading | loop bench, mean of the last 40 cycles |
+| Power at 4.0 GHz | at most 20 mW | 2.41 mW | | 3.31 mW | loop bench, VDD over the last 40 cycles |
 
 The vco figures come from the vco bench in `signoff run` on this revision (CI's run), at each corner. The model and loop figures come from the same run unless a cell says otherwise. The trim codes come from the loop bench's own block measurements. The model uses the Kvco measured at each N's own lock point and Icp measured on transistors, with the plan's regulator pole of 150 MHz, which no bench has measured yet. `signoff run` prints every figure at every corner; CI's output holds the latest.
 
-The loop at tt took 3737 s of CPU (62 minutes, sharing the machine with the other benches), so the full transistor loop stays far above the 20 minutes a corner that CI allows it. The two-run form of the specification is not built yet. At ss the model and loop benches stopped in their start search in CI's run. That search is mended but has not been rerun to the end, so the ss cells are empty.
+The loop at tt took 3737 s of CPU and at ff 3966 s (about an hour each, sharing the machine with the other benches), so the full transistor loop stays far above the 20 minutes a corner that CI allows it. The two-run form of the specification is not built yet. At ss the model and loop benches stopped in their start search in CI's run. That search is mended but has not been rerun to the end, so the ss cells are empty.
 
-The static phase error of 11.0 ps is the mean over the last 40 cycles of a 56-cycle run, with the error still recovering from its undershoot by 0.13 ps a cycle. It is over the 10 ps limit and stays on the pending list.
+The static phase errors of 11.0 and 11.4 ps are means over the last 40 cycles of a 56-cycle run, with the error still recovering from its undershoot by 0.13 and 0.29 ps a cycle. It is over the 10 ps limit and stays on the pending list.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
