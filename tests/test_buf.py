@@ -1,4 +1,3 @@
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -8,9 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import spicerun  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("buf_dr5", ROOT / "benches" / "buf_dr5.py")
-buf_dr5 = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(buf_dr5)
+import buf_dr5  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 STEP = 0.5e-12

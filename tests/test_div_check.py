@@ -1,4 +1,3 @@
-import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -6,9 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-spec = importlib.util.spec_from_file_location("div_check", ROOT / "benches" / "div_check.py")
-div_check = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(div_check)
+import div_check  # noqa: E402
 
 VDD = 0.7
 TCK = 250e-12

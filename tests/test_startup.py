@@ -1,13 +1,10 @@
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("startup", ROOT / "benches" / "startup.py")
-startup = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(startup)
+import startup  # noqa: E402
 
 RELEASE = 6e-9
 PERIOD = 300e-12

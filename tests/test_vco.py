@@ -1,4 +1,3 @@
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -9,9 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import spicerun  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("vco", ROOT / "benches" / "vco.py")
-vco = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(vco)
+import vco  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
