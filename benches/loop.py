@@ -123,7 +123,7 @@ def choose_band(corner, target, folder):
 
     def at(band):
         if band not in measured:
-            measured[band] = oscillator(corner, band, VMID, folder)
+            measured[band] = oscillator(corner, band, VMID, folder, target)
         return measured[band][0]
 
     low, high = 0, 15
