@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/julep.toml
 
-.PHONY: setup test loop model vco startup devices dr5 plots signoff pending bringup budget wireload2x flow clean
+.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending bringup budget wireload2x flow clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -32,6 +32,12 @@ vco: setup
 
 startup: setup
 	$(PY) benches/startup.py --all --dir build/startup
+
+# design aid: the skew at which PFD and pump give no net charge, VCTRL held (doc/failures.md)
+VCTRL ?= 0.45
+CODE ?= 13
+pump-offset: setup
+	$(PY) benches/pump_offset.py --corner $(CORNER) --vctrl $(VCTRL) --code $(CODE) --dir build/pump_offset/$(CORNER)
 
 devices: setup
 	$(PY) tools/devices.py build/devices

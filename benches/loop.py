@@ -36,14 +36,14 @@ EDGE = 20e-12
 DRIVE_OHMS = 1000
 INVERTER = "INVx1_ASAP7_75t_L"
 PREVIEW_FB_EDGES = 4
-PREVIEWS = 2
+PREVIEWS = 3
 # POWER-UP
 # Every node starts at 0 V with the supply, so the first step is a consistent state. The ring is
 # held by rst while VREG rises, which keeps it out of its even-loop latch state, and the loop
 # filter starts charged to the start VCTRL as the preset leaves it.
 RAMP = 1e-9
 RST_RELEASE = 4e-9
-SETTLED = 20e-9
+SETTLED = 30e-9
 
 # With a 2.5 ps cap the step collapsed at ff on a divider edge, where a TSPC node carries only its
 # wire load; 1.25 ps held at every corner.
@@ -90,11 +90,19 @@ def loads(vdd):
 
 
 def band_ic(vreg):
-    """The band capacitors' switch terminals start at their DC level, VREG, as a running ring holds them.
+    """The band capacitors' switch terminals start where the running ring will leave them.
 
-    From 0 V they would charge through 200 kOhm for tens of ns and drag the frequency with them."""
-    nodes = [f"v(xpll.xring.s{bit}_{phase})={vreg:.6f}" for bit in range(4) for phase in range(8)]
+    They sit at VREG while the ring nodes average VREG/2, and the ring nodes start at 0 V, so the
+    terminals start at VREG/2 and reach VREG as the ring comes up."""
+    nodes = [f"v(xpll.xring.s{bit}_{phase})={vreg / 2:.6f}" for bit in range(4) for phase in range(8)]
     return "".join(f".ic {' '.join(nodes[start:start + 8])}\n" for start in range(0, len(nodes), 8))
+
+
+def cp_ic(vctrl):
+    """The pump's nodes that sit at VCTRL in operation start there: the replica node, parked on
+    VCTRL, the dump node, which its buffer holds on VCTRL, and the steering midpoints."""
+    nodes = " ".join(f"v(xpll.xcp.{node})={vctrl:.6f}" for node in ("vrep", "dump", "xu", "xd"))
+    return f".ic {nodes}\n"
 
 
 def supplies(vdd):
@@ -245,21 +253,53 @@ Xpll vdd 0 ref nsel0 nsel1 band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
 + ck_i ck_q ck_ib ck_qb fb vctrl vreg pll
 {sources}
 {loads(vdd)}
-.ic v(vctrl)={vctrl:.6f} v(xpll.xlf.nz)={vctrl:.6f}
-{band_ic(vctrl)}
+.ic v(vctrl)={vctrl + blocks.get("boost", 0.0):.6f} v(xpll.xlf.nz)={vctrl:.6f}
+{cp_ic(vctrl)}{band_ic(vctrl)}
 .options method=trap chgtol=1e-16
 .control
 tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e} uic
-wrdata {probe} v(ref) v(fb) v(vctrl) i(vdd)
+wrdata {probe} v(ref) v(fb) v(vctrl) i(vdd) v(xpll.xlf.nz)
 quit
 .endc
 .end
 """
 
 
-def reference_edges(fb_edges, first_index):
-    """REF rises PHASE_STEP ahead of each FB edge from first_index, with one extra early pulse to clear the PFD."""
-    start = fb_edges[first_index] - PHASE_STEP
+def reference_delay(corner, folder):
+    """Delay from the start of a REF source edge to the REF pin crossing VDD/2, through the kit
+    inverter into the PFD, so that the bench can place the REF pin itself PHASE_STEP ahead of FB."""
+    vdd = spicerun.corner_value(corner, "vdd")
+    edge_at = 1e-9
+    deck = f"""REF path delay
+{spicerun.header(corner)}
+{spicerun.netlist(['pfd'])}
+.include {INVERTER}.sp
+Vdd vdd 0 {vdd}
+Vref refsrc 0 PWL(0 {vdd} {edge_at:.4e} {vdd} {edge_at + EDGE:.4e} 0)
+Xrefdrv 0 vdd refsrc ref {INVERTER}
+Cref ref 0 {{cwire}}
+Vfb fb 0 0
+Xpfd vdd 0 ref fb up upb dn dnb pfd
+.options method=trap chgtol=1e-16
+.control
+tran 0.1p 2n 0 0.5p
+wrdata refdelay.txt v(ref)
+quit
+.endc
+.end
+"""
+    spicerun.run(deck, folder, "refdelay")
+    time_s, (ref,), _ = phase.read_wrdata(folder / "refdelay.txt")
+    edges = phase.rising_edges(time_s, ref, vdd / 2)
+    if len(edges) != 1 or not 0 < edges[0] - edge_at < 100e-12:
+        raise spicerun.SimulationError(f"the REF path gave rising edges at {edges}")
+    return float(edges[0] - edge_at)
+
+
+def reference_edges(fb_edges, first_index, delay=0.0):
+    """REF source edges that put the REF pin PHASE_STEP ahead of each FB edge from first_index, given the
+    REF path delay, with one extra early pulse to clear the PFD."""
+    start = fb_edges[first_index] - PHASE_STEP - delay
     previous = fb_edges[first_index - 1] if first_index > 0 else 0.0
     extra = max(previous + 0.3e-9, start - 1.5e-9)
     if start - extra < 0.8e-9:
@@ -271,50 +311,105 @@ def reference_edges(fb_edges, first_index):
     return edges
 
 
+def shared_charge(time_s, vctrl, nz, r, c2, until):
+    """Charge that VCTRL lost at power-up, from the record of VCTRL and the filter's C1 node.
+
+    The supply ramp charges the gates on VCTRL (the regulator's input pair above all) from C2, and
+    R then refills C2 from C1. What R has carried up to until, plus what C2 still lacks there, is
+    the charge the gates took."""
+    time_s, vctrl, nz = (np.asarray(x, dtype=float) for x in (time_s, vctrl, nz))
+    if not time_s[0] <= until <= time_s[-1]:
+        raise ValueError("the record does not reach the time asked for")
+    inside = time_s <= until
+    carried = np.trapezoid((nz[inside] - vctrl[inside]) / r, time_s[inside])
+    lacking = c2 * float(np.interp(until, time_s, nz - vctrl))
+    return float(carried + lacking)
+
+
 def preview(corner, start, folder):
-    """FB edges of the whole deck with the pump off, the first one after SETTLED, and the FB frequency error."""
+    """The whole deck with the pump off: FB edges, the first one after SETTLED, the FB frequency
+    error, and the VCTRL start that makes up for the charge the power-up takes from C2."""
     vdd = spicerun.corner_value(corner, "vdd")
     preview_stop = SETTLED + (PREVIEW_FB_EDGES + 0.5) * TREF
     spicerun.run(pll_deck(corner, start, preview_stop, [], None, "preview.txt"), folder, "preview")
-    time_s, (ref, fb, vctrl, current), _ = phase.read_wrdata(folder / "preview.txt")
+    time_s, (ref, fb, vctrl, current, nz), _ = phase.read_wrdata(folder / "preview.txt")
     fb_edges = phase.rising_edges(time_s, fb, vdd / 2)
     first = int(np.searchsorted(fb_edges, SETTLED))
     if len(fb_edges) - first < 3:
         raise spicerun.SimulationError(f"the free-running PLL gave {len(fb_edges)} FB edges")
     # positive when FB is slow
     start_error = float(np.mean(np.diff(fb_edges[first + 1:]))) * FREF - 1
-    return fb_edges, first, start_error
+    c2 = 1.4e-12 * spicerun.corner_value(corner, "cscale") + spicerun.corner_value(corner, "cwire")
+    r = 2.6e3 * spicerun.corner_value(corner, "rscale")
+    boost = start.get("boost", 0.0) + shared_charge(time_s, vctrl, nz, r, c2, SETTLED) / c2
+    return fb_edges, first, start_error, boost
+
+
+def start_state(corner, blocks, folder):
+    """Free-running previews with the pump off, which set where the closed-loop run starts.
+
+    With every node at 0 V, the supply ramp takes charge from C2 into the nodes around VCTRL, and
+    R refills C2 from C1 over several R*C2 (about 6 ns), so VCTRL would still creep when the loop
+    closes. The pump's nodes that sit at VCTRL in operation (replica, dump node, steering midpoints)
+    therefore start there (cp_ic), which cut the drop from 37 to 17 mV at ss. The first preview
+    measures the charge the rest took, and later runs start C2 that much higher (the boost). Its
+    frequency is taken while VCTRL still creeps, so the filter's start voltage is trimmed from the
+    second preview on, until FB is within START_TOLERANCE (DR-6), in at most PREVIEWS runs.
+    Returns the start, the last preview's FB edges, the first of them after SETTLED and the FB
+    frequency error there."""
+    start = dict(blocks)
+    for attempt in range(PREVIEWS):
+        fb_edges, first, start_error, boost = preview(corner, start, folder)
+        print(f"preview {attempt}: vctrl {start['vctrl']:.6f} V, boost {start.get('boost', 0.0) * 1e3:.2f} mV,"
+              f" FB frequency error {start_error * 100:+.4f}%")
+        if attempt == 0:
+            start["boost"] = boost
+            continue
+        if abs(start_error) < START_TOLERANCE or attempt == PREVIEWS - 1:
+            break
+        start["vctrl"] += start_error * N_LOOP * FREF / blocks["kvco"]
+    return start, fb_edges, first, start_error
 
 
 def run_loop(corner, blocks, folder):
     vdd = spicerun.corner_value(corner, "vdd")
-
-    # Free-running previews with the pump off. The whole deck's power-up moves the filter charge by
-    # a few tenths of a mV, so the filter's start voltage is trimmed on the deck itself until the
-    # FB frequency is within START_TOLERANCE (DR-6), at most PREVIEWS times.
-    start = dict(blocks)
-    for attempt in range(PREVIEWS):
-        fb_edges, first, start_error = preview(corner, start, folder)
-        print(f"preview {attempt}: vctrl {start['vctrl']:.6f} V, FB frequency error {start_error * 100:+.4f}%")
-        if abs(start_error) < START_TOLERANCE or attempt == PREVIEWS - 1:
-            break
-        start["vctrl"] += start_error * N_LOOP * FREF / blocks["kvco"]
+    start, fb_edges, first, start_error = start_state(corner, blocks, folder)
 
     # closed loop: pump on just after the first paired FB edge
-    edges = reference_edges(list(fb_edges), first)
+    delay = reference_delay(corner, folder)
+    print(f"ref_path_ps = {delay * 1e12:.3f}")
+    edges = reference_edges(list(fb_edges), first, delay)
     pump_on = fb_edges[first] + 0.3e-9
     stop = edges[1][0] + (SETTLE_REF_CYCLES + 0.5) * TREF
     spicerun.run(pll_deck(corner, start, stop, edges, pump_on, "loop.txt"), folder, "loop")
-    time_s, (ref, fb, vctrl, current), _ = phase.read_wrdata(folder / "loop.txt")
+    time_s, (ref, fb, vctrl, current, _), _ = phase.read_wrdata(folder / "loop.txt")
     t_ref = phase.rising_edges(time_s, ref, vdd / 2)
     t_fb = phase.rising_edges(time_s, fb, vdd / 2)
     t_ref, t_fb = t_ref[t_ref > pump_on], t_fb[t_fb > pump_on]
     figures = phase.lock_figures(t_ref, t_fb, tref=TREF, window=phase.LOCK_WINDOW, t_stop=time_s[-1])
     window_start = time_s[-1] - phase.LOCK_WINDOW * TREF
     power = phase.power(time_s, vdd, current, window_start, time_s[-1])
-    write_lock_record(folder / "lock.csv", time_s, vctrl, *phase.phase_errors(t_ref, t_fb, TREF, time_s[-1]))
+    edges, errors = phase.phase_errors(t_ref, t_fb, TREF, time_s[-1])
+    write_lock_record(folder / "lock.csv", time_s, vctrl, edges, errors)
     vctrl_end = float(np.mean(vctrl[time_s > window_start]))
-    return figures | {"start_error": start_error, "power": power, "vctrl_end": vctrl_end, "vctrl_ic": start["vctrl"]}
+    return figures | {"start_error": start_error, "power": power, "vctrl_end": vctrl_end, "vctrl_ic": start["vctrl"],
+                      "errors": errors}
+
+
+def model_agreement(corner, blocks, start_error, measured):
+    """The linear model's response to the same start against the transistor loop's phase errors.
+
+    The model takes the pump current and Kvco measured at this corner, the 40 ps step, and the
+    start frequency error that the preview measured on the whole deck (positive when FB is slow).
+    Both records start at the first REF edge that the pump answers."""
+    p = loop_parameters(corner, blocks["icp"], blocks["kvco"], N_LOOP)
+    cycles = len(measured) - 1
+    offset_hz = -start_error * N_LOOP * FREF
+    modelled = (model.phase_step_response(p, PHASE_STEP, cycles).error
+                + model.frequency_step_response(p, offset_hz, cycles).error)
+    return {"model_error_pct": phase.model_error_pct(modelled, measured, PHASE_STEP),
+            "model_half_cycles": phase.half_time(modelled), "loop_half_cycles": phase.half_time(measured),
+            "model_errors": modelled}
 
 
 def write_lock_record(path, time_s, vctrl, ref_edges, errors):
@@ -372,6 +467,12 @@ def main():
         print(f"vctrl_ic = {result['vctrl_ic']:.6f}")
         print(f"vctrl_lock = {result['vctrl_end']:.5f}")
         print(f"power_mw = {result['power'] * 1e3:.4f}")
+        agreement = model_agreement(options.corner, blocks, result["start_error"], result["errors"])
+        np.savetxt(folder / "agreement.csv", np.column_stack([agreement["model_errors"], result["errors"]]),
+                   delimiter=",", header="model_error_s,loop_error_s", comments="")
+        print(f"model_half_cycles = {agreement['model_half_cycles']:.3f}")
+        print(f"loop_half_cycles = {agreement['loop_half_cycles']:.3f}")
+        print(f"model_error_pct = {agreement['model_error_pct']:.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - began:.1f}")
 

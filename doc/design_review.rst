@@ -58,8 +58,9 @@ on the pending list in ``signoff/pending``.
      - high
      - Overlap at most 25 ps, 128-fin sources, a second trim at the live VCTRL, the replica parked on VCTRL, leakage
        held to 15 nA.
-     - The loop bench prints ``spe_ps`` at each corner. The pump bench (residual over VCTRL and seeds, leakage at 105 C)
-       is not built yet.
+     - The loop bench prints ``spe_ps`` at each corner. ``make pump-offset`` (design aid) gives the static phase error
+       of PFD and pump alone with VCTRL held, which sized the steering switches. The pump bench (residual over VCTRL and
+       seeds, leakage at 105 C) is not built yet.
    * - DR-8
      - The VCTRL preset from a divider at 10 uA takes 480 to 750 ns, so the first count sees 0.09 to 0.14 V.
      - medium
@@ -106,7 +107,9 @@ A second review of the plan, also by reading alone, added three cases. Each held
        bandwidth is 1.7 times off reads 19% and passes, and the bandwidth rows come from the model alone.
      - high
      - Compare the settling rate of both responses as well, and report the larger of the two differences.
-     - Not built yet: model agreement is still on the pending list, and its measurement must include the rate.
+     - ``model_error_pct`` of the loop bench is the larger of the worst gap and the gap in settling rate, each record's
+       rate taken from its half time against its own settled value; ``tests/test_phase.py`` holds the 1.7 times case
+       (70% either way, where the gap alone reads 19%). The loop bench prints both half times beside it.
    * - R2-3
      - Range can be met at the window edge only, while the loop rows take Kvco at vmid. At ff a lowest band of 2.45 GHz
        at 0.35 V passes range_low, but N = 10 then locks near 0.35 V where Kvco/f nearly doubles.

@@ -33,14 +33,14 @@ Nup nup icp vdd vdd pmos_lvt l=42n nfin=250
 Ndn ndn nbias vss vss nmos_lvt l=42n nfin=250
 
 * STEERING
-Nsu1 xu upb nup vdd pmos_lvt l=21n nfin=16
-Nsu2 vctrl enb xu vdd pmos_lvt l=21n nfin=16
-Nsu3 dump up nup vdd pmos_lvt l=21n nfin=16
-Nsu4 dump pump_en nup vdd pmos_lvt l=21n nfin=16
-Nsd1 xd dn ndn vss nmos_lvt l=21n nfin=16
-Nsd2 vctrl pump_en xd vss nmos_lvt l=21n nfin=16
-Nsd3 dump dnb ndn vss nmos_lvt l=21n nfin=16
-Nsd4 dump enb ndn vss nmos_lvt l=21n nfin=16
+Nsu1 xu upb nup vdd pmos_lvt l=21n nfin=24
+Nsu2 vctrl enb xu vdd pmos_lvt l=21n nfin=24
+Nsu3 dump up nup vdd pmos_lvt l=21n nfin=24
+Nsu4 dump pump_en nup vdd pmos_lvt l=21n nfin=24
+Nsd1 xd dn ndn vss nmos_lvt l=21n nfin=24
+Nsd2 vctrl pump_en xd vss nmos_lvt l=21n nfin=24
+Nsd3 dump dnb ndn vss nmos_lvt l=21n nfin=24
+Nsd4 dump enb ndn vss nmos_lvt l=21n nfin=24
 Cdump dump vss {500f*cscale}
 
 * CONTROL INVERTERS
@@ -72,10 +72,10 @@ Npre vctrl presetb dump vdd pmos_lvt l=21n nfin=64
 * lands on the code nearest the balance.
 Nrup nru icp vdd vdd pmos_lvt l=42n nfin=250
 Nrdn nrd nbias vss vss nmos_lvt l=42n nfin=248
-Nru1 vrep cal_rst nru vdd pmos_lvt l=21n nfin=16
-Nru2 dump rstb nru vdd pmos_lvt l=21n nfin=16
-Nrd1 vrep rstb nrd vss nmos_lvt l=21n nfin=16
-Nrd2 dump cal_rst nrd vss nmos_lvt l=21n nfin=16
+Nru1 vrep cal_rst nru vdd pmos_lvt l=21n nfin=24
+Nru2 dump rstb nru vdd pmos_lvt l=21n nfin=24
+Nrd1 vrep rstb nrd vss nmos_lvt l=21n nfin=24
+Nrd2 dump cal_rst nrd vss nmos_lvt l=21n nfin=24
 Nrsw vrep rstb vctrl vdd pmos_lvt l=21n nfin=4
 Crep vrep vss {50f*cscale}
 

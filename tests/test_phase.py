@@ -256,3 +256,33 @@ def test_backward_time_in_a_file_fails(tmp_path):
     path.write_text("0 0.0\n2e-12 0.1\n1e-12 0.2\n3e-12 0.3\n")
     with pytest.raises(ValueError):
         phase.read_wrdata(path)
+
+
+def exponential(rate, cycles=80):
+    return 40e-12 * np.exp(-rate * np.arange(cycles) / 8)
+
+
+def test_half_time_of_an_exponential():
+    assert phase.half_time(exponential(1.0)) == pytest.approx(8 * np.log(2), rel=0.02)
+
+
+def test_half_time_ignores_the_settled_value():
+    assert phase.half_time(exponential(1.0) + 9e-12) == pytest.approx(8 * np.log(2), rel=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.7), (1.7, 1.0)])
+def test_bandwidth_gap_of_1p7_fails_agreement(first, second):
+    # the worst gap alone reads about 19% here
+    assert phase.rate_gap_pct(exponential(first), exponential(second)) == pytest.approx(70, abs=3)
+    assert phase.model_error_pct(exponential(first), exponential(second), 40e-12) == pytest.approx(70, abs=3)
+
+
+def test_half_time_needs_a_clean_step():
+    with pytest.raises(ValueError):
+        phase.half_time(np.zeros(30))
+    with pytest.raises(ValueError):
+        phase.half_time(exponential(1.0, cycles=12))
+    garbled = exponential(1.0)
+    garbled[3] = np.inf
+    with pytest.raises(ValueError):
+        phase.half_time(garbled)

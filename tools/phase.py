@@ -191,11 +191,38 @@ def power(time, vdd, current, start, stop):
 
 # MODEL AGREEMENT
 
-def model_error_pct(model_errors, measured_errors, initial_error, settle=10):
-    """Worst cycle-by-cycle gap between two phase-error records, as a share of the initial error.
+def half_time(errors, settle=10):
+    """Cycles until a phase-error record first falls to half its start, from its own settled value.
 
-    Both records start at the same REF edge. Each is taken from its own settled value, the mean
-    of its last settle cycles, so a static phase error in one loop alone is not counted.
+    The settled value is the mean of the last settle cycles; the crossing is interpolated."""
+    errors = np.asarray(errors, dtype=float)
+    _check_finite(errors)
+    if len(errors) < 2 * settle:
+        raise ValueError(f"{len(errors)} cycles, need at least {2 * settle}")
+    errors = errors - np.mean(errors[-settle:])
+    if errors[0] == 0:
+        raise ValueError("the record starts at its settled value")
+    # the last cycles average to zero, so some cycle lies at or below half the start
+    share = errors / errors[0]
+    k = int(np.nonzero(share <= 0.5)[0][0])
+    return float(k - 1 + (share[k - 1] - 0.5) / (share[k - 1] - share[k]))
+
+
+def rate_gap_pct(model_errors, measured_errors, settle=10):
+    """How far the two settling rates differ, in percent of the slower: a 1.7 times faster or slower
+    response reads 70% either way."""
+    ratio = half_time(model_errors, settle) / half_time(measured_errors, settle)
+    return float((max(ratio, 1 / ratio) - 1) * 100)
+
+
+def model_error_pct(model_errors, measured_errors, initial_error, settle=10):
+    """Model against transistors: the larger of the worst gap and the gap in settling rate.
+
+    The worst gap is the largest cycle-by-cycle difference between the two phase-error records as
+    a share of the initial error. Both records start at the same REF edge, and each is taken from
+    its own settled value, the mean of its last settle cycles, so a static phase error in one loop
+    alone is not counted. The worst gap alone reads only 19% for a loop 1.7 times faster, so the
+    settling rates, from each record's half time, are compared too.
     """
     model_errors = np.asarray(model_errors, dtype=float)
     measured_errors = np.asarray(measured_errors, dtype=float)
@@ -207,6 +234,47 @@ def model_error_pct(model_errors, measured_errors, initial_error, settle=10):
         raise ValueError(f"{length} common cycles, need at least {2 * settle}")
     model_errors, measured_errors = model_errors[:length], measured_errors[:length]
 
-    model_errors = model_errors - np.mean(model_errors[-settle:])
-    measured_errors = measured_errors - np.mean(measured_errors[-settle:])
-    return float(np.max(np.abs(model_errors - measured_errors)) / abs(initial_error) * 100)
+    model_settled = model_errors - np.mean(model_errors[-settle:])
+    measured_settled = measured_errors - np.mean(measured_errors[-settle:])
+    gap = float(np.max(np.abs(model_settled - measured_settled)) / abs(initial_error) * 100)
+    return max(gap, rate_gap_pct(model_errors, measured_errors, settle))
+
+
+# PUMP BALANCE
+
+def pump_charge(time, current, start, stop, tref=TREF):
+    """Mean charge a reference cycle that a pump pushes into a held VCTRL source over [start, stop].
+
+    current is ngspice's i() of the source, positive when it flows from the circuit into the
+    source's + terminal, which is the UP direction. start and stop should lie a whole number of
+    cycles apart so that every edge counts once."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    _check_finite(time, current)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not increasing")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("charge window lies outside the record")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, time, current), grid) * tref / (stop - start))
+
+
+def balance_skew(skews, charges):
+    """The REF-to-FB skew at which the pump's net charge a cycle is zero.
+
+    skews are FB edge minus REF edge. The charge must rise with skew (a later FB gives a wider UP
+    pulse); the zero is interpolated between the two neighbours that bracket it."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    _check_finite(skews, charges)
+    if skews.shape != charges.shape or len(skews) < 2:
+        raise ValueError("need at least two skews, each with one charge")
+    order = np.argsort(skews)
+    skews, charges = skews[order], charges[order]
+    if np.any(np.diff(skews) == 0):
+        raise ValueError("a skew is given twice")
+    if np.any(np.diff(charges) <= 0):
+        raise ValueError("the charge does not rise with the skew")
+    if not charges[0] <= 0 <= charges[-1]:
+        raise ValueError("the skews do not bracket the balance")
+    return float(np.interp(0.0, charges, skews))

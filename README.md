@@ -66,6 +66,7 @@ make test            # the project's tests; CI runs this, then signoff run
 | `make model CORNER=ss` | block measurements at the corner and the fitted linear loop over N |
 | `make vco CORNER=ff` | every band at 0.35, 0.45 and 0.55 V, range, overlap and Kvco |
 | `make dr5` | the buffers at the two review points of DR-5 |
+| `make pump-offset CORNER=ss VCTRL=0.4725 CODE=12` | design aid: the REF-to-FB skew at which PFD and pump give no net charge with VCTRL held |
 | `make devices` | the device table in `doc/devices.md` |
 | `make plots` | the PNG plots in `doc/` from the last tt runs |
 | `make signoff` | `signoff run signoff/julep.toml`, every bench at tt, ss and ff |
