@@ -50,15 +50,17 @@ on the pending list in ``signoff/pending``.
      - high
      - The start VCTRL is found by bisection on the transistor oscillator within 0.02%, and the model is anchored there.
      - The loop bench settles each oscillator point for 10 ns, then trims the filter's start voltage on the whole deck
-       until FB is within 0.02%, and prints ``start_error_pct`` (0.001% at tt and ff in CI's run). The deliberate 0.1%
-       model offset case is not built yet.
+       until FB is within 0.02%, with the power-up's charge on VCTRL made up first, and prints ``start_error_pct``
+       (+0.018%, -0.0015% and +0.0075% at tt, ss and ff in CI's run). The model of ``model_error_pct`` starts from the
+       same frequency error. The deliberate 0.1% model offset case is not built yet.
    * - DR-7
      - At ss the residual main-to-replica mismatch, the trim taken at 0.45 V and used at 0.55 V, PFD skew and leakage add
        to 9.7 ps at 1σ of static phase error.
      - high
      - Overlap at most 25 ps, 128-fin sources, a second trim at the live VCTRL, the replica parked on VCTRL, leakage
        held to 15 nA.
-     - The loop bench prints ``spe_ps`` at each corner. ``make pump-offset`` (design aid) gives the static phase error
+     - The loop bench prints ``spe_ps`` at each corner (0.70, 4.52 and 1.62 ps at tt, ss and ff in CI's run of
+       commit 76e2610, with no mismatch seed yet). ``make pump-offset`` (design aid) gives the static phase error
        of PFD and pump alone with VCTRL held, which sized the steering switches. The pump bench (residual over VCTRL and
        seeds, leakage at 105 C) is not built yet.
    * - DR-8
@@ -70,7 +72,8 @@ on the pending list in ``signoff/pending``.
      - At ss VREG needs 0.555 V for 4.0 GHz and the trim shifts between 0.45 and 0.55 V.
      - medium
      - Lock near vmid (DR-3) and a second trim after lock (DR-7).
-     - The loop bench prints ``vctrl_lock`` beside ``spe_ps``.
+     - The loop bench prints ``vctrl_lock`` beside ``spe_ps`` (0.4719 V and 4.52 ps at ss in CI's run). The second
+       trim after lock is not built yet.
    * - DR-10
      - The transistor loop may take 15 to 45 minutes a corner, past CI's time.
      - high

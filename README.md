@@ -23,24 +23,25 @@ All figures are from the schematic (no block is drawn), in ngspice with the kit'
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest band at 0.35 V | at most 2.5 GHz | 0.669 | 0.569 | 0.932 | vco bench (`make vco`) |
-| Highest band at 0.55 V | at least 4.0 GHz | 9.46 | 7.66 | 10.93 | vco bench |
-| End bands at 0.45 V | at most 2.425, at least 4.12 GHz | 1.49, 6.68 | 1.06, 5.69 | 2.23, 7.69 | vco bench |
-| Band overlap | at least 25% | 75.2% | 65.0% | 82.1% | vco bench |
-| Kvco at 4.0 GHz, vmid | (sizes the filter) | 23.6 GHz/V | 16.5 GHz/V | 24.1 GHz/V | vco bench |
-| Loop bandwidth over N | 4 to 25 MHz | 10.9 to 12.2 MHz | | 10.7 to 11.7 MHz | model bench (`make model`), linear model fitted to transistor runs |
-| Peaking over N | at most 1.5 dB | 0.72 dB | | 1.04 dB | model bench, linear model |
-| Trim code and Icp at the N = 16 lock point | | 13, 12.96 uA | 12, 13.19 uA | 12, 15.33 uA | loop bench, replica and comparator on transistors |
-| Start frequency error of the whole deck | within 0.02% | 0.001% | | 0.001% | loop bench, after one trim of the filter start |
-| Lock on transistors, N = 16 | locked | locked | | locked | loop bench (`make loop`), 56 cycles after a 40 ps step |
-| Static phase error | at most 10 ps | 11.0 ps, FB leading | | 11.4 ps, FB leading | loop bench, mean of the last 40 cycles |
-| Power at 4.0 GHz | at most 20 mW | 2.41 mW | | 3.31 mW | loop bench, VDD over the last 40 cycles |
+| Lowest band at 0.35 V | at most 2.5 GHz | 0.670 | 0.569 | 0.934 | vco bench (`make vco`) |
+| Highest band at 0.55 V | at least 4.0 GHz | 9.49 | 7.67 | 10.96 | vco bench |
+| End bands at 0.45 V | at most 2.425, at least 4.12 GHz | 1.49, 6.70 | 1.06, 5.71 | 2.23, 7.72 | vco bench |
+| Band overlap | at least 25% | 75.1% | 64.8% | 82.0% | vco bench |
+| Kvco at 4.0 GHz, vmid | (sizes the filter) | 21.0 GHz/V | 16.6 GHz/V | 24.2 GHz/V | vco bench |
+| Loop bandwidth over N | 4 to 25 MHz | 11.0 to 12.3 MHz | 9.8 to 12.0 MHz | 10.7 to 11.7 MHz | model bench (`make model`), linear model fitted to transistor runs |
+| Peaking over N | at most 1.5 dB | 0.72 dB | 0.59 dB | 1.04 dB | model bench, linear model |
+| Trim code and Icp at the N = 16 lock point | | 13, 13.00 uA | 12, 13.24 uA | 12, 15.37 uA | loop bench, replica and comparator on transistors |
+| Start frequency error of the whole deck | within 0.02% | +0.018% | -0.0015% | +0.0075% | loop bench, second preview with the pump off |
+| Lock on transistors, N = 16 | locked | locked | locked | locked | loop bench (`make loop`), 56 cycles after a 40 ps step at the PFD pins |
+| Static phase error | at most 10 ps | 0.70 ps, FB lagging | 4.52 ps, FB leading | 1.62 ps, FB lagging | loop bench, mean of the last 40 cycles |
+| Power at 4.0 GHz | at most 20 mW | 2.43 mW | 2.25 mW | 3.34 mW | loop bench, VDD over the last 40 cycles |
+| Model against transistors | at most 20% | 24.0% | 21.0% | 23.6% | loop bench, larger of the worst gap and the settling-rate gap; not met |
 
-The vco figures come from the vco bench in `signoff run` on this revision (CI's run), at each corner. The model and loop figures come from the same run unless a cell says otherwise. The trim codes come from the loop bench's own block measurements. The model uses the Kvco measured at each N's own lock point and Icp measured on transistors, with the plan's regulator pole of 150 MHz, which no bench has measured yet. `signoff run` prints every figure at every corner; CI's output holds the latest.
+Every figure above comes from `bash .ci/run` in a fresh clone of commit 76e2610 ("Steering switches 24 fins, band switch resistors 20 kOhm, ..."), which ended SIGNOFF OPEN; later commits changed only documents, plots and the pending list. The trim codes come from the loop bench's own block measurements. The model uses the Kvco measured at each N's own lock point and Icp measured on transistors, with the plan's regulator pole of 150 MHz, which no bench has measured yet. `signoff run` prints every figure at every corner.
 
-The loop at tt took 3737 s of CPU and at ff 3966 s (about an hour each, sharing the machine with the other benches), so the full transistor loop stays far above the 20 minutes a corner that CI allows it. The two-run form of the specification is not built yet. At ss the model and loop benches stopped in their start search in CI's run. That search is mended but has not been rerun to the end, so the ss cells are empty.
+The loop took 3631, 3607 and 3911 s of CPU at tt, ss and ff, and the whole CI run 76 minutes on 8 cores (18832 CPU seconds), against the 20 minutes a corner and the 150 CPU minutes that the plan allows. The two-run form of the specification is not built yet.
 
-The static phase errors of 11.0 and 11.4 ps are means over the last 40 cycles of a 56-cycle run, with the error still recovering from its undershoot by 0.13 and 0.29 ps a cycle. It is over the 10 ps limit and stays on the pending list.
+The model agreement row is not met: the transistor loop settles faster than the model (half time 4.27 against 5.30 cycles at tt). The model takes the pump's DC current, while PFD and pump deliver about 1.18 times that per picosecond of phase error near balance (pump balance run at tt), so the model should take that measured gain. The row stays on the pending list.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
