@@ -22,10 +22,10 @@ test: setup
 
 # BENCHES
 loop: setup
-	$(PY) benches/loop.py loop --corner $(CORNER) --dir build/loop/$(CORNER)
+	$(PY) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER)
 
 model: setup
-	$(PY) benches/loop.py model --corner $(CORNER) --dir build/model/$(CORNER)
+	$(PY) benches/model.py --corner $(CORNER) --dir build/model/$(CORNER)
 
 vco: setup
 	$(PY) benches/vco.py --corner $(CORNER) --dir build/vco/$(CORNER)

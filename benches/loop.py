@@ -1,8 +1,7 @@
-"""Model and loop benches: block measurements, the fitted linear loop, and the whole PLL on transistors."""
+"""Loop bench: the whole PLL on transistors at N = 16, started with a phase error, against the model."""
 
 import argparse
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -15,21 +14,10 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 import kitcell  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
-import cp_check  # noqa: E402
-import trim  # noqa: E402
-import vco  # noqa: E402
+from blocks import (FREF, TREF, N_LOOP, START_TOLERANCE, cpu_seconds, filter_values, loop_parameters,  # noqa: E402
+                    measure_blocks)
 from model import loop as model  # noqa: E402
 
-FREF = 250e6
-TREF = 1 / FREF
-N_LOOP = 16
-N_ALL = (10, 12, 14, 16)
-VMID = 0.45
-START_TOLERANCE = 2e-4
-SEARCH_GIVE_UP = 2e-3
-SETTLE_PRECISE = 10e-9
-PRECISE_PERIODS = 8
-KVCO_STEP = 5e-3
 PHASE_STEP = 40e-12
 SETTLE_REF_CYCLES = 56  # after the pump is enabled; the behavioural loop settles a 40 ps step in about 20, and the last 40 are the lock window
 EDGE = 20e-12
@@ -108,118 +96,6 @@ def cp_ic(vctrl):
 def supplies(vdd):
     ramp = f"PWL(0 0 {RAMP:.3e} {vdd})"
     return f"Vdd vdd 0 {ramp}\nVdrv vdrv 0 {ramp}\nVser vser 0 {ramp}\n"
-
-
-def oscillator(corner, band, vctrl, folder, guess=None, gate=None, settle=None):
-    """Frequency in Hz of the regulated ring with its buffers, and the pass gate it ended at.
-
-    A run started from the ring's snapshot leaves the regulator off its level, and it takes about
-    10 ns to settle within 0.02% (ss, band 13). Precise points therefore start from the pass gate
-    of a previous run and settle for SETTLE_PRECISE; the band search takes the vco bench's short run."""
-    guess_ghz = guess / 1e9 if guess else 0.9 * N_LOOP * FREF / 1e9
-    if settle is None:
-        hertz, _, gate = vco.measure(corner, band, vctrl, guess_ghz, folder, folder / "inverter.sp", gate)
-    else:
-        hertz, _, gate = vco.measure(corner, band, vctrl, guess_ghz, folder, folder / "inverter.sp", gate,
-                                     settle=settle, periods=PRECISE_PERIODS)
-    return hertz * 1e9, gate
-
-
-def choose_band(corner, target, folder):
-    """The controller's band search at vmid: binary search, then the nearer neighbour."""
-    measured = {}
-
-    def at(band):
-        if band not in measured:
-            measured[band] = oscillator(corner, band, VMID, folder, target)
-        return measured[band][0]
-
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high) // 2
-        if at(middle) < target:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [band for band in (low - 1, low, low + 1) if 0 <= band <= 15]
-    best = min(candidates, key=lambda band: abs(at(band) - target))
-    return best, measured[best]
-
-
-def start_vctrl(corner, band, target, folder, first, tolerance=START_TOLERANCE, tries=8):
-    """Newton steps on the settled transistor oscillator for N·fref within a tolerance.
-
-    first is the band search's (frequency, pass gate) at vmid. The slope comes from the first two
-    points, KVCO_STEP apart, because near the target the points lie closer than the settling
-    residual allows a slope to be taken. After the last try the nearest point is returned if it
-    lies within SEARCH_GIVE_UP, since the loop bench trims the start again on the whole deck.
-    Returns VCTRL, the frequency there, the slope in Hz/V and the pass gate."""
-    gate = first[1]
-    v_old = VMID
-    f_old, gate = oscillator(corner, band, v_old, folder, target, gate, SETTLE_PRECISE)
-    v_new = v_old + KVCO_STEP * (1 if f_old < target else -1)
-    f_new, gate = oscillator(corner, band, v_new, folder, target, gate, SETTLE_PRECISE)
-    slope = (f_new - f_old) / (v_new - v_old)
-    if slope <= 0:
-        raise spicerun.SimulationError(f"band {band} does not rise with VCTRL near {v_new:.4f} V")
-    best = min([(v_old, f_old, gate), (v_new, f_new, gate)], key=lambda point: abs(point[1] - target))
-    for _ in range(tries):
-        if abs(best[1] / target - 1) < tolerance:
-            break
-        v_new = min(max(best[0] + (target - best[1]) / slope, 0.35), 0.55)
-        f_new, gate = oscillator(corner, band, v_new, folder, target, best[2], SETTLE_PRECISE)
-        best = min([best, (v_new, f_new, gate)], key=lambda point: abs(point[1] - target))
-    if abs(best[1] / target - 1) > max(tolerance, SEARCH_GIVE_UP):
-        raise spicerun.SimulationError(f"no VCTRL within {SEARCH_GIVE_UP:.0e} of the target after {tries} runs")
-    return best[0], best[1], slope, best[2]
-
-
-def kvco_at(corner, band, vctrl, folder, target_hz, gate, step=KVCO_STEP):
-    up = oscillator(corner, band, vctrl + step, folder, target_hz, gate, SETTLE_PRECISE)[0]
-    down = oscillator(corner, band, vctrl - step, folder, target_hz, gate, SETTLE_PRECISE)[0]
-    return (up - down) / (2 * step)
-
-
-# MODEL BENCH
-
-def lock_point(corner, n, folder, tolerance=START_TOLERANCE):
-    """Band, VCTRL and Kvco where the loop locks at N, found on the transistor oscillator."""
-    target = n * FREF
-    band, first = choose_band(corner, target, folder)
-    vctrl, frequency, _, gate = start_vctrl(corner, band, target, folder, first, tolerance)
-    kvco = kvco_at(corner, band, vctrl, folder, target, gate)
-    return {"band": band, "vctrl": vctrl, "frequency": frequency, "kvco": kvco}
-
-
-def measure_blocks(corner, folder):
-    """The N = 16 lock point, and the trim code and pump current found there on transistors."""
-    point = lock_point(corner, N_LOOP, folder)
-    code = trim.search(corner, point["vctrl"], folder / "trim")
-    up, down = cp_check.pump_currents(corner, point["vctrl"], code, folder / "trim")
-    return point | {"code": code, "icp": (up + down) / 2}
-
-
-def loop_parameters(corner, icp, kvco, n):
-    rscale = spicerun.corner_value(corner, "rscale")
-    cscale = spicerun.corner_value(corner, "cscale")
-    # The regulator pole is the plan's figure; the regulator bench has not measured it yet.
-    return model.LoopParameters(icp=icp, r=2.6e3 * rscale, c1=85e-12 * cscale, c2=1.4e-12 * cscale,
-                                kvco_hz_per_v=kvco, n=n, fref=FREF, f_reg_pole=150e6, t_delay=TREF / 2)
-
-
-def model_figures(corner, blocks, points):
-    """Bandwidth and peaking at each N with the Kvco of that N's own lock point."""
-    by_n = {n: loop_parameters(corner, blocks["icp"], points[n]["kvco"], n) for n in N_ALL}
-    summary = model.sweep(by_n)
-    figures = {"bw_min_mhz": summary["bw_min"] / 1e6, "bw_max_mhz": summary["bw_max"] / 1e6,
-               "peaking_db": summary["peaking_max"]}
-    for n in N_ALL:
-        figures[f"band_n{n}"] = points[n]["band"]
-        figures[f"vctrl_n{n}"] = points[n]["vctrl"]
-        figures[f"kvco_ghz_per_v_n{n}"] = points[n]["kvco"] / 1e9
-        figures[f"bw_mhz_n{n}"] = model.bandwidth_hz(by_n[n]) / 1e6
-        figures[f"peaking_db_n{n}"] = model.peaking_db(by_n[n])
-    return figures
 
 
 # LOOP BENCH
@@ -339,8 +215,8 @@ def preview(corner, start, folder):
         raise spicerun.SimulationError(f"the free-running PLL gave {len(fb_edges)} FB edges")
     # positive when FB is slow
     start_error = float(np.mean(np.diff(fb_edges[first + 1:]))) * FREF - 1
-    c2 = 1.4e-12 * spicerun.corner_value(corner, "cscale") + spicerun.corner_value(corner, "cwire")
-    r = 2.6e3 * spicerun.corner_value(corner, "rscale")
+    r, _, c2 = filter_values(corner)
+    c2 += spicerun.corner_value(corner, "cwire")
     boost = start.get("boost", 0.0) + shared_charge(time_s, vctrl, nz, r, c2, SETTLED) / c2
     return fb_edges, first, start_error, boost
 
@@ -422,19 +298,12 @@ def write_lock_record(path, time_s, vctrl, ref_edges, errors):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("part", choices=["model", "loop"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     options = parser.parse_args()
-    folder = Path(options.dir or f"build/{options.part}/{options.corner}").resolve()
+    folder = Path(options.dir or f"build/loop/{options.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
     (folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
@@ -450,29 +319,21 @@ def main():
     print(f"trim_code = {blocks['code']}")
     print(f"icp_ua = {blocks['icp'] * 1e6:.3f}")
 
-    if options.part == "model":
-        # the other N need their lock points only to 0.5%, which moves Kvco by far less
-        points = {n: lock_point(options.corner, n, folder, 5e-3) for n in N_ALL if n != N_LOOP}
-        points[N_LOOP] = blocks
-        for name, value in model_figures(options.corner, blocks, points).items():
-            print(f"{name} = {value:.4f}")
-
-    if options.part == "loop":
-        result = run_loop(options.corner, blocks, folder)
-        print(f"start_error_pct = {result['start_error'] * 100:.5f}")
-        print(f"locked = {int(result['locked'])}")
-        print(f"spe_ps = {result['spe_ps']:.3f}")
-        print(f"spe_sign = {result['spe_sign']:+d}")
-        print(f"drift_ps_per_cycle = {result['drift_ps_per_cycle']:.4f}")
-        print(f"vctrl_ic = {result['vctrl_ic']:.6f}")
-        print(f"vctrl_lock = {result['vctrl_end']:.5f}")
-        print(f"power_mw = {result['power'] * 1e3:.4f}")
-        agreement = model_agreement(options.corner, blocks, result["start_error"], result["errors"])
-        np.savetxt(folder / "agreement.csv", np.column_stack([agreement["model_errors"], result["errors"]]),
-                   delimiter=",", header="model_error_s,loop_error_s", comments="")
-        print(f"model_half_cycles = {agreement['model_half_cycles']:.3f}")
-        print(f"loop_half_cycles = {agreement['loop_half_cycles']:.3f}")
-        print(f"model_error_pct = {agreement['model_error_pct']:.3f}")
+    result = run_loop(options.corner, blocks, folder)
+    print(f"start_error_pct = {result['start_error'] * 100:.5f}")
+    print(f"locked = {int(result['locked'])}")
+    print(f"spe_ps = {result['spe_ps']:.3f}")
+    print(f"spe_sign = {result['spe_sign']:+d}")
+    print(f"drift_ps_per_cycle = {result['drift_ps_per_cycle']:.4f}")
+    print(f"vctrl_ic = {result['vctrl_ic']:.6f}")
+    print(f"vctrl_lock = {result['vctrl_end']:.5f}")
+    print(f"power_mw = {result['power'] * 1e3:.4f}")
+    agreement = model_agreement(options.corner, blocks, result["start_error"], result["errors"])
+    np.savetxt(folder / "agreement.csv", np.column_stack([agreement["model_errors"], result["errors"]]),
+               delimiter=",", header="model_error_s,loop_error_s", comments="")
+    print(f"model_half_cycles = {agreement['model_half_cycles']:.3f}")
+    print(f"loop_half_cycles = {agreement['loop_half_cycles']:.3f}")
+    print(f"model_error_pct = {agreement['model_error_pct']:.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - began:.1f}")
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "julep.limits.toml"
+CONFIG = ROOT / "signoff" / "julep.toml"
 BLOCKS = ["bias", "reg", "ring", "buf", "div", "pfd", "cp", "lf"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -53,7 +54,13 @@ def header(corner_name, seed=1):
         f".param vdd={corner['vdd']}",
     ]
     lines += [f".param {name}={value}" for name, value in corner["params"].items()]
+    lines += [f'.include "{ROOT / path}"' for path in includes()]
     return "\n".join(lines) + "\n"
+
+
+def includes():
+    """The [spice] include files of the configuration, which signoff adds to its own header."""
+    return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("include", [])
 
 
 def netlist(blocks=BLOCKS):
