@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/julep.toml
 
-.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending bringup budget wireload2x flow clean
+.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending rtl coldstart bringup budget wireload2x flow clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -49,6 +49,18 @@ plots: setup
 	$(PY) tools/plots.py tuning build/vco/tt/tuning.csv doc/tuning_tt.png
 	$(PY) tools/plots.py lock build/loop/tt/lock.csv doc/lock_tt.png
 
+# LOGIC
+rtl: setup
+	$(PY) benches/rtl.py --dir build/rtl
+
+coldstart: setup
+	$(PY) benches/rtl.py coldstart --params tb/params/$(CORNER).txt --n $(N) --dir build/coldstart/$(CORNER)
+
+# BRING-UP
+include sw/bringup.mk
+
+bringup: bringup-run
+
 # SIGN-OFF
 signoff: setup
 	signoff run $(CONFIG)
@@ -57,7 +69,7 @@ pending:
 	@cat signoff/pending
 
 # NOT BUILT YET
-bringup budget wireload2x flow:
+budget wireload2x flow:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

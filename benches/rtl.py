@@ -206,12 +206,11 @@ def bench(folder):
     unknown = reset_test(folder)
     failures = models["failures"] + logic["failures"]
     cases = models["cases"] + logic["cases"]
-    if BRINGUP_SOURCE.exists():
-        need_tools("make", "verilator", "gcc")
-        failures += bringup(folder)
-        cases += len(N_ALL)
-    else:
-        print("note: sw/bringup.c is not there, so bring-up did not run")
+    if not BRINGUP_SOURCE.exists():
+        raise BenchError("sw/bringup.c is not there, so bring-up cannot run")
+    need_tools("make", "verilator", "gcc")
+    failures += bringup(folder)
+    cases += len(N_ALL)
     return failures, cases, unknown
 
 
