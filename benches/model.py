@@ -1,4 +1,4 @@
-"""Model bench: block measurements at the corner, and the fitted loop over N."""
+"""Model bench: block measurements at the corner, and the sampled loop over N."""
 
 import argparse
 import os
@@ -9,36 +9,169 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
+from model import sampled  # noqa: E402
+import blocks  # noqa: E402
 import kitcell  # noqa: E402
-from blocks import N_ALL, N_LOOP, cpu_seconds, lock_point, measure_blocks, model_figures  # noqa: E402
+import spicerun  # noqa: E402
+import trim  # noqa: E402
 
 INVERTER = "INVx1_ASAP7_75t_L"
+# the bandwidth needs the slope near the balance only, so the bench takes fewer skews than the loop bench
+MODEL_SKEWS = (-20e-12, -12e-12, -6e-12, -3e-12, 0.0, 3e-12, 6e-12, 12e-12, 20e-12)
+RNM_NAMES = (["fref_hz"] + [f"ring_hz_b{band}" for band in range(16)]
+             + ["ring_gain_per_v", "ring_curve_per_v2", "ring_stop_v", "reg_pole_hz", "reg_offset_v",
+                "icp_up_a", "idn_code0_a", "idn_code31_a", "cal_offset_a", "preset_r_ohm",
+                "vtap_low_v", "vtap_mid_v", "vtap_high_v", "lf_r_ohm", "lf_c1_f", "lf_c2_f",
+                "div_delay_s", "pfd_reset_s"])
 
+RNM_NOTES = {
+    "ring_stop_v": "band 0 gives fewer than two edges in 8 ns below this (about 250 MHz)",
+    "cal_offset_a": "from the trim code at the N = 16 lock VCTRL and the vmid currents, to half an LSB",
+    "reg_offset_v": "after a 10 mV VCTRL step at the N = 16 lock point",
+}
+
+
+# MEASUREMENTS
+
+def measure(corner, folder):
+    """Every block figure that the sampled loop and the real-number models take, at the corner."""
+    found = {}
+
+    # bands the search visits, ring gain, lock points
+    table = blocks.BandTable(corner, folder)
+    band = blocks.controller_band(table.frequency, blocks.N_LOOP * blocks.FREF)
+    gain, curve = blocks.ring_fit(corner, band, table, folder)
+    points = blocks.fitted_lock_points(table, gain, curve)
+    lock = points[blocks.N_LOOP]
+    found |= {"table": table, "gain": gain, "curve_per_v2": curve, "points": points}
+    print(f"cpu_ring_s = {blocks.cpu_seconds():.1f}", flush=True)
+
+    # trim and pump at the N = 16 lock
+    code = trim.search(corner, lock["vctrl"], folder / "trim")
+    sweep = blocks.pump_sweep(corner, lock["vctrl"], code, folder / "pump", MODEL_SKEWS)
+    up, down = blocks.pump_dc(corner, lock["vctrl"], code, folder / "pump")
+    found |= {"code": code, "charge": sweep["curve"], "pfd_delay": sweep["pfd_delay"],
+              "pfd_reset": sweep["pfd_reset"], "icp": (up + down) / 2}
+    print(f"cpu_pump_s = {blocks.cpu_seconds():.1f}", flush=True)
+
+    # regulator with the ring as load
+    pole, offset = blocks.reg_pole(corner, band, lock["vctrl"], table[band]["gate"], folder)
+    found |= {"reg_pole": pole, "reg_offset": offset}
+    print(f"cpu_regulator_s = {blocks.cpu_seconds():.1f}", flush=True)
+
+    found["div_delay"] = blocks.divider_delay(corner, folder / "div")
+    return found
+
+
+def rnm_measurements(corner, folder, found):
+    """The real-number model figures that the loop itself does not need."""
+    found["table"].complete()
+    up, idn_code0 = blocks.pump_dc(corner, blocks.VMID, 0, folder / "pump")
+    _, idn_code31 = blocks.pump_dc(corner, blocks.VMID, 31, folder / "pump")
+    taps = blocks.preset_taps(corner, folder / "bias")
+    return {"icp_up": up, "idn_code0": idn_code0, "idn_code31": idn_code31, "taps": taps,
+            "preset_r": blocks.preset_resistance(corner, taps["mid"], folder / "pump"),
+            "ring_stop": blocks.ring_stop(corner, folder)}
+
+
+# SAMPLED LOOP
+
+def loop_by_n(corner, found):
+    delay = found["pfd_delay"] + found["div_delay"]
+    return {n: blocks.loop_parameters(corner, found["icp"], point["kvco"], n, found["reg_pole"], delay)
+            for n, point in found["points"].items()}
+
+
+# PARAMETER FILE
+
+def rnm_values(corner, found, extra):
+    r, c1, c2 = blocks.filter_values(corner)
+    table = found["table"]
+    # The search stops at the last code with DN too weak, so the decision changes half an LSB above it.
+    lsb = (extra["idn_code31"] - extra["idn_code0"]) / 31
+    cal_offset = extra["idn_code0"] + (found["code"] + 0.5) * lsb - extra["icp_up"]
+    values = {"fref_hz": blocks.FREF}
+    values |= {f"ring_hz_b{band}": table[band]["frequency"] for band in range(16)}
+    values |= {"ring_gain_per_v": found["gain"], "ring_curve_per_v2": found["curve_per_v2"],
+               "ring_stop_v": extra["ring_stop"], "reg_pole_hz": found["reg_pole"],
+               "reg_offset_v": found["reg_offset"], "icp_up_a": extra["icp_up"],
+               "idn_code0_a": extra["idn_code0"], "idn_code31_a": extra["idn_code31"],
+               "cal_offset_a": cal_offset, "preset_r_ohm": extra["preset_r"],
+               "vtap_low_v": extra["taps"]["low"], "vtap_mid_v": extra["taps"]["mid"],
+               "vtap_high_v": extra["taps"]["high"], "lf_r_ohm": r, "lf_c1_f": c1, "lf_c2_f": c2,
+               "div_delay_s": found["div_delay"], "pfd_reset_s": found["pfd_reset"]}
+    return values
+
+
+def rnm_text(values, first_line):
+    missing = [name for name in RNM_NAMES if name not in values]
+    if missing:
+        raise ValueError(f"parameter file lacks {', '.join(missing)}")
+    lines = [f"# {first_line}"] + [f"{name} {values[name]:.6e}" + (f"  # {RNM_NOTES[name]}" if name in RNM_NOTES else "")
+                                    for name in RNM_NAMES]
+    return "\n".join(lines) + "\n"
+
+
+def loop_case(p, curve, corner):
+    """The N = 16 loop and its charge curve as `name value` and `curve SKEW CHARGE` lines."""
+    lines = [f"# sampled loop at N = {p.n}, {corner}, from benches/model.py (schematic block runs)"]
+    lines += [f"{name} {getattr(p, name):.6e}" for name in ("r", "c1", "c2", "kvco_hz_per_v", "n", "f_reg_pole", "t_delay")]
+    lines += [f"curve {skew:.6e} {charge:.6e}" for skew, charge in zip(curve.skew_s, curve.charge_c)]
+    return "\n".join(lines) + "\n"
+
+
+# BENCH
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     options = parser.parse_args()
-    folder = Path(options.dir or f"build/model/{options.corner}").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    corner = options.corner
+    folder = Path(options.dir or f"build/model/{corner}").resolve()
+    for place in (folder, folder / "trim"):
+        place.mkdir(parents=True, exist_ok=True)
     (folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
-    (folder / "trim").mkdir(exist_ok=True)
     (folder / "trim" / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
     began = time.time()
 
-    blocks = measure_blocks(options.corner, folder)
-    print(f"trim_code = {blocks['code']}")
-    print(f"icp_ua = {blocks['icp'] * 1e6:.3f}")
+    found = measure(corner, folder)
+    by_n = loop_by_n(corner, found)
+    summary = sampled.sweep(by_n, found["charge"])
+    print(f"trim_code = {found['code']}")
+    print(f"icp_ua = {found['icp'] * 1e6:.3f}")
+    print(f"gain_ua = {summary['gain'] * 1e6:.3f}")
+    print(f"balance_ps = {found['charge'].balance() * 1e12:.3f}")
+    print(f"pfd_delay_ps = {found['pfd_delay'] * 1e12:.2f}")
+    print(f"pfd_reset_ps = {found['pfd_reset'] * 1e12:.2f}")
+    print(f"div_delay_ps = {found['div_delay'] * 1e12:.2f}")
+    print(f"reg_pole_mhz = {found['reg_pole'] / 1e6:.1f}")
+    print(f"ring_gain_per_v = {found['gain']:.4f}")
+    for n in blocks.N_ALL:
+        point = found["points"][n]
+        print(f"band_n{n} = {point['band']}")
+        print(f"vctrl_n{n} = {point['vctrl']:.4f}")
+        print(f"kvco_ghz_per_v_n{n} = {point['kvco'] / 1e9:.3f}")
+        print(f"bw_mhz_n{n} = {summary['bandwidths'][n] / 1e6:.3f}")
+        print(f"peaking_db_n{n} = {summary['peaking'][n]:.3f}")
+    print(f"bw_min_mhz = {summary['bw_min'] / 1e6:.3f}")
+    print(f"bw_max_mhz = {summary['bw_max'] / 1e6:.3f}")
+    print(f"peaking_db = {summary['peaking_max']:.3f}")
+    print(f"loop_cpu_s = {blocks.cpu_seconds():.1f}", flush=True)
 
-    # the other N need their lock points only to 0.5%, which moves Kvco by far less
-    points = {n: lock_point(options.corner, n, folder, 5e-3) for n in N_ALL if n != N_LOOP}
-    points[N_LOOP] = blocks
-    for name, value in model_figures(options.corner, blocks, points).items():
-        print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    (folder / "sampled_loop.txt").write_text(loop_case(by_n[blocks.N_LOOP], found["charge"], corner))
+
+    extra = rnm_measurements(corner, folder, found)
+    values = rnm_values(corner, found, extra)
+    (folder / "rnm_params.txt").write_text(
+        rnm_text(values, f"written by benches/model.py at {corner} from its own block runs (schematic)"))
+    print(f"cpu_s = {blocks.cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - began:.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spicerun.SimulationError, trim.TrimPinned, ValueError) as problem:
+        print(f"model bench: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,166 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import sampled  # noqa: E402
+import blocks  # noqa: E402
+import spicerun  # noqa: E402
+
+TREF = 4e-9
+VDD = 0.7
+
+
+# CHARGE A CYCLE
+
+def pump_record(skews, charges, width=30e-12):
+    """REF and FB pins with 20 ps edges, a clearing edge first, and a square current pulse of the given
+    charge starting at the later of the two edges in each cycle."""
+    time_s = np.arange(0.0, blocks.PUMP_FIRST + len(skews) * TREF, 1e-12)
+    ref = np.zeros_like(time_s)
+    fb = np.zeros_like(time_s)
+    current = np.zeros_like(time_s)
+
+    def pulse(signal, rise, high=TREF / 2):
+        signal += np.clip((time_s - rise) / 20e-12, 0, 1) - np.clip((time_s - rise - high) / 20e-12, 0, 1)
+
+    pulse(ref, blocks.PUMP_CLEAR, blocks.PUMP_FIRST / 2 - blocks.PUMP_CLEAR)
+    pulse(fb, blocks.PUMP_CLEAR, blocks.PUMP_FIRST / 2 - blocks.PUMP_CLEAR)
+    for k, (skew, charge) in enumerate(zip(skews, charges)):
+        edge = blocks.PUMP_FIRST + k * TREF
+        pulse(ref, edge)
+        pulse(fb, edge + skew)
+        start = edge + max(skew, 0.0) + 20e-12
+        current[(time_s >= start) & (time_s < start + width)] = charge / width
+    return time_s, VDD * ref, VDD * fb, current
+
+
+def test_charges_and_skews_come_back_in_order():
+    skews = [-20e-12, 0.0, 15e-12]
+    charges = [-0.5e-15, 0.02e-15, 0.4e-15]
+    measured, found = blocks.cycle_charges(*pump_record(skews, charges), VDD, 3)
+    assert measured == pytest.approx(skews, abs=0.05e-12)
+    assert found == pytest.approx(charges, rel=0.05, abs=1e-19)
+
+
+def test_a_missing_edge_fails():
+    time_s, ref, fb, current = pump_record([0.0, 5e-12], [0.0, 0.1e-15])
+    fb[time_s > blocks.PUMP_FIRST + TREF - 1e-10] = 0.0
+    with pytest.raises(spicerun.SimulationError):
+        blocks.cycle_charges(time_s, ref, fb, current, VDD, 2)
+
+
+def test_garbled_current_fails():
+    time_s, ref, fb, current = pump_record([0.0, 5e-12], [0.0, 0.1e-15])
+    current[len(current) // 2] = np.nan
+    with pytest.raises(ValueError):
+        blocks.cycle_charges(time_s, ref, fb, current, VDD, 2)
+
+
+def logic_pulses(time_s, starts, width):
+    level = np.zeros_like(time_s)
+    for start in starts:
+        level[(time_s >= start) & (time_s < start + width)] = VDD
+    return level
+
+
+def pfd_record(extra_up=(), up_width=20e-12):
+    """REF at zero skew with UP 45 ps and DN 47 ps after each REF pin edge."""
+    time_s, ref, _, _ = pump_record([0.0, 0.0], [0.0, 0.0])
+    edges = [blocks.PUMP_CLEAR, blocks.PUMP_FIRST, blocks.PUMP_FIRST + TREF]
+    up = logic_pulses(time_s, [edge + 10e-12 + 45e-12 for edge in edges] + list(extra_up), up_width)
+    dn = logic_pulses(time_s, [edge + 10e-12 + 47e-12 for edge in edges], 18e-12)
+    return time_s, ref, up, dn
+
+
+def test_pfd_cycles_read_delay_and_widths():
+    rows = blocks.pfd_cycles(*pfd_record(), VDD)
+    assert rows[:, 0] == pytest.approx([45e-12, 45e-12], abs=1e-12)
+    assert rows[:, 1] == pytest.approx([20e-12, 20e-12], abs=1e-12)
+    assert rows[:, 2] == pytest.approx([18e-12, 18e-12], abs=1e-12)
+    assert blocks._pfd_timing(rows, [-3e-12, 3e-12]) == pytest.approx((45e-12, 18e-12), abs=1e-12)
+
+
+def test_an_oscillating_reset_fails():
+    ringing = [blocks.PUMP_FIRST + 10e-12 + 45e-12 + k * 80e-12 for k in range(1, 4)]
+    with pytest.raises(spicerun.SimulationError):
+        blocks.pfd_cycles(*pfd_record(extra_up=ringing), VDD)
+
+
+def test_a_stuck_up_fails():
+    with pytest.raises(spicerun.SimulationError):
+        blocks.pfd_cycles(*pfd_record(up_width=1.5e-9), VDD)
+
+
+def test_timing_needs_a_late_fb():
+    rows = np.array([[45e-12, 20e-12, 18e-12]])
+    with pytest.raises(ValueError):
+        blocks._pfd_timing(rows, [-3e-12])
+
+
+# RING FIT AND LOCK POINTS
+
+def test_fit_returns_the_gain_and_curvature_of_an_exact_band():
+    gain, curve = 5.0, -30.0
+    f = [3e9 * math.exp(gain * dv + curve * dv ** 2 / 2) for dv in (-0.04, 0.0, 0.04)]
+    assert blocks.fit_gain(f[0], f[1], f[2], 0.04) == pytest.approx((gain, curve))
+    with pytest.raises(spicerun.SimulationError):
+        blocks.fit_gain(f[2], f[1], f[0], 0.04)
+
+
+def test_fitted_lock_solves_the_band_model():
+    vctrl, kvco = blocks.fitted_lock(3.9e9, 5.0, -30.0, 4.0e9)
+    offset = vctrl - blocks.VMID
+    assert 3.9e9 * math.exp(5.0 * offset - 15.0 * offset ** 2) == pytest.approx(4.0e9)
+    assert kvco == pytest.approx(4.0e9 * (5.0 - 30.0 * offset))
+    assert blocks.fitted_lock(3.9e9, 5.0, 0.0, 4.0e9)[0] == pytest.approx(blocks.VMID + math.log(4 / 3.9) / 5)
+
+
+@pytest.mark.parametrize("target, band", [(2.5e9, 2), (3.0e9, 6), (4.0e9, 14), (1.0e9, 0), (9.0e9, 15)])
+def test_controller_band_is_the_nearest_after_the_search(target, band):
+    frequencies = [2.3e9 + 0.12e9 * k for k in range(16)]
+    assert blocks.controller_band(frequencies.__getitem__, target) == band
+
+
+def test_controller_band_checks_a_non_monotonic_neighbour():
+    frequencies = [1e9 * (1 + 0.1 * k) for k in range(16)]
+    frequencies[7] = 1.85e9  # above its upper neighbour, so the search stops there
+    assert blocks.controller_band(frequencies.__getitem__, 1.79e9) == 8
+
+
+# PARAMETER FILE
+
+def test_parameter_file_has_every_name_once():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    values = {name: float(k + 1) for k, name in enumerate(bench.RNM_NAMES)}
+    text = bench.rnm_text(values, "generated")
+    lines = [line for line in text.splitlines() if not line.startswith("#")]
+    assert text.startswith("# generated\n")
+    assert [line.split()[0] for line in lines] == bench.RNM_NAMES
+    assert float(lines[-1].split()[1]) == len(bench.RNM_NAMES)
+    del values["ring_stop_v"]
+    with pytest.raises(ValueError):
+        bench.rnm_text(values, "generated")
+
+
+def test_linear_curve_from_blocks_feeds_the_sampled_loop():
+    curve = sampled.ChargeCurve(np.array(blocks.CURVE_SKEWS), 25e-6 * np.array(blocks.CURVE_SKEWS))
+    assert sampled.small_signal_gain(curve) == pytest.approx(25e-6)
+
+
+def test_generated_file_says_how_it_was_made():
+    import rnm_params
+    text = rnm_params.generated("# written by the bench\nfref_hz 2.5e8\n\nring_hz_b0 1e9\n", "ss")
+    lines = text.splitlines()
+    assert lines[0].startswith("# generated by tools/rnm_params.py") and " ss " in lines[0]
+    assert lines[1:] == ["fref_hz 2.5e8", "ring_hz_b0 1e9"]
+    for garbled in ("fref_hz 2.5e8\n", "# only a comment\n", ""):
+        with pytest.raises(ValueError):
+            rnm_params.generated(garbled, "ss")
