@@ -15,6 +15,9 @@ POINTS = {
     "ff": ("ff", 0.35, 2.5e9),
     "ss": ("ss", 0.55, 4.4e9),
     "tt": ("tt", 0.45, 4.0e9),
+    # band 15 at VCTRL 0.55 V plus at least 10%, where the divider must still count
+    "ss_top": ("ss", 0.55, 7.3e9),
+    "ff_top": ("ff", 0.55, 11.4e9),
 }
 EDGE_LIMIT = 20e-12
 CYCLES = 12
@@ -220,8 +223,9 @@ def main(argv=None):
             failures += report(name, measure_point(name, arguments.dir))
         except spicerun.SimulationError as error:
             failures.append(f"{name}: {error}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     for failure in failures:
         print(f"FAIL {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import spicerun  # noqa: E402
 
-TOP_FREQUENCY = {"tt": 4.4e9, "ss": 4.4e9, "ff": 5.0e9}
+# band 15 at VCTRL 0.55 V plus at least 10% (vco bench: 8.27, 6.41 and 10.03 GHz)
+TOP_FREQUENCY = {"tt": 9.4e9, "ss": 7.3e9, "ff": 11.4e9}
 SETTINGS = {10: (0, 0), 12: (1, 0), 14: (0, 1), 16: (1, 1)}
 SETTLE_OUTPUT_CYCLES = 4
 COUNT_OUTPUT_CYCLES = 8
@@ -91,9 +92,13 @@ def mean_power(times, current, supply, start, stop):
 # DECK
 
 def start_state(state):
-    """Initial conditions on the counter flops for a register state (bit k is Q(k+1))."""
-    bits = [(state >> k) & 1 for k in range(4)]
-    levels = {"q1": bits[0], "q2": bits[1], "q3b": 1 - bits[2], "q4": bits[3]}
+    """Initial conditions on the counter flops for a register state (bit k is Q(k+1)).
+
+    Each slave gets q and its complement s, so the flop starts settled in that state."""
+    levels = {}
+    for k in range(4):
+        bit = (state >> k) & 1
+        levels[f"q{k + 1}"], levels[f"s{k + 1}"] = bit, 1 - bit
     return " ".join(f"v(xdut.{node})={{vdd*{level}}}" for node, level in levels.items())
 
 
@@ -199,7 +204,7 @@ def main():
             print(f"{name} = {value:.6g}")
         failed |= not figures[f"div_ok_n{ratio}"]
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"div_cpu_s = {time.process_time() - began + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {time.process_time() - began + children.ru_utime + children.ru_stime:.1f}")
     sys.exit(1 if failed else 0)
 
 

@@ -23,12 +23,16 @@ INVERTER = "INVx1_ASAP7_75t_L"
 # POWER-UP TIMING
 RAMP = 1e-9
 RST_RELEASE = 6e-9
-STOP = 20e-9
+# Band 0 at ss needs 9.7 ns from release to its eighth steady period, band 15 at most 3.0 ns,
+# so band 15 stops early to save CPU time.
+STOP = {0: 20e-9, 15: 14e-9}
 EDGE = 20e-12
 DRIVE_OHMS = 1000
 
-# A 2.5 ps cap has collapsed to "timestep too small" at ff on a divider edge
-MAX_STEP = 1.25e-12
+# A 2.5 ps cap collapsed to "timestep too small" at ff on an edge of the dynamic divider. The
+# static divider ran clean with it at tt and ff in band 15, and a run that still collapses is
+# repeated once with half the cap.
+MAX_STEP = 2.5e-12
 
 # START CRITERION
 STABLE_EDGES = 8
@@ -114,7 +118,7 @@ def drive(name, level, vdd, release=None):
     return f"V{name} drv_{name} 0 PWL({pwl})\nR{name} drv_{name} {name} {DRIVE_OHMS}\n"
 
 
-def deck(corner, band, hold, probe):
+def deck(corner, band, hold, probe, step=MAX_STEP):
     vdd = spicerun.corner_value(corner, "vdd")
     bits = {"bias_en": 1, "reg_en": 1, "tsel0": 0, "tsel1": 0} | NSEL
     bits |= {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
@@ -159,7 +163,7 @@ Cfb fb_load 0 1f
 .ic v(vctrl)={VMID}
 .options method=trap chgtol=1e-16
 .control
-tran {MAX_STEP:.4e} {STOP:.4e} 0 {MAX_STEP:.4e} uic
+tran {step:.4e} {STOP[band]:.4e} 0 {step:.4e} uic
 wrdata {probe} v(ck_div) v(fb) v(vreg) v(p0) v(p4) v(xdiv.ck2)
 quit
 .endc
@@ -173,7 +177,14 @@ def run_case(corner, band, hold, folder):
     """Start time or None, fb toggled, ck_div still running, final frequency and drift (None without edges)."""
     name = f"b{band}_{'rst' if hold else 'free'}"
     probe = f"{name}.dat"
-    spicerun.run(deck(corner, band, hold, probe), folder, name)
+    try:
+        spicerun.run(deck(corner, band, hold, probe), folder, name)
+    except spicerun.SimulationError:
+        log = folder / f"{name}.log"
+        if not (log.exists() and "timestep too small" in log.read_text().lower()):
+            raise
+        log.rename(folder / f"{name}_collapsed.log")
+        spicerun.run(deck(corner, band, hold, probe, MAX_STEP / 2), folder, name)
     time, columns, _ = phase.read_wrdata(folder / probe)
     if len(columns) < 2:
         raise spicerun.SimulationError(f"{probe} lacks ck_div or fb")
@@ -197,7 +208,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run_corner(corner, folder):
+def run_corner(corner, folder, margin=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
     began = cpu_seconds()
@@ -219,6 +230,8 @@ def run_corner(corner, folder):
 
         # latch margin only, not a pass condition; band 0 still drifts at the end of the run, so
         # a running ring counts here even where the start criterion is not met
+        if not margin:
+            continue
         try:
             _, _, free_alive, _, _ = run_case(corner, band, False, folder)
             print(f"starts_without_rst_b{band} = {int(free_alive)}")
@@ -233,6 +246,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=CORNERS)
     parser.add_argument("--all", action="store_true", help="tt, ss and ff one after another")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--margin", action="store_true",
+                        help="also start each band without rst, which no row needs and doubles the CPU time")
     options = parser.parse_args()
 
     corners = CORNERS if options.all else (options.corner,)
@@ -241,7 +256,7 @@ def main():
     for corner in corners:
         folder = base / corner if options.all or options.dir is None else base
         print(f"== {corner}")
-        passed = run_corner(corner, folder) and passed
+        passed = run_corner(corner, folder, options.margin) and passed
     # a ring that does not start is a figure for the row to judge; a failed simulation raises
     print(f"startup_ok = {int(passed)}")
 

@@ -22,11 +22,24 @@ INVERTER = "INVx1_ASAP7_75t_L"
 
 SETTLE_S = 1.5e-9        # regulator settling from the initial conditions
 MEASURE_PERIODS = 2
+# The sweep starts the pass gate from the band below, which leaves the frequency within 0.5% of
+# the 1.5 ns figure after 0.8 ns (0.23% in ss band 14 at vmid, 0.11% in ff band 15 at vhigh) and
+# unchanged after 0.5 ns at vlow (ff band 1), and one period is exact once settled. This keeps
+# the bench within its CPU budget. The two gain points keep the long run, because the short one
+# read Kvco 24% low at ss.
+SWEEP_SETTLE_S = {VLOW: 0.5e-9, VMID: 0.8e-9, VHIGH: 0.8e-9}
+SWEEP_PERIODS = 1
 STEPS_PER_PERIOD = 50
 # Steps above about 3 ps can put NaN into the BSIM-CMG state on a ring edge, after which
-# every smaller step fails too. A run where that still happens is repeated with half the cap.
+# every smaller step fails too. A run where that still happens is repeated with half the cap,
+# and the sweep keeps the halved cap, because at tt and ff nearly every point collapsed at
+# 2.5 ps within its first nanosecond.
 MAX_STEP_S = 2.5e-12
-FIRST_GUESS_GHZ = {VLOW: 0.55, VMID: 1.2, VHIGH: 2.0}
+# A guess below the true frequency only lengthens the run, while one above it leaves too few
+# periods and costs a rerun, so every guess is a lower bound: band 0 at vlow below every
+# corner, then the band below, or band 0 at the previous VCTRL times the least rise per step.
+FIRST_GUESS_GHZ = 0.5
+LEAST_RISE = 1.3
 
 
 class MeasurementError(ValueError):
@@ -93,6 +106,20 @@ def kvco_band(table, vmid=VMID, target=KVCO_TARGET_GHZ, bands=BANDS):
     return reached[0] if reached else bands[-1]
 
 
+def mean_power_mw(time_s, current, vdd):
+    """Mean power in mW from a supply whose branch current is current (ngspice sign, negative out)."""
+    time_s = np.asarray(time_s, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != current.shape or len(time_s) < 2:
+        raise MeasurementError("time and current must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(current))):
+        raise MeasurementError("current holds a value that is not a number")
+    span = time_s[-1] - time_s[0]
+    if span <= 0:
+        raise MeasurementError("the power window has no length")
+    return -float(np.trapezoid(current, time_s)) / span * vdd * 1e3
+
+
 # DECK
 
 def deck(corner, band, vctrl, step_s, stop_s, inverter_path, gate=None):
@@ -150,17 +177,22 @@ Xload_div 0 vdd ck_div ck_div_y {INVERTER}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wave.txt v(p0)-v(p4) v(vreg) v(xreg.gate)
+wrdata wave.txt v(p0)-v(p4) v(vreg) v(xreg.gate) i(Vdd)
 .endc
 .end
 """
 
 
 def measure(corner, band, vctrl, guess_ghz, folder, inverter_path, gate=None, settle=SETTLE_S,
-            periods=MEASURE_PERIODS):
+            periods=MEASURE_PERIODS, with_power=False, caps=None):
     """Run one point, rerunning if the guess set too coarse a step or too short a run, and
-    with a halved step cap, at most twice, if the step collapsed."""
-    cap = MAX_STEP_S
+    with a halved step cap, at most twice, if the step collapsed.
+
+    Returns GHz, mean VREG and the final pass gate voltage, and with_power adds the mean power
+    drawn from VDD over the measured periods in mW. A caps dict carries a halved cap on to the
+    next points of a sweep."""
+    caps = {} if caps is None else caps
+    cap = caps.get("step", MAX_STEP_S)
     for _ in range(4):
         period = 1e-9 / guess_ghz
         step = min(period / STEPS_PER_PERIOD, cap)
@@ -173,7 +205,9 @@ def measure(corner, band, vctrl, guess_ghz, folder, inverter_path, gate=None, se
             collapsed = log.exists() and "timestep too small" in log.read_text().lower()
             if not collapsed or cap < MAX_STEP_S / 3:
                 raise
+            log.rename(folder / f"{name}_collapsed.log")
             cap /= 2
+            caps["step"] = cap
             continue
         rows = np.array(spicerun.read_vectors(folder / "wave.txt"))
         (folder / "wave.txt").rename(folder / f"{name}.txt")
@@ -185,7 +219,12 @@ def measure(corner, band, vctrl, guess_ghz, folder, inverter_path, gate=None, se
             continue
         if hertz * step * STEPS_PER_PERIOD <= 1.25:
             last = rows[:, 0] > rows[-1, 0] - 1 / hertz
-            return hertz / 1e9, float(np.mean(rows[settled, 2])), float(np.mean(rows[last, 3]))
+            result = hertz / 1e9, float(np.mean(rows[settled, 2])), float(np.mean(rows[last, 3]))
+            if with_power:
+                window = rows[:, 0] > rows[-1, 0] - periods / hertz
+                vdd = spicerun.corner_value(corner, "vdd")
+                result += (mean_power_mw(rows[window, 0], rows[window, 4], vdd),)
+            return result
         guess_ghz = hertz / 1e9
     raise spicerun.SimulationError(f"band {band} at {vctrl} V gave no steady frequency")
 
@@ -202,23 +241,27 @@ def main():
     inverter_path = folder / "inverter.sp"
     inverter_path.write_text(kitcell.cell_text(INVERTER))
 
-    table, supply, gate = {}, {}, {}
-    for vctrl in (VLOW, VMID, VHIGH):
-        guess, previous = FIRST_GUESS_GHZ[vctrl], None
+    table, supply, gate, caps = {}, {}, {}, {}
+    for index, vctrl in enumerate((VLOW, VMID, VHIGH)):
+        guess = FIRST_GUESS_GHZ if index == 0 else table[(0, (VLOW, VMID)[index - 1])] * LEAST_RISE
+        previous = None
         for band in BANDS:
+            settle = SETTLE_S if previous is None else SWEEP_SETTLE_S[vctrl]
             table[(band, vctrl)], supply[(band, vctrl)], previous = measure(
-                arguments.corner, band, vctrl, guess, folder, inverter_path, previous)
+                arguments.corner, band, vctrl, guess, folder, inverter_path, previous, settle, SWEEP_PERIODS,
+                caps=caps)
             gate[(band, vctrl)] = previous
-            guess = table[(band, vctrl)] * 1.1
+            guess = table[(band, vctrl)]
             print(f"band {band:2d} vctrl {vctrl:.2f} V: {table[(band, vctrl)]:.3f} GHz, "
                   f"vreg {supply[(band, vctrl)]:.4f} V", flush=True)
 
     # GAIN AT VMID
     band = kvco_band(table)
-    around = [measure(arguments.corner, band, vctrl, table[(band, VMID)], folder, inverter_path,
-                      gate[(band, VMID)])[0]
+    around = [measure(arguments.corner, band, vctrl, 0.95 * table[(band, VMID)], folder, inverter_path,
+                      gate[(band, VMID)], with_power=True, caps=caps)
               for vctrl in (VMID - KVCO_STEP, VMID + KVCO_STEP)]
-    kvco = slope(around[0], around[1], 2 * KVCO_STEP)
+    kvco = slope(around[0][0], around[1][0], 2 * KVCO_STEP)
+    power = (around[0][3] + around[1][3]) / 2
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -235,6 +278,8 @@ def main():
     print(f"fmax_vmid_ghz = {max(table[(b, VMID)] for b in BANDS):.4f}")
     print(f"overlap_pct = {band_overlap_pct(table):.2f}")
     print(f"kvco_ghz_per_v = {kvco:.3f}")
+    print(f"kvco_per_v = {kvco / table[(band, VMID)]:.3f}")
+    print(f"power_mw = {power:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -116,3 +116,11 @@ def test_load_rejects_garbled_and_short_files():
         div_check.load(CASES / "div_short_columns.dat")
     with pytest.raises(div_check.spicerun.SimulationError):
         div_check.load(CASES / "div_missing.dat")
+
+
+# START STATE
+
+def test_start_state_sets_each_flop_and_its_complement():
+    text = div_check.start_state(0b0101)
+    for node, level in {"q1": 1, "s1": 0, "q2": 0, "s2": 1, "q3": 1, "s3": 0, "q4": 0, "s4": 1}.items():
+        assert f"v(xdut.{node})={{vdd*{level}}}" in text

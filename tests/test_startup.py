@@ -80,6 +80,40 @@ def test_deck_holds_rst_until_release_only_when_asked():
     assert ".ic v(vctrl)=0.45" in held and "uic" in held
 
 
+def test_deck_takes_the_step_cap_it_is_given():
+    assert "tran 2.5000e-12 2.0000e-08 0 2.5000e-12 uic" in startup.deck("tt", 0, True, "wave.dat")
+    assert "tran 1.2500e-12 2.0000e-08 0 1.2500e-12 uic" in startup.deck("tt", 0, True, "wave.dat", 1.25e-12)
+
+
+def test_a_failed_run_that_did_not_collapse_is_not_repeated(tmp_path, monkeypatch):
+    calls = []
+
+    def failing(deck, folder, name):
+        calls.append(deck)
+        (folder / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise startup.spicerun.SimulationError("unknown subckt")
+
+    monkeypatch.setattr(startup.spicerun, "run", failing)
+    with pytest.raises(startup.spicerun.SimulationError):
+        startup.run_case("tt", 0, True, tmp_path)
+    assert len(calls) == 1
+
+
+def test_a_collapsed_run_is_repeated_once_with_half_the_cap(tmp_path, monkeypatch):
+    calls = []
+
+    def collapsing(deck, folder, name):
+        calls.append(deck)
+        (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+        raise startup.spicerun.SimulationError("timestep too small")
+
+    monkeypatch.setattr(startup.spicerun, "run", collapsing)
+    with pytest.raises(startup.spicerun.SimulationError):
+        startup.run_case("tt", 0, True, tmp_path)
+    assert len(calls) == 2
+    assert "tran 1.2500e-12" in calls[1]
+
+
 # DRIFT
 
 def test_drift_of_a_slowing_clock_is_positive_and_sized():

@@ -117,3 +117,72 @@ def test_kvco_band_is_the_lowest_that_reaches_the_target():
     assert vco.kvco_band({(0, 0.45): 3.0, (1, 0.45): 3.5}, bands=[0, 1]) == 1
     with pytest.raises(vco.MeasurementError):
         vco.kvco_band({(0, 0.45): 3.0}, bands=[0, 1])
+
+
+# POWER
+
+def test_power_of_a_steady_current():
+    time = np.linspace(0, 1e-9, 101)
+    assert vco.mean_power_mw(time, np.full_like(time, -4e-3), 0.7) == pytest.approx(2.8)
+
+
+def test_power_averages_a_pulsed_current_over_its_window():
+    time = np.linspace(0, 1e-9, 1001)
+    current = np.where(time < 0.25e-9, -8e-3, 0.0)
+    assert vco.mean_power_mw(time, current, 0.7) == pytest.approx(1.4, rel=1e-2)
+
+
+def test_power_sign_follows_the_branch_current():
+    time = np.linspace(0, 1e-9, 11)
+    assert vco.mean_power_mw(time, np.full_like(time, 1e-3), 0.7) < 0
+
+
+@pytest.mark.parametrize("time, current", [
+    ([0.0], [1e-3]),
+    ([0.0, 1e-9], [1e-3]),
+    ([0.0, 1e-9], [np.nan, 1e-3]),
+    ([1e-9, 1e-9], [1e-3, 1e-3]),
+])
+def test_power_rejects_short_garbled_or_empty_windows(time, current):
+    with pytest.raises(vco.MeasurementError):
+        vco.mean_power_mw(time, current, 0.7)
+
+
+# STEP CAP
+
+def fake_runs(collapses):
+    """A stand-in for spicerun.run that collapses the first runs, then writes a 2 GHz ring."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        folder = Path(folder)
+        if len(decks) <= collapses:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise spicerun.SimulationError("timestep too small")
+        time = np.arange(0.0, 4e-9, 1e-12)
+        rows = ["time v(p0)-v(p4) v(vreg) v(xreg.gate) i(vdd)"]
+        rows += [f"{t:.6e} {0.4 * np.sin(2 * np.pi * 2e9 * t):.6e} 0.45 0.2 -3e-3" for t in time]
+        (folder / "wave.txt").write_text("\n".join(rows) + "\n")
+        return {}
+
+    return run, decks
+
+
+def test_a_collapse_halves_the_cap_for_the_rest_of_the_sweep(tmp_path, monkeypatch):
+    run, decks = fake_runs(collapses=1)
+    monkeypatch.setattr(vco.spicerun, "run", run)
+    caps = {}
+    ghz, _, _ = vco.measure("tt", 3, 0.45, 2.0, tmp_path, tmp_path / "inverter.sp", caps=caps)
+    assert ghz == pytest.approx(2.0, rel=1e-3)
+    assert caps["step"] == pytest.approx(vco.MAX_STEP_S / 2)
+    vco.measure("tt", 4, 0.45, 2.0, tmp_path, tmp_path / "inverter.sp", caps=caps)
+    assert len(decks) == 3
+    assert f".tran {vco.MAX_STEP_S / 2:.4g} " in decks[-1]
+
+
+def test_a_point_that_keeps_collapsing_fails(tmp_path, monkeypatch):
+    run, _ = fake_runs(collapses=10)
+    monkeypatch.setattr(vco.spicerun, "run", run)
+    with pytest.raises(spicerun.SimulationError):
+        vco.measure("tt", 3, 0.45, 2.0, tmp_path, tmp_path / "inverter.sp", caps={})

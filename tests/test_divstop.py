@@ -1,0 +1,92 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import divstop
+import spicerun
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+
+
+def steps(times, levels):
+    """A waveform that holds each (time, level) pair from its time on."""
+    grid = np.linspace(0, 30e-9, 3001)
+    values = np.zeros_like(grid)
+    for start, level in zip(times, levels):
+        values[grid >= start] = level
+    return grid, values
+
+
+# CROSSINGS
+
+def test_only_edges_after_the_quiet_time_count():
+    grid, fb = steps([0.5e-9, 1.5e-9, 5e-9, 9e-9, 20e-9], [VDD, 0, VDD, 0, VDD])
+    assert divstop.crossings_after(grid, fb, VDD / 2, 2e-9) == 3
+
+
+def test_a_glitch_through_half_supply_counts_twice():
+    grid, fb = steps([10e-9, 10.05e-9], [0.6 * VDD, 0])
+    assert divstop.crossings_after(grid, fb, VDD / 2, 2e-9) == 2
+
+
+def test_a_glitch_below_half_supply_does_not_count():
+    grid, fb = steps([10e-9, 10.05e-9], [0.4 * VDD, 0])
+    assert divstop.crossings_after(grid, fb, VDD / 2, 2e-9) == 0
+
+
+@pytest.mark.parametrize("level", [0.0, VDD])
+def test_a_quiet_fb_at_either_rail_has_no_edge(level):
+    grid = np.linspace(0, 30e-9, 301)
+    assert divstop.crossings_after(grid, np.full_like(grid, level), VDD / 2, 2e-9) == 0
+
+
+def test_an_edge_between_samples_at_the_quiet_time_counts():
+    grid = np.array([0, 1.9e-9, 2.1e-9, 30e-9])
+    fb = np.array([0, 0, VDD, VDD])
+    assert divstop.crossings_after(grid, fb, VDD / 2, 2e-9) == 1
+
+
+@pytest.mark.parametrize("times, values", [
+    ([0, 1e-9, 3e-9], [0, np.nan, 0]),
+    ([0, 3e-9, 2e-9], [0, 0, 0]),
+    ([0, 1e-9], [0, 0, 0]),
+    ([0, 1e-9, 1.5e-9], [0, 0, 0]),
+    ([], []),
+])
+def test_garbled_or_short_records_fail(times, values):
+    with pytest.raises(divstop.MeasurementError):
+        divstop.crossings_after(times, values, VDD / 2, 2e-9)
+
+
+# FILES
+
+def test_a_file_with_one_glitch_gives_two_edges():
+    assert divstop.fb_edges(CASES / "divstop_one_glitch.txt", "high", VDD) == 2
+
+
+def test_the_wrong_clock_state_fails():
+    with pytest.raises(spicerun.SimulationError):
+        divstop.fb_edges(CASES / "divstop_one_glitch.txt", "low", VDD)
+
+
+def test_a_running_clock_fails():
+    with pytest.raises(spicerun.SimulationError):
+        divstop.fb_edges(CASES / "divstop_clock_running.txt", "high", VDD)
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    with pytest.raises(spicerun.SimulationError):
+        divstop.fb_edges(CASES / "divstop_garbled.txt", "high", VDD)
+    with pytest.raises(spicerun.SimulationError):
+        divstop.fb_edges(tmp_path / "absent.txt", "high", VDD)
+
+
+# DECK
+
+def test_the_deck_holds_ck_by_its_driver_input():
+    high = divstop.deck("tt", "high", "inv.sp", "probe.txt")
+    low = divstop.deck("tt", "low", "inv.sp", "probe.txt")
+    assert "Xck 0 vsup 0 ck" in high
+    assert "Xck 0 vsup vsup ck" in low
