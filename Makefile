@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/julep.toml
 
-.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending rtl coldstart bringup budget wireload2x flow clean
+.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending divstop rnm-params rtl coldstart bringup budget wireload2x flow clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -31,7 +31,13 @@ vco: setup
 	$(PY) benches/vco.py --corner $(CORNER) --dir build/vco/$(CORNER)
 
 startup: setup
-	$(PY) benches/startup.py --all --dir build/startup
+	$(PY) benches/startup.py --all --margin --dir build/startup
+
+divstop: setup
+	$(PY) benches/divstop.py --corner $(CORNER) --dir build/divstop/$(CORNER)
+
+rnm-params: setup
+	$(PY) tools/rnm_params.py $(CORNER)
 
 # design aid: the skew at which PFD and pump give no net charge, VCTRL held (doc/failures.md)
 VCTRL ?= 0.45
