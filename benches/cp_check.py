@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import kitcell  # noqa: E402
 import spicerun  # noqa: E402
 
-ICP = 12.5e-6
+ICP = 25e-6
 VCTRL_POINTS = (0.35, 0.45, 0.55)
 CODES = (0, 16, 31)
 EDGE = 15e-12
@@ -170,7 +170,7 @@ def main():
         if not low + SPAN_MARGIN * ICP < up < high - SPAN_MARGIN * ICP:
             failures.append(f"Iup at {vctrl} V is outside the trim span")
         if abs(up - ICP) > 0.1 * ICP:
-            failures.append(f"Iup at {vctrl} V is more than 10% from 12.5 uA")
+            failures.append(f"Iup at {vctrl} V is more than 10% from 25 uA")
 
     # LEAKAGE
     worst = max((leakage(options.corner, vctrl, folder) for vctrl in VCTRL_POINTS), key=abs)

@@ -12,6 +12,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 from model import sampled  # noqa: E402
 import blocks  # noqa: E402
 import kitcell  # noqa: E402
+import rtl  # noqa: E402
 import spicerun  # noqa: E402
 import trim  # noqa: E402
 
@@ -129,7 +130,7 @@ def main():
     options = parser.parse_args()
     corner = options.corner
     folder = Path(options.dir or f"build/model/{corner}").resolve()
-    for place in (folder, folder / "trim"):
+    for place in (folder, folder / "trim", folder / "coldstart"):
         place.mkdir(parents=True, exist_ok=True)
     (folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
     (folder / "trim" / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
@@ -165,6 +166,13 @@ def main():
     values = rnm_values(corner, found, extra)
     (folder / "rnm_params.txt").write_text(
         rnm_text(values, f"written by benches/model.py at {corner} from its own block runs (schematic)"))
+
+    # COLD START
+    # the real-number models around the RTL, with the parameters just measured
+    times = {n: rtl.cold_start(folder / "coldstart", folder / "rnm_params.txt", n) for n in blocks.N_ALL}
+    for n, value in times.items():
+        print(f"lock_time_us_n{n} = {value:.4f}")
+    print(f"lock_time_us = {max(times.values()):.4f}")
     print(f"cpu_s = {blocks.cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - began:.1f}")
 
@@ -172,6 +180,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, trim.TrimPinned, ValueError) as problem:
+    except (spicerun.SimulationError, trim.TrimPinned, rtl.BenchError, ValueError) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
         sys.exit(1)

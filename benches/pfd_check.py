@@ -1,6 +1,7 @@
 """Pulse widths, reset overlap and path skew of the phase-frequency detector at one corner."""
 
 import argparse
+import math
 import resource
 import sys
 from pathlib import Path
@@ -16,6 +17,9 @@ FIRST_EDGE = 0.5e-9
 EDGE = 15e-12
 LOAD = 1.5e-15
 MEASURE_AFTER = 2 * PERIOD + 0.2e-9  # third cycle, once the latches have settled
+AREA_FROM = PERIOD + 0.2e-9           # second and third cycles
+AREA_CYCLES = 2
+EXTRA_LIMIT_PS = 10.0
 EDGES = ["up_rise", "up_fall", "dn_rise", "dn_fall"]
 
 
@@ -63,6 +67,20 @@ def slope(offsets, nets, low, high):
     return (table[high] - table[low]) / (high - low)
 
 
+def extra_high_time(width_ps, area_ps, cycles=AREA_CYCLES, limit_ps=EXTRA_LIMIT_PS):
+    """High time per cycle beyond the measured pulse, in ps, or raise when it passes the limit.
+
+    area_ps is the time integral of the output over the cycles, divided by VDD. An arm latch
+    that fails to clear sets its output again after the reset, and the edge measures, which
+    take the first pulse of a cycle, do not see that."""
+    if not all(math.isfinite(value) for value in (width_ps, area_ps)) or cycles < 1:
+        raise ValueError("width and area must be finite numbers over at least one cycle")
+    extra = area_ps / cycles - width_ps
+    if extra > limit_ps:
+        raise ValueError(f"output high {extra:.1f} ps a cycle beyond its {width_ps:.1f} ps pulse")
+    return extra
+
+
 def wrong_signs(offsets, nets):
     """Offsets whose net width has the wrong sign (UP must be wider when ref leads fb)."""
     return [offset for offset, net in zip(offsets, nets) if offset != 0 and net * offset <= 0]
@@ -102,6 +120,8 @@ def deck(corner, inverter):
                 f".meas tran {signal}_fall_{index} WHEN v({signal}{index})={mid} FALL=1 TD={MEASURE_AFTER}",
                 f".meas tran {signal}_max_{index} MAX v({signal}{index}) FROM={MEASURE_AFTER} TO={MEASURE_AFTER + PERIOD / 2}",
                 f".meas tran {signal}_peak_{index} param='{signal}_max_{index}'",
+                f".meas tran {signal}_integral_{index} INTEG v({signal}{index}) FROM={AREA_FROM} TO={AREA_FROM + AREA_CYCLES * PERIOD}",
+                f".meas tran {signal}_area_{index} param='{signal}_integral_{index}'",
             ]
         if offset == 0:
             for signal in ("up", "dn"):
@@ -111,7 +131,7 @@ def deck(corner, inverter):
                 ]
     lines += [
         ".option method=trap",
-        f".tran 0.5p {3 * PERIOD} 0 1p",
+        f".tran 0.5p {AREA_FROM + AREA_CYCLES * PERIOD} 0 1p",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -130,12 +150,15 @@ def main():
     inverter = folder / "inv.sp"
     inverter.write_text(kitcell.cell_text("INVx1_ASAP7_75t_L"))
 
+    vdd = spicerun.corner_value(args.corner, "vdd")
     try:
         found = spicerun.run(deck(args.corner, inverter.name), folder, "pfd_check")
         nets, rows = [], []
         for index, offset in enumerate(OFFSETS_PS):
             edges = {name: found[f"{name}_{index}"] for name in EDGES if f"{name}_{index}" in found}
             up, dn, net = widths(edges)
+            for signal, width in (("up", up), ("dn", dn)):
+                extra_high_time(width, found[f"{signal}_area_{index}"] / vdd * 1e12)
             nets.append(net)
             rows.append((offset, up, dn, net))
             if offset == 0:
@@ -149,7 +172,6 @@ def main():
         print(f"pfd_check failed: {error}")
         return 1
 
-    vdd = spicerun.corner_value(args.corner, "vdd")
     print(f"corner {args.corner}, schematic")
     print(f"{'fb delay (ps)':>14} {'up (ps)':>9} {'dn (ps)':>9} {'up-dn (ps)':>11}")
     for offset, up, dn, net in rows:

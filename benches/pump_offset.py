@@ -26,7 +26,7 @@ TREF = 4e-9
 CYCLES = 8
 FIRST = 1e-9
 EDGE = 20e-12
-RING_LOAD_OHMS = 300  # VREG 0.45 V over the ring's 1.5 mA at tt
+RING_LOAD_OHMS = 155  # VREG 0.45 V over the ring's 2.9 mA at tt (supply bench, band 8)
 SKEWS = (-20e-12, -10e-12, 0.0, 10e-12)
 
 
@@ -90,9 +90,10 @@ def main():
     parser.add_argument("--vctrl", type=float, default=0.45)
     parser.add_argument("--code", type=int, default=13)
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     options = parser.parse_args()
     folder = Path(options.dir or f"build/pump_offset/{options.corner}").resolve()
-    with ThreadPoolExecutor(len(SKEWS)) as pool:
+    with ThreadPoolExecutor(max(1, min(options.jobs, len(SKEWS)))) as pool:
         charges = list(pool.map(lambda skew: charge_at(options.corner, options.vctrl, options.code, skew,
                                                        folder / f"skew{skew * 1e12:+.0f}"), SKEWS))
     for skew, charge in zip(SKEWS, charges):

@@ -47,6 +47,22 @@ N19 upper tsel1_b tap_high vdd pmos_lvt l=21n nfin=2
 N20 vtap tsel0 upper vdd pmos_lvt l=21n nfin=2
 N21 vtap tsel0 tap_low vss nmos_lvt l=21n nfin=2
 
+* DIFFUSION
+Cj1 nbias vss {14*cjfin}
+Cj2 pbias vss {27*cjfin}
+Cj3 rtop vss {16*cjfin}
+Cj4 icp vss {4*cjfin}
+Cj5 ireg vss {8*cjfin}
+Cj6 enable_b vss {2*cjfin}
+Cj7 kick vss {4*cjfin}
+Cj8 foot vss {4*cjfin}
+Cj9 tsel1_b vss {2*cjfin}
+Cj10 upper vss {6*cjfin}
+Cj11 tap_mid vss {2*cjfin}
+Cj12 tap_high vss {2*cjfin}
+Cj13 vtap vss {4*cjfin}
+Cj14 tap_low vss {2*cjfin}
+
 * WIRE LOAD
 Cw1 nbias vss {cwire}
 Cw2 pbias vss {cwire}

@@ -3,9 +3,7 @@
 
 * BIAS
 * The 10 uA diode sets 0.05 uA/fin, weak inversion, so the sources saturate
-* within about 4 UT and keep headroom at ss with VCTRL at 0.55 V. 200 fins halve
-* the pump to 12.5 uA, because the measured Kvco of 16 to 24 GHz/V put the loop
-* at 28 MHz with 25 uA.
+* within about 4 UT and keep headroom at ss with VCTRL at 0.55 V.
 Npd icp icp vdd vdd pmos_lvt l=42n nfin=200
 Cpb icp vdd {200f*cscale}
 
@@ -27,19 +25,24 @@ Nnd nbias nbias vss vss nmos_lvt l=42n nfin=145
 Cnb nbias vss {200f*cscale}
 
 * MAIN SOURCES
-* 250 fins each for a 0.9 mV Vth sigma; 12.5 uA from 1.25x the diode and
-* 250/145 of the DAC current.
-Nup nup icp vdd vdd pmos_lvt l=42n nfin=250
-Ndn ndn nbias vss vss nmos_lvt l=42n nfin=250
+* 25 uA from 2.5x the diode and 500/145 of the DAC current, both at the
+* diodes' own current density.
+Nup nup icp vdd vdd pmos_lvt l=42n nfin=500
+Ndn ndn nbias vss vss nmos_lvt l=42n nfin=500
 
 * STEERING
+* The dump path carries the same two-switch stack as the main path, its second
+* switch held on, so nup and ndn sit at the same voltage whichever way they are
+* steered and the switching charge is the same on both edges.
 Nsu1 xu upb nup vdd pmos_lvt l=21n nfin=24
 Nsu2 vctrl enb xu vdd pmos_lvt l=21n nfin=24
-Nsu3 dump up nup vdd pmos_lvt l=21n nfin=24
+Nsu3 yu up nup vdd pmos_lvt l=21n nfin=24
+Nsu5 dump vss yu vdd pmos_lvt l=21n nfin=24
 Nsu4 dump pump_en nup vdd pmos_lvt l=21n nfin=24
 Nsd1 xd dn ndn vss nmos_lvt l=21n nfin=24
 Nsd2 vctrl pump_en xd vss nmos_lvt l=21n nfin=24
-Nsd3 dump dnb ndn vss nmos_lvt l=21n nfin=24
+Nsd3 yd dnb ndn vss nmos_lvt l=21n nfin=24
+Nsd5 dump vdd yd vss nmos_lvt l=21n nfin=24
 Nsd4 dump enb ndn vss nmos_lvt l=21n nfin=24
 Cdump dump vss {500f*cscale}
 
@@ -56,7 +59,7 @@ Nir2 rstb cal_rst vdd vdd pmos_lvt l=21n nfin=2
 * hundreds of uA to charge the filter and makes the output follow vtap.
 Nba1 oa vctrl ta vss nmos_lvt l=42n nfin=32
 Nba2 dump dump ta vss nmos_lvt l=42n nfin=32
-Nbt1 ta nbias vss vss nmos_lvt l=42n nfin=400
+Nbt1 ta nbias vss vss nmos_lvt l=42n nfin=1200  $ about 50 uA, twice the pump current
 Nbb1 oa vtap tb vss nmos_lvt l=21n nfin=64
 Nbb2 dump vctrl tb vss nmos_lvt l=21n nfin=64
 Nbt2 tb preset vss vss nmos_lvt l=42n nfin=16
@@ -70,14 +73,14 @@ Npre vctrl presetb dump vdd pmos_lvt l=21n nfin=64
 * LSB over 4 ns about 18 mV. The replica sink is half an LSB weaker than the
 * main one, so the search, which stops at the last code with DN too weak,
 * lands on the code nearest the balance.
-Nrup nru icp vdd vdd pmos_lvt l=42n nfin=250
-Nrdn nrd nbias vss vss nmos_lvt l=42n nfin=248
+Nrup nru icp vdd vdd pmos_lvt l=42n nfin=500
+Nrdn nrd nbias vss vss nmos_lvt l=42n nfin=496
 Nru1 vrep cal_rst nru vdd pmos_lvt l=21n nfin=24
 Nru2 dump rstb nru vdd pmos_lvt l=21n nfin=24
 Nrd1 vrep rstb nrd vss nmos_lvt l=21n nfin=24
 Nrd2 dump cal_rst nrd vss nmos_lvt l=21n nfin=24
 Nrsw vrep rstb vctrl vdd pmos_lvt l=21n nfin=4
-Crep vrep vss {50f*cscale}
+Crep vrep vss {100f*cscale}
 
 * STRONGARM COMPARATOR
 Nct tn cal_clk vss vss nmos_lvt l=21n nfin=16
@@ -102,6 +105,41 @@ Nlb2 qb cmp_out vdd vdd pmos_lvt l=21n nfin=2
 Nlb3 qb on lb vss nmos_lvt l=21n nfin=2
 Nlb4 lb cmp_out vss vss nmos_lvt l=21n nfin=2
 
+* DIFFUSION
+Cj1 icp vss {200*cjfin}
+Cj2 nbias vss {258*cjfin}
+Cj3 d0 vss {6*cjfin}
+Cj4 d1 vss {8*cjfin}
+Cj5 d2 vss {12*cjfin}
+Cj6 d3 vss {20*cjfin}
+Cj7 d4 vss {36*cjfin}
+Cj8 nup vss {572*cjfin}
+Cj9 ndn vss {572*cjfin}
+Cj10 xu vss {48*cjfin}
+Cj11 vctrl vss {116*cjfin}
+Cj12 yu vss {48*cjfin}
+Cj13 dump vss {496*cjfin}
+Cj14 xd vss {48*cjfin}
+Cj15 yd vss {48*cjfin}
+Cj16 enb vss {4*cjfin}
+Cj17 presetb vss {4*cjfin}
+Cj18 rstb vss {4*cjfin}
+Cj19 oa vss {288*cjfin}
+Cj20 ta vss {1264*cjfin}
+Cj21 tb vss {144*cjfin}
+Cj22 nru vss {548*cjfin}
+Cj23 nrd vss {544*cjfin}
+Cj24 vrep vss {52*cjfin}
+Cj25 tn vss {48*cjfin}
+Cj26 xp vss {28*cjfin}
+Cj27 xn vss {28*cjfin}
+Cj28 op vss {20*cjfin}
+Cj29 on vss {20*cjfin}
+Cj30 cmp_out vss {6*cjfin}
+Cj31 la vss {4*cjfin}
+Cj32 qb vss {6*cjfin}
+Cj33 lb vss {4*cjfin}
+
 * WIRE LOADS
 Cw1 nbias vss {cwire}
 Cw2 d0 vss {cwire}
@@ -114,6 +152,8 @@ Cw8 ndn vss {cwire}
 Cw9 xu vss {cwire}
 Cw10 xd vss {cwire}
 Cw11 dump vss {cwire}
+Cw31 yu vss {cwire}
+Cw32 yd vss {cwire}
 Cw12 enb vss {cwire}
 Cw13 presetb vss {cwire}
 Cw14 rstb vss {cwire}

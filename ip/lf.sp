@@ -1,7 +1,7 @@
 * LOOP FILTER
 .subckt lf vctrl vss
-R1 vctrl nz {2.6k*rscale}
-C1 nz vss {85p*cscale}
-C2 vctrl vss {1.4p*cscale}
+R1 vctrl nz {1.3k*rscale}
+C1 nz vss {170p*cscale}
+C2 vctrl vss {2.8p*cscale}
 Cw1 nz vss {cwire}
 .ends lf

@@ -75,3 +75,20 @@ def test_slope_between_offsets():
     assert pfd_check.slope(offsets, nets, 10, -10) == pytest.approx(1.4)
     with pytest.raises(ValueError):
         pfd_check.slope(offsets, nets, -50, 10)
+
+
+def test_extra_high_time_of_a_clean_pulse_is_small():
+    assert pfd_check.extra_high_time(24.0, 2 * 25.5) == pytest.approx(1.5)
+
+
+def test_an_output_that_sets_again_after_reset_fails():
+    with pytest.raises(ValueError):
+        pfd_check.extra_high_time(24.0, 24.0 + 3650.0)
+    with pytest.raises(ValueError):
+        pfd_check.extra_high_time(24.0, 2 * 24.0 + 25.0)
+
+
+@pytest.mark.parametrize("width, area", [(float("nan"), 48.0), (24.0, float("inf"))])
+def test_extra_high_time_refuses_a_garbled_figure(width, area):
+    with pytest.raises(ValueError):
+        pfd_check.extra_high_time(width, area)
