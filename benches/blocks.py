@@ -15,6 +15,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 from model import loop as model  # noqa: E402
 from model.sampled import ChargeCurve  # noqa: E402
 import spicerun  # noqa: E402
+from spicerun import filter_values  # noqa: E402,F401
 import cp_check  # noqa: E402
 import div_check  # noqa: E402
 import kitcell  # noqa: E402
@@ -54,19 +55,6 @@ GRID_AFTER = 150e-12
 
 
 # FILTER
-
-def filter_values(corner):
-    """R, C1 and C2 of ip/lf.sp, scaled to the corner, so that no bench writes them again."""
-    text = (ROOT / "ip" / "lf.sp").read_text()
-    found = {}
-    for name in ("R1", "C1", "C2"):
-        match = re.search(rf"(?m)^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([kpf]?)\*(rscale|cscale)\}}", text)
-        if not match:
-            raise spicerun.SimulationError(f"ip/lf.sp has no {name} of the form {{VALUE*scale}}")
-        value = float(match.group(1)) * {"k": 1e3, "p": 1e-12, "f": 1e-15, "": 1.0}[match.group(2)]
-        found[name] = value * spicerun.corner_value(corner, match.group(3))
-    return found["R1"], found["C1"], found["C2"]
-
 
 # PFD AND PUMP
 

@@ -120,6 +120,7 @@ def drive(name, level, vdd, release=None):
 
 def deck(corner, band, hold, probe, step=MAX_STEP):
     vdd = spicerun.corner_value(corner, "vdd")
+    resistor, _, c2 = spicerun.filter_values(corner)
     bits = {"bias_en": 1, "reg_en": 1, "tsel0": 0, "tsel1": 0} | NSEL
     bits |= {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     pins = "".join(drive(name, level, vdd) for name, level in bits.items())
@@ -149,8 +150,8 @@ Xdiv vdd 0 ck_div nsel0 nsel1 fb div
 * C1 of the filter is replaced by a held source, so VCTRL sits at vmid behind the filter
 * resistor and C2 as it would with the preset done.
 Vctrl vhold 0 {VMID}
-Rlf vhold vctrl {{2.6k*rscale}}
-Clf vctrl 0 {{1.4p*cscale}}
+Rlf vhold vctrl {resistor:.6g}
+Clf vctrl 0 {c2:.6g}
 
 * BIAS LOADS
 Nicp icp icp vdd vdd pmos_lvt l=42n nfin=4

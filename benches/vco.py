@@ -148,7 +148,7 @@ Rtsel1 tsel1 0 1k
 
 * VCTRL THROUGH THE FILTER RESISTOR
 Vctrl vctrl_src 0 {vctrl}
-Rctrl vctrl_src vctrl {{2.6k*rscale}}
+Rctrl vctrl_src vctrl {spicerun.filter_values(corner)[0]:.6g}
 
 * RING START
 * The phases start from a snapshot of the running ring and VREG from VCTRL. A held rst makes

@@ -78,6 +78,19 @@ def corner_value(corner_name, key):
     return corner["params"][key]
 
 
+def filter_values(corner):
+    """R, C1 and C2 of ip/lf.sp, scaled to the corner, so that no bench writes them again."""
+    text = (ROOT / "ip" / "lf.sp").read_text()
+    found = {}
+    for name in ("R1", "C1", "C2"):
+        match = re.search(rf"(?m)^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([kpf]?)\*(rscale|cscale)\}}", text)
+        if not match:
+            raise SimulationError(f"ip/lf.sp has no {name} of the form {{VALUE*scale}}")
+        value = float(match.group(1)) * {"k": 1e3, "p": 1e-12, "f": 1e-15, "": 1.0}[match.group(2)]
+        found[name] = value * corner_value(corner, match.group(3))
+    return found["R1"], found["C1"], found["C2"]
+
+
 def _spiceinit(folder):
     if os.environ.get("SPICE_USERINIT_DIR"):
         return os.environ["SPICE_USERINIT_DIR"]
