@@ -33,12 +33,15 @@ on the pending list in ``signoff/pending``.
      - Bands reach 2.5 GHz less 3% and 4.0 GHz plus 3% at vmid at every corner; an end band that misses is recounted
        at the window edge; the neighbour check is clamped.
      - The vco bench prints ``fmin_vmid_ghz`` and ``fmax_vmid_ghz``, held by the project's rows ``range_low_vmid`` and
-       ``range_high_vmid``. The cold-start and logic cases are not built yet.
+       ``range_high_vmid``. The logic bench runs cold starts at N = 10 to 16 with each corner's parameters, a band
+       reachable only at the window edge (locks), a band out of reach (error 1) and swapped bands (neighbour check).
    * - DR-4
      - The lock detector sampled the FB count on the REF edge where FB locks, so windows read 31 or 33 and lock chatters.
      - high
      - Sample on the falling REF edge.
-     - Not built yet (logic bench case with FB swept over ±20 ps with jitter, and one extra FB edge).
+     - The logic bench (``benches/rtl.py``, ``tb/julep_tb.sv``) sweeps FB over ±20 ps with ±2 ps jitter for 64
+       windows with no loss of lock, and one extra FB edge gives loss of lock and a relock. The fault
+       ``lock_rising_edge`` moves the sampling to the rising edge, and the sweep case fails.
    * - DR-5
      - At ff the bottom band runs at VREG = 0.35 V and a single-ended VDD buffer does not trip, so ck_div stops.
      - high
@@ -52,7 +55,8 @@ on the pending list in ``signoff/pending``.
      - The loop bench settles each oscillator point for 10 ns, then trims the filter's start voltage on the whole deck
        until FB is within 0.02%, with the power-up's charge on VCTRL made up first, and prints ``start_error_pct``
        (+0.018%, -0.0015% and +0.0075% at tt, ss and ff in CI's run). The model of ``model_error_pct`` starts from the
-       same frequency error. The deliberate 0.1% model offset case is not built yet.
+       same frequency error. ``tests/test_model_offset.py`` gives the sampled model a deliberate 0.1% start offset
+       against itself, which reads about 50% and fails the row, while 0.02% passes.
    * - DR-7
      - At ss the residual main-to-replica mismatch, the trim taken at 0.45 V and used at 0.55 V, PFD skew and leakage add
        to 9.7 ps at 1σ of static phase error.
@@ -67,24 +71,26 @@ on the pending list in ``signoff/pending``.
      - The VCTRL preset from a divider at 10 uA takes 480 to 750 ns, so the first count sees 0.09 to 0.14 V.
      - medium
      - The pump's dump-node buffer drives the preset from a bias tap.
-     - ``benches/cp_check.py`` prints the preset settling at each corner. The transistor power-on run at ss is not built yet.
+     - ``benches/cp_check.py`` prints the preset settling at each corner, and the real-number pump drives the preset
+       through its measured source resistance in every cold start of the logic bench. The transistor power-on run at
+       ss is not built yet.
    * - DR-9
      - At ss VREG needs 0.555 V for 4.0 GHz and the trim shifts between 0.45 and 0.55 V.
      - medium
      - Lock near vmid (DR-3) and a second trim after lock (DR-7).
-     - The loop bench prints ``vctrl_lock`` beside ``spe_ps`` (0.4719 V and 4.52 ps at ss in CI's run). The second
-       trim after lock is not built yet.
+     - The loop bench prints ``vctrl_lock`` beside ``spe_ps``. The controller runs the trim again at the live VCTRL
+       after lock, and the logic bench checks that the trim is frozen afterwards.
    * - DR-10
      - The transistor loop may take 15 to 45 minutes a corner, past CI's time.
      - high
      - Every bench prints its CPU seconds; the two-run form replaces the full run in CI past 20 minutes.
-     - Every bench prints ``cpu_s`` and CI prints them by bench and corner. The timing runs of the whole deck are in
-       ``doc/failures.md``. The two-run form is not built yet.
+     - Every bench prints ``cpu_s`` and CI prints them by bench and corner. CI's loop bench is the two-run form
+       (DR-15), and ``make loop`` keeps the whole run.
    * - DR-11
      - Through the real Kvco the VCTRL line noise grows to 2.9 ps at 10 nV/rtHz and 4.1 ps at 20 nV/rtHz.
      - medium
      - Regulator OTA input noise at most 10 nV/rtHz.
-     - Not built yet (``make budget`` at ss with each source's share).
+     - The supply bench prints the OTA's input noise at every corner (DR-13). ``make budget`` is not built yet.
 
 A second review of the plan, also by reading alone, added three cases. Each held for the plan as written.
 
@@ -120,3 +126,63 @@ A second review of the plan, also by reading alone, added three cases. Each held
      - Hold the end bands at vmid, and take Kvco at the VCTRL where each N locks.
      - The project's rows ``range_low_vmid`` (at most 2.425 GHz) and ``range_high_vmid`` (at least 4.12 GHz) on the vco
        bench; the model bench finds the band and VCTRL of each N on the transistor oscillator and uses that Kvco.
+
+The first loop on transistors was then reviewed as built, with short runs on copies of single blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-12
+     - No block carried junction capacitance. With 0.04 fF a drain fin on the ring alone, band 15 at vmid fell to
+       3.33 GHz at ss, below range_high_vmid.
+     - high
+     - Every source and drain net carries ``{FINS*cjfin}``, with ``cjfin`` written once in ``ip/junction.inc``, and the
+       ring was re-centred with it (weaker latches, smaller band switches, a larger ring).
+     - ``tests/test_diffusion.py`` fails when any drain or source net in ``ip/`` lacks its capacitor or carries the
+       wrong fin count. The vco, start-up, supply, model and loop benches run with the estimate in.
+   * - DR-13
+     - The VCTRL line alone (R and a 10 nV/rtHz OTA through the measured Kvco) gave 4.6 to 5.6 ps of random jitter.
+     - high
+     - Pump at 25 uA, filter at 1.3 kOhm, 170 pF and 2.8 pF, OTA at most 5 nV/rtHz over 1 to 125 MHz.
+     - The supply bench prints the OTA's input noise at every corner. The model bench holds bandwidth and peaking
+       over N with the new filter. ``make budget`` (``rj_ps``) is not built yet.
+   * - DR-14
+     - The model spread the pump's charge over a delayed cycle, which gave most of the 24% model miss.
+     - high
+     - A sampled model: each REF edge delivers the charge of the charge-against-skew curve measured on the
+       transistor PFD and pump, with only the measured PFD and divider delay.
+     - ``model/sampled.py`` with known sampled-loop answers in ``tests/test_sampled.py``. The model bench measures the
+       curve at every corner, and the loop bench compares the sampled model with its settling run
+       (``model_error_pct``).
+   * - DR-15
+     - CI took 16858 to 18832 CPU seconds, past a 2-core machine's 120 minutes.
+     - high
+     - The two runs of the specification in CI, the whole loop as ``make loop``.
+     - CI's CPU table by bench and corner.
+   * - DR-16
+     - The static phase error was read in cycles 17 to 56 after the step, where the tail of the step still reads
+       2 to 3 ps.
+     - medium
+     - The settling run lasts at least five R·C1, and the static phase error comes from the ten-cycle transistor
+       run started from the settled state.
+     - The loop bench's ``spe_ps`` from its second run, and a unit test in which a settling tail must not read as
+       static error.
+   * - DR-17
+     - The divider gave FB edges with its clock held after the supply ramp at ss.
+     - medium
+     - Static master-slave flops, so no node floats with the clock stopped.
+     - The divstop bench and the project row ``div_clockless`` (no FB edge with the clock held high or low at tt, ss
+       and ff).
+   * - DR-18
+     - The dump path had one switch against the main path's two, so the steering offset stayed after the trim, and
+       the overlap was 28.7 ps at ss.
+     - medium
+     - The dump path has the main path's two-switch stack, and the PFD's overlap is at most 25 ps at ss.
+     - ``benches/pump_offset.py`` (balance skew -0.71 ps with one dump switch, -0.11 ps with two, tt) and
+       ``benches/pfd_check.py`` (24.8 ps at ss). The loop bench's second run carries one fixed mismatch seed.

@@ -141,3 +141,47 @@ The first version reported starts_without_rst_b0 = 0 at tt, but the waveform sho
 ### fb toggles while ck_div is static
 
 During power-up the divider output toggles with no clock. At tt in band 0 fb rose every 0.43 ns from 1.0 ns to 5.7 ns while ck_div sat at 0.70 V, and at ss fb rose four times between 1.1 ns and 2.6 ns while the divide-by-2 output ck2 rose only once. We did not trace the cause inside the divider. The bench counts fb edges only after rst falls, and the controller must not count fb before the ring runs.
+
+## Repairs after the first loop's review
+
+Figures here are from schematic runs of the block benches at the corner named, with the diffusion estimate of `ip/junction.inc` (0.035 fF a fin) in. The runs shared the machine with others, so CPU seconds are on the high side.
+
+### Ring, buffers and divider
+
+- **Top band lost to the diffusion estimate (DR-12).** With the estimate in and the first cut's sizes, band 15 at vmid fell to 3.47 GHz at ss and 4.12 GHz at tt, against the 4.12 GHz of range_high_vmid, while band 0 at ff stayed at 2.01 GHz (single vco points). The main cause was the 0.75 latch ratio: each ring node carried 960 drain fins, and the off band switches added their diffusion in series with their capacitors. The latches went to 0.38 of the main strength, the switches to 30 fins per 33 fF unit, and the main inverters to 408 fins for power. Band 15 at vmid is now 4.64 GHz at ss and band 0 at ff 2.16 GHz (vco bench).
+- **Ring settled in its even mode at start-up.** With the weaker latches the start-up bench showed band 0 not starting at tt and ss. At ss every node sat near 0.04 V with p(k) = p(k+4), because rst on p0 alone left p4 low through the main inverters. rst now also pulls p7 low, so three latch pairs start differential, and the other six nodes carry matching reset devices held off. With 96 fins p0 rose to 0.22 V at ss while rst was held, and 192 fins hold it at 0.05 to 0.06 V, at a cost of 2.7% of band 15 at ss. Band 0 starts in 6.1, 9.4 and 4.2 ns and band 15 in 2.2, 2.9 and 1.7 ns at tt, ss and ff (start-up bench).
+- **Divider toggled with its clock stopped (DR-17).** The new divstop bench ramps the supply with ck held by a kit inverter. The TSPC divider gave 0 FB edges with ck high and 95 with ck low at ss, its ck2 node floating between 0.06 and 0.30 V. The divide-by-2 and the four counter flops are now static master-slave flops with clocked feedback inverters. They give no edge in either state at tt, ss and ff, and divide correctly at every N to 9.4, 7.3 and 11.4 GHz at tt, ss and ff (div_check).
+- **vco bench over its CPU budget.** With the larger ring the vco bench took 702 CPU s at ff. A first guess 10% above the band below cost a rerun whenever bands lay closer, every point settled 1.5 ns over two periods, and at tt and ff nearly every point collapsed at the 2.5 ps step cap and reran at 1.25 ps. Guesses are now lower bounds, a point started from the band below settles 0.8 ns (0.5 ns at vlow) and is measured over one period, within 0.2% of the long run, and a halved cap is kept for the rest of the sweep. The two Kvco points keep the long run, because the short one read Kvco 24% low at ss. The bench took 323, 194 and 288 CPU s at tt, ss and ff.
+- **Start-up bench over its CPU budget.** Its 1.25 ps cap was set for an edge of the dynamic divider, and the static divider runs clean at 2.5 ps with one rerun at half on a collapse. Band 15 now stops at 14 ns, and the runs without rst moved behind `--margin`. It took 102, 82 and 123 CPU s.
+
+### Phase-frequency detector
+
+- **Diffusion estimate lengthened the overlap (DR-12).** With the estimate and no other change, pfd_check read an overlap of 37.8 ps at ss (28.7 ps before) and 28.1 ps at tt, with the lowest pulse peak at 92.2% of VDD at ss. Every internal edge slowed, upn most, whose three-high pull-down stack carries 14 fins of its own diffusion.
+- **Faster reset cost the lagging pulse its swing.** Widening the reset loop alone gave 23.1 ps at ss with the lowest peak at 68.8%, and every sizing tried lay on one line between about 23 ps at 75% and 38 ps at 92%. The node ua, part of the reset loop, also drove the upb driver, and the transmission gate passed the partial swing of upn straight to the up driver. Both outputs now come from three-stage chains off upn, which restore the swing and leave ua to the loop.
+- **Arm latch set again after a short reset.** With the restoring chains the reset loop became so short that rst reached only 0.61 V for about 15 ps at zero skew (tt). The arm latch did not flip and DN was set again for most of a cycle, so the pump balance run read -15 and -70 fC in alternate cycles at zero skew, and the charge-curve run saw UP and DN pulse together every 78 to 85 ps for up to 2 ns at ss. pfd_check did not see it, because it times the first pulse of one cycle. pfd_check now integrates each output over two cycles and fails on extra high time (it reads 351 ps a cycle on that netlist), and the model bench stops on any cycle without exactly one UP and one DN pulse. The rst inverter went from 2/2 to 4/6 fins, after which every cycle at -1, 0 and +1 ps had one pulse at tt, ss and ff. The overlap is now 18.9, 24.8 and 15.2 ps at tt, ss and ff with the lowest peak at 99.3%, 95.3% and 101.2% of VDD, so the margin at ss is small.
+
+### Charge pump and filter
+
+- **Pump doubled (DR-13).** Icp went to 25 uA by doubling the main and replica sources to 500 fins at the diodes' current density, with the replica capacitor doubled to keep about 18 mV a code. The filter went to 1.3 kOhm, 170 pF and 2.8 pF. cp_check reads Iup at vmid of 26.1, 26.8 and 31.0 uA at tt, ss and ff, and the trim search at vmid lands on codes 14, 13 and 13 with residuals of 0.57%, 1.36% and 1.09%.
+- **Dump buffer tail below one pump current.** The buffer's tail carried about 16 uA, less than the 25 uA that it takes when one current alone is steered to the dump node, and the dump node sat at 0.348 V with VCTRL at 0.55 V at ss. The tail went from 400 to 1200 fins (about 50 uA), which also moved the dump node's offset from VCTRL at ss from +18.0 to +10.5 mV at 0.35 V and from -12.2 to -9.3 mV at 0.55 V.
+- **Dump path with the main path's switch stack (DR-18).** The dump path now has two series switches, the second held on. With everything else equal (tt, VCTRL 0.45 V, code 14) the pump balance skew went from -0.71 ps with one dump switch to -0.11 ps with two, and ss and ff read -0.96 and -0.64 ps (pump_offset).
+- **Bandwidth above the plan's tt target.** The PFD and pump deliver 1.44 to 1.56 times the DC Icp per ps near balance (charge curves of the model bench), so the sampled model puts the loop at 14.9 to 15.9 MHz at tt, above the plan's 10 to 14 MHz, though inside the specification's 4 to 25 MHz and the plan's 7 to 20 MHz over corners. The pump current was kept, since the jitter budget favours the larger current and smaller resistor.
+
+### Regulator
+
+- **OTA noise above 5 nV/rtHz (DR-13).** The closed regulator's input noise, as an rms over 1 to 125 MHz with flicker, read 5.47 nV/rtHz at ss with the 200 uA tail. The tail mirror went from 20 to 30 times the reference, with the pair at 192 fins and the mirror at 144 fins, and the supply bench reads 3.44, 4.50 and 2.92 nV/rtHz at tt, ss and ff.
+- **VREG 11 mV low at the top of the window at ss.** The larger ring drew more than the 2048-fin pass device could carry with 0.115 V across it, and VREG averaged 0.5387 V with band 15 and VCTRL at 0.55 V at ss. With 3072 fins VREG reads 0.5467 V there, the pole 231 MHz and the DC PSRR 51.5 dB (supply bench, ss).
+- **Supply bench aborts and short windows.** The supply deck aborted within its first ns with a 2.5 ps cap at tt and ff and runs at 1.25 ps. Its 3 ns read windows gave only two crossings a half at ss in band 8, and are now 4 ns.
+
+### Model bench
+
+- **Charge-curve run aborted or read noise near balance.** The PFD and pump run aborted with a 2 ps cap at tt, and a 5 ps cap read charges near zero skew off by up to 0.01 fC, which gave slopes of 24 to 48 uA between neighbouring points. A dummy PWL source now puts a corner every 1 ps around every edge with a 40 ps cap elsewhere, which agrees with a run capped at 1 ps everywhere within 0.001 fC at half the CPU.
+- **PFD started with UP asserted.** The operating point left the UP latch set, which put 23.5 fC into the filter before the first FB edge. REF and FB now get one clearing edge together, and the first two cycles are not read.
+- **Regulator step would not start at ss.** With the pass gate started at its band's vmid value, ngspice failed at the first time point. The bench retries with a finer step and then without that initial condition, and the pole reads 233 MHz.
+- **Model bench CPU.** The first model bench searched each N's lock point on the transistor ring with 10 ns settling and took far longer than the fault reruns allow. It now measures only the bands that the band search visits, the gain and curvature from two more runs in the N = 16 band, and each N's lock point from that fit, in 242 to 297 CPU s a corner.
+
+### Logic and bring-up
+
+- **FB counter never reset in an Icarus bench.** A bench that declared `logic rst_n = 0` gave no falling edge at time 0 in Icarus 13, so the FB Gray counter, reset only on that edge, stayed unknown while the ring gave no edge, and a dead ring went on to the trim instead of error 1. The counter now takes the synchronised reset, and the benches leave rst_n unknown until their first drive low.
+- **Icarus 13 limits.** vvp crashed on an unpacked array inside an automatic task and on a `string'(byte)` cast, a `case` on a string in a package function never matched, and `"\r"` in a literal reads as `r`. The benches avoid all four.
+- **Blocking DPI task refused.** Verilator 5.046 refuses timing controls inside a DPI-exported task, so firmware that called an exported `apb_write` waiting on REF did not build. The C++ harness now owns simulated time. It posts each access through a zero-time exported function and steps the model until the APB master reports the transfer done.
