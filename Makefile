@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/julep.toml
 
-.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending divstop rnm-params rtl coldstart bringup budget wireload2x flow clean
+.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending loop-two-runs supply divstop rnm-params rtl coldstart bringup budget wireload2x flow clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -22,7 +22,14 @@ test: setup
 
 # BENCHES
 loop: setup
-	$(PY) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER)
+	$(PY) benches/loop.py --whole --n $(N) --corner $(CORNER) --dir build/loop/$(CORNER)
+
+# CI's form of the loop bench: settling run and ten cycles on transistors
+loop-two-runs: setup
+	$(PY) benches/loop.py --corner $(CORNER) --dir build/loop2/$(CORNER)
+
+supply: setup
+	$(PY) benches/supply.py --corner $(CORNER) --dir build/supply/$(CORNER)
 
 model: setup
 	$(PY) benches/model.py --corner $(CORNER) --dir build/model/$(CORNER)
@@ -53,7 +60,8 @@ dr5: setup
 
 plots: setup
 	$(PY) tools/plots.py tuning build/vco/tt/tuning.csv doc/tuning_tt.png
-	$(PY) tools/plots.py lock build/loop/tt/lock.csv doc/lock_tt.png
+	$(PY) tools/plots.py lock build/loop2/tt/lock.csv doc/lock_tt.png
+	$(PY) tools/plots.py agreement build/loop2/tt/agreement.csv doc/agreement_tt.png
 
 # LOGIC
 rtl: setup

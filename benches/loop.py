@@ -1,22 +1,29 @@
-"""Loop bench: the whole PLL on transistors at N = 16, started with a phase error, against the model."""
+"""Loop bench: a settling run on a fitted ring and ten cycles of the whole PLL on transistors, against the model."""
 
 import argparse
+import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
+import blocks as blocks_module  # noqa: E402
+import cp_check  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
-from blocks import (FREF, TREF, N_LOOP, START_TOLERANCE, cpu_seconds, filter_values, loop_parameters,  # noqa: E402
-                    measure_blocks)
+import trim  # noqa: E402
+from blocks import (FREF, TREF, N_LOOP, START_TOLERANCE, cpu_seconds, filter_values, lock_point,  # noqa: E402
+                    loop_parameters)
 from model import loop as model  # noqa: E402
+from model import sampled  # noqa: E402
 
 PHASE_STEP = 40e-12
 SETTLE_REF_CYCLES = 56  # after the pump is enabled; the behavioural loop settles a 40 ps step in about 20, and the last 40 are the lock window
@@ -36,6 +43,54 @@ SETTLED = 30e-9
 # With a 2.5 ps cap the step collapsed at ff on a divider edge, where a TSPC node carries only its
 # wire load; 1.25 ps held at every corner.
 MAX_STEP = 1.25e-12
+
+# RING FIT
+VMID = 0.45
+VREG_RANGE = (0.3, 0.6)
+RING_STEP = 2.5e-12
+RING_SETTLE = 1e-9
+RING_PERIODS = 4
+RING_PROBE = 0.02
+FIT_SPAN = 0.012
+FIT_RESIDUAL = 5e-4
+CURRENT_RESIDUAL = 0.01
+
+# SETTLING RUN
+REF_FIRST = 1e-9
+# A 50 ps cap stepped into an FB edge and the step collapsed, and so did a grid of corners 30 ps
+# apart. PWL corners every 10 ps now cover the window where FB can rise, and the run checks that
+# every FB edge fell inside it. ngspice restarts the step at a tenth of the spacing after every
+# corner, so each corner costs three or four points.
+SETTLE_STEP = 200e-12
+GRID_FINE = 10e-12
+GRID_WINDOW = (-50e-12, 60e-12)  # from each REF edge
+FB_WINDOW = (-30e-12, 50e-12)  # FB minus REF at the pins
+SETTLE_RC = 5  # run length in R*C1
+SETTLED_CYCLES = 10
+REG_PROBE = 0.01
+START_PROBES = 3
+STEP_TOLERANCE = 0.2e-12
+
+# LOCK RUN
+LOCK_CYCLES = 10
+# With diffusion capacitance on every node the whole deck is tried at twice the whole run's cap.
+LOCK_STEP = 2.5e-12
+LOCK_PREVIEW = 3.2e-9
+LOCK_FIRST = 1.5e-9  # the regulator settles from its operating point first
+LOCK_TAIL = 0.3e-9
+LOCK_SETTLE = 6e-9  # the pump-off run that settles the pass gate
+LOCK_MEASURE = 1.5e-9
+MISMATCH_SEED = 1
+
+# The whole deck found no operating point with the divider's latches free. The snapshot leaves
+# ck_div and ck2 low, so both masters are open and the slaves hold, with the counter in state
+# q1 q2 q3 q4 = 1110 and FB high. FB falls at the second ck2 edge and rises at the sixth, about
+# 3 ns in, with no earlier rising edge for the PFD to hold.
+DIVIDER_START = {"ckb": 1, "m0": 1, "mi0": 0, "s0": 1, "q0": 0, "t0": 1, "ck2": 0, "ck2b": 1, "x1": 1,
+                 "m1": 1, "mi1": 0, "s1": 0, "q1": 1, "m2": 1, "mi2": 0, "s2": 0, "q2": 1,
+                 "m3": 1, "mi3": 0, "s3": 0, "q3": 1, "m4": 1, "mi4": 0, "s4": 1, "q4": 0}
+# REF starts low and armed. FB starts high, so its side starts disarmed until FB falls.
+PFD_START = {"xu": 1, "xub": 0, "upn": 1, "ua": 0, "xd": 0, "xdb": 1, "dnn": 1, "da": 0, "rstb": 1, "rst": 0}
 
 
 # CONTROL BITS
@@ -104,7 +159,7 @@ def pll_deck(corner, blocks, stop, ref_edges, pump_on, probe):
     vdd = spicerun.corner_value(corner, "vdd")
     vctrl = blocks["vctrl"]
     bits = ({"bias_en": 1, "reg_en": 1, "preset": 0, "tsel0": 0, "tsel1": 0, "cal_rst": 1, "cal_clk": 0}
-            | band_bits(blocks["band"]) | trim_bits(blocks["code"]) | nsel_bits(N_LOOP))
+            | band_bits(blocks["band"]) | trim_bits(blocks["code"]) | nsel_bits(blocks.get("n", N_LOOP)))
     sources = "".join(drive(name, level, vdd) for name, level in bits.items())
     sources += drive("ring_rst", 1, vdd, [(RST_RELEASE, 0)])
     sources += drive("pump_en", 0, vdd, [(pump_on, 1)] if pump_on else [])
@@ -112,12 +167,11 @@ def pll_deck(corner, blocks, stop, ref_edges, pump_on, probe):
         points = [(0.0, 0.0)]
         for rise, fall in ref_edges:
             points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-        pwl = " ".join(f"{t:.6e} {v:g}" for t, v in points)
         # the inverter drives REF, so its source is the complement
         ref_source = f"Vref refsrc 0 PWL({' '.join(f'{t:.6e} {vdd - v:g}' for t, v in points)})\n"
     else:
         ref_source = f"Vref refsrc 0 {vdd}\n"
-    return f"""julep-clock loop at N = {N_LOOP}
+    return f"""julep-clock loop at N = {blocks.get("n", N_LOOP)}
 {spicerun.header(corner)}
 {spicerun.netlist()}
 {(ROOT / 'ip' / 'pll.sp').read_text()}
@@ -172,16 +226,17 @@ quit
     return float(edges[0] - edge_at)
 
 
-def reference_edges(fb_edges, first_index, delay=0.0):
-    """REF source edges that put the REF pin PHASE_STEP ahead of each FB edge from first_index, given the
-    REF path delay, with one extra early pulse to clear the PFD."""
-    start = fb_edges[first_index] - PHASE_STEP - delay
-    previous = fb_edges[first_index - 1] if first_index > 0 else 0.0
-    extra = max(previous + 0.3e-9, start - 1.5e-9)
+def reference_edges(fb_edges, first_index, delay=0.0, lead=PHASE_STEP, count=SETTLE_REF_CYCLES + 4):
+    """REF source edges that put the REF pin lead ahead of FB from the edge at first_index on, given
+    the REF path delay, with one extra early pulse to clear the DN state that an earlier FB edge left."""
+    if first_index < 1:
+        raise spicerun.SimulationError("the first paired FB edge needs an earlier one for the clearing pulse")
+    start = fb_edges[first_index] - lead - delay
+    extra = max(fb_edges[first_index - 1] + 0.3e-9, start - 1.5e-9)
     if start - extra < 0.8e-9:
         raise spicerun.SimulationError("no room for the clearing REF pulse before the first paired edge")
     edges = [(extra, extra + 0.4e-9)]
-    for k in range(SETTLE_REF_CYCLES + 4):
+    for k in range(count):
         rise = start + k * TREF
         edges.append((rise, rise + TREF / 2))
     return edges
@@ -243,7 +298,7 @@ def start_state(corner, blocks, folder):
             continue
         if abs(start_error) < START_TOLERANCE or attempt == PREVIEWS - 1:
             break
-        start["vctrl"] += start_error * N_LOOP * FREF / blocks["kvco"]
+        start["vctrl"] += start_error * blocks.get("n", N_LOOP) * FREF / blocks["kvco"]
     return start, fb_edges, first, start_error
 
 
@@ -278,14 +333,479 @@ def model_agreement(corner, blocks, start_error, measured):
     The model takes the pump current and Kvco measured at this corner, the 40 ps step, and the
     start frequency error that the preview measured on the whole deck (positive when FB is slow).
     Both records start at the first REF edge that the pump answers."""
-    p = loop_parameters(corner, blocks["icp"], blocks["kvco"], N_LOOP)
+    n = blocks.get("n", N_LOOP)
+    p = loop_parameters(corner, blocks["icp"], blocks["kvco"], n)
     cycles = len(measured) - 1
-    offset_hz = -start_error * N_LOOP * FREF
+    offset_hz = -start_error * n * FREF
     modelled = (model.phase_step_response(p, PHASE_STEP, cycles).error
                 + model.frequency_step_response(p, offset_hz, cycles).error)
     return {"model_error_pct": phase.model_error_pct(modelled, measured, PHASE_STEP),
             "model_half_cycles": phase.half_time(modelled), "loop_half_cycles": phase.half_time(measured),
             "model_errors": modelled}
+
+
+# FIXTURES
+
+def write_fixtures(corner, folder, cells=None):
+    """Corner header, block netlist and kit inverter beside the plain decks that include them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
+    (folder / "header.inc").write_text(spicerun.header(corner))
+    (folder / "cells.inc").write_text(spicerun.netlist() if cells is None else cells)
+    (folder / "pll.inc").write_text((ROOT / "ip" / "pll.sp").read_text())
+
+
+def run_deck(deck, folder, name, values):
+    """Run benches/loop_<deck>.sp in folder with its generated include <deck>.inc."""
+    (folder / f"{deck}.inc").write_text(values)
+    spicerun.run((BENCHES / f"loop_{deck}.sp").read_text(), folder, name)
+    return phase.read_wrdata(folder / f"{deck}.txt")
+
+
+def parameters(values):
+    """.param lines; step and stop also go to the control block through .csparam."""
+    lines = [f".param {name}={value:.10g}" for name, value in values.items()]
+    shared = [name for name in ("step", "stop") if name in values]
+    if shared:
+        lines.append(".csparam " + " ".join(f"{name}={name}" for name in shared))
+    return "\n".join(lines) + "\n"
+
+
+def initial(nodes):
+    """.ic lines for {node: volts}, eight nodes a line."""
+    items = [f"v({node})={volts:.6f}" for node, volts in nodes.items()]
+    return "".join(f".ic {' '.join(items[k:k + 8])}\n" for k in range(0, len(items), 8))
+
+
+def ring_snapshot(vreg, prefix=""):
+    """Phases of the running ring at one instant, as the vco bench starts them."""
+    return {f"{prefix}p{k}": vreg * (0.5 + 0.5 * math.sin(math.pi * (0.125 - k / 4))) for k in range(8)}
+
+
+def mismatched(netlist, seed):
+    """The netlist with a seeded delvtrand on every transistor, sigma 10 mV*sqrt(2/nfin)."""
+    generator = np.random.default_rng(seed)
+    lines = []
+    for line in netlist.splitlines():
+        device = re.match(r"(?i)^(N\S*\s[^$]*?\bnfin=(\d+)[^$]*?)(\s*\$.*)?$", line)
+        if device:
+            sigma = 10e-3 * math.sqrt(2 / int(device.group(2)))
+            line = f"{device.group(1)} delvtrand={generator.normal(0.0, sigma):.6f}{device.group(3) or ''}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# RING FIT
+# The settling run replaces ring, buffer and divider by a phase accumulator whose frequency and
+# supply current follow VREG as the transistor ring does here, with VREG held by a source.
+
+def ring_point(corner, band, vring, folder, guess_hz):
+    """Frequency (Hz) and VREG current (A) of the ring with its buffers at a held VREG."""
+    for _ in range(2):
+        stop = RING_SETTLE + (RING_PERIODS + 1.5) / guess_hz
+        values = parameters({"vring": vring, "step": RING_STEP, "stop": stop}
+                            | {f"bit{bit}": (band >> bit) & 1 for bit in range(4)})
+        time_s, (difference, current), _ = run_deck(
+            "ring", folder, f"ring_b{band:02d}_{round(vring * 1e4)}", values + initial(ring_snapshot(vring)))
+        crossings = phase.rising_edges(time_s, difference, 0.0, rearm=-0.2 * vring)
+        crossings = crossings[crossings > RING_SETTLE]
+        if len(crossings) > RING_PERIODS:
+            crossings = crossings[-(RING_PERIODS + 1):]
+            hertz = RING_PERIODS / (crossings[-1] - crossings[0])
+            return hertz, window_mean(time_s, -current, crossings[0], crossings[-1])
+        guess_hz /= 2
+    raise spicerun.SimulationError(f"band {band} at VREG {vring:.4f} V gave {len(crossings)} periods")
+
+
+def quadratic_root(coefficients, level):
+    """The root of c2*d^2 + c1*d + c0 = level nearest d = 0."""
+    c2, c1, c0 = coefficients
+    roots = np.roots([c2, c1, c0 - level])
+    real = roots[np.abs(roots.imag) < 1e-12].real
+    if len(real) == 0:
+        raise ValueError("the fit never reaches the level")
+    return float(real[np.argmin(np.abs(real))])
+
+
+def fit_ring(points, target):
+    """ln f as a quadratic in VREG around the lock point, and the VREG current as a power of VREG.
+
+    The power law keeps the load monotonic and zero at 0 V, so the operating point of the
+    regulator has one solution; a quadratic current had a second one at VREG = -1.2 V.
+    points are (vreg, hertz, amperes); the lock point is where the fit reaches target."""
+    points = sorted(points)
+    if len(points) < 3:
+        raise ValueError("the ring fit needs at least three points")
+    volts, hertz, amperes = (np.array(column, dtype=float) for column in zip(*points))
+    if not (np.all(np.isfinite(hertz)) and np.all(hertz > 0) and np.all(np.diff(hertz) > 0)):
+        raise ValueError("the ring frequency must be positive and rise with VREG")
+    centre = float(np.mean(volts))
+    vlock = centre + quadratic_root(np.polyfit(volts - centre, np.log(hertz), 2), math.log(target))
+    if not volts[0] - FIT_SPAN <= vlock <= volts[-1] + FIT_SPAN:
+        raise ValueError(f"the lock point {vlock:.4f} V lies outside the fitted points")
+    offset = volts - vlock
+    curve, gain, lnf0 = np.polyfit(offset, np.log(hertz), 2)
+    exponent, scale = np.polyfit(np.log(volts / vlock), np.log(amperes), 1)
+    residual = np.max(np.abs(np.exp(np.polyval([curve, gain, lnf0], offset)) / hertz - 1))
+    current_residual = np.max(np.abs(np.exp(scale) * (volts / vlock) ** exponent / amperes - 1))
+    return {"vlock": vlock, "lnf0": float(lnf0), "gain": float(gain), "curve": float(curve),
+            "iring": float(np.exp(scale)), "exponent": float(exponent), "residual": float(residual),
+            "current_residual": float(current_residual)}
+
+
+def ring_hertz(ring, vreg):
+    offset = vreg - ring["vlock"]
+    return math.exp(ring["lnf0"] + ring["gain"] * offset + ring["curve"] * offset ** 2)
+
+
+def measure_ring(corner, folder):
+    """Band search at vmid, then the ring at three VREG points around N*fref in that band."""
+    target = N_LOOP * FREF
+    measured = {}
+
+    def at(band):
+        if band not in measured:
+            measured[band] = ring_point(corner, band, VMID, folder, target)
+        return measured[band][0]
+
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        if at(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    band = min((b for b in (low - 1, low, low + 1) if 0 <= b <= 15), key=lambda b: abs(at(b) - target))
+    first = measured[band]
+
+    # a second point for the slope, then three around the estimate
+    second_v = VMID + RING_PROBE * (1 if first[0] < target else -1)
+    second = ring_point(corner, band, second_v, folder, target)
+    slope = math.log(second[0] / first[0]) / (second_v - VMID)
+    estimate = VMID + math.log(target / first[0]) / slope
+    if not VREG_RANGE[0] < estimate < VREG_RANGE[1]:
+        raise spicerun.SimulationError(f"band {band} reaches {target / 1e9:.2f} GHz only at VREG {estimate:.3f} V")
+    points = [(v, *ring_point(corner, band, v, folder, target)) for v in (estimate - FIT_SPAN, estimate, estimate + FIT_SPAN)]
+    points += [(v, *measured) for v, measured in ((VMID, first), (second_v, second)) if abs(v - estimate) < 2 * FIT_SPAN]
+    ring = fit_ring(points, target) | {"band": band, "points": points}
+    if ring["residual"] > FIT_RESIDUAL or ring["current_residual"] > CURRENT_RESIDUAL:
+        raise spicerun.SimulationError(f"the ring fit misses a point by {ring['residual'] * 100:.3f}% in frequency"
+                                       f" and {ring['current_residual'] * 100:.2f}% in current")
+    return ring
+
+
+# SETTLING RUN
+
+def time_grid(first, stop, scale=1.0):
+    """A dummy PWL source with corners around each rising REF edge, where FB rises, so that the step
+    may grow to SETTLE_STEP between them. scale shrinks the spacing."""
+    fine = np.arange(GRID_WINDOW[0], GRID_WINDOW[1], GRID_FINE * scale)
+    times = [rise + fine for rise in np.arange(first, stop, TREF)]
+    times = np.unique(np.round(np.concatenate(times) / 1e-15) * 1e-15)
+    times = times[(times >= 0) & (times < stop)]
+    words = [f"{moment:.6e} {k % 2}" for k, moment in enumerate(times)]
+    lines = [" ".join(words[start:start + 8]) for start in range(0, len(words), 8)]
+    return "Vgrid grid 0 PWL(" + "\n+ ".join(lines) + ")\nRgrid grid 0 1meg\n"
+
+
+def settle_values(corner, ring, code, vstart, phase0, stop, step, scale=1.0):
+    values = {"fref": FREF, "ndiv": N_LOOP, "edge": EDGE, "tref0": REF_FIRST, "pump": 1,
+              "sharp": 2 * math.atanh(0.8) / (2 * math.pi * FREF * EDGE),
+              "vstart": vstart, "xph0": phase0, "step": step, "stop": stop}
+    values |= {name: ring[name] for name in ("vlock", "lnf0", "gain", "curve", "iring", "exponent")}
+    values |= trim_bits(code)
+    return parameters(values) + time_grid(REF_FIRST, stop, scale)
+
+
+def first_skew(time_s, ref, fb, vdd):
+    t_ref = phase.rising_edges(time_s, ref, vdd / 2)
+    t_fb = phase.rising_edges(time_s, fb, vdd / 2)
+    if len(t_ref) < 1 or len(t_fb) < 1:
+        raise spicerun.SimulationError("the settling deck gave no first REF or FB edge")
+    return float(t_fb[0] - t_ref[0])
+
+
+def settle_start(corner, ring, code, folder):
+    """VCTRL and ring phase that start the settling run on the lock frequency with FB PHASE_STEP late.
+
+    Short runs of the settling deck read VREG at the operating point for two VCTRL starts, which
+    gives the regulator's offset and gain, and the first skew at the PFD pins, which sets the phase.
+    Returns the start, the frequency offset at the VCO (Hz) and the first skew."""
+    vdd = spicerun.corner_value(corner, "vdd")
+    target = N_LOOP * FREF
+    stop = REF_FIRST + 0.3e-9
+    phase0 = 1 - FREF * (REF_FIRST + EDGE / 2 + PHASE_STEP)
+
+    def probe(vstart, phase_start, name):
+        time_s, (ref, fb, _, _, vreg, _, _, _, _), _ = run_deck(
+            "settle", folder, name, settle_values(corner, ring, code, vstart, phase_start, stop, SETTLE_STEP))
+        return float(vreg[0]), first_skew(time_s, ref, fb, vdd)
+
+    vreg_low, skew = probe(ring["vlock"], phase0, "start0")
+    vreg_high, _ = probe(ring["vlock"] + REG_PROBE, phase0, "start1")
+    regulator_gain = (vreg_high - vreg_low) / REG_PROBE
+    if not 0.5 < regulator_gain < 1.5:
+        raise spicerun.SimulationError(f"VREG follows VCTRL with a gain of {regulator_gain:.3f}")
+    vstart = ring["vlock"] + (ring["vlock"] - vreg_low) / regulator_gain
+
+    # the phase moves with the start frequency, so it is set again at the new VCTRL
+    for attempt in range(START_PROBES):
+        phase0 -= FREF * (PHASE_STEP - skew)
+        vreg, skew = probe(vstart, phase0, f"start{attempt + 2}")
+        if abs(skew - PHASE_STEP) < STEP_TOLERANCE:
+            break
+    else:
+        raise spicerun.SimulationError(f"the settling run starts with a skew of {skew * 1e12:.2f} ps")
+    offset_hz = ring_hertz(ring, vreg) - target
+    return {"vctrl": vstart, "phase": phase0, "regulator_gain": regulator_gain}, offset_hz, skew
+
+
+def settle_cycles(corner):
+    r, c1, _ = filter_values(corner)
+    return math.ceil(SETTLE_RC * r * c1 / TREF)
+
+
+def settling_run(corner, ring, code, folder):
+    """The settling run from a PHASE_STEP lead of REF; phase errors at each REF edge and the end state."""
+    vdd = spicerun.corner_value(corner, "vdd")
+    start, offset_hz, skew = settle_start(corner, ring, code, folder)
+    cycles = settle_cycles(corner)
+    stop = REF_FIRST + (cycles + 0.5) * TREF
+    for scale in (1.0, 0.5):
+        try:
+            time_s, (ref, fb, vctrl, nz, vreg, gate, _, _, _), _ = run_deck("settle", folder, "settle", settle_values(
+                corner, ring, code, start["vctrl"], start["phase"], stop, SETTLE_STEP, scale))
+            break
+        except spicerun.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower() or scale < 1.0:
+                raise
+            print("settling run: the step collapsed, rerun on a grid twice as fine")
+    t_ref = phase.rising_edges(time_s, ref, vdd / 2)
+    t_fb = phase.rising_edges(time_s, fb, vdd / 2)
+    used, errors = phase.phase_errors(t_ref, t_fb, TREF, time_s[-1])
+    inside = np.count_nonzero((t_fb > used[0] - TREF / 2) & (t_fb < used[-1] + TREF / 2))
+    if len(errors) < cycles or abs(errors[0] - skew) > 0.1e-12:
+        raise spicerun.SimulationError(f"the settling run paired {len(errors)} REF edges from {errors[0] * 1e12:.2f} ps")
+    if not np.all((errors > FB_WINDOW[0]) & (errors < FB_WINDOW[1])) or inside != len(errors):
+        raise spicerun.SimulationError("an FB edge of the settling run fell outside the fine time grid")
+    end = {"vctrl": float(vctrl[-1]), "nz": float(nz[-1]), "vreg": float(vreg[-1]), "gate": float(gate[-1]),
+           "skew": float(np.mean(errors[-SETTLED_CYCLES:])), "regulator_gain": start["regulator_gain"]}
+    r, c1, _ = filter_values(corner)
+    return {"record": (time_s, vctrl, used), "errors": errors, "offset_hz": offset_hz, "step": float(errors[0]),
+            "start": start, "end": end, "cycles": len(errors), "rc_cycles": r * c1 / TREF}
+
+
+def pump_blocks(corner, vctrl, folder):
+    """Trim code at the lock VCTRL, then the charge curve and delay of PFD and pump there.
+
+    A charge curve that can't be measured fails the bench, because a PFD that misbehaves near
+    balance shows there first."""
+    code = trim.search(corner, vctrl, folder)
+    sweep = blocks_module.pump_sweep(corner, vctrl, code, folder / "curve")
+    curve = sweep["curve"]
+    return {"code": code, "curve": curve, "icp": sampled.small_signal_gain(curve),
+            "pfd_delay": sweep["pfd_delay"], "balance": curve.balance()}
+
+
+def modelled_errors(corner, pump, kvco, reg_pole, step, offset_hz, cycles):
+    """The sampled model's phase errors after the same step and start frequency offset, with the
+    charge curve, PFD delay and regulator pole measured at the corner."""
+    p = loop_parameters(corner, pump["icp"], kvco, N_LOOP, f_reg_pole=reg_pole, t_delay=pump["pfd_delay"])
+    return sampled.step_response(p, pump["curve"], cycles, phase_step_s=step, offset_hz=offset_hz).error
+
+
+# LOCK RUN
+
+def lock_values(corner, ring, code, state, ref_edges, pump_on, stop, step=MAX_STEP):
+    vdd = spicerun.corner_value(corner, "vdd")
+    values = {"step": step, "stop": stop} | band_bits(ring["band"]) | trim_bits(code) | nsel_bits(N_LOOP)
+    if ref_edges:
+        points = [(0.0, 0.0)]
+        for rise, fall in ref_edges:
+            points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+        # the inverter drives REF, so its source is the complement
+        reference = f"Vref refsrc 0 PWL({' '.join(f'{t:.6e} {vdd - v:g}' for t, v in points)})\n"
+    else:
+        reference = f"Vref refsrc 0 {vdd}\n"
+    if pump_on is None:
+        pump = "Vpump pump_src 0 0\n"
+    else:
+        pump = f"Vpump pump_src 0 PWL(0 0 {pump_on:.6e} 0 {pump_on + EDGE:.6e} {vdd})\n"
+    vreg = state["vreg"]
+    nodes = {"vctrl": state["vctrl"], "xpll.xlf.nz": state["nz"], "vreg": vreg, "xpll.xreg.gate": state["gate"],
+             "cmp_out": 0.0, "xpll.xcp.qb": vdd}
+    nodes |= {f"xpll.xpfd.{node}": vdd * level for node, level in PFD_START.items()}
+    nodes["fb"] = vdd * DIVIDER_START["q1"]
+    nodes |= ring_snapshot(vreg, "xpll.")
+    nodes |= {f"xpll.xring.s{bit}_{k}": vreg for bit in range(4) for k in range(8)}
+    nodes |= {f"xpll.xcp.{node}": state["vctrl"] for node in ("vrep", "dump", "xu", "xd")}
+    nodes |= {f"xpll.xdiv.{node}": vdd * level for node, level in DIVIDER_START.items()}
+    return parameters(values) + reference + pump + initial(nodes)
+
+
+def lock_run(corner, ring, code, state, folder):
+    """lock_cycles with LOCK_STEP, and again with half of it if the step collapses."""
+    for step in (LOCK_STEP, LOCK_STEP / 2):
+        try:
+            return lock_cycles(corner, ring, code, state, folder, step) | {"step_ps": step * 1e12}
+        except spicerun.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower() or step < LOCK_STEP:
+                raise
+            print(f"lock run: the step collapsed with a {step * 1e12:.2f} ps cap, rerun with half")
+
+
+def preview_lock(corner, ring, code, state, folder, step, name, stop=LOCK_PREVIEW):
+    """The whole deck with the pump off and REF held low: its FB edges, the ring's frequency error
+    against N*fref (positive when fast) over the last LOCK_MEASURE, and VREG and the pass gate
+    averaged over the last ring period."""
+    vdd = spicerun.corner_value(corner, "vdd")
+    time_s, (_, fb, _, _, _, _, _, ring_phase, vreg, gate), _ = run_deck(
+        "lock", folder, name, lock_values(corner, ring, code, state, [], None, stop, step))
+    fb_edges = phase.rising_edges(time_s, fb, vdd / 2)
+    crossings = phase.rising_edges(time_s, ring_phase, 0.0, rearm=-0.2 * state["vreg"])
+    error = phase.frequency(crossings, start=stop - LOCK_MEASURE) / (N_LOOP * FREF) - 1
+    last = (crossings[-2], crossings[-1])
+    return {"fb_edges": fb_edges, "error": error, "vreg": window_mean(time_s, vreg, *last),
+            "gate": window_mean(time_s, gate, *last)}
+
+
+def window_mean(time_s, values, start, stop):
+    grid = np.union1d(time_s[(time_s > start) & (time_s < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, time_s, values), grid) / (stop - start))
+
+
+def lock_cycles(corner, ring, code, state, folder, step):
+    """Ten REF cycles of the whole deck, REF placed on FB as the settling run left it.
+
+    The ring on transistors runs a little off the fitted one, and the pass gate that the fitted
+    load left settles for several ns on the real ring, so a longer preview with the pump off takes
+    the gate, VREG and the ring's own frequency from its end, and VCTRL and the filter's C1 node
+    are trimmed by the ring gain. A short preview from that state gives the first FB edge. The run
+    then repeats it with REF edges state["skew"] ahead of FB and the pump enabled just before the
+    first paired edge."""
+    vdd = spicerun.corner_value(corner, "vdd")
+    state = dict(state)
+    kvco = N_LOOP * FREF * ring["gain"] * state["regulator_gain"]
+    settled = preview_lock(corner, ring, code, state, folder, step, "settle", LOCK_SETTLE)
+    shift = -settled["error"] * N_LOOP * FREF / kvco
+    state |= {"vctrl": state["vctrl"] + shift, "nz": state["nz"] + shift,
+              "vreg": settled["vreg"] + shift * state["regulator_gain"], "gate": settled["gate"]}
+    preview = preview_lock(corner, ring, code, state, folder, step, "preview")
+    fb_edges = preview["fb_edges"]
+    if len(fb_edges) != 1 or fb_edges[0] < LOCK_FIRST:
+        raise spicerun.SimulationError(f"the preview gave FB edges at {fb_edges}, not one after {LOCK_FIRST:.1e} s")
+    fb_first = fb_edges[0]
+
+    # REF source edges that put the REF pin the settled skew ahead of FB
+    delay = reference_delay(corner, folder)
+    start = fb_first - state["skew"] - delay
+    edges = [(start + k * TREF, start + (k + 0.5) * TREF) for k in range(LOCK_CYCLES)]
+    pump_on = start - 0.3e-9
+    stop = edges[-1][0] + delay + LOCK_TAIL
+    time_s, (ref, fb, vctrl, current, _, _, _, _, _, _), _ = run_deck(
+        "lock", folder, "lock", lock_values(corner, ring, code, state, edges, pump_on, stop, step))
+    t_ref = phase.rising_edges(time_s, ref, vdd / 2)
+    t_fb = phase.rising_edges(time_s, fb, vdd / 2)
+    t_ref = t_ref[t_ref > pump_on]
+    figures = phase.short_lock_figures(t_ref, t_fb, TREF, LOCK_CYCLES)
+    figures["power_mw"] = phase.power(time_s, vdd, current, t_ref[0], t_ref[LOCK_CYCLES - 1]) * 1e3
+    figures |= {"vctrl_end": float(vctrl[-1]), "vctrl_start": state["vctrl"], "ref_path_ps": delay * 1e12,
+                "first_error": settled["error"], "start_error": preview["error"]}
+    return figures
+
+
+# CI RUN
+
+def two_runs(corner, folder):
+    """Block measurements, the settling run against the model, and the ten-cycle transistor run."""
+    seconds = {}
+    mark = cpu_seconds()
+
+    def lap(name):
+        nonlocal mark
+        now = cpu_seconds()
+        seconds[name] = now - mark
+        mark = now
+
+    # One mismatched copy of the blocks serves every run, so that the settled state is the one the
+    # whole deck settles to. The trim search and the charge curve read it through SIGNOFF_NETLIST.
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = mismatched(spicerun.netlist(), MISMATCH_SEED)
+    (folder / "mismatched.sp").write_text(cells)
+    os.environ["SIGNOFF_NETLIST"] = str(folder / "mismatched.sp")
+    write_fixtures(corner, folder, cells)
+    ring = measure_ring(corner, folder)
+    lap("ring")
+    print(f"band = {ring['band']}")
+    print(f"vreg_lock = {ring['vlock']:.6f}")
+    print(f"ring_gain_per_v = {ring['gain']:.4f}")
+    print(f"ring_fit_residual_pct = {ring['residual'] * 100:.4f}")
+    print(f"ring_current_residual_pct = {ring['current_residual'] * 100:.3f}")
+    print(f"ring_current_ma = {ring['iring'] * 1e3:.4f}")
+    print(f"ring_current_exponent = {ring['exponent']:.4f}")
+    reg_folder = folder / "regulator"
+    write_fixtures(corner, reg_folder, cells)
+    (reg_folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
+    reg_pole, _ = blocks_module.reg_pole(corner, ring["band"], ring["vlock"], None, reg_folder)
+    lap("regulator")
+    print(f"reg_pole_mhz = {reg_pole / 1e6:.1f}")
+
+    # the pump blocks at the lock point
+    trim_folder = folder / "trim"
+    write_fixtures(corner, trim_folder, cells)
+    pump = pump_blocks(corner, ring["vlock"], trim_folder)
+    code = pump["code"]
+    lap("pump")
+    print(f"trim_code = {code}")
+    print(f"icp_ua = {pump['icp'] * 1e6:.3f}")
+    print(f"pfd_delay_ps = {pump['pfd_delay'] * 1e12:.3f}")
+    print(f"pump_balance_ps = {pump['balance'] * 1e12:.3f}")
+
+    settle = settling_run(corner, ring, code, folder)
+    write_lock_record(folder / "lock.csv", *settle["record"], settle["errors"])
+    lap("settle")
+    kvco = N_LOOP * FREF * ring["gain"] * settle["start"]["regulator_gain"]
+    modelled = modelled_errors(corner, pump, kvco, reg_pole, settle["step"], settle["offset_hz"], settle["cycles"] - 1)
+    lap("model")
+    measured = settle["errors"]
+    np.savetxt(folder / "agreement.csv", np.column_stack([modelled, measured]),
+               delimiter=",", header="model_error_s,loop_error_s", comments="")
+    print(f"settle_cycles = {settle['cycles']}")
+    print(f"settle_rc_cycles = {settle['rc_cycles']:.1f}")
+    print(f"settle_vctrl_start = {settle['start']['vctrl']:.6f}")
+    print(f"settle_regulator_gain = {settle['start']['regulator_gain']:.4f}")
+    print(f"settle_start_error_pct = {settle['offset_hz'] / (N_LOOP * FREF) * 100:.5f}")
+    print(f"settle_step_ps = {settle['step'] * 1e12:.3f}")
+    print(f"settle_end_skew_ps = {settle['end']['skew'] * 1e12:.3f}")
+    print(f"settle_vctrl_end = {settle['end']['vctrl']:.6f}")
+    print(f"settle_model_half_cycles = {phase.half_time(modelled):.3f}")
+    print(f"settle_loop_half_cycles = {phase.half_time(measured):.3f}")
+    error_pct = phase.model_error_pct(modelled, measured, settle["step"])
+    print(f"settle_model_error_pct = {error_pct:.3f}")
+
+    lock_folder = folder / "lock"
+    write_fixtures(corner, lock_folder, cells)
+    lock = lock_run(corner, ring, code, settle["end"], lock_folder)
+    lap("lock")
+    print(f"lock_first_error_pct = {lock['first_error'] * 100:.5f}")
+    print(f"lock_start_error_pct = {lock['start_error'] * 100:.5f}")
+    print(f"lock_vctrl_start = {lock['vctrl_start']:.6f}")
+    print(f"lock_ref_path_ps = {lock['ref_path_ps']:.3f}")
+    print(f"lock_fb_edges = {lock['fb_edges']}")
+    if len(lock["errors"]):
+        print(f"lock_first_skew_ps = {lock['errors'][0] * 1e12:.3f}")
+        print(f"lock_last_skew_ps = {lock['errors'][-1] * 1e12:.3f}")
+    print(f"lock_spread_ps = {lock['spread_ps']:.3f}")
+    print(f"lock_correction = {lock['correction']:.4f}")
+    print(f"lock_spe_sign = {lock['spe_sign']:+d}")
+    print(f"lock_vctrl_end = {lock['vctrl_end']:.6f}")
+
+    print(f"locked = {lock['locked']}")
+    print(f"spe_ps = {lock['spe_ps']:.3f}")
+    print(f"power_mw = {lock['power_mw']:.4f}")
+    print(f"model_error_pct = {error_pct:.3f}")
+    for name, value in seconds.items():
+        print(f"cpu_{name}_s = {value:.1f}")
 
 
 def write_lock_record(path, time_s, vctrl, ref_edges, errors):
@@ -298,20 +818,18 @@ def write_lock_record(path, time_s, vctrl, ref_edges, errors):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    options = parser.parse_args()
-    folder = Path(options.dir or f"build/loop/{options.corner}").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+def whole_run(corner, n, folder):
+    """The whole transistor loop at N from a PHASE_STEP lead, against the model (make loop)."""
     (folder / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
     (folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
     (folder / "trim").mkdir(exist_ok=True)
     (folder / "trim" / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
-    began = time.time()
 
-    blocks = measure_blocks(options.corner, folder)
+    blocks = lock_point(corner, n, folder)
+    blocks["code"] = trim.search(corner, blocks["vctrl"], folder / "trim")
+    up, down = cp_check.pump_currents(corner, blocks["vctrl"], blocks["code"], folder / "trim")
+    blocks |= {"icp": (up + down) / 2, "n": n}
+    print(f"n = {n}")
     print(f"band = {blocks['band']}")
     print(f"vctrl_start = {blocks['vctrl']:.6f}")
     print(f"f_start_ghz = {blocks['frequency'] / 1e9:.6f}")
@@ -319,7 +837,7 @@ def main():
     print(f"trim_code = {blocks['code']}")
     print(f"icp_ua = {blocks['icp'] * 1e6:.3f}")
 
-    result = run_loop(options.corner, blocks, folder)
+    result = run_loop(corner, blocks, folder)
     print(f"start_error_pct = {result['start_error'] * 100:.5f}")
     print(f"locked = {int(result['locked'])}")
     print(f"spe_ps = {result['spe_ps']:.3f}")
@@ -328,12 +846,28 @@ def main():
     print(f"vctrl_ic = {result['vctrl_ic']:.6f}")
     print(f"vctrl_lock = {result['vctrl_end']:.5f}")
     print(f"power_mw = {result['power'] * 1e3:.4f}")
-    agreement = model_agreement(options.corner, blocks, result["start_error"], result["errors"])
+    agreement = model_agreement(corner, blocks, result["start_error"], result["errors"])
     np.savetxt(folder / "agreement.csv", np.column_stack([agreement["model_errors"], result["errors"]]),
                delimiter=",", header="model_error_s,loop_error_s", comments="")
     print(f"model_half_cycles = {agreement['model_half_cycles']:.3f}")
     print(f"loop_half_cycles = {agreement['loop_half_cycles']:.3f}")
     print(f"model_error_pct = {agreement['model_error_pct']:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--whole", action="store_true", help="the whole transistor loop from a phase step")
+    parser.add_argument("--n", type=int, default=N_LOOP, help="division ratio of the whole run")
+    options = parser.parse_args()
+    folder = Path(options.dir or f"build/loop/{options.corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    began = time.time()
+    if options.whole:
+        whole_run(options.corner, options.n, folder)
+    else:
+        two_runs(options.corner, folder)
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - began:.1f}")
 

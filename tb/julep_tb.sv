@@ -444,17 +444,21 @@ module julep_tb;
     close_case(name, note);
   endtask
 
-  // Bands 11 and 12 swapped at tt: the binary search ends on 12 and only the
-  // neighbour check finds 11, which counts 31.5 at vmid for N = 16.
+  // The band nearest 32 counts at vmid for N = 16 at tt swapped with the band below it: the
+  // binary search ends on the slower band, and only the neighbour check finds the right one.
   task automatic case_bands_out_of_order();
     real lock_us, swap;
     string note;
+    int best;
     if (use_corner("tt")) begin
-      swap = ring_hz[11];
-      ring_hz[11] = ring_hz[12];
-      ring_hz[12] = swap;
+      best = 1;
+      for (int i = 2; i < 16; i++)
+        if ((band_count(16, i) - 32.0) ** 2 < (band_count(16, best) - 32.0) ** 2) best = i;
+      swap = ring_hz[best - 1];
+      ring_hz[best - 1] = ring_hz[best];
+      ring_hz[best] = swap;
       cold_start(16, 1'b0, lock_us, note);
-      if (band != 4'd11) fail($sformatf("locked in band %0d, not the lower neighbour 11", band));
+      if (band != 4'(best - 1)) fail($sformatf("locked in band %0d, not the lower neighbour %0d", band, best - 1));
     end
     close_case("bands_out_of_order", note);
   endtask

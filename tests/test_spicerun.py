@@ -26,6 +26,7 @@ def test_clean_log_passes():
     "tran simulation(s) aborted",
     "Error: measure  cmp  find(AT) : out of interval",
     " meas tran cmp find v(cmp_out) at=9.5e-09 failed!",
+    "Warning : IC on non-existent node - xpll.xdiv.x0, ignored",
 ])
 def test_abort_or_failed_measure_fails_even_with_exit_zero(line):
     with pytest.raises(spicerun.SimulationError):

@@ -6,6 +6,7 @@ import numpy as np
 TREF = 4e-9
 LOCK_WINDOW = 40
 DRIFT_LIMIT = 0.5e-12  # s per reference cycle
+SPREAD_MIN = 0.5e-12  # s, least spread of the skews over which a correction can be judged
 
 
 # WAVEFORM FILES
@@ -147,6 +148,42 @@ def lock_figures(t_ref, t_fb, tref=TREF, window=LOCK_WINDOW, t_stop=None):
         "spe_sign": 1 if mean >= 0 else -1,
         "drift_ps_per_cycle": drift * 1e12,
         "max_error_ps": float(np.max(np.abs(errors))) * 1e12,
+    }
+
+
+def short_lock_figures(t_ref, t_fb, tref=TREF, cycles=10):
+    """Count, static phase error and the sign of the correction over a short run started in lock.
+
+    The first cycles REF edges must each own exactly one FB edge within half a cycle, and every
+    skew (FB minus REF) must stay within an eighth of a cycle. The correction is the slope of each
+    cycle's change in skew against the skew itself. It is negative when the loop pulls a late FB
+    back, and it is judged only when the skews spread over at least SPREAD_MIN.
+    """
+    t_ref = _check_edges(t_ref, "REF")
+    t_fb = _check_edges(t_fb, "FB")
+    if len(t_ref) < cycles:
+        raise ValueError(f"{len(t_ref)} REF edges, the run needs {cycles}")
+    used = t_ref[:cycles]
+    owned = [np.nonzero((t_fb >= edge - tref / 2) & (t_fb < edge + tref / 2))[0] for edge in used]
+    fb_edges = int(np.count_nonzero((t_fb >= used[0] - tref / 2) & (t_fb < used[-1] + tref / 2)))
+    paired = fb_edges == cycles and all(len(found) == 1 for found in owned)
+    if not paired:
+        return {"locked": 0, "fb_edges": fb_edges, "spe_ps": math.nan, "spe_sign": 0,
+                "spread_ps": math.nan, "correction": math.nan, "errors": np.array([])}
+
+    errors = np.array([t_fb[found[0]] - edge for found, edge in zip(owned, used)])
+    mean = float(np.mean(errors))
+    spread = float(np.ptp(errors))
+    correction = float(np.polyfit(errors[:-1], np.diff(errors), 1)[0]) if spread >= SPREAD_MIN else math.nan
+    locked = bool(np.all(np.abs(errors) < tref / 8)) and correction < 0
+    return {
+        "locked": 1 if locked else 0,
+        "fb_edges": fb_edges,
+        "spe_ps": abs(mean) * 1e12,
+        "spe_sign": 1 if mean >= 0 else -1,
+        "spread_ps": spread * 1e12,
+        "correction": correction,
+        "errors": errors,
     }
 
 

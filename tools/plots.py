@@ -82,15 +82,34 @@ def lock_transient(csv_path, out, title="Lock transient"):
     _save(figure, out)
 
 
+# MODEL AGREEMENT
+
+def agreement(csv_path, out, title="Phase step, model and settling run"):
+    """Phase error at each REF edge, from the model and from the loop, against the cycle."""
+    data = read_csv(csv_path, ["model_error_s", "loop_error_s"])
+    figure, axes = plt.subplots(figsize=SIZE_INCHES)
+    cycles = np.arange(len(data["loop_error_s"]))
+    axes.plot(cycles, data["loop_error_s"] * 1e12, ".-", markersize=3, linewidth=0.8, label="settling run")
+    axes.plot(cycles, data["model_error_s"] * 1e12, linewidth=1.0, label="model")
+    axes.axhline(0, color="0.5", linewidth=0.5)
+    axes.set_xlabel("REF cycle")
+    axes.set_ylabel("Phase error (ps)")
+    axes.set_title(title)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    _save(figure, out)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Small PNG plots of bench results.")
-    parser.add_argument("kind", choices=["tuning", "lock"])
-    parser.add_argument("csv", help="tuning: band,vctrl,ghz. lock: time,vctrl,error (s, V, s)")
+    parser.add_argument("kind", choices=["tuning", "lock", "agreement"])
+    parser.add_argument("csv", help="tuning: band,vctrl,ghz. lock: time,vctrl,error (s, V, s). "
+                                    "agreement: model_error_s,loop_error_s")
     parser.add_argument("png")
     parser.add_argument("--title")
     options = parser.parse_args(arguments)
 
-    plot = tuning_curves if options.kind == "tuning" else lock_transient
+    plot = {"tuning": tuning_curves, "lock": lock_transient, "agreement": agreement}[options.kind]
     extra = {"title": options.title} if options.title else {}
     try:
         plot(options.csv, options.png, **extra)

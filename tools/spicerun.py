@@ -24,6 +24,8 @@ FATAL = [
     r"meas\w*\s+\w+\s+\S+.*failed!",
     r"unknown subckt",
     r"could not find a valid modelname",
+    # a stale initial condition leaves the node to the operating point, which the bench did not mean
+    r"IC on non-existent node.*",
 ]
 
 

@@ -185,3 +185,14 @@ Figures here are from schematic runs of the block benches at the corner named, w
 - **FB counter never reset in an Icarus bench.** A bench that declared `logic rst_n = 0` gave no falling edge at time 0 in Icarus 13, so the FB Gray counter, reset only on that edge, stayed unknown while the ring gave no edge, and a dead ring went on to the trim instead of error 1. The counter now takes the synchronised reset, and the benches leave rst_n unknown until their first drive low.
 - **Icarus 13 limits.** vvp crashed on an unpacked array inside an automatic task and on a `string'(byte)` cast, a `case` on a string in a package function never matched, and `"\r"` in a literal reads as `r`. The benches avoid all four.
 - **Blocking DPI task refused.** Verilator 5.046 refuses timing controls inside a DPI-exported task, so firmware that called an exported `apb_write` waiting on REF did not build. The C++ harness now owns simulated time. It posts each access through a zero-time exported function and steps the model until the APB master reports the transfer done.
+
+### Loop bench in two runs
+
+- **Whole deck without an operating point.** Started from an operating point with the ring phases, VREG, the pass gate, VCTRL and C1 held by `.ic`, the whole deck failed gmin stepping, source stepping and the transient operating point at tt with the dynamic divider, and converged without the divider. The ten-cycle run now holds the divider's latches in one counting state (q1 q2 q3 q4 = 1110, ck2 low) and the PFD latches idle. The first runs still carried the dynamic divider's node names after the divider became static, which ngspice ignored with a warning, so `tools/spicerun.py` now treats an initial condition on a missing node as a failed run.
+- **PFD latches started metastable.** The settling deck's first operating point left the PFD's output latch at upn = 0.35 V, and VCTRL rose 8 mV in 1 ns with REF and FB idle. The latch nodes now start idle by `.ic`.
+- **Quadratic ring load with a second operating point.** A quadratic fit of the ring's VREG current gave the regulator a second DC solution at VREG = -1.2 V with 103 mA drawn, and the first settling deck found it. The fitted load is now a power of VREG (exponent 3.3 to 4.0), monotonic and zero at 0 V, within 0.1% of the measured points.
+- **Step collapse on the fitted FB edge.** The settling deck's FB comes from a B-source with a 20 ps edge, which ngspice cannot see coming. With a 50 ps step cap, and with a grid of PWL corners 30 ps apart, a step landed inside the edge and the kit inverter's state went to NaN (tt). PWL corners every 10 ps from 50 ps before to 60 ps after each REF edge hold at tt and ss. The first settling run with a 10 ps cap everywhere took 121631 points and 435 CPU s at tt, and the grid takes 41205 points for the same 277 cycles.
+- **Static phase error read from a frequency offset.** The first ten-cycle run at tt put the mismatch seed in the transistor deck alone. FB drifted from -5.1 to -17.5 ps over the ten cycles, because the transistor ring ran about 0.05% fast of the fitted one, and spe_ps read the transient (12.66 ps). The regulator's random offset alone can move the ring by about 1%. One mismatched copy of the netlist now serves every run of the bench (ring fit, trim search, charge curve, settling run and lock run), and a pump-off preview of the whole deck trims VCTRL and C1 on the ring's own frequency before the run.
+- **Pass gate left by the fitted load.** At ss the first trimmed lock run still drifted from -7.3 to +13.8 ps (spe_ps 7.66 ps), because the pass gate started where the fitted load had left it and settled for several ns on the real ring. The lock run now starts with a 6 ns pump-off preview, takes the pass gate, VREG and the ring's frequency from its end, trims VCTRL and C1, and a 3.2 ns preview from that state gives the first FB edge. The skew then moved by 3.1 ps at most over the ten cycles at ss.
+- **PFD stuck near zero skew.** With an intermediate PFD (three-stage output drivers, 2/2-fin rst inverter) the settling run at tt went wrong in cycle 7 at a skew of 1 ps: UP and DN fired together every 75 ps, and UP stayed high after FB fell, so VCTRL rose 15 mV in 2 ns. This is the arm-latch fault under Phase-frequency detector above. The loop bench now fails when the charge curve can't be measured, where it first fell back to the pump's DC current.
+- **Swapped-band case tied to one parameter table.** The logic bench's case for out-of-order bands swapped bands 11 and 12 at tt, chosen because band 12 counted nearest 32 at N = 16 in the typed parameters. With the parameters that the model bench generated, band 13 is nearest, the swap no longer put the right band below the search result, and the case failed (locked in band 13, not 11). The case now swaps the band nearest 32 in the loaded table with the band below it, so it tests the neighbour check with any table.
