@@ -15,14 +15,12 @@ ROOT = BENCHES.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
 import blocks as blocks_module  # noqa: E402
-import cp_check  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
 import trim  # noqa: E402
 from blocks import (FREF, TREF, N_LOOP, START_TOLERANCE, cpu_seconds, filter_values, lock_point,  # noqa: E402
                     loop_parameters)
-from model import loop as model  # noqa: E402
 from model import sampled  # noqa: E402
 
 PHASE_STEP = 40e-12
@@ -328,17 +326,15 @@ def run_loop(corner, blocks, folder):
 
 
 def model_agreement(corner, blocks, start_error, measured):
-    """The linear model's response to the same start against the transistor loop's phase errors.
+    """The sampled model's response to the same start against the whole loop's phase errors.
 
-    The model takes the pump current and Kvco measured at this corner, the 40 ps step, and the
-    start frequency error that the preview measured on the whole deck (positive when FB is slow).
-    Both records start at the first REF edge that the pump answers."""
+    The model takes the charge curve, PFD delay, regulator pole and Kvco measured at this corner,
+    the 40 ps step, and the start frequency error that the preview measured on the whole deck
+    (positive when FB is slow). Both records start at the first REF edge that the pump answers."""
     n = blocks.get("n", N_LOOP)
-    p = loop_parameters(corner, blocks["icp"], blocks["kvco"], n)
-    cycles = len(measured) - 1
     offset_hz = -start_error * n * FREF
-    modelled = (model.phase_step_response(p, PHASE_STEP, cycles).error
-                + model.frequency_step_response(p, offset_hz, cycles).error)
+    modelled = modelled_errors(corner, blocks["pump"], blocks["kvco"], blocks["reg_pole"], PHASE_STEP, offset_hz,
+                               len(measured) - 1, n)
     return {"model_error_pct": phase.model_error_pct(modelled, measured, PHASE_STEP),
             "model_half_cycles": phase.half_time(modelled), "loop_half_cycles": phase.half_time(measured),
             "model_errors": modelled}
@@ -607,10 +603,10 @@ def pump_blocks(corner, vctrl, folder):
             "pfd_delay": sweep["pfd_delay"], "balance": curve.balance()}
 
 
-def modelled_errors(corner, pump, kvco, reg_pole, step, offset_hz, cycles):
+def modelled_errors(corner, pump, kvco, reg_pole, step, offset_hz, cycles, n=N_LOOP):
     """The sampled model's phase errors after the same step and start frequency offset, with the
     charge curve, PFD delay and regulator pole measured at the corner."""
-    p = loop_parameters(corner, pump["icp"], kvco, N_LOOP, f_reg_pole=reg_pole, t_delay=pump["pfd_delay"])
+    p = loop_parameters(corner, pump["icp"], kvco, n, f_reg_pole=reg_pole, t_delay=pump["pfd_delay"])
     return sampled.step_response(p, pump["curve"], cycles, phase_step_s=step, offset_hz=offset_hz).error
 
 
@@ -826,16 +822,21 @@ def whole_run(corner, n, folder):
     (folder / "trim" / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
 
     blocks = lock_point(corner, n, folder)
-    blocks["code"] = trim.search(corner, blocks["vctrl"], folder / "trim")
-    up, down = cp_check.pump_currents(corner, blocks["vctrl"], blocks["code"], folder / "trim")
-    blocks |= {"icp": (up + down) / 2, "n": n}
+    pump = pump_blocks(corner, blocks["vctrl"], folder / "trim")
+    reg_folder = folder / "regulator"
+    reg_folder.mkdir(exist_ok=True)
+    (reg_folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
+    reg_pole, _ = blocks_module.reg_pole(corner, blocks["band"], blocks["vctrl"], None, reg_folder)
+    blocks |= {"code": pump["code"], "icp": pump["icp"], "pump": pump, "reg_pole": reg_pole, "n": n}
     print(f"n = {n}")
     print(f"band = {blocks['band']}")
     print(f"vctrl_start = {blocks['vctrl']:.6f}")
     print(f"f_start_ghz = {blocks['frequency'] / 1e9:.6f}")
     print(f"kvco_ghz_per_v = {blocks['kvco'] / 1e9:.4f}")
     print(f"trim_code = {blocks['code']}")
-    print(f"icp_ua = {blocks['icp'] * 1e6:.3f}")
+    print(f"gain_ua = {blocks['icp'] * 1e6:.3f}")
+    print(f"pfd_delay_ps = {pump['pfd_delay'] * 1e12:.3f}")
+    print(f"reg_pole_mhz = {reg_pole / 1e6:.1f}")
 
     result = run_loop(corner, blocks, folder)
     print(f"start_error_pct = {result['start_error'] * 100:.5f}")

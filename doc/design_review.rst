@@ -164,15 +164,16 @@ The first loop on transistors was then reviewed as built, with short runs on cop
      - CI took 16858 to 18832 CPU seconds, past a 2-core machine's 120 minutes.
      - high
      - The two runs of the specification in CI, the whole loop as ``make loop``.
-     - CI's CPU table by bench and corner.
+     - CI's CPU table by bench and corner. The loop bench prints the CPU of each of its parts.
    * - DR-16
      - The static phase error was read in cycles 17 to 56 after the step, where the tail of the step still reads
        2 to 3 ps.
      - medium
      - The settling run lasts at least five R·C1, and the static phase error comes from the ten-cycle transistor
        run started from the settled state.
-     - The loop bench's ``spe_ps`` from its second run, and a unit test in which a settling tail must not read as
-       static error.
+     - The loop bench's ``spe_ps`` from its second run, and ``test_a_settling_tail_does_not_read_as_static_error``
+       in ``tests/test_loop_two_runs.py`` (cycles 17 to 56 of a loop with no static error read 2.7 ps, the settled
+       start under 0.1 ps).
    * - DR-17
      - The divider gave FB edges with its clock held after the supply ramp at ss.
      - medium
