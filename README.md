@@ -1,62 +1,74 @@
 # julep-clock
 
-julep-clock is clocking IP for the die-to-die link of a chiplet accelerator. It is an integer-N, supply-regulated ring PLL on ASAP7 LVT FinFETs that multiplies a 250 MHz reference by N = 10, 12, 14 or 16 and delivers quadrature clocks from 2.5 to 4.0 GHz to the link's serializer. Its charge pump calibrates itself: a replica of the pump's UP source and DN sink integrates on a small node, a clocked comparator reads the sign of the mismatch, and a 5-bit search steps the DN trim code until the decision toggles.
+julep-clock is clocking IP for the die-to-die link of a chiplet accelerator. It is an integer-N, supply-regulated ring PLL on ASAP7 LVT FinFETs that multiplies a 250 MHz reference by N = 10, 12, 14 or 16 and delivers quadrature clocks from 2.5 to 4.0 GHz to the link's serializer. Its charge pump calibrates itself: a replica of the pump's UP source and DN sink integrates on a small node, a clocked comparator reads the sign of the mismatch, and the controller steps a 5-bit DN trim code until the decision toggles, once at vmid before lock and again at the live VCTRL after lock.
 
-The design is pre-layout, on the kit's predictive BSIM-CMG models in ngspice, at 0.7 V ±5% and 0 to 105 °C.
+The design is pre-layout, on the kit's predictive BSIM-CMG models in ngspice, at 0.7 V ±5% and 0 to 105 °C. Every source and drain net carries a diffusion capacitance of 0.035 fF a fin (`ip/junction.inc`), because the kit's cards have none.
 
 ```
- REF --+--> [pfd] --UP/DN--> [cp] --VCTRL--+-- [lf] R + C1 || C2, preset from a bias tap
+ REF --+--> [pfd] --UP/DN--> [cp] --VCTRL--+-- [lf] 1.3 kOhm + 170 pF || 2.8 pF, preset from a bias tap
        |      ^               ^  ^          |
        |      |FB       trim  |  | replica  v
        |    [div] <--+        |  +-- cmp    [reg] 5T OTA + PMOS pass --VREG--> [ring] 4 stages, 8 phases
        |  /2, /5..8  |        |                                                  | band[3:0]
        |             +------------------------- [buf] <------------------------ +
-       |                                          | ck_i ck_q ck_ib ck_qb
-       +--> controller: bias_en reg_en band trim nsel preset cal        [bias] beta multiplier, taps
+       |                      |                   | ck_i ck_q ck_ib ck_qb
+       +--> julep_ctrl (RTL) -+ bias_en reg_en ring_rst band trim nsel preset cal      [bias] beta multiplier, taps
 ```
 
-Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/pll.sp` only connects them. The ports are listed in `doc/ports.md`.
+Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/pll.sp` only connects them. The controller `julep_ctrl` is synthesisable SystemVerilog in `rtl/`. The block ports are listed in `doc/ports.md`, and the controller's registers and sequence in `doc/controller.md`.
 
 ## Results
 
-All figures are from the schematic (no block is drawn), in ngspice with the kit's BSIM-CMG models. Each names the run that made it. Rows that are not met, or not built yet, are listed in `signoff/pending`.
+The figures below come from `bash .ci/run` in a fresh clone of commit 13d1b75, which ended SIGNOFF OPEN with every failed row on the pending list. The circuit figures are from the schematic (no block is drawn). Each row names its bench, and the loop rows also name the run within the bench.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest band at 0.35 V | at most 2.5 GHz | 0.670 | 0.569 | 0.934 | vco bench (`make vco`) |
-| Highest band at 0.55 V | at least 4.0 GHz | 9.49 | 7.67 | 10.96 | vco bench |
-| End bands at 0.45 V | at most 2.425, at least 4.12 GHz | 1.49, 6.70 | 1.06, 5.71 | 2.23, 7.72 | vco bench |
-| Band overlap | at least 25% | 75.1% | 64.8% | 82.0% | vco bench |
-| Kvco at 4.0 GHz, vmid | (sizes the filter) | 21.0 GHz/V | 16.6 GHz/V | 24.2 GHz/V | vco bench |
-| Loop bandwidth over N | 4 to 25 MHz | 11.0 to 12.3 MHz | 9.8 to 12.0 MHz | 10.7 to 11.7 MHz | model bench (`make model`), linear model fitted to transistor runs |
-| Peaking over N | at most 1.5 dB | 0.72 dB | 0.59 dB | 1.04 dB | model bench, linear model |
-| Trim code and Icp at the N = 16 lock point | | 13, 13.00 uA | 12, 13.24 uA | 12, 15.37 uA | loop bench, replica and comparator on transistors |
-| Start frequency error of the whole deck | within 0.02% | +0.018% | -0.0015% | +0.0075% | loop bench, second preview with the pump off |
-| Lock on transistors, N = 16 | locked | locked | locked | locked | loop bench (`make loop`), 56 cycles after a 40 ps step at the PFD pins |
-| Static phase error | at most 10 ps | 0.70 ps, FB lagging | 4.52 ps, FB leading | 1.62 ps, FB lagging | loop bench, mean of the last 40 cycles |
-| Power at 4.0 GHz | at most 20 mW | 2.43 mW | 2.25 mW | 3.34 mW | loop bench, VDD over the last 40 cycles |
-| Model against transistors | at most 20% | 24.0% | 21.0% | 23.6% | loop bench, larger of the worst gap and the settling-rate gap; not met |
+| Lowest band at 0.35 V | at most 2.5 GHz | 0.640 | 0.548 | 0.885 | vco bench |
+| Highest band at 0.55 V | at least 4.0 GHz | 8.33 | 6.58 | 10.08 | vco bench |
+| End bands at 0.45 V | at most 2.425, at least 4.12 GHz | 1.45, 5.56 | 1.03, 4.66 | 2.17, 6.68 | vco bench |
+| Band overlap | at least 25% | 81.4% | 75.3% | 85.8% | vco bench |
+| Kvco at 4 GHz and vmid | (sizes the filter) | 23.4 GHz/V | 19.6 GHz/V | 26.3 GHz/V | vco bench |
+| Supply step of ±5% | at most 0.5% | 0.018% | 0.031% | 0.013% | supply bench |
+| Regulator pole, DC PSRR | (plan: 150 MHz, 35 dB) | 385 MHz, 59.0 dB | 231 MHz, 51.5 dB | 602 MHz, 58.2 dB | supply bench |
+| OTA input noise, 1 to 125 MHz | (plan: 5 nV/rtHz) | 3.44 | 4.50 | 2.92 | supply bench, .noise |
+| Loop bandwidth over N | 4 to 25 MHz | 15.4 to 16.4 | 13.7 to 15.2 | 15.3 to 15.8 | model bench, sampled model |
+| Peaking over N | at most 1.5 dB | 0.49 | 0.41 | 0.68 | model bench, sampled model |
+| Pump gain near balance, DC Icp | | 38.6, 26.1 uA | 41.5, 26.6 uA | 44.5, 30.9 uA | model bench, charge curve |
+| Cold start to lock, N = 10 to 16 | stretch, 3 us | 3.00 us | 3.13 us | 3.13 us | model bench, real-number models around the RTL |
+| Lock on transistors, N = 16 | locked | locked | locked | locked | loop bench, ten-cycle run |
+| Static phase error | at most 10 ps | 1.12 ps | 2.47 ps | 0.97 ps | loop bench, ten-cycle run, mismatch seed 1 |
+| Power at 4.0 GHz | at most 20 mW | 3.41 mW | 2.95 mW | 4.70 mW | loop bench, ten-cycle run |
+| Model against transistors | at most 20% | 1.4% | 1.7% | 1.0% | loop bench, settling run against the sampled model |
+| Ring start-up from VREG = 0 | starts | starts | starts | starts | start-up bench |
+| FB edges with the divider's clock held | none | 0 | 0 | 0 | divstop bench |
+| Logic bench failures, cases | 0, at least 8 | 0 of 44 | | | rtl bench (Icarus and Verilator) |
+| Outputs unknown after reset | 0 | 0 | | | rtl bench, Icarus reset test |
 
-Every figure above comes from `bash .ci/run` in a fresh clone of commit 76e2610 ("Steering switches 24 fins, band switch resistors 20 kOhm, ..."), which ended SIGNOFF OPEN; later commits changed only documents, plots and the pending list. The trim codes come from the loop bench's own block measurements. The model uses the Kvco measured at each N's own lock point and Icp measured on transistors, with the plan's regulator pole of 150 MHz, which no bench has measured yet. `signoff run` prints every figure at every corner.
+The two faults of the configuration were both caught. With C1 a decade small the model bench read 4.1, 5.0 and 3.7 dB of peaking at tt, ss and ff, and with the lock detector sampling on the rising REF edge the logic bench failed its swept-skew case.
 
-The loop took 3631, 3607 and 3911 s of CPU at tt, ss and ff, and the whole CI run 76 minutes on 8 cores (18832 CPU seconds), against the 20 minutes a corner and the 150 CPU minutes that the plan allows. The two-run form of the specification is not built yet.
+CI took 28 minutes on 8 cores. The benches took 5168 CPU seconds, and the fault reruns (the model bench at three corners and the rtl bench) about 1100 more, against the 9000 CPU seconds that a 2-core machine allows. The loop bench took 709 to 761 CPU seconds a corner.
 
-The model agreement row is not met: the transistor loop settles faster than the model (half time 4.27 against 5.30 cycles at tt). The model takes the pump's DC current, while PFD and pump deliver about 1.18 times that per picosecond of phase error near balance (pump balance run at tt), so the model should take that measured gain. The row stays on the pending list.
+The loop bench of CI is the specification's two runs. The settling run keeps the transistor bias, regulator, PFD, pump and filter around a ring, buffer and divider fitted to the bench's own transistor ring runs, starts from a 40 ps step and lasts five R·C1 (277, 398 and 177 cycles). The ten-cycle run is the whole transistor deck started from the settled state, and shows ten FB edges and a correction of the right sign. One mismatch seed serves every run of the bench. The whole transistor loop from a 40 ps step is `make loop`, and its results are in `doc/loop_results.md`.
+
+Random jitter, the reference spur and I/Q spacing are not estimated yet, and the controller has not been through the OpenROAD flow. These rows stand on the pending list, which CI prints.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-Both plots are made by `tools/plots.py` (`make plots`) from the vco and loop benches' CSV output.
+![Model against the settling run at tt](doc/agreement_tt.png)
+
+The plots are made by `tools/plots.py` (`make plots`) from the vco bench and the loop bench's settling run at tt in the CI run above.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the ASAP7 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog 13, Verilator 5.046 and the ASAP7 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 On a fresh machine:
 
 ```
-make loop            # the whole PLL on transistors at N = 16 (CORNER=tt by default)
+make loop CORNER=ss  # the whole PLL on transistors at N = 16 (N is a make variable)
+make bringup N=12    # bring-up C through DPI into a Verilator build of the RTL and block models
 make test            # the project's tests; CI runs this, then signoff run
 ```
 
@@ -64,24 +76,33 @@ make test            # the project's tests; CI runs this, then signoff run
 
 | Target | What it runs |
 |---|---|
-| `make model CORNER=ss` | block measurements at the corner and the fitted linear loop over N |
+| `make loop-two-runs CORNER=ss` | CI's loop bench: the settling run and ten cycles on transistors |
+| `make model CORNER=ss` | block measurements, the sampled loop over N and the real-number cold start |
 | `make vco CORNER=ff` | every band at 0.35, 0.45 and 0.55 V, range, overlap and Kvco |
+| `make supply CORNER=ss` | regulator and ring with VDD stepped by ±5%, the regulator's pole, PSRR and noise |
+| `make rtl` | logic bench, model checks, reset test and bring-up for each N |
+| `make coldstart CORNER=ss N=16` | one real-number cold start with the parameter file of the corner |
+| `make rnm-params CORNER=ss` | reruns the model bench and writes `tb/params/ss.txt` |
+| `make startup`, `make divstop` | ring start-up from a supply ramp, divider with its clock held |
 | `make dr5` | the buffers at the two review points of DR-5 |
-| `make pump-offset CORNER=ss VCTRL=0.4725 CODE=12` | design aid: the REF-to-FB skew at which PFD and pump give no net charge with VCTRL held |
+| `make pump-offset CORNER=ss VCTRL=0.4725 CODE=12` | design aid: the REF-to-FB skew at which PFD and pump give no net charge |
 | `make devices` | the device table in `doc/devices.md` |
 | `make plots` | the PNG plots in `doc/` from the last tt runs |
 | `make signoff` | `signoff run signoff/julep.toml`, every bench at tt, ss and ff |
 
-`make bringup`, `make budget`, `make wireload2x` and `make flow` are not built yet and stop with an error.
+`make budget`, `make wireload2x` and `make flow` are not built yet and stop with an error.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `ip/` | the eight blocks and the top level |
-| `benches/` | bench commands for sign-off and the block checks |
-| `model/` | the linear phase-domain loop model |
+| `ip/` | the eight blocks, the top level and the diffusion estimate |
+| `rtl/` | julep_ctrl and its FB counter |
+| `model/` | the sampled loop model (Python) and the real-number block models (SystemVerilog) |
+| `tb/` | the logic bench, the reset test, the bring-up top and the model parameters of each corner |
+| `sw/` | bring-up firmware and its Verilator harness |
+| `benches/` | bench commands for sign-off and the block checks, with their decks |
 | `tools/` | corner headers, ngspice runs, waveform measurements, plots |
-| `tests/` | pytest tests of the measurement code; inputs in `tests/cases/` |
+| `tests/` | pytest tests; inputs in `tests/cases/`, deliberate test bugs in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | device data, design review, failures, attempts and plots |
+| `doc/` | device data, controller, design review, failures, loop results and plots |

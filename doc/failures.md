@@ -196,3 +196,7 @@ Figures here are from schematic runs of the block benches at the corner named, w
 - **Pass gate left by the fitted load.** At ss the first trimmed lock run still drifted from -7.3 to +13.8 ps (spe_ps 7.66 ps), because the pass gate started where the fitted load had left it and settled for several ns on the real ring. The lock run now starts with a 6 ns pump-off preview, takes the pass gate, VREG and the ring's frequency from its end, trims VCTRL and C1, and a 3.2 ns preview from that state gives the first FB edge. The skew then moved by 3.1 ps at most over the ten cycles at ss.
 - **PFD stuck near zero skew.** With an intermediate PFD (three-stage output drivers, 2/2-fin rst inverter) the settling run at tt went wrong in cycle 7 at a skew of 1 ps: UP and DN fired together every 75 ps, and UP stayed high after FB fell, so VCTRL rose 15 mV in 2 ns. This is the arm-latch fault under Phase-frequency detector above. The loop bench now fails when the charge curve can't be measured, where it first fell back to the pump's DC current.
 - **Swapped-band case tied to one parameter table.** The logic bench's case for out-of-order bands swapped bands 11 and 12 at tt, chosen because band 12 counted nearest 32 at N = 16 in the typed parameters. With the parameters that the model bench generated, band 13 is nearest, the swap no longer put the right band below the search result, and the case failed (locked in band 13, not 11). The case now swaps the band nearest 32 in the loaded table with the band below it, so it tests the neighbour check with any table.
+
+### Open after the repairs
+
+- **Pump current moved by one mismatch seed.** The loop bench carries mismatch seed 1 in every run, and its charge curve at tt gave a small-signal gain of 60.3 uA against the 38.5 uA of the same curve without mismatch (trim codes 17 and 14). The slope at ±60 ps moved by about 1.45 times as well, so the pump current itself changed, not the PFD's behaviour near balance. The bias core and output mirrors run 4 to 16 fins in moderate inversion, where a 10 mV·√(2/nfin) offset moves the current by tens of percent, so they are the likely cause; this was not traced. The loop still settles as the sampled model with that curve predicts (1.4% at tt), but the bandwidth at that seed would be well above the model bench's 16.4 MHz. It stays on the pending list.
