@@ -48,7 +48,7 @@ The two faults of the configuration were both caught. With C1 a decade small the
 
 CI took 28 minutes on 8 cores. The benches took 5168 CPU seconds, and the fault reruns (the model bench at three corners and the rtl bench) about 1100 more, against the 9000 CPU seconds that a 2-core machine allows. The loop bench took 709 to 761 CPU seconds a corner.
 
-The loop bench of CI is the specification's two runs. The settling run keeps the transistor bias, regulator, PFD, pump and filter around a ring, buffer and divider fitted to the bench's own transistor ring runs, starts from a 40 ps step and lasts five R·C1 (277, 398 and 177 cycles). The ten-cycle run is the whole transistor deck started from the settled state, and shows ten FB edges and a correction of the right sign. One mismatch seed serves every run of the bench. The whole transistor loop from a 40 ps step is `make loop`, and its results are in `doc/loop_results.md`.
+The loop bench of CI is the specification's two runs. The settling run keeps the transistor bias, regulator, PFD, pump and filter around a ring, buffer and divider fitted to the bench's own transistor ring runs, starts from a 40 ps step and lasts five R·C1 (277, 398 and 177 cycles). The ten-cycle run is the whole transistor deck started from the settled state, and shows ten FB edges and a correction of the right sign. One mismatch seed serves every run of the bench. The whole transistor loop from a 40 ps step is `make loop`. Run once at each corner outside CI (commit 0d0ea60), it locked at tt, ss and ff and agreed with the sampled model within 5.7%, and its results are in `doc/loop_results.md`.
 
 Random jitter, the reference spur and I/Q spacing are not estimated yet, and the controller has not been through the OpenROAD flow. These rows stand on the pending list, which CI prints.
 
