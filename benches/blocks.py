@@ -21,7 +21,6 @@ import div_check  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
 import regulator  # noqa: E402
-import trim  # noqa: E402
 import vco  # noqa: E402
 
 FREF = 250e6
@@ -586,35 +585,12 @@ def lock_point(corner, n, folder, tolerance=START_TOLERANCE):
     return {"band": band, "vctrl": vctrl, "frequency": frequency, "kvco": kvco}
 
 
-def measure_blocks(corner, folder):
-    """The N = 16 lock point, and the trim code and pump current found there on transistors."""
-    point = lock_point(corner, N_LOOP, folder)
-    code = trim.search(corner, point["vctrl"], folder / "trim")
-    up, down = cp_check.pump_currents(corner, point["vctrl"], code, folder / "trim")
-    return point | {"code": code, "icp": (up + down) / 2}
-
-
 def loop_parameters(corner, icp, kvco, n, f_reg_pole=150e6, t_delay=TREF / 2):
     """Loop parameters with the filter of ip/lf.sp. The defaults are those of the continuous model:
     the plan's regulator pole and the half-cycle sampling delay."""
     r, c1, c2 = filter_values(corner)
     return model.LoopParameters(icp=icp, r=r, c1=c1, c2=c2, kvco_hz_per_v=kvco, n=n, fref=FREF,
                                 f_reg_pole=f_reg_pole, t_delay=t_delay)
-
-
-def model_figures(corner, blocks, points):
-    """Bandwidth and peaking at each N with the Kvco of that N's own lock point."""
-    by_n = {n: loop_parameters(corner, blocks["icp"], points[n]["kvco"], n) for n in N_ALL}
-    summary = model.sweep(by_n)
-    figures = {"bw_min_mhz": summary["bw_min"] / 1e6, "bw_max_mhz": summary["bw_max"] / 1e6,
-               "peaking_db": summary["peaking_max"]}
-    for n in N_ALL:
-        figures[f"band_n{n}"] = points[n]["band"]
-        figures[f"vctrl_n{n}"] = points[n]["vctrl"]
-        figures[f"kvco_ghz_per_v_n{n}"] = points[n]["kvco"] / 1e9
-        figures[f"bw_mhz_n{n}"] = model.bandwidth_hz(by_n[n]) / 1e6
-        figures[f"peaking_db_n{n}"] = model.peaking_db(by_n[n])
-    return figures
 
 
 def cpu_seconds():
