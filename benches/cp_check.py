@@ -14,7 +14,7 @@ ICP = 25e-6
 VCTRL_POINTS = (0.35, 0.45, 0.55)
 CODES = (0, 16, 31)
 EDGE = 15e-12
-PRESET_WINDOW = 256e-9
+PRESET_WINDOW = 256 * 4e-9  # the controller's 256 reference cycles before the first count
 SETTLE_BAND = 5e-3
 LEAK_LIMIT = 15e-9
 INVERTER = "INVx1_ASAP7_75t_L"
@@ -132,15 +132,16 @@ def settling_time(times, values, target, band=SETTLE_BAND):
     return times[last + 1]
 
 
-def preset_run(corner, vtap, folder, stop=1.5e-6):
-    """Charge the filter from 0 V with preset high from 1 ns; settling of VCTRL and of C1."""
-    deck = (f"cp preset {corner} vtap={vtap}\n"
+def preset_run(corner, vtap, folder, stop=1.5e-6, start=0.0):
+    """Move the filter from start to vtap with preset high from 1 ns; settling of VCTRL and of C1."""
+    tag = f"preset_{start:.2f}_{vtap:.2f}"
+    deck = (f"cp preset {corner} vtap={vtap} from {start}\n"
             + fixture(corner, 16, pump_en=0, preset=(0, [(1e-9, 1)]), vtap=vtap)
-            + "Vam vc vctrl 0\n.ic v(vctrl)=0 v(xlf.nz)=0\n"
+            + f"Vam vc vctrl 0\n.ic v(vctrl)={start} v(xlf.nz)={start}\n"
             + f".tran 50p {stop:g} 0 0.5n\n"
-            + ".control\nrun\nset wr_singlescale\nwrdata preset.txt v(vctrl) v(xlf.nz)\n.endc\n.end\n")
-    spicerun.run(deck, folder, "preset")
-    table = spicerun.read_vectors(Path(folder) / "preset.txt")
+            + f".control\nrun\nset wr_singlescale\nwrdata {tag}.txt v(vctrl) v(xlf.nz)\n.endc\n.end\n")
+    spicerun.run(deck, folder, tag)
+    table = spicerun.read_vectors(Path(folder) / f"{tag}.txt")
     times = [row[0] - 1e-9 for row in table]
     vctrl = [row[1] for row in table]
     stored = [row[2] for row in table]
@@ -179,13 +180,17 @@ def main():
         failures.append("VCTRL leakage above 15 nA")
 
     # PRESET
-    vtap = max(VCTRL_POINTS)
-    vctrl_time, stored_time, error = preset_run(options.corner, vtap, folder)
-    print(f"preset_vctrl_ns = {vctrl_time * 1e9:.1f}" if vctrl_time is not None else "preset_vctrl_ns = -1")
-    print(f"preset_c1_ns = {stored_time * 1e9:.1f}" if stored_time is not None else "preset_c1_ns = -1")
-    print(f"preset_error_mv = {error * 1e3:.2f}")
-    if vctrl_time is None or vctrl_time > PRESET_WINDOW:
-        failures.append("VCTRL does not settle within 5 mV of vtap in 256 ns")
+    # Up: the whole charge from 0 V to the top tap. Down: the largest step the
+    # sink must make, the top of the window to the bottom tap.
+    for name, start, vtap in (("up", 0.0, max(VCTRL_POINTS)), ("down", max(VCTRL_POINTS), min(VCTRL_POINTS))):
+        vctrl_time, stored_time, error = preset_run(options.corner, vtap, folder, start=start)
+        print(f"preset_{name}_vctrl_ns = {vctrl_time * 1e9:.1f}" if vctrl_time is not None
+              else f"preset_{name}_vctrl_ns = -1")
+        print(f"preset_{name}_c1_ns = {stored_time * 1e9:.1f}" if stored_time is not None
+              else f"preset_{name}_c1_ns = -1")
+        print(f"preset_{name}_error_mv = {error * 1e3:.2f}")
+        if vctrl_time is None or vctrl_time > PRESET_WINDOW:
+            failures.append(f"VCTRL does not settle within 5 mV of {vtap} V from {start} V in 256 cycles")
 
     print(f"cpu_s = {time.process_time() - started + child_seconds():.1f}")
     for failure in failures:

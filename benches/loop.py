@@ -378,19 +378,6 @@ def ring_snapshot(vreg, prefix=""):
     return {f"{prefix}p{k}": vreg * (0.5 + 0.5 * math.sin(math.pi * (0.125 - k / 4))) for k in range(8)}
 
 
-def mismatched(netlist, seed):
-    """The netlist with a seeded delvtrand on every transistor, sigma 10 mV*sqrt(2/nfin)."""
-    generator = np.random.default_rng(seed)
-    lines = []
-    for line in netlist.splitlines():
-        device = re.match(r"(?i)^(N\S*\s[^$]*?\bnfin=(\d+)[^$]*?)(\s*\$.*)?$", line)
-        if device:
-            sigma = 10e-3 * math.sqrt(2 / int(device.group(2)))
-            line = f"{device.group(1)} delvtrand={generator.normal(0.0, sigma):.6f}{device.group(3) or ''}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 # RING FIT
 # The settling run replaces ring, buffer and divider by a phase accumulator whose frequency and
 # supply current follow VREG as the transistor ring does here, with VREG held by a source.
@@ -726,7 +713,7 @@ def two_runs(corner, folder):
     # One mismatched copy of the blocks serves every run, so that the settled state is the one the
     # whole deck settles to. The trim search and the charge curve read it through SIGNOFF_NETLIST.
     folder.mkdir(parents=True, exist_ok=True)
-    cells = mismatched(spicerun.netlist(), MISMATCH_SEED)
+    cells = spicerun.mismatched(spicerun.netlist(), MISMATCH_SEED)
     (folder / "mismatched.sp").write_text(cells)
     os.environ["SIGNOFF_NETLIST"] = str(folder / "mismatched.sp")
     write_fixtures(corner, folder, cells)

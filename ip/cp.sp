@@ -55,17 +55,35 @@ Nir1 rstb cal_rst vss vss nmos_lvt l=21n nfin=2
 Nir2 rstb cal_rst vdd vdd pmos_lvt l=21n nfin=2
 
 * DUMP BUFFER
-* Pair A follows VCTRL. Pair B, with a tail switched on by preset alone, takes
-* hundreds of uA to charge the filter and makes the output follow vtap.
+* Pair A makes dump follow VCTRL, so the steered sources see no step. Its tail
+* opens in preset, leaving dump to the preset amplifier alone.
 Nba1 oa vctrl ta vss nmos_lvt l=42n nfin=32
 Nba2 dump dump ta vss nmos_lvt l=42n nfin=32
-Nbt1 ta nbias vss vss nmos_lvt l=42n nfin=1200  $ about 50 uA, twice the pump current
-Nbb1 oa vtap tb vss nmos_lvt l=21n nfin=64
-Nbb2 dump vctrl tb vss nmos_lvt l=21n nfin=64
-Nbt2 tb preset vss vss nmos_lvt l=42n nfin=16
+Nbt1 ta nbias ts vss nmos_lvt l=42n nfin=1200  $ about 50 uA, twice the pump current
+Nbts ts presetb vss vss nmos_lvt l=21n nfin=64  $ tail switch, 1/20 of the tail's drop
 Nbl1 oa oa vdd vdd pmos_lvt l=42n nfin=192
 Nbl2 dump oa vdd vdd pmos_lvt l=42n nfin=192
-Npre vctrl presetb dump vdd pmos_lvt l=21n nfin=64
+Npre vctrl presetb dump vdd pmos_lvt l=21n nfin=192  $ tens of ohms, so dump has headroom with 350 uA into R
+
+* PRESET AMPLIFIER
+* Two stages, so VCTRL reaches vtap within a few mV where one stage at
+* 0.665 V left 24 mV. The first stage senses VCTRL itself, through the switch.
+* Each load carries 10 uA in 64 fins and the output device 40 uA in 256 fins,
+* one current density, so the first stage balances with VCTRL on vtap.
+Nbb1 pd vctrl tb vss nmos_lvt l=42n nfin=32
+Nbb2 pa vtap tb vss nmos_lvt l=42n nfin=32
+Nbt2 tb nbias tq vss nmos_lvt l=42n nfin=400  $ 20 uA from the 0.05 uA/fin diode
+Nbq tq preset vss vss nmos_lvt l=21n nfin=16
+Npl1 pd pd vdd vdd pmos_lvt l=42n nfin=64
+Npl2 pa pd vdd vdd pmos_lvt l=42n nfin=64
+Npof pa preset vdd vdd pmos_lvt l=21n nfin=4  $ holds the output device off outside preset
+Npo dump pa vdd vdd pmos_lvt l=42n nfin=256  $ holds VCTRL on vtap while R passes 350 uA into C1
+Nsk dump nbias sq vss nmos_lvt l=42n nfin=800  $ 40 uA, above any trim's UP and DN difference
+Nsq sq preset vss vss nmos_lvt l=21n nfin=32
+* Miller capacitor with a nulling resistor above 1/gm of the output device:
+* without it pa's pole meets the output's and the stage rings at 370 MHz.
+Cc pa cz {1p*cscale}
+Rz cz dump {2k*rscale}
 
 * REPLICA
 * While parked the replica currents go to the dump node and vrep sits on VCTRL
@@ -116,17 +134,22 @@ Cj7 d4 vss {36*cjfin}
 Cj8 nup vss {572*cjfin}
 Cj9 ndn vss {572*cjfin}
 Cj10 xu vss {48*cjfin}
-Cj11 vctrl vss {116*cjfin}
+Cj11 vctrl vss {244*cjfin}
 Cj12 yu vss {48*cjfin}
-Cj13 dump vss {496*cjfin}
+Cj13 dump vss {1616*cjfin}
 Cj14 xd vss {48*cjfin}
 Cj15 yd vss {48*cjfin}
 Cj16 enb vss {4*cjfin}
 Cj17 presetb vss {4*cjfin}
 Cj18 rstb vss {4*cjfin}
-Cj19 oa vss {288*cjfin}
+Cj19 oa vss {224*cjfin}
 Cj20 ta vss {1264*cjfin}
-Cj21 tb vss {144*cjfin}
+Cj21 tb vss {464*cjfin}
+Cj34 ts vss {1264*cjfin}
+Cj35 pd vss {96*cjfin}
+Cj36 pa vss {100*cjfin}
+Cj37 tq vss {416*cjfin}
+Cj38 sq vss {832*cjfin}
 Cj22 nru vss {548*cjfin}
 Cj23 nrd vss {544*cjfin}
 Cj24 vrep vss {52*cjfin}
@@ -160,6 +183,11 @@ Cw14 rstb vss {cwire}
 Cw15 oa vss {cwire}
 Cw16 ta vss {cwire}
 Cw17 tb vss {cwire}
+Cw33 ts vss {cwire}
+Cw34 pd vss {cwire}
+Cw35 pa vss {cwire}
+Cw36 tq vss {cwire}
+Cw37 sq vss {cwire}
 Cw18 vrep vss {cwire}
 Cw29 nru vss {cwire}
 Cw30 nrd vss {cwire}

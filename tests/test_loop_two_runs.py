@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 import loop  # noqa: E402
 import phase  # noqa: E402
+import spicerun  # noqa: E402
 from model import loop as model  # noqa: E402
 
 TARGET = 4e9
@@ -76,7 +77,7 @@ C1 y vss {1f*cscale}
 
 
 def test_every_transistor_gets_its_own_offset():
-    lines = loop.mismatched(NETLIST, 7).splitlines()
+    lines = spicerun.mismatched(NETLIST, 7).splitlines()
     assert "delvtrand=" in lines[1] and "delvtrand=" in lines[2]
     assert lines[2].endswith("$ pull-up")
     assert lines[2].index("delvtrand=") < lines[2].index("$")
@@ -84,14 +85,14 @@ def test_every_transistor_gets_its_own_offset():
 
 
 def test_the_same_seed_gives_the_same_netlist():
-    assert loop.mismatched(NETLIST, 7) == loop.mismatched(NETLIST, 7)
-    assert loop.mismatched(NETLIST, 7) != loop.mismatched(NETLIST, 8)
+    assert spicerun.mismatched(NETLIST, 7) == spicerun.mismatched(NETLIST, 7)
+    assert spicerun.mismatched(NETLIST, 7) != spicerun.mismatched(NETLIST, 8)
 
 
 @pytest.mark.parametrize("fins, sigma", [(2, 10e-3), (8, 5e-3)])
 def test_offset_spread_follows_the_fin_count(fins, sigma):
     netlist = "".join(f"N{k} d g s b nmos_lvt l=21n nfin={fins}\n" for k in range(4000))
-    offsets = [float(line.split("delvtrand=")[1]) for line in loop.mismatched(netlist, 3).splitlines()]
+    offsets = [float(line.split("delvtrand=")[1]) for line in spicerun.mismatched(netlist, 3).splitlines()]
     assert np.std(offsets) == pytest.approx(sigma, rel=0.05)
 
 

@@ -57,3 +57,25 @@ def test_header_carries_the_corner():
     text = spicerun.header("ss")
     assert "7nm_SS.pm" in text and ".temp 105" in text and ".param vdd=0.665" in text
     assert ".param rscale=1.2" in text
+
+
+# VALUES SET BY SIGNOFF
+
+def test_signoff_environment_moves_its_own_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    monkeypatch.setenv("SIGNOFF_CWIRE", "3e-16")
+    assert spicerun.corner_value("ss", "temp") == 0
+    assert spicerun.corner_value("ss", "cwire") == pytest.approx(3e-16)
+    assert spicerun.corner_value("ss", "vdd") == pytest.approx(0.665)
+    assert spicerun.corner_value("tt", "cwire") == pytest.approx(0.15e-15)
+    text = spicerun.header("ss")
+    assert ".temp 0" in text and ".param cwire=3e-16" in text
+
+
+def test_garbled_signoff_value_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7V")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.corner_value("tt", "vdd")

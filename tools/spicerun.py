@@ -1,10 +1,13 @@
 """Corner headers, ngspice runs and figure parsing shared by the benches."""
 
+import math
 import os
 import re
 import subprocess
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "julep.limits.toml"
@@ -34,9 +37,25 @@ class SimulationError(RuntimeError):
 
 
 def corners():
-    """The corners of the locked limits, by name."""
+    """The corners of the locked limits, by name, with signoff's --at values on the corner it runs."""
     table = tomllib.loads(LIMITS.read_text())
-    return {corner["name"]: corner for corner in table["corner"]}
+    found = {corner["name"]: corner for corner in table["corner"]}
+    running = found.get(os.environ.get("SIGNOFF_CORNER", ""))
+    if running:
+        for key in ("vdd", "temp"):
+            running[key] = _environment_number(key, running[key])
+        running["params"] = {name: _environment_number(name, value) for name, value in running["params"].items()}
+    return found
+
+
+def _environment_number(key, default):
+    text = os.environ.get(f"SIGNOFF_{key.upper()}")
+    if text is None or text == "":
+        return default
+    try:
+        return float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_{key.upper()}={text!r} is not a number") from None
 
 
 def header(corner_name, seed=1):
@@ -150,3 +169,16 @@ def read_vectors(path):
     except ValueError:
         raise SimulationError(f"{path.name} holds a line that is not numbers") from None
     return table
+
+
+def mismatched(netlist, seed):
+    """The netlist with a seeded delvtrand on every transistor, sigma 10 mV*sqrt(2/nfin)."""
+    generator = np.random.default_rng(seed)
+    lines = []
+    for line in netlist.splitlines():
+        device = re.match(r"(?i)^(N\S*\s[^$]*?\bnfin=(\d+)[^$]*?)(\s*\$.*)?$", line)
+        if device:
+            sigma = 10e-3 * math.sqrt(2 / int(device.group(2)))
+            line = f"{device.group(1)} delvtrand={generator.normal(0.0, sigma):.6f}{device.group(3) or ''}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"

@@ -167,6 +167,8 @@ Figures here are from schematic runs of the block benches at the corner named, w
 - **Dump path with the main path's switch stack (DR-18).** The dump path now has two series switches, the second held on. With everything else equal (tt, VCTRL 0.45 V, code 14) the pump balance skew went from -0.71 ps with one dump switch to -0.11 ps with two, and ss and ff read -0.96 and -0.64 ps (pump_offset).
 - **Bandwidth above the plan's tt target.** The PFD and pump deliver 1.44 to 1.56 times the DC Icp per ps near balance (charge curves of the model bench), so the sampled model puts the loop at 14.9 to 15.9 MHz at tt, above the plan's 10 to 14 MHz, though inside the specification's 4 to 25 MHz and the plan's 7 to 20 MHz over corners. The pump current was kept, since the jitter budget favours the larger current and smaller resistor.
 
+- **Preset driver short of the top tap (DR-8).** The one-stage buffer (a second input pair on the dump buffer's mirror) left VCTRL 2.6, 8.1 and 23.9 mV short of the 0.35, 0.45 and 0.55 V taps at ss 1.5 us after preset rose from 0 V: at 0.665 V its gain is about 8, and its output balances near the mirror's own voltage, not the tap. The preset now has its own two-stage amplifier: a first stage sensing VCTRL, a 256-fin output device into the dump node, a 40 uA sink, and the follower's tail opened in preset. Without compensation it rang at 370 MHz with ±22 mV at the 0.35 V tap (ss). A 1 pF Miller capacitor with 2 kOhm in series ended the ringing. The preset switch went from 64 to 192 fins. cp_check at ss now holds VCTRL within 5 mV of the tap 418 ns after a start from 0 V to 0.55 V, and 873 ns after a step down from 0.55 to 0.35 V, which the 40 uA sink limits. Both are inside the controller's 256 cycles (1.02 us). The error at 1.5 us is -0.77 and 0.07 mV. C1 itself lags VCTRL: at 1.02 us it is still 17 to 29 mV short at ss. The preset stays on through the search and the trim, so it has settled by the release.
+
 ### Regulator
 
 - **OTA noise above 5 nV/rtHz (DR-13).** The closed regulator's input noise, as an rms over 1 to 125 MHz with flicker, read 5.47 nV/rtHz at ss with the 200 uA tail. The tail mirror went from 20 to 30 times the reference, with the pair at 192 fins and the mirror at 144 fins, and the supply bench reads 3.44, 4.50 and 2.92 nV/rtHz at tt, ss and ff.

@@ -78,7 +78,7 @@ Every block is one subcircuit in `ip/NAME.sp`, and `ip/pll.sp` only connects the
 | icp | in | 10 uA bias, drawn out of the pump's PMOS diode |
 | trim0 to trim4 | in | DN current from 75% (0) to 125% (31) of nominal |
 | pump_en | in | low steers both currents to the dump node |
-| preset | in | high connects the dump-node buffer, fed from vtap, to vctrl |
+| preset | in | high opens the dump buffer's follower and lets the two-stage preset amplifier drive vctrl to vtap through the preset switch |
 | vtap | in | preset voltage from bias |
 | cal_rst | in | high precharges the replica node to vctrl; low lets it integrate Iup − Idn |
 | cal_clk | in | rising edge strobes the comparator |
