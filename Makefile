@@ -82,8 +82,15 @@ signoff: setup
 pending:
 	@cat signoff/pending
 
+# every corner bench again with cwire doubled, table in doc/wireload2x.md
+# BEFORE=build/signoff/julep/spec/values.csv takes the nominal figures from a signoff run of the same tree
+JOBS ?= 1
+BEFORE ?= run
+wireload2x: setup
+	$(PY) tools/wireload2x.py --before $(BEFORE) --jobs $(JOBS)
+
 # NOT BUILT YET
-budget wireload2x flow:
+budget flow:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -1,0 +1,2 @@
+.subckt INVx1_ASAP7_75t_L VSS VDD A Y
+.ends
