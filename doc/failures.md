@@ -210,3 +210,11 @@ Figures here are from schematic runs of the block benches at the corner named, w
 - **Band switch terminals bias the I/Q spacing.** The first iq runs started every seed from the vco bench's ring snapshot alone. The nominal ring (no mismatch, tt, band 13, VCTRL 0.445 V) then read 0.63 ps of spacing error after 2.7 ns (spacings +0.633, -0.207, -0.374 and -0.052 ps), and the last spacing was still moving by 0.02 ps a cycle. The cause was the terminals of the band switches. They settle through 20 kOhm with time constants up to 5.3 ns at tt and 7.6 ns at ss, and they started offset by the snapshot's phase. The nominal run now starts each terminal where it follows its phase through its capacitor (at VREG when the switch is on). Each seed starts from the nominal run's last sample, with each terminal moved onto its settled mean. The nominal ring now reads 0.032 ps at tt. Seed 7 at tt read the same 0.906 ps after 0.45 ns and after 1.5 ns of settling.
 - **Search point read 5% fast at ss.** The iq bench's band search at ss started the first vco-bench runs with the pass gate from the operating point and only 0.8 ns of settling. Band 14 read 4.072 GHz at vmid, against 3.88 GHz in the vco bench's sweep. The nominal run at the VCTRL found from it then ran at 3.847 GHz, the corrected VCTRL gave 3.934 GHz, and the bench stopped. Each search run now starts the pass gate from the nearest point already measured, and the first run settles for 1.5 ns. Band 14 now reads 3.906 GHz, so band 15 is picked, and the nominal ring runs at 3.991 GHz at VCTRL 0.4173 V.
 - **Step collapse in the iq seeds at ff.** With a 2 ps step cap, one or two of the 16 seeds at ff ended in "timestep too small" (seeds 3, 8 and 12 in earlier runs, seed 16 in the final one). The message named bias_en or reg_en. Driving every control pin from a kit inverter did not help, because seed 5 then collapsed in the same way. The bench repeats a collapsed seed with a 1 ps cap, which costs about 7 CPU seconds. Halving the cap for the worst seed at tt (seed 7) moved its error from 0.907 to 0.917 ps.
+
+### Pump bench
+
+- **Pump bench lock run started by source stepping.** The first lock-state deck (bias, regulator, PFD, pump and filter, REF and FB from kit inverters) spent 6.4 of its 9.7 CPU s at tt on the operating point, where gmin stepping failed on the PFD's latches and source stepping took over. The PFD's nodes now start in their idle state (REF and FB low) by .ic, and the operating point takes 1.7 s.
+- **1 ps grid in the lock run.** With the charge-curve run's PWL grid (a corner every 1 ps around each edge) the solver took 0.16 ps steps, about 850 steps an edge, and a three-cycle run took 21 CPU s at tt. Without the grid and with a 40 ps cap it took 3.3 s plus the operating point, and read the ripple 0.45 against 0.36 uV and the balance skew +0.34 against -0.15 ps (seed 1, tt), far inside the spur's margin, so the lock run has no grid.
+- **Ring points collapsed twice.** Through `blocks.BandTable` every ring point of the pump bench started with the 2.5 ps cap, collapsed and reran with 1.25 ps (7 runs, 72.5 CPU s at tt). The bench now keeps the halved cap from the first point, as the vco bench's sweep does (48 s).
+- **Balance not found with a large leak.** In the fault copy at tt the lock run's balance search gave up after five runs (last -1237 ps). Two causes: with FB planned 1.2 ns before the first REF edge at 1 ns, its edge fell before time zero, and far from the balance VCTRL moves by millivolts a cycle, which shifts the idle current between the two cycles of a run, so the pair's own slope was twice the pump current. The first edge now moves out by the lead of FB, each cycle's window starts a quarter cycle before its first edge, and the next centre comes from the secant through the last two runs. The fault then balanced at -1217 ps in three runs.
+- **Every model-bench ring point collapsed once.** `blocks.BandTable` started each ring point at the 2.5 ps cap, so at tt and ff every one of the 18 points of the model bench aborted at about 0.87 ns and reran at 1.25 ps (18 collapsed logs at tt and ff, none at ss, in the CI run of 23a46b8; the pump bench found it first). The table now carries a halved cap on to its later points, as the vco bench's sweep does. The figures are those of the reruns, which already used 1.25 ps.
