@@ -16,7 +16,7 @@ POINTS = {
     "ss": ("ss", 0.55, 4.4e9),
     "tt": ("tt", 0.45, 4.0e9),
     # band 15 at VCTRL 0.55 V plus at least 10%, where the divider must still count
-    "ss_top": ("ss", 0.55, 7.3e9),
+    "ss_top": ("ss", 0.55, 7.94e9),  # band 15 at 0.55 V at ss and 0 C, plus 10%
     "ff_top": ("ff", 0.55, 11.4e9),
 }
 EDGE_LIMIT = 20e-12

@@ -132,11 +132,13 @@ def settling_time(times, values, target, band=SETTLE_BAND):
     return times[last + 1]
 
 
-def preset_run(corner, vtap, folder, stop=1.5e-6, start=0.0):
-    """Move the filter from start to vtap with preset high from 1 ns; settling of VCTRL and of C1."""
+def preset_run(corner, vtap, folder, stop=1.5e-6, start=0.0, moved=""):
+    """Move the filter from start to vtap with preset high from 1 ns; settling of VCTRL and of C1.
+
+    moved holds .temp or .param lines that override the corner's header."""
     tag = f"preset_{start:.2f}_{vtap:.2f}"
     deck = (f"cp preset {corner} vtap={vtap} from {start}\n"
-            + fixture(corner, 16, pump_en=0, preset=(0, [(1e-9, 1)]), vtap=vtap)
+            + fixture(corner, 16, pump_en=0, preset=(0, [(1e-9, 1)]), vtap=vtap) + moved
             + f"Vam vc vctrl 0\n.ic v(vctrl)={start} v(xlf.nz)={start}\n"
             + f".tran 50p {stop:g} 0 0.5n\n"
             + f".control\nrun\nset wr_singlescale\nwrdata {tag}.txt v(vctrl) v(xlf.nz)\n.endc\n.end\n")

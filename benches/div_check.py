@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import spicerun  # noqa: E402
 
 # band 15 at VCTRL 0.55 V plus at least 10% (vco bench: 8.27, 6.41 and 10.03 GHz)
-TOP_FREQUENCY = {"tt": 9.4e9, "ss": 7.3e9, "ff": 11.4e9}
+TOP_FREQUENCY = {"tt": 9.4e9, "ss": 7.94e9, "ff": 11.4e9}  # ss: band 15 at 0.55 V at ss and 0 C, plus 10%
 SETTINGS = {10: (0, 0), 12: (1, 0), 14: (0, 1), 16: (1, 1)}
 SETTLE_OUTPUT_CYCLES = 4
 COUNT_OUTPUT_CYCLES = 8

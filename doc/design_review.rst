@@ -63,10 +63,12 @@ on the pending list in ``signoff/pending``.
      - high
      - Overlap at most 25 ps, 128-fin sources, a second trim at the live VCTRL, the replica parked on VCTRL, leakage
        held to 15 nA.
-     - The loop bench prints ``spe_ps`` at each corner (0.70, 4.52 and 1.62 ps at tt, ss and ff in CI's run of
-       commit 76e2610, with no mismatch seed yet). ``make pump-offset`` (design aid) gives the static phase error
-       of PFD and pump alone with VCTRL held, which sized the steering switches. The pump bench (residual over VCTRL and
-       seeds, leakage at 105 C) is not built yet.
+     - The loop bench prints ``spe_ps`` at each corner with mismatch seed 1. The pump bench (``benches/pump.py``)
+       runs the trim search at vmid on transistors for each of 10 mismatch seeds and prints the trimmed residual at
+       0.35, 0.45 and 0.55 V, the VCTRL leakage at the corner's temperature, the lock-state balance skew and the
+       reference spur. Worst over the seeds at tt, ss and ff in its direct runs: residual 18.2, 14.6 and 24.0% of
+       25 uA, leakage 0.15, 4.4 and 0.19 nA, balance skew 5.9, 5.1 and 7.6 ps. ``make pump-offset`` (design aid)
+       gives the static phase error of PFD and pump alone with VCTRL held, which sized the steering switches.
    * - DR-8
      - The VCTRL preset from a divider at 10 uA takes 480 to 750 ns, so the first count sees 0.09 to 0.14 V.
      - medium

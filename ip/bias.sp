@@ -2,8 +2,8 @@
 .subckt bias vdd vss bias_en tsel0 tsel1 icp ireg vtap
 
 * BETA MULTIPLIER
-* The core sits in moderate inversion, so the reference follows 1/R and the pump current
-* tracks the filter resistor. The bench gives 10.0, 10.0 and 11.8 uA at tt, ss and ff.
+* The core sits in moderate inversion. The pump current tracks the filter resistor only in part.
+* It goes as R to the power -1.1 to -1.4 and rises about 1.3 times from 0 to 105 C.
 N1 nbias nbias vss vss nmos_lvt l=84n nfin=4      $ 2.5 uA/fin, Vgs 0.36 V at tt
 N2 pbias nbias rtop vss nmos_lvt l=84n nfin=16    $ 4x diode area, 73 mV across R1
 N3 nbias pbias vdd vdd pmos_lvt l=84n nfin=8      $ 1.25 uA/fin, Vsg 0.35 V at tt

@@ -68,7 +68,7 @@ Npre vctrl presetb dump vdd pmos_lvt l=21n nfin=192  $ tens of ohms, so dump has
 * PRESET AMPLIFIER
 * Two stages, so VCTRL reaches vtap within a few mV where one stage at
 * 0.665 V left 24 mV. The first stage senses VCTRL itself, through the switch.
-* Each load carries 10 uA in 64 fins and the output device 40 uA in 256 fins,
+* Each load carries 10 uA in 64 fins and the output device 80 uA in 512 fins,
 * one current density, so the first stage balances with VCTRL on vtap.
 Nbb1 pd vctrl tb vss nmos_lvt l=42n nfin=32
 Nbb2 pa vtap tb vss nmos_lvt l=42n nfin=32
@@ -77,9 +77,9 @@ Nbq tq preset vss vss nmos_lvt l=21n nfin=16
 Npl1 pd pd vdd vdd pmos_lvt l=42n nfin=64
 Npl2 pa pd vdd vdd pmos_lvt l=42n nfin=64
 Npof pa preset vdd vdd pmos_lvt l=21n nfin=4  $ holds the output device off outside preset
-Npo dump pa vdd vdd pmos_lvt l=42n nfin=256  $ holds VCTRL on vtap while R passes 350 uA into C1
-Nsk dump nbias sq vss nmos_lvt l=42n nfin=800  $ 40 uA, above any trim's UP and DN difference
-Nsq sq preset vss vss nmos_lvt l=21n nfin=32
+Npo dump pa vdd vdd pmos_lvt l=42n nfin=512  $ holds VCTRL on vtap while R passes 350 uA into C1
+Nsk dump nbias sq vss nmos_lvt l=42n nfin=1600  $ 80 uA, so a step down to vlow settles in 256 cycles at ss and 0 C
+Nsq sq preset vss vss nmos_lvt l=21n nfin=64
 * Miller capacitor with a nulling resistor above 1/gm of the output device:
 * without it pa's pole meets the output's and the stage rings at 370 MHz.
 Cc pa cz {1p*cscale}
@@ -136,7 +136,7 @@ Cj9 ndn vss {572*cjfin}
 Cj10 xu vss {48*cjfin}
 Cj11 vctrl vss {244*cjfin}
 Cj12 yu vss {48*cjfin}
-Cj13 dump vss {1616*cjfin}
+Cj13 dump vss {2672*cjfin}
 Cj14 xd vss {48*cjfin}
 Cj15 yd vss {48*cjfin}
 Cj16 enb vss {4*cjfin}
@@ -149,7 +149,7 @@ Cj34 ts vss {1264*cjfin}
 Cj35 pd vss {96*cjfin}
 Cj36 pa vss {100*cjfin}
 Cj37 tq vss {416*cjfin}
-Cj38 sq vss {832*cjfin}
+Cj38 sq vss {1664*cjfin}
 Cj22 nru vss {548*cjfin}
 Cj23 nrd vss {544*cjfin}
 Cj24 vrep vss {52*cjfin}

@@ -14,7 +14,7 @@ module julep_pump (
   input  logic       cal_clk,
   output real        i_out,     // into VCTRL
   output real        v_preset,  // preset driver as a source behind g_preset, its small-signal
-                                // output resistance; the circuit's 40 uA sink makes steps down
+                                // output resistance; the circuit's 80 uA sink makes steps down
                                 // slower (cp_check), inside the controller's 256-cycle waits
   output real        g_preset,
   output logic       cmp_out
