@@ -132,33 +132,11 @@ The ring runs faster cold at the top of the window, 7.215 GHz in band 15 at 0.55
 
 At ss cold the buffers stop at VREG 0.35 V with 2.5 GHz phases, where they run at ss. The ring can't reach that point, since band 15 gives 1.97 GHz at 0.35 V at ss cold, and at 1.97 GHz the buffers run with 188 ps from p0 to ck_i (142 ps at ss). At 0.40 V and 2.5 GHz they run with 109 ps.
 
-## Proposed rows
+## Outcome
 
-The fixes above are for the owners of `ip/cp.sp` and `ip/bias.sp`, so the two failures go to the pending list until they land:
-
-```
-crossing_preset                 the preset brings VCTRL from 0.55 V to within 5 mV of 0.35 V in 1470 ns at ss and 0 C and in 1288 ns at ff with rscale and cscale at 1.2 (cp_check at the crossings), against 1024 ns of PRESET_CYCLES; the sink Nsk and the output device Npo doubled give 617 and 547 ns
-crossing_bias                   the bias reference gives 6.9 to 16.1 uA over the crossings (ff with passives at 1.2, ss with passives at 0.8) against bias_check's 7 to 13 uA, and ireg leaks 7.3 nA off at ff, 105 C and 0.665 V against 5 nA; the loop rows hold at every crossing (model bench)
-```
-
-The `crossings` entry of the pending list can go once these two stand in its place.
-
-Once the sink is doubled, the preset case can stay in CI as a short bench. The preset step alone (`build/crossings/preset_down.py`, the preset run of cp_check) takes 9 s of CPU. A bench that appends the crossing's lines after signoff's header (`.temp 0` at ss, `.param rscale=1.2` and `.param cscale=1.2` at ff; ngspice takes the last `.temp` and `.param`) would cost about 30 s over the three corners:
-
-```toml
-[[bench]]
-name = "preset"
-cell = ["bias", "cp", "lf"]
-command = ".venv/bin/python benches/preset.py"
-minutes = 2
-
-[[spec]]
-name = "preset_crossing"
-figure = "preset.down_ns"
-max = 1024
-unit = "ns"
-about = "Preset from 0.55 V to within 5 mV of 0.35 V at the corner's slowest crossing (ss at 0 C, ff with rscale and cscale at 1.2), within PRESET_CYCLES"
-```
+- The preset's sink and output device were doubled as tried above. The case stays in CI as the project row preset_crossing (`benches/preset.py`), which repeats the step at each corner and at its slowest crossing.
+- The bias spread and the ireg leak at ff hot stand in the pending list as crossing_bias. The loop rows hold at every crossing.
+- The top test frequency at ss of div_check and buf_dr5 went to 7.94 GHz, band 15 at ss and 0 C plus 10%.
 
 ## CPU
 
