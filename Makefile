@@ -62,6 +62,7 @@ plots: setup
 	$(PY) tools/plots.py tuning build/vco/tt/tuning.csv doc/tuning_tt.png
 	$(PY) tools/plots.py lock build/loop2/tt/lock.csv doc/lock_tt.png
 	$(PY) tools/plots.py agreement build/loop2/tt/agreement.csv doc/agreement_tt.png
+	$(PY) benches/budget.py --corner tt --spectra build/budget/tt/budget/spectra.csv --plot doc/phase_noise_tt.png
 
 # LOGIC
 rtl: setup
@@ -89,8 +90,12 @@ BEFORE ?= run
 wireload2x: setup
 	$(PY) tools/wireload2x.py --before $(BEFORE) --jobs $(JOBS)
 
+# noise budget at one corner, with the phase-noise plot by source
+budget: setup
+	$(PY) benches/budget.py --corner $(CORNER) --dir build/budget/$(CORNER) --plot doc/phase_noise_$(CORNER).png
+
 # NOT BUILT YET
-budget flow:
+flow:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -314,11 +314,11 @@ SHORT_SETTLE = 0.8e-9
 SHORT_PERIODS = 1
 
 
-def _short_run(corner, band, vctrl, guess_hz, folder, gate):
+def _short_run(corner, band, vctrl, guess_hz, folder, gate, caps=None):
     if gate is None:
-        return vco.measure(corner, band, vctrl, guess_hz / 1e9, folder, folder / "inverter.sp")
+        return vco.measure(corner, band, vctrl, guess_hz / 1e9, folder, folder / "inverter.sp", caps=caps)
     return vco.measure(corner, band, vctrl, guess_hz / 1e9, folder, folder / "inverter.sp", gate=gate,
-                       settle=SHORT_SETTLE, periods=SHORT_PERIODS)
+                       settle=SHORT_SETTLE, periods=SHORT_PERIODS, caps=caps)
 
 
 class BandTable:
@@ -326,6 +326,8 @@ class BandTable:
 
     def __init__(self, corner, folder):
         self.corner, self.folder, self.points = corner, Path(folder), {}
+        # a step cap halved by one collapse holds for the rest of the table
+        self.caps = {}
 
     def __getitem__(self, band):
         if not 0 <= band < 16:
@@ -335,7 +337,7 @@ class BandTable:
             # a guess must stay below the frequency, since one above it leaves too few periods
             guess = self.points[near]["frequency"] * 0.88 ** max(near - band, 0) if near is not None else 0.6 * N_LOOP * FREF
             gate = self.points[near]["gate"] if near is not None else None
-            ghz, vreg, gate = _short_run(self.corner, band, VMID, guess, self.folder, gate)
+            ghz, vreg, gate = _short_run(self.corner, band, VMID, guess, self.folder, gate, self.caps)
             self.points[band] = {"frequency": ghz * 1e9, "vreg": vreg, "gate": gate}
         return self.points[band]
 
@@ -353,8 +355,8 @@ class BandTable:
 def ring_fit(corner, band, table, folder, step=RING_FIT_STEP):
     """d(ln f)/dV and d2(ln f)/dV2 at vmid in one band, from its vmid point and two short runs."""
     middle = table[band]
-    low = _short_run(corner, band, VMID - step, 0.8 * middle["frequency"], folder, middle["gate"])[0] * 1e9
-    high = _short_run(corner, band, VMID + step, middle["frequency"], folder, middle["gate"])[0] * 1e9
+    low = _short_run(corner, band, VMID - step, 0.8 * middle["frequency"], folder, middle["gate"], table.caps)[0] * 1e9
+    high = _short_run(corner, band, VMID + step, middle["frequency"], folder, middle["gate"], table.caps)[0] * 1e9
     return fit_gain(low, middle["frequency"], high, step)
 
 
@@ -597,3 +599,16 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def sweep_pfd_timing(corner, folder, vctrl, code, skews=CURVE_SKEWS):
+    """PFD delay and reset from the charge-curve run that pump_sweep left in folder, without a new run."""
+    skews = sorted(skews)
+    path = Path(folder) / f"charge_{vctrl:.4f}_{code}.txt"
+    if not path.exists():
+        raise spicerun.SimulationError(f"{path.name} was not written by a charge-curve run")
+    time_s, (ref, _, _, up, dn, _), _ = phase.read_wrdata(path)
+    rows = pfd_cycles(time_s, ref, up, dn, spicerun.corner_value(corner, "vdd"))[PUMP_WARMUP:]
+    if len(rows) != len(skews):
+        raise spicerun.SimulationError(f"{path.name} holds {len(rows)} cycles after the warm-up, not {len(skews)}")
+    return _pfd_timing(rows, skews)

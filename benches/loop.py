@@ -15,6 +15,7 @@ ROOT = BENCHES.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
 import blocks as blocks_module  # noqa: E402
+import budget  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
@@ -787,6 +788,21 @@ def two_runs(corner, folder):
     print(f"spe_ps = {lock['spe_ps']:.3f}")
     print(f"power_mw = {lock['power_mw']:.4f}")
     print(f"model_error_pct = {error_pct:.3f}")
+
+    # FIGURE OF MERIT
+    # The stretch row is judged at tt alone, so the noise budget runs only there, on this bench's
+    # own ring, pump and regulator at the settled lock point and with its ten-cycle power.
+    if corner == "tt":
+        pfd_delay, pfd_reset = blocks_module.sweep_pfd_timing(corner, trim_folder / "curve", ring["vlock"], code)
+        jitter = {"band": ring["band"], "vctrl": settle["end"]["vctrl"], "gate": settle["end"]["gate"], "kvco": kvco,
+                  "params": loop_parameters(corner, pump["icp"], kvco, N_LOOP, f_reg_pole=reg_pole,
+                                            t_delay=pump["pfd_delay"]),
+                  "gain": pump["icp"], "code": code, "pfd_reset": pfd_reset, "pfd_delay": pfd_delay,
+                  "div_delay": blocks_module.divider_delay(corner, folder / "budget" / "div"), "reg_pole": reg_pole}
+        found = budget.estimate(corner, folder / "budget", jitter)[0]
+        lap("budget")
+        print(f"fom_rj_ps = {found['rj_ps']:.4f}")
+        print(f"fom_db = {budget.fom_db(found['rj_ps'] * 1e-12, lock['power_mw']):.2f}")
     for name, value in seconds.items():
         print(f"cpu_{name}_s = {value:.1f}")
 

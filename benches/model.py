@@ -11,6 +11,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
 from model import sampled  # noqa: E402
 import blocks  # noqa: E402
+import budget  # noqa: E402
 import kitcell  # noqa: E402
 import rtl  # noqa: E402
 import spicerun  # noqa: E402
@@ -160,6 +161,12 @@ def main():
     print(f"peaking_db = {summary['peaking_max']:.3f}")
     print(f"loop_cpu_s = {blocks.cpu_seconds():.1f}", flush=True)
 
+    # NOISE BUDGET
+    before = blocks.cpu_seconds()
+    lock = budget.from_model(found, by_n[blocks.N_LOOP], summary["gain"])
+    budget.report(budget.estimate(corner, folder / "budget", lock)[0])
+    print(f"cpu_budget_s = {blocks.cpu_seconds() - before:.1f}", flush=True)
+
     (folder / "sampled_loop.txt").write_text(loop_case(by_n[blocks.N_LOOP], found["charge"], corner))
 
     extra = rnm_measurements(corner, folder, found)
@@ -180,6 +187,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, trim.TrimPinned, rtl.BenchError, ValueError) as problem:
+    except (spicerun.SimulationError, trim.TrimPinned, rtl.BenchError, ValueError, OSError) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
         sys.exit(1)

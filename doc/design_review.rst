@@ -92,7 +92,10 @@ on the pending list in ``signoff/pending``.
      - Through the real Kvco the VCTRL line noise grows to 2.9 ps at 10 nV/rtHz and 4.1 ps at 20 nV/rtHz.
      - medium
      - Regulator OTA input noise at most 10 nV/rtHz.
-     - The supply bench prints the OTA's input noise at every corner (DR-13). ``make budget`` is not built yet.
+     - The supply bench prints the OTA's input noise at every corner (DR-13). ``make budget`` and the model bench
+       print each source's share, ``rj_vctrl_ps`` and ``rj_ps`` at every corner. The VCTRL line gave 2.051, 1.905
+       and 1.880 ps at tt, ss and ff, over 90% of the total (estimate from device noise and simulated
+       sensitivities).
 
 A second review of the plan, also by reading alone, added three cases. Each held for the plan as written.
 
@@ -153,7 +156,8 @@ The first loop on transistors was then reviewed as built, with short runs on cop
      - high
      - Pump at 25 uA, filter at 1.3 kOhm, 170 pF and 2.8 pF, OTA at most 5 nV/rtHz over 1 to 125 MHz.
      - The supply bench prints the OTA's input noise at every corner. The model bench holds bandwidth and peaking
-       over N with the new filter. ``make budget`` (``rj_ps``) is not built yet.
+       over N with the new filter, and its noise budget gave ``rj_ps`` of 2.128, 2.002 and 1.935 ps at tt, ss and
+       ff (estimate from device noise and simulated sensitivities).
    * - DR-14
      - The model spread the pump's charge over a delayed cycle, which gave most of the 24% model miss.
      - high

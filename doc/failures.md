@@ -224,3 +224,8 @@ Figures here are from schematic runs of the block benches at the corner named, w
 - **Preset too slow downward at the crossings.** cp_check at ss with 0 C took 1470 ns to bring VCTRL from 0.55 V to within 5 mV of 0.35 V, and 1288 ns at ff with rscale and cscale at 1.2, against the 1024 ns of PRESET_CYCLES (873 ns at ss). VCTRL fell at 0.118 V/us at ss cold against 0.181 V/us at ss, which with C1 and C2 at 207 pF is 24.5 uA against 37.5 uA. The downward step is slewed by the 40 uA sink Nsk, which mirrors the pump bias, so it follows the bias current (7.65 uA at ss cold, 6.93 uA at ff passives) and the C1 spread together. A trial netlist with Nsk at 1600 fins, Nsq at 64 and Npo at 512 (same current density, diffusion of dump and sq raised to match, build/crossings/fix/sink2x.sp) gave 617 ns at ss cold, 547 ns at ff passives, 300 ns at ss, 238 ns at ff, 124 ns at ff hot and 341 ns at tt, with the preset error within 0.6 mV, leakage unchanged and the DN currents moved by at most 0.17 uA (under half an LSB). The doubled sink and output device went into ip/cp.sp. The new preset bench (a project row) gives 341, 617 and 547 ns at tt, ss at 0 C and ff with the passives at 1.2, and the rising runs at ss, tt, ff and ff hot show at most 0.08 mV peak to peak on VCTRL from 100 ns on, so the doubled stage does not ring.
 - **Bias current spread over the crossings.** bias_check read icp 7.65 uA at ss and 0 C, 15.60 uA at ff, 105 C and 0.665 V, 16.09 uA at ss with rscale and cscale at 0.8 and 6.93 uA at ff with them at 1.2, against its 7 to 13 uA (10.34 uA at ss, 12.03 uA at ff). The core rises about 1.3 times from 0 to 105 C at both process corners, so it acts more like a PTAT source than the 1/R reference the comment in ip/bias.sp states, and it goes as R to the power -1.1 to -1.4. The loop rows hold at every crossing (model bench: bandwidth 12.57 to 17.86 MHz, peaking at most 0.67 dB), because Kvco is lowest where Icp is highest. The fix is for the bias owner: either less temperature coefficient in the core, or a bench window set from the loop rows.
 - **ireg off leakage at ff hot.** With the bias off at ff, 105 C and 0.665 V, N6 leaked 7.27 nA into ireg against bias_check's 5 nA (4.93 nA at ss). pbias sat within 0.1 mV of VDD (a rerun of the deck with pbias written out), so it is N6's own subthreshold current. A series PMOS switch gated by enable_b gave 5.49 nA at 21 nm and 3.44 nA at 84 nm (8 fins each); the 84 nm switch lowers ireg by 3% at ff hot through its drop, so a wider switch may be the better fix.
+
+### Noise budget
+
+- **Kick shifts read from a trend over the whole run.** The first sensitivity run at ss (28 kicks, 31 ns, 160 CPU s) fitted every edge with a cubic trend plus one step a kick. The regulator was still settling, and the ring period moved from 249.8 to 250.5 ps over the run, so the fit left 60 to 90 fs of residual and read the first kick as a 2.7 ps shift against a peak of 0.3 ps. Each kick is now fitted on its own, with the two clean edges on each side and one common period, and the pass gate starts from the band table's value. The residual fell to 9 to 17 fs at the three corners (model bench runs above).
+- **Kicks that missed part of the cycle.** With 20 kicks stepping 1/20 of the nominal period, the ss ring ran 0.16% slow of 4.0 GHz and the kicks covered only 0.87 of the cycle, missing the steep part near the p0 rising edge, and a doubled kick missed its prediction by 16% of the peak. The kicks now step through 1.3 cycles, and a gap wider than 0.1 of the cycle fails the bench.
