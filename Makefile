@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/julep.toml
 
-.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending loop-two-runs supply divstop rnm-params rtl coldstart bringup budget wireload2x flow clean
+.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending loop-two-runs supply divstop rnm-params rtl coldstart bringup budget wireload2x poweron flow clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -93,6 +93,10 @@ wireload2x: setup
 # noise budget at one corner, with the phase-noise plot by source
 budget: setup
 	$(PY) benches/budget.py --corner $(CORNER) --dir build/budget/$(CORNER) --plot doc/phase_noise_$(CORNER).png
+
+# DR-8: bias, preset, regulator, ring, buffers and divider from 0 V to the first band count
+poweron: setup
+	$(PY) benches/poweron.py --corner $(CORNER) --dir build/poweron/$(CORNER)
 
 # NOT BUILT YET
 flow:

@@ -229,3 +229,9 @@ Figures here are from schematic runs of the block benches at the corner named, w
 
 - **Kick shifts read from a trend over the whole run.** The first sensitivity run at ss (28 kicks, 31 ns, 160 CPU s) fitted every edge with a cubic trend plus one step a kick. The regulator was still settling, and the ring period moved from 249.8 to 250.5 ps over the run, so the fit left 60 to 90 fs of residual and read the first kick as a 2.7 ps shift against a peak of 0.3 ps. Each kick is now fitted on its own, with the two clean edges on each side and one common period, and the pass gate starts from the band table's value. The residual fell to 9 to 17 fs at the three corners (model bench runs above).
 - **Kicks that missed part of the cycle.** With 20 kicks stepping 1/20 of the nominal period, the ss ring ran 0.16% slow of 4.0 GHz and the kicks covered only 0.87 of the cycle, missing the steep part near the p0 rising edge, and a doubled kick missed its prediction by 16% of the peak. The kicks now step through 1.3 cycles, and a gap wider than 0.1 of the cycle fails the bench.
+
+### Power-on run
+
+- **Step collapse in the power-on deck.** With caps of 20, 50 and 200 ps at ss, ngspice stopped with "timestep too small" on the 1 ns supply ramp at 0.59 ns (FB swung from 0.24 V to -0.006 V in about 90 ps), and again about 7.5 ns after bias_en, where ck_div flipped with VREG near 0.04 V. A 10 ps cap held. The deck now caps the step at 200 ps with PWL corners every 25 ps over the ramp, the bias state and 100 ns after reg_en, and every 50 ps over the running ring. The 50 ps grid gave the ring frequency of the 25 ps grid within 0.002% (1.59433 against 1.59430 GHz) with 18% fewer points.
+- **Missing include in the held-frequency run.** The first full run at ss (about 1950 CPU s) stopped with "Could not find include file .../held/inverter.sp". The bench now writes the inverter into that folder.
+- **Power-on run too long for CI.** One run takes 1664 CPU s at ss against the 300 s it was given: about 260 s for the ramp and bias state, 315 s for the preset and 1070 s for the discarded and the counting window with the ring, buffers and divider running. It stays a make target, and the power_on item stays pending.
