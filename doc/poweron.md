@@ -2,7 +2,7 @@
 
 `make poweron CORNER=ss` (`benches/poweron.py` with its deck `benches/poweron.sp`) starts bias, regulator, ring, buffers, divider, pump and filter on transistors from 0 V and drives the control pins through kit inverters with the controller's timing. bias_en rises at 4 ns, reg_en and preset (vmid tap) 25 reference cycles later, and ring_rst falls 256 cycles after that, with band 8, N = 16, trim code 16 and the pump off. The PFD is left out, because the pump's currents go to the dump node while pump_en is low. The first count is taken as the controller takes it, FB rising edges from the falling REF edge 30.5 cycles after the ring release to the one 32 cycles later, and it is compared with the count of the same band with VCTRL held at the tap.
 
-One run at ss on the schematic, without mismatch, on the netlists of commit 9ebdfa6:
+One run at ss on the schematic, without mismatch, on the netlists of commit f4cf878:
 
 | Figure | ss |
 |---|---|
