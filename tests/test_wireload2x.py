@@ -105,8 +105,11 @@ def test_a_run_at_the_wrong_load_or_of_no_bench_fails():
                                 "divstop", "tt", 0, ROWS, MAY_LACK)
 
 
-def test_cpu_is_the_last_figure_of_the_bench(tmp_path):
+def test_cpu_is_the_last_cpu_line_of_the_bench(tmp_path):
     assert wireload2x.bench_cpu(CASES / "wireload_command_log.txt") == 31.0
+    # the model and start-up benches print a figure or two after their cpu_s
+    (tmp_path / "after.log").write_text("cpu_s = 10.0\nlocked = 1\ncpu_s = 486.2\nwall_s = 490.0\n")
+    assert wireload2x.bench_cpu(tmp_path / "after.log") == 486.2
     with pytest.raises(WireloadError, match="did not finish"):
         wireload2x.bench_cpu(CASES / "wireload_command_log_cut.txt")
     with pytest.raises(WireloadError):
@@ -327,3 +330,16 @@ def test_an_unknown_bench_fails(tmp_path):
     with pytest.raises(WireloadError, match="nokit"):
         run_main(tmp_path, execute, "--bench", "nokit")
     assert calls == []
+
+
+def test_reuse_reads_the_runs_already_made(tmp_path):
+    execute, calls = canned_signoff(after={"speed": 5.9, "settle": 4.5})
+    assert run_main(tmp_path, execute) == 0
+    first = (tmp_path / "wireload2x.md").read_text()
+
+    def refuse(command, **_):
+        raise AssertionError("a reused run was simulated again")
+
+    assert run_main(tmp_path, refuse, "--reuse") == 0
+    assert (tmp_path / "wireload2x.md").read_text().splitlines()[2:] == first.splitlines()[2:]
+    assert len(calls) == 6

@@ -197,15 +197,17 @@ def check_output(text, bench, where, returncode, rows=(), may_lack=()):
 
 
 def bench_cpu(log_path):
-    """cpu_s, which every bench prints last; a bench that stopped before it has failed."""
+    """The last cpu_s of the log, which every bench prints at its end (some print a figure or two
+    after it); a bench that stopped before it has failed."""
     try:
         text = Path(log_path).read_text(errors="replace")
     except OSError:
         raise WireloadError(f"{log_path} was not written") from None
-    figures = re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text)
-    if not figures or figures[-1][0] != "cpu_s":
-        raise WireloadError(f"{log_path} does not end with cpu_s, so the bench did not finish")
-    return float(figures[-1][1])
+    figures = [value for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text)
+               if name == "cpu_s"]
+    if not figures:
+        raise WireloadError(f"{log_path} holds no cpu_s, so the bench did not finish")
+    return float(figures[-1])
 
 
 def check_wire_load(run_folder, cwire):
@@ -242,16 +244,26 @@ def where_of(corner, cwire=None):
     return corner if cwire is None else f"{corner} cwire={cwire!r}"
 
 
-def run_bench(run, config, cwire, nominal, expected, rows=(), may_lack=(), execute=subprocess.run, root=ROOT):
+def run_bench(run, config, cwire, nominal, expected, rows=(), may_lack=(), execute=subprocess.run, root=ROOT,
+              reuse=False):
     """One signoff sim of one bench at one corner; fills run.values, run.cpu_s or run.error."""
     doubled = run.load == "after"
     where = where_of(run.corner, cwire if doubled else None)
     try:
         run.folder.parent.mkdir(parents=True, exist_ok=True)
-        done = execute(signoff_command(config, run.bench, run.corner, run.folder, cwire if doubled else None),
-                       cwd=root, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True)
-        (run.folder.parent / f"{run.folder.name}.stdout").write_text(done.stdout)
+        saved = run.folder.parent / f"{run.folder.name}.stdout"
+        status = run.folder.parent / f"{run.folder.name}.returncode"
+        if reuse and saved.exists() and run.folder.exists():
+            # an exit status that an earlier version did not record is taken as 0; the rows are
+            # still judged from what signoff printed
+            code = int(status.read_text()) if status.exists() else 0
+            done = subprocess.CompletedProcess([], code, saved.read_text())
+        else:
+            done = execute(signoff_command(config, run.bench, run.corner, run.folder, cwire if doubled else None),
+                           cwd=root, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True)
+            saved.write_text(done.stdout)
+            status.write_text(f"{done.returncode}\n")
         check_output(done.stdout, run.bench, where, done.returncode, rows, may_lack)
 
         logs = sorted((run.folder / "spec" / run.bench).glob("*/command.log"))
@@ -468,6 +480,8 @@ def main(arguments=None, execute=subprocess.run):
     parser.add_argument("--work", default=WORK)
     parser.add_argument("--output", default=OUTPUT)
     parser.add_argument("--pending", default=PENDING)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the runs already under --work instead of simulating them again")
     options = parser.parse_args(arguments)
     if options.jobs < 1:
         parser.error("--jobs must be 1 or more")
@@ -507,12 +521,13 @@ def main(arguments=None, execute=subprocess.run):
 
     def one(run):
         return run_bench(run, options.config, cwire[run.corner], nominal[run.corner],
-                         expected[(run.bench, run.corner)], names, may_lack, execute)
+                         expected[(run.bench, run.corner)], names, may_lack, execute, reuse=options.reuse)
 
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         finished = list(pool.map(one, runs))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = usage.ru_utime + usage.ru_stime
+    # reused runs cost nothing here, so their benches' own CPU stands in
+    cpu_s = max(usage.ru_utime + usage.ru_stime, sum(run.cpu_s for run in finished))
 
     # TABLE
     failures = [run.error for run in finished if run.error]

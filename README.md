@@ -19,7 +19,7 @@ Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/pll.sp` only 
 
 ## Results
 
-The figures below come from `bash .ci/run` in a fresh clone of commit 13d1b75, which ended SIGNOFF OPEN with every failed row on the pending list. The circuit figures are from the schematic (no block is drawn). Each row names its bench, and the loop rows also name the run within the bench.
+The figures below come from `signoff run signoff/julep.toml` on commit 9ebdfa6, which ended SIGNOFF OPEN with only the three flow rows failing, all on the pending list. The circuit figures are from the schematic (no block is drawn). Each row names its bench, and the loop rows also name the run within the bench. Random jitter and the figure of merit are estimates from device noise and simulated sensitivities.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -31,26 +31,36 @@ The figures below come from `bash .ci/run` in a fresh clone of commit 13d1b75, w
 | Supply step of ±5% | at most 0.5% | 0.018% | 0.031% | 0.013% | supply bench |
 | Regulator pole, DC PSRR | (plan: 150 MHz, 35 dB) | 385 MHz, 59.0 dB | 231 MHz, 51.5 dB | 602 MHz, 58.2 dB | supply bench |
 | OTA input noise, 1 to 125 MHz | (plan: 5 nV/rtHz) | 3.44 | 4.50 | 2.92 | supply bench, .noise |
-| Loop bandwidth over N | 4 to 25 MHz | 15.4 to 16.4 | 13.7 to 15.2 | 15.3 to 15.8 | model bench, sampled model |
+| Reference spur after trim | at most -35 dBc | -98.8 dBc | -98.0 dBc | -100.9 dBc | pump bench, worst of 10 mismatch seeds |
+| I/Q spacing, untrimmed, at 4.0 GHz | at most 3 ps | 0.91 ps | 1.19 ps | 0.77 ps | iq bench, worst of 16 mismatch seeds |
+| Loop bandwidth over N | 4 to 25 MHz | 15.4 to 16.4 | 13.8 to 15.3 | 15.3 to 15.8 | model bench, sampled model |
 | Peaking over N | at most 1.5 dB | 0.49 | 0.41 | 0.68 | model bench, sampled model |
+| Random jitter, 1 to 125 MHz at 4.0 GHz | at most 4 ps | 2.13 ps | 2.00 ps | 1.94 ps | model bench, noise budget (estimate) |
+| Random jitter by source: VCTRL line, ring, pump | | 2.05, 0.52, 0.17 ps | 1.90, 0.57, 0.17 ps | 1.88, 0.41, 0.15 ps | model bench, noise budget (estimate) |
 | Pump gain near balance, DC Icp | | 38.6, 26.1 uA | 41.5, 26.6 uA | 44.5, 30.9 uA | model bench, charge curve |
-| Cold start to lock, N = 10 to 16 | stretch, 3 us | 3.00 us | 3.13 us | 3.13 us | model bench, real-number models around the RTL |
+| Cold start to lock, N = 10 to 16 | stretch, 3 us | 3.13 us | 3.13 us | 3.13 us | model bench, real-number models around the RTL |
 | Lock on transistors, N = 16 | locked | locked | locked | locked | loop bench, ten-cycle run |
-| Static phase error | at most 10 ps | 1.12 ps | 2.47 ps | 0.97 ps | loop bench, ten-cycle run, mismatch seed 1 |
-| Power at 4.0 GHz | at most 20 mW | 3.41 mW | 2.95 mW | 4.70 mW | loop bench, ten-cycle run |
-| Model against transistors | at most 20% | 1.4% | 1.7% | 1.0% | loop bench, settling run against the sampled model |
+| Static phase error | at most 10 ps | 0.11 ps | 0.68 ps | 0.44 ps | loop bench, ten-cycle run, mismatch seed 1 |
+| Power at 4.0 GHz | at most 20 mW | 3.40 mW | 2.94 mW | 4.68 mW | loop bench, ten-cycle run |
+| Figure of merit | stretch, at most -217 dB | -229.8 dB | | | loop bench, its own noise budget (1.75 ps, estimate) with the ten-cycle power |
+| Model against transistors | at most 20% | 1.2% | 2.4% | 1.1% | loop bench, settling run against the sampled model |
 | Ring start-up from VREG = 0 | starts | starts | starts | starts | start-up bench |
 | FB edges with the divider's clock held | none | 0 | 0 | 0 | divstop bench |
+| Preset step down to vlow, corner and its slowest crossing | at most 1024 ns | 341 ns | 617 ns | 547 ns | preset bench |
 | Logic bench failures, cases | 0, at least 8 | 0 of 44 | | | rtl bench (Icarus and Verilator) |
 | Outputs unknown after reset | 0 | 0 | | | rtl bench, Icarus reset test |
 
-The two faults of the configuration were both caught. With C1 a decade small the model bench read 4.1, 5.0 and 3.7 dB of peaking at tt, ss and ff, and with the lock detector sampling on the rising REF edge the logic bench failed its swept-skew case.
+The loop bench's figure of merit uses its own jitter estimate, 1.75 ps at tt, lower than the model bench's 2.13 ps because its mismatch seed gives the pump 59 uA of small-signal gain against 39 uA without mismatch (the pump_mismatch item of the pending list). With 2.13 ps it would be -228.1 dB.
 
-CI took 28 minutes on 8 cores. The benches took 5168 CPU seconds, and the fault reruns (the model bench at three corners and the rtl bench) about 1100 more, against the 9000 CPU seconds that a 2-core machine allows. The loop bench took 709 to 761 CPU seconds a corner.
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench kicks p0 of the running ring 23 times in one transient for its impulse sensitivity, takes the drain noise of the node's devices from .noise at 16 bias points of the cycle, and adds the filter resistor, the regulator's input noise and the pump's current noise through the sampled loop. The VCTRL line is over 90% of the total at every corner. The divider and REF path are a coarse kT/C estimate, and the reference source is taken at -150 dBc/Hz. `make budget CORNER=tt` prints each source's share and draws the plot below.
 
-The loop bench of CI is the specification's two runs. The settling run keeps the transistor bias, regulator, PFD, pump and filter around a ring, buffer and divider fitted to the bench's own transistor ring runs, starts from a 40 ps step and lasts five R·C1 (277, 398 and 177 cycles). The ten-cycle run is the whole transistor deck started from the settled state, and shows ten FB edges and a correction of the right sign. One mismatch seed serves every run of the bench. The whole transistor loop from a 40 ps step is `make loop`. Run once at each corner outside CI (commit 0d0ea60), it locked at tt, ss and ff and agreed with the sampled model within 5.7%, and its results are in `doc/loop_results.md`.
+The three faults of the configuration were each caught: with C1 a decade small the model bench's peaking, with the lock detector sampling on the rising REF edge the logic bench's swept-skew case, and with the replica's precharge switch on the replica source the pump bench's spur.
 
-Random jitter, the reference spur and I/Q spacing are not estimated yet, and the controller has not been through the OpenROAD flow. These rows stand on the pending list, which CI prints.
+With every wire load doubled (0.3 fF in place of 0.15 fF, `make wireload2x`, the table in `doc/wireload2x.md`) every row still holds at every corner. The smallest margins move little: the ss top band at vmid goes from 4.66 to 4.64 GHz against 4.12, the ss I/Q spacing from 1.19 to 1.21 ps against 3, the ff peaking from 0.68 to 0.66 dB against 1.5, the ss model agreement from 2.4 to 3.5% against 20, and the random jitter from 2.13 to 2.09 ps at tt against 4.
+
+The loop bench of CI is the specification's two runs. The settling run keeps the transistor bias, regulator, PFD, pump and filter around a ring, buffer and divider fitted to the bench's own transistor ring runs, starts from a 40 ps step and lasts five R·C1. The ten-cycle run is the whole transistor deck started from the settled state, and shows ten FB edges and a correction of the right sign. One mismatch seed serves every run of the bench. The whole transistor loop from a 40 ps step is `make loop`. Run once at each corner outside CI (commit 0d0ea60), it locked at tt, ss and ff and agreed with the sampled model within 5.7%, and its results are in `doc/loop_results.md`. The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and the power-on run from 0 V at ss in `doc/poweron.md`.
+
+The controller has not been through the OpenROAD flow yet. Its rows stand on the pending list, which CI prints.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -58,7 +68,9 @@ Random jitter, the reference spur and I/Q spacing are not estimated yet, and the
 
 ![Model against the settling run at tt](doc/agreement_tt.png)
 
-The plots are made by `tools/plots.py` (`make plots`) from the vco bench and the loop bench's settling run at tt in the CI run above.
+![Phase noise by source at tt](doc/phase_noise_tt.png)
+
+The plots are made by `make plots` from the vco bench, the loop bench's settling run and the noise budget at tt.
 
 ## Use
 
@@ -87,10 +99,13 @@ make test            # the project's tests; CI runs this, then signoff run
 | `make dr5` | the buffers at the two review points of DR-5 |
 | `make pump-offset CORNER=ss VCTRL=0.4725 CODE=12` | design aid: the REF-to-FB skew at which PFD and pump give no net charge |
 | `make devices` | the device table in `doc/devices.md` |
+| `make budget CORNER=tt` | the noise budget: each source's random jitter and `doc/phase_noise_tt.png` |
+| `make wireload2x JOBS=8` | every corner bench again with the wire loads doubled, table in `doc/wireload2x.md` |
+| `make poweron CORNER=ss` | bias, preset, regulator, ring, buffers and divider from 0 V to the first band count |
 | `make plots` | the PNG plots in `doc/` from the last tt runs |
 | `make signoff` | `signoff run signoff/julep.toml`, every bench at tt, ss and ff |
 
-`make budget`, `make wireload2x` and `make flow` are not built yet and stop with an error.
+`make flow` is not built yet and stops with an error.
 
 ## Layout
 
