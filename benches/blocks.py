@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -220,22 +219,6 @@ def charge_curve(corner, vctrl, code, folder, skews=CURVE_SKEWS):
     return pump_sweep(corner, vctrl, code, folder, skews)["curve"]
 
 
-PFD_TIMING_SKEW = 6e-12
-
-
-def pfd_timing(corner, folder, vctrl=VMID, code=16):
-    """PFD delay (REF pin to UP rising at VDD/2) and reset (DN width) with FB PFD_TIMING_SKEW late."""
-    schedule = [PFD_TIMING_SKEW] * (PUMP_WARMUP + 1)
-    time_s, (ref, _, _, up, dn, _), _ = _pump_run(corner, vctrl, code, schedule, folder, "pfd_timing")
-    rows = pfd_cycles(time_s, ref, up, dn, spicerun.corner_value(corner, "vdd"))
-    return _pfd_timing(rows[-1:], [PFD_TIMING_SKEW])
-
-
-def pfd_delay(corner, folder):
-    """Delay from the REF pin to the start of the UP pulse."""
-    return pfd_timing(corner, folder)[0]
-
-
 # OSCILLATOR AND LOCK POINTS
 
 def oscillator(corner, band, vctrl, folder, guess=None, gate=None, settle=None):
@@ -326,6 +309,7 @@ class BandTable:
 
     def __init__(self, corner, folder):
         self.corner, self.folder, self.points = corner, Path(folder), {}
+        self.off_mid = {}
         # a step cap halved by one collapse holds for the rest of the table
         self.caps = {}
 
@@ -341,8 +325,17 @@ class BandTable:
             self.points[band] = {"frequency": ghz * 1e9, "vreg": vreg, "gate": gate}
         return self.points[band]
 
-    def frequency(self, band):
-        return self[band]["frequency"]
+    def frequency(self, band, vctrl=VMID):
+        """Hz at vctrl, a run away from vmid starting from the band's own vmid point."""
+        if vctrl == VMID:
+            return self[band]["frequency"]
+        if (band, vctrl) not in self.off_mid:
+            middle = self[band]
+            # a guess must stay below the frequency
+            guess = middle["frequency"] * (0.8 if vctrl < VMID else 1.0)
+            ghz = _short_run(self.corner, band, vctrl, guess, self.folder, middle["gate"], self.caps)[0]
+            self.off_mid[(band, vctrl)] = ghz * 1e9
+        return self.off_mid[(band, vctrl)]
 
     def complete(self):
         for band in range(16):
@@ -354,10 +347,7 @@ class BandTable:
 
 def ring_fit(corner, band, table, folder, step=RING_FIT_STEP):
     """d(ln f)/dV and d2(ln f)/dV2 at vmid in one band, from its vmid point and two short runs."""
-    middle = table[band]
-    low = _short_run(corner, band, VMID - step, 0.8 * middle["frequency"], folder, middle["gate"], table.caps)[0] * 1e9
-    high = _short_run(corner, band, VMID + step, middle["frequency"], folder, middle["gate"], table.caps)[0] * 1e9
-    return fit_gain(low, middle["frequency"], high, step)
+    return fit_gain(table.frequency(band, VMID - step), table.frequency(band), table.frequency(band, VMID + step), step)
 
 
 def fit_gain(low, middle, high, step):
@@ -595,20 +585,4 @@ def loop_parameters(corner, icp, kvco, n, f_reg_pole=150e6, t_delay=TREF / 2):
                                 f_reg_pole=f_reg_pole, t_delay=t_delay)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def sweep_pfd_timing(corner, folder, vctrl, code, skews=CURVE_SKEWS):
-    """PFD delay and reset from the charge-curve run that pump_sweep left in folder, without a new run."""
-    skews = sorted(skews)
-    path = Path(folder) / f"charge_{vctrl:.4f}_{code}.txt"
-    if not path.exists():
-        raise spicerun.SimulationError(f"{path.name} was not written by a charge-curve run")
-    time_s, (ref, _, _, up, dn, _), _ = phase.read_wrdata(path)
-    rows = pfd_cycles(time_s, ref, up, dn, spicerun.corner_value(corner, "vdd"))[PUMP_WARMUP:]
-    if len(rows) != len(skews):
-        raise spicerun.SimulationError(f"{path.name} holds {len(rows)} cycles after the warm-up, not {len(skews)}")
-    return _pfd_timing(rows, skews)
+cpu_seconds = spicerun.cpu_seconds

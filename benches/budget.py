@@ -16,6 +16,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 from model import sampled  # noqa: E402
 import cp_check  # noqa: E402
 import kitcell  # noqa: E402
+import phase  # noqa: E402
 import regulator  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -89,21 +90,6 @@ def kick_source(times, charges, width=KICK_WIDTH):
         points += [f"{moment:.6e} 0", f"{moment + width / 2:.6e} {peak:.6e}", f"{moment + width:.6e} 0"]
     lines = [" ".join(points[k:k + 6]) for k in range(0, len(points), 6)]
     return "Ikick 0 p0 PWL(" + "\n+ ".join(lines) + ")\n"
-
-
-def rising_crossings(time, signal):
-    """Interpolated rising zero crossings of a differential signal."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
-        raise MeasurementError("time and signal must be equal 1-D arrays of three or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasurementError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
-    rising = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0))
-    fraction = -signal[rising] / (signal[rising + 1] - signal[rising])
-    return time[rising] + fraction * (time[rising + 1] - time[rising])
 
 
 def kick_shifts(crossings, kicks, guard, side=KICK_SIDE):
@@ -385,7 +371,7 @@ def isf_run(corner, folder, band, vctrl, gate=None, carrier=CARRIER):
         raise MeasurementError("isf.txt lacks columns")
     rows = rows[np.append(np.diff(rows[:, 0]) > 0, True)]
     time = rows[:, 0]
-    crossings = rising_crossings(time, rows[:, 1])
+    crossings = np.asarray(phase.rising_edges(time, rows[:, 1], 0.0))
     quiet = crossings[(crossings > KICK_SETTLE - 3 * period) & (crossings < times[0])]
     if quiet.size < 2:
         raise MeasurementError("no whole period before the first kick")

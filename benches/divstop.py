@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -125,9 +124,7 @@ def main():
         edges[state] = run_state(arguments.corner, state, folder)
         print(f"fb_edges_clock_{state} = {edges[state]}")
     print(f"fb_edges = {sum(edges.values())}")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

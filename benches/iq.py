@@ -12,6 +12,7 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path[:0] = [str(ROOT / "tools"), str(BENCHES)]
 
+import blocks  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
@@ -160,15 +161,8 @@ def find_point(corner, folder, inverter_path):
         return measured[key]
 
     # BAND
-    low, high = 0, max(vco.BANDS)
-    while low < high:
-        middle = (low + high) // 2
-        if at(middle, vco.VMID) < TARGET_GHZ:
-            low = middle + 1
-        else:
-            high = middle
-    at(low, vco.VMID)
-    band = vco.kvco_band(measured, bands=sorted(band for band, _ in measured))
+    # the band that the controller's search picks, where the loop itself runs at 4.0 GHz
+    band = blocks.controller_band(lambda trial: at(trial, vco.VMID), TARGET_GHZ)
 
     # VCTRL
     first = at(band, vco.VMID)

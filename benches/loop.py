@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -588,7 +587,7 @@ def pump_blocks(corner, vctrl, folder):
     sweep = blocks_module.pump_sweep(corner, vctrl, code, folder / "curve")
     curve = sweep["curve"]
     return {"code": code, "curve": curve, "icp": sampled.small_signal_gain(curve),
-            "pfd_delay": sweep["pfd_delay"], "balance": curve.balance()}
+            "pfd_delay": sweep["pfd_delay"], "pfd_reset": sweep["pfd_reset"], "balance": curve.balance()}
 
 
 def modelled_errors(corner, pump, kvco, reg_pole, step, offset_hz, cycles, n=N_LOOP):
@@ -793,11 +792,10 @@ def two_runs(corner, folder):
     # The stretch row is judged at tt alone, so the noise budget runs only there, on this bench's
     # own ring, pump and regulator at the settled lock point and with its ten-cycle power.
     if corner == "tt":
-        pfd_delay, pfd_reset = blocks_module.sweep_pfd_timing(corner, trim_folder / "curve", ring["vlock"], code)
         jitter = {"band": ring["band"], "vctrl": settle["end"]["vctrl"], "gate": settle["end"]["gate"], "kvco": kvco,
                   "params": loop_parameters(corner, pump["icp"], kvco, N_LOOP, f_reg_pole=reg_pole,
                                             t_delay=pump["pfd_delay"]),
-                  "gain": pump["icp"], "code": code, "pfd_reset": pfd_reset, "pfd_delay": pfd_delay,
+                  "gain": pump["icp"], "code": code, "pfd_reset": pump["pfd_reset"], "pfd_delay": pump["pfd_delay"],
                   "div_delay": blocks_module.divider_delay(corner, folder / "budget" / "div"), "reg_pole": reg_pole}
         found = budget.estimate(corner, folder / "budget", jitter)[0]
         lap("budget")

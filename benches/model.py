@@ -4,7 +4,6 @@ import argparse
 import os
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,21 +74,6 @@ def rnm_measurements(corner, folder, found):
     return {"icp_up": up, "idn_code0": idn_code0, "idn_code31": idn_code31, "taps": taps,
             "preset_r": blocks.preset_resistance(corner, taps["mid"], folder / "pump"),
             "ring_stop": blocks.ring_stop(corner, folder)}
-
-
-# ROWS ALREADY LOST
-
-def missed_rows(figures, limits_text):
-    """Names of the locked rows on these model figures that the figures already miss."""
-    missed = []
-    for row in tomllib.loads(limits_text).get("spec", []):
-        bench, _, name = row.get("figure", "").partition(".")
-        if bench != "model" or name not in figures:
-            continue
-        value = figures[name]
-        if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
-            missed.append(row["name"])
-    return missed
 
 
 # SAMPLED LOOP
@@ -180,7 +164,7 @@ def main():
     # A loop that already misses its bandwidth or peaking is not worth a noise budget or a cold start.
     figures = {"bw_min_mhz": summary["bw_min"] / 1e6, "bw_max_mhz": summary["bw_max"] / 1e6,
                "peaking_db": summary["peaking_max"]}
-    missed = missed_rows(figures, spicerun.LIMITS.read_text())
+    missed = spicerun.missed_rows("model", figures)
     if missed:
         print(f"model bench: the loop misses {', '.join(missed)}, so the noise budget and the cold start "
               "were not run", file=sys.stderr)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -53,9 +52,7 @@ def main():
         print(f"down_{name}_error_mv = {error * 1e3:.2f}")
         worst = max(worst, settled)
     print(f"down_ns = {worst * 1e9:.1f}")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

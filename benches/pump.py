@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +19,6 @@ import phase  # noqa: E402
 import pump_offset  # noqa: E402
 import spicerun  # noqa: E402
 import trim  # noqa: E402
-import vco  # noqa: E402
 
 INVERTER = "INVx1_ASAP7_75t_L"
 FREF = blocks.FREF
@@ -290,39 +288,13 @@ def next_centre(first, second):
 
 # RING GAIN
 
-class RingPoints:
-    """Frequency and pass gate of the regulated ring with its buffers, from vco bench runs made when
-    first asked for. Each run starts from the pass gate of the nearest point measured, and every
-    run keeps the halved step cap, since at tt nearly every point collapsed with the full one."""
-
-    def __init__(self, corner, folder):
-        self.corner, self.folder, self.points = corner, Path(folder), {}
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.inverter = self.folder / "inverter.sp"
-        self.inverter.write_text(kitcell.cell_text(INVERTER))
-        self.caps = {"step": vco.MAX_STEP_S / 2}
-
-    def frequency(self, band, vctrl=VMID):
-        if (band, vctrl) not in self.points:
-            near = min(self.points, key=lambda key: (abs(key[0] - band), abs(key[1] - vctrl)), default=None)
-            if near is None:
-                ghz, _, gate = vco.measure(self.corner, band, vctrl, 0.6 * TARGET / 1e9, self.folder,
-                                           self.inverter, caps=self.caps)
-            else:
-                # a guess must stay below the frequency, since one above it leaves too few periods
-                hertz, start = self.points[near]
-                guess = hertz * 0.88 ** max(near[0] - band, 0) * (0.8 if vctrl < near[1] else 1.0)
-                ghz, _, gate = vco.measure(self.corner, band, vctrl, guess / 1e9, self.folder, self.inverter,
-                                           gate=start, settle=blocks.SHORT_SETTLE, periods=blocks.SHORT_PERIODS,
-                                           caps=self.caps)
-            self.points[(band, vctrl)] = (ghz * 1e9, gate)
-        return self.points[(band, vctrl)][0]
-
-
 def ring_gain(corner, folder, step=KVCO_STEP):
     """Band, VCTRL and Kvco where the ring makes the N = 16 frequency: the controller's band search
     at vmid, then one more point step towards the target, with ln f taken as straight between them."""
-    ring = RingPoints(corner, folder)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
+    ring = blocks.BandTable(corner, folder)
     band = blocks.controller_band(ring.frequency, TARGET)
     middle = ring.frequency(band)
     other = VMID + (step if middle < TARGET else -step)
@@ -377,14 +349,6 @@ def seed_run(corner, seed, vlock, kvco, folder):
     return found
 
 
-def spur_limit():
-    """The limit of the row that reads spur_dbc, from the locked limits."""
-    for row in tomllib.loads(spicerun.LIMITS.read_text()).get("spec", []):
-        if row.get("figure") == "pump.spur_dbc" and "max" in row:
-            return float(row["max"])
-    raise BenchError(f"{spicerun.LIMITS.name} has no row with a limit on pump.spur_dbc")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -403,13 +367,12 @@ def main():
 
     # A seed over the row's limit ends the run, since the worst over the seeds can only be higher.
     # This keeps a fault's reruns short.
-    limit = spur_limit()
     nominal = os.environ.get("SIGNOFF_NETLIST")
     results = {}
     for seed in list(SEEDS)[:options.seeds]:
         results[seed] = seed_run(corner, seed, vlock, kvco, folder / f"seed{seed:02d}")
-        if results[seed]["spur_dbc"] > limit:
-            print(f"seed {seed}: spur over the {limit:g} dBc limit, no further seeds run", file=sys.stderr)
+        if spicerun.missed_rows("pump", {"spur_dbc": results[seed]["spur_dbc"]}):
+            print(f"seed {seed}: spur over its row's limit, no further seeds run", file=sys.stderr)
             break
     if nominal is None:
         os.environ.pop("SIGNOFF_NETLIST", None)

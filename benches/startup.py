@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -203,16 +202,10 @@ def run_case(corner, band, hold, folder):
     return start, toggles(fb_edges, fb_falls, RST_RELEASE), alive, final, drift
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def run_corner(corner, folder, margin=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
-    began = cpu_seconds()
+    began = spicerun.cpu_seconds()
     started = True
     for band in BANDS:
         try:
@@ -238,7 +231,7 @@ def run_corner(corner, folder, margin=False):
             print(f"starts_without_rst_b{band} = {int(free_alive)}")
         except (spicerun.SimulationError, ValueError) as error:
             print(f"{corner} band {band} without rst: {error}", file=sys.stderr)
-    print(f"cpu_s = {cpu_seconds() - began:.1f}")
+    print(f"cpu_s = {spicerun.cpu_seconds() - began:.1f}")
     return started
 
 

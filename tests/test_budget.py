@@ -54,24 +54,6 @@ def test_kicks_out_of_order_fail():
         budget.kick_shifts(times, kicks[::-1], guard=0.5 * PERIOD)
 
 
-def test_rising_crossings_of_a_sine_fall_on_its_zeros():
-    time = np.linspace(0.0, 1e-9, 4001)
-    found = budget.rising_crossings(time, np.sin(2 * math.pi * 4e9 * time - 0.5))
-    assert found == pytest.approx((0.5 / (2 * math.pi) + np.arange(4)) / 4e9, abs=1e-15)
-
-
-@pytest.mark.parametrize("bad", ["nan", "backwards"])
-def test_a_garbled_waveform_fails(bad):
-    time = np.linspace(0.0, 1e-9, 101)
-    signal = np.sin(2 * math.pi * 4e9 * time)
-    if bad == "nan":
-        signal[50] = np.nan
-    else:
-        time = time[::-1]
-    with pytest.raises(budget.MeasurementError):
-        budget.rising_crossings(time, signal)
-
-
 def test_the_kick_phase_is_measured_from_the_edge_before():
     times, kicks = kicked_edges([0.0, 0.0])
     assert budget.kick_phases(times, kicks) == pytest.approx([1 / 3, 1 / 3])
@@ -324,45 +306,3 @@ def test_spectra_without_a_source_column_fail(tmp_path):
 def test_missing_spectra_fail(tmp_path):
     with pytest.raises(budget.MeasurementError):
         budget.read_spectra(tmp_path / "spectra.csv")
-
-
-# PFD TIMING FROM A CHARGE-CURVE RUN
-
-def charge_run(path, dn_widths, delay=45e-12, up_width=20e-12, vdd=0.7):
-    """A charge-curve record in wrdata form: a clearing REF edge, then one cycle a DN width, with UP
-    rising delay after each REF edge."""
-    import blocks
-    cycle = 4e-9
-    edges = [blocks.PUMP_CLEAR] + [blocks.PUMP_FIRST + k * cycle for k in range(len(dn_widths))]
-    time_s = np.arange(0.0, edges[-1] + cycle, 1e-12)
-
-    def pulses(starts, widths):
-        level = np.zeros_like(time_s)
-        for start, width in zip(starts, widths):
-            level[(time_s >= start) & (time_s < start + width)] = vdd
-        return level
-
-    ref = pulses(edges, [0.3e-9] * len(edges))
-    up = pulses([edge + delay for edge in edges], [up_width] * len(edges))
-    dn = pulses([edge + delay + 2e-12 for edge in edges], [18e-12] + list(dn_widths))
-    zeros = np.zeros_like(time_s)
-    np.savetxt(path, np.column_stack([time_s, ref, ref, zeros, up, dn, zeros]), fmt="%.6e")
-
-
-def test_the_pfd_reset_is_read_from_the_cycle_with_fb_late(tmp_path):
-    import blocks
-    skews = [3e-12, -3e-12]
-    widths = [30e-12, 30e-12, 31e-12, 17e-12]  # two warm-up cycles, then the sorted skews
-    charge_run(tmp_path / "charge_0.4500_13.txt", widths)
-    delay, reset = blocks.sweep_pfd_timing("tt", tmp_path, 0.45, 13, skews)
-    assert delay == pytest.approx(45e-12, abs=1e-12)
-    assert reset == pytest.approx(17e-12, abs=1e-12)
-
-
-def test_a_charge_run_of_other_length_or_none_fails(tmp_path):
-    import blocks
-    charge_run(tmp_path / "charge_0.4500_13.txt", [30e-12, 30e-12, 17e-12])
-    with pytest.raises(spicerun.SimulationError):
-        blocks.sweep_pfd_timing("tt", tmp_path, 0.45, 13, [-3e-12, 3e-12])
-    with pytest.raises(spicerun.SimulationError):
-        blocks.sweep_pfd_timing("tt", tmp_path, 0.46, 13, [-3e-12, 3e-12])

@@ -168,16 +168,6 @@ def test_generated_file_says_how_it_was_made():
 
 # ROWS ALREADY LOST
 
-def _model_bench():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
-
-
-model_bench = _model_bench()
-
 LIMITS = """
 [[spec]]
 name = "bandwidth_low"
@@ -195,17 +185,17 @@ min = 1
 
 
 def test_missed_rows_reads_min_and_max():
-    assert model_bench.missed_rows({"bw_min_mhz": 15.0, "peaking_db": 0.5}, LIMITS) == []
-    assert model_bench.missed_rows({"bw_min_mhz": 3.9, "peaking_db": 0.5}, LIMITS) == ["bandwidth_low"]
-    assert model_bench.missed_rows({"bw_min_mhz": 15.0, "peaking_db": 4.1}, LIMITS) == ["peaking"]
-    assert model_bench.missed_rows({"bw_min_mhz": 3.0, "peaking_db": 4.1}, LIMITS) == ["bandwidth_low", "peaking"]
+    assert spicerun.missed_rows("model", {"bw_min_mhz": 15.0, "peaking_db": 0.5}, LIMITS) == []
+    assert spicerun.missed_rows("model", {"bw_min_mhz": 3.9, "peaking_db": 0.5}, LIMITS) == ["bandwidth_low"]
+    assert spicerun.missed_rows("model", {"bw_min_mhz": 15.0, "peaking_db": 4.1}, LIMITS) == ["peaking"]
+    assert spicerun.missed_rows("model", {"bw_min_mhz": 3.0, "peaking_db": 4.1}, LIMITS) == ["bandwidth_low", "peaking"]
 
 
 def test_missed_rows_ignores_other_benches_and_absent_figures():
-    assert model_bench.missed_rows({"locked": 0, "peaking_db": 1.5}, LIMITS) == []
+    assert spicerun.missed_rows("model", {"locked": 0, "peaking_db": 1.5}, LIMITS) == []
 
 
 def test_missed_rows_on_the_locked_limits():
     text = (ROOT / "signoff" / "julep.limits.toml").read_text()
-    assert model_bench.missed_rows({"bw_min_mhz": 15.0, "bw_max_mhz": 16.0, "peaking_db": 0.5}, text) == []
-    assert model_bench.missed_rows({"bw_min_mhz": 15.0, "bw_max_mhz": 16.0, "peaking_db": 4.1}, text) == ["peaking"]
+    assert spicerun.missed_rows("model", {"bw_min_mhz": 15.0, "bw_max_mhz": 16.0, "peaking_db": 0.5}, text) == []
+    assert spicerun.missed_rows("model", {"bw_min_mhz": 15.0, "bw_max_mhz": 16.0, "peaking_db": 4.1}, text) == ["peaking"]

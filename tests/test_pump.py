@@ -225,13 +225,6 @@ def test_next_centre_on_a_line_in_both_orders():
         pump.next_centre((0.0, 1e-15), (1e-12, 1e-15))
 
 
-def test_spur_limit_is_the_locked_row():
-    assert pump.spur_limit() == -35.0
-
-
-def test_limits_without_the_row_fail(tmp_path, monkeypatch):
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[spec]]\nname = "iq_spacing"\nfigure = "iq.error_ps"\nmax = 3\n')
-    monkeypatch.setattr(pump.spicerun, "LIMITS", limits)
-    with pytest.raises(pump.BenchError):
-        pump.spur_limit()
+def test_a_spur_over_the_locked_row_is_missed():
+    assert pump.spicerun.missed_rows("pump", {"spur_dbc": -35.5}) == []
+    assert pump.spicerun.missed_rows("pump", {"spur_dbc": -34.5}) == ["reference_spur"]

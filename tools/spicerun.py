@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -182,3 +183,25 @@ def mismatched(netlist, seed):
             line = f"{device.group(1)} delvtrand={generator.normal(0.0, sigma):.6f}{device.group(3) or ''}"
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def missed_rows(bench, figures, limits_text=None):
+    """Names of the locked rows on this bench's figures that the figures already miss. A bench that
+    has lost a row can stop there, since its other figures can't bring the row back."""
+    table = tomllib.loads(LIMITS.read_text() if limits_text is None else limits_text)
+    missed = []
+    for row in table.get("spec", []):
+        owner, _, name = row.get("figure", "").partition(".")
+        if owner != bench or name not in figures:
+            continue
+        value = figures[name]
+        if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
+            missed.append(row["name"])
+    return missed
+
+
+def cpu_seconds():
+    """CPU of this process and of every ngspice run it has waited for, as each bench prints it."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -32,7 +32,7 @@ The figures below come from `signoff run signoff/julep.toml` on commit 9ebdfa6, 
 | Regulator pole, DC PSRR | (plan: 150 MHz, 35 dB) | 385 MHz, 59.0 dB | 231 MHz, 51.5 dB | 602 MHz, 58.2 dB | supply bench |
 | OTA input noise, 1 to 125 MHz | (plan: 5 nV/rtHz) | 3.44 | 4.50 | 2.92 | supply bench, .noise |
 | Reference spur after trim | at most -35 dBc | -98.8 dBc | -98.0 dBc | -100.9 dBc | pump bench, worst of 10 mismatch seeds |
-| I/Q spacing, untrimmed, at 4.0 GHz | at most 3 ps | 0.91 ps | 1.19 ps | 0.77 ps | iq bench, worst of 16 mismatch seeds |
+| I/Q spacing, untrimmed, at 4.0 GHz | at most 3 ps | 0.91 ps | 1.06 ps | 0.72 ps | iq bench, worst of 16 mismatch seeds, in the band the controller picks (direct runs after 8b93f07) |
 | Loop bandwidth over N | 4 to 25 MHz | 15.4 to 16.4 | 13.8 to 15.3 | 15.3 to 15.8 | model bench, sampled model |
 | Peaking over N | at most 1.5 dB | 0.49 | 0.41 | 0.68 | model bench, sampled model |
 | Random jitter, 1 to 125 MHz at 4.0 GHz | at most 4 ps | 2.13 ps | 2.00 ps | 1.94 ps | model bench, noise budget (estimate) |
@@ -56,7 +56,7 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis and
 
 The three faults of the configuration were each caught: with C1 a decade small the model bench's peaking, with the lock detector sampling on the rising REF edge the logic bench's swept-skew case, and with the replica's precharge switch on the replica source the pump bench's spur.
 
-With every wire load doubled (0.3 fF in place of 0.15 fF, `make wireload2x`, the table in `doc/wireload2x.md`) every row still holds at every corner. The smallest margins move little: the ss top band at vmid goes from 4.66 to 4.64 GHz against 4.12, the ss I/Q spacing from 1.19 to 1.21 ps against 3, the ff peaking from 0.68 to 0.66 dB against 1.5, the ss model agreement from 2.4 to 3.5% against 20, and the random jitter from 2.13 to 2.09 ps at tt against 4.
+With every wire load doubled (0.3 fF in place of 0.15 fF, `make wireload2x`, the table in `doc/wireload2x.md`) every row still holds at every corner. The smallest margins move little: the ss top band at vmid goes from 4.66 to 4.64 GHz against 4.12, the ss I/Q spacing from 1.19 to 1.21 ps against 3 (in band 15, before the iq bench moved to the controller's band), the ff peaking from 0.68 to 0.66 dB against 1.5, the ss model agreement from 2.4 to 3.5% against 20, and the random jitter from 2.13 to 2.09 ps at tt against 4.
 
 The loop bench of CI is the specification's two runs. The settling run keeps the transistor bias, regulator, PFD, pump and filter around a ring, buffer and divider fitted to the bench's own transistor ring runs, starts from a 40 ps step and lasts five R·C1. The ten-cycle run is the whole transistor deck started from the settled state, and shows ten FB edges and a correction of the right sign. One mismatch seed serves every run of the bench. The whole transistor loop from a 40 ps step is `make loop`. Run once at each corner outside CI (commit 0d0ea60), it locked at tt, ss and ff and agreed with the sampled model within 5.7%, and its results are in `doc/loop_results.md`. The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and the power-on run from 0 V at ss in `doc/poweron.md`.
 

@@ -209,6 +209,7 @@ Figures here are from schematic runs of the block benches at the corner named, w
 
 - **Band switch terminals bias the I/Q spacing.** The first iq runs started every seed from the vco bench's ring snapshot alone. The nominal ring (no mismatch, tt, band 13, VCTRL 0.445 V) then read 0.63 ps of spacing error after 2.7 ns (spacings +0.633, -0.207, -0.374 and -0.052 ps), and the last spacing was still moving by 0.02 ps a cycle. The cause was the terminals of the band switches. They settle through 20 kOhm with time constants up to 5.3 ns at tt and 7.6 ns at ss, and they started offset by the snapshot's phase. The nominal run now starts each terminal where it follows its phase through its capacitor (at VREG when the switch is on). Each seed starts from the nominal run's last sample, with each terminal moved onto its settled mean. The nominal ring now reads 0.032 ps at tt. Seed 7 at tt read the same 0.906 ps after 0.45 ns and after 1.5 ns of settling.
 - **Search point read 5% fast at ss.** The iq bench's band search at ss started the first vco-bench runs with the pass gate from the operating point and only 0.8 ns of settling. Band 14 read 4.072 GHz at vmid, against 3.88 GHz in the vco bench's sweep. The nominal run at the VCTRL found from it then ran at 3.847 GHz, the corrected VCTRL gave 3.934 GHz, and the bench stopped. Each search run now starts the pass gate from the nearest point already measured, and the first run settles for 1.5 ns. Band 14 now reads 3.906 GHz, so band 15 is picked, and the nominal ring runs at 3.991 GHz at VCTRL 0.4173 V.
+- **I/Q spacing measured in a band the controller would not pick.** The iq bench chose its band by the vco bench's gain rule, which took band 15 at ss and band 11 at ff, while the controller's search (and the pump, model and loop benches) lock in bands 14 and 10 there. The bench now takes its band from `blocks.controller_band`. The worst of 16 seeds went from 1.19 to 1.06 ps at ss and from 0.77 to 0.72 ps at ff, and tt stayed at 0.91 ps in band 13 (direct runs of benches/iq.py).
 - **Step collapse in the iq seeds at ff.** With a 2 ps step cap, one or two of the 16 seeds at ff ended in "timestep too small" (seeds 3, 8 and 12 in earlier runs, seed 16 in the final one). The message named bias_en or reg_en. Driving every control pin from a kit inverter did not help, because seed 5 then collapsed in the same way. The bench repeats a collapsed seed with a 1 ps cap, which costs about 7 CPU seconds. Halving the cap for the worst seed at tt (seed 7) moved its error from 0.907 to 0.917 ps.
 
 ### Pump bench
