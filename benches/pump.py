@@ -313,11 +313,11 @@ def exponential_lock(v_a, f_a, v_b, f_b, target):
 
 # SEEDS
 
-def seed_run(corner, seed, vlock, kvco, folder):
+def seed_run(corner, seed, vlock, kvco, folder, nominal_cells):
     """Trim, residual, leakage and the lock state on one mismatched netlist."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
-    cells = spicerun.mismatched(spicerun.netlist(), seed)
+    cells = spicerun.mismatched(nominal_cells, seed)
     (folder / "cells.inc").write_text(cells)
     (folder / "header.inc").write_text(spicerun.header(corner))
     os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.inc")
@@ -367,10 +367,12 @@ def main():
 
     # A seed over the row's limit ends the run, since the worst over the seeds can only be higher.
     # This keeps a fault's reruns short.
+    # Each seed points SIGNOFF_NETLIST at its own copy, so the nominal text is read once here.
     nominal = os.environ.get("SIGNOFF_NETLIST")
+    nominal_cells = spicerun.netlist()
     results = {}
     for seed in list(SEEDS)[:options.seeds]:
-        results[seed] = seed_run(corner, seed, vlock, kvco, folder / f"seed{seed:02d}")
+        results[seed] = seed_run(corner, seed, vlock, kvco, folder / f"seed{seed:02d}", nominal_cells)
         if spicerun.missed_rows("pump", {"spur_dbc": results[seed]["spur_dbc"]}):
             print(f"seed {seed}: spur over its row's limit, no further seeds run", file=sys.stderr)
             break

@@ -89,6 +89,11 @@ def test_the_same_seed_gives_the_same_netlist():
     assert spicerun.mismatched(NETLIST, 7) != spicerun.mismatched(NETLIST, 8)
 
 
+def test_a_mismatched_netlist_is_not_mismatched_again():
+    with pytest.raises(ValueError, match="already carries an offset"):
+        spicerun.mismatched(spicerun.mismatched(NETLIST, 7), 8)
+
+
 @pytest.mark.parametrize("fins, sigma", [(2, 10e-3), (8, 5e-3)])
 def test_offset_spread_follows_the_fin_count(fins, sigma):
     netlist = "".join(f"N{k} d g s b nmos_lvt l=21n nfin={fins}\n" for k in range(4000))

@@ -179,6 +179,10 @@ def mismatched(netlist, seed):
     for line in netlist.splitlines():
         device = re.match(r"(?i)^(N\S*\s[^$]*?\bnfin=(\d+)[^$]*?)(\s*\$.*)?$", line)
         if device:
+            # ngspice takes the last of repeated instance parameters, so a second pass would
+            # silently replace the first seed's offsets
+            if "delvtrand=" in device.group(1).lower():
+                raise ValueError(f"the netlist already carries an offset: {line.strip()}")
             sigma = 10e-3 * math.sqrt(2 / int(device.group(2)))
             line = f"{device.group(1)} delvtrand={generator.normal(0.0, sigma):.6f}{device.group(3) or ''}"
         lines.append(line)
