@@ -42,12 +42,14 @@ PUMP_CLEAR = 0.1e-9  # REF and FB together, so the PFD leaves its operating-poin
 PUMP_FIRST = 1e-9
 PUMP_WARMUP = 2  # cycles at the first skew before the readings
 
-# BSIM-CMG can go NaN on a large step and then fails every smaller one. The step is held to 1 ps
-# around every edge and over the start by a grid of PWL corners, and may grow to the cap in the
-# quiet part of a cycle. This reads the charge within 0.001 fC of a run capped at 1 ps everywhere
-# (tt, 36 against 78 CPU s for 8 cycles). A run that still aborts is repeated with the next cap.
+# BSIM-CMG can go NaN on a large step and then fails every smaller one. The step is held to 2 ps
+# around every edge by a grid of PWL corners, and may grow to the cap in the quiet part of a
+# cycle. A 1 ps grid read the same nine-skew curve within 0.002 fC at tt, ss and ff for 75 against
+# 43 CPU s, and itself read within 0.001 fC of a run capped at 1 ps everywhere. A grid over the
+# whole first nanosecond read the curve within 0.00003 fC of one around the two clearing edges
+# alone, which takes 24 to 34 CPU s. A run that still aborts is repeated with the next cap.
 PUMP_MAX_STEPS = (40e-12, 20e-12, 5e-12)
-GRID_STEP = 1e-12
+GRID_STEP = 2e-12
 GRID_BEFORE = 30e-12
 GRID_AFTER = 150e-12
 
@@ -70,8 +72,11 @@ def _pump_clock(name, skews, vdd):
 
 
 def _time_grid(skews):
-    """A dummy source with a PWL corner every GRID_STEP over the start and around every edge."""
-    times = [np.arange(0.0, PUMP_FIRST - GRID_BEFORE, GRID_STEP)]
+    """A dummy source with a PWL corner every GRID_STEP around every edge, the two clearing edges
+    of the start included."""
+    clear = PUMP_FIRST / 2
+    times = [np.arange(0.0, PUMP_CLEAR + 0.1e-9, GRID_STEP),
+             np.arange(clear - GRID_BEFORE, clear + GRID_AFTER, GRID_STEP)]
     for k, skew in enumerate(skews):
         edge = PUMP_FIRST + k * TREF
         times.append(np.arange(edge + min(skew, 0.0) - GRID_BEFORE, edge + max(skew, 0.0) + GRID_AFTER, GRID_STEP))
