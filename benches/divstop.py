@@ -18,7 +18,15 @@ STOP = 30e-9
 MAX_STEP = 5e-12
 # nsel1 = nsel0 = 1 (N = 16), the setting that the start-up bench runs
 NSEL = (1, 1)
+N_DIV = 16
 STATES = ("high", "low")
+
+# CONTROL
+# The same deck with ck running must give the edges of a divide-by-16, or a held run that reads
+# no edge proves nothing.
+CLOCK_HZ = 2e9
+CLOCK_EDGE = 20e-12
+CONTROL_STOP = 20e-9
 
 
 class MeasurementError(ValueError):
@@ -49,6 +57,18 @@ def crossings_after(times, values, level, start):
     return int(np.count_nonzero(side[1:] != side[:-1]))
 
 
+def expected_edges(clock_hz, start, stop, n=N_DIV):
+    """fb crossings that a divide-by-n gives between start and stop, as a fraction."""
+    if not (clock_hz > 0 and stop > start and n > 1):
+        raise MeasurementError("the control needs a running clock, a window and a ratio")
+    return 2 * (stop - start) * clock_hz / n
+
+
+def control_agrees(count, expected):
+    """A count within one crossing of the fraction passes."""
+    return abs(count - expected) <= 1.0
+
+
 # DECK
 
 def deck(corner, state, inverter_path, probe):
@@ -56,7 +76,11 @@ def deck(corner, state, inverter_path, probe):
     ramp = f"PWL(0 0 {RAMP:.3e} {vdd})"
 
     # ck comes from a kit inverter on the ramped supply, so it follows the supply high, or stays low
-    clock_input = "0" if state == "high" else "vsup"
+    clock_input = {"high": "0", "low": "vsup", "running": "clock_in"}[state]
+    stop = CONTROL_STOP if state == "running" else STOP
+    period = 1 / CLOCK_HZ
+    source = (f"Vclock clock_in 0 PULSE(0 {vdd} {QUIET_AFTER:.3e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+              f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})\n" if state == "running" else "")
     selects = "\n".join(f"Vsel{bit} sel{bit}_in 0 {{vdd*{1 - level}}}\n"
                         f"Xsel{bit} 0 vsup sel{bit}_in nsel{bit} {INVERTER}\n"
                         f"Cwsel{bit} nsel{bit} 0 1f"
@@ -70,7 +94,7 @@ def deck(corner, state, inverter_path, probe):
 Vsup vsup 0 {ramp}
 
 * CLOCK AND SELECTS
-Xck 0 vsup {clock_input} ck {INVERTER}
+{source}Xck 0 vsup {clock_input} ck {INVERTER}
 Cwck ck 0 1f
 {selects}
 
@@ -80,7 +104,7 @@ Xload 0 vsup fb fb_load {INVERTER}
 Cload fb_load 0 0.5f
 
 .options method=trap
-.tran {MAX_STEP:.3e} {STOP:.3e} 0 {MAX_STEP:.3e} uic
+.tran {MAX_STEP:.3e} {stop:.3e} 0 {MAX_STEP:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -98,6 +122,19 @@ def run_state(corner, state, folder):
     probe = f"clock_{state}.txt"
     spicerun.run(deck(corner, state, inverter_path.name, probe), folder, f"clock_{state}")
     return fb_edges(folder / probe, state, spicerun.corner_value(corner, "vdd"))
+
+
+def control_run(corner, folder):
+    """fb crossings after the quiet time with ck running, and the count a divide-by-16 gives."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
+    spicerun.run(deck(corner, "running", f"{INVERTER}.sp", "clock_running.txt"), folder, "clock_running")
+    rows = np.array(spicerun.read_vectors(folder / "clock_running.txt"))
+    if rows.ndim != 2 or rows.shape[1] != 4:
+        raise spicerun.SimulationError("clock_running.txt does not hold time, fb, ck and ck2")
+    vdd = spicerun.corner_value(corner, "vdd")
+    running = crossings_after(rows[:, 0], rows[:, 1], vdd / 2, QUIET_AFTER)
+    return running, expected_edges(CLOCK_HZ, QUIET_AFTER, CONTROL_STOP)
 
 
 def fb_edges(path, state, vdd):
@@ -123,6 +160,12 @@ def main():
     for state in STATES:
         edges[state] = run_state(arguments.corner, state, folder)
         print(f"fb_edges_clock_{state} = {edges[state]}")
+
+    running, expected = control_run(arguments.corner, folder)
+    print(f"fb_edges_clock_running = {running}")
+    print(f"fb_edges_clock_running_expected = {expected:.2f}")
+    if not control_agrees(running, expected):
+        raise MeasurementError(f"with ck running the divider gave {running} fb crossings, {expected:.2f} expected")
     print(f"fb_edges = {sum(edges.values())}")
     print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
 

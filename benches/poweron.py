@@ -29,11 +29,12 @@ BIAS_CYCLES = 25
 PRESET_CYCLES = 256
 RELEASE_CYCLE = BIAS_CYCLES + PRESET_CYCLES  # ring_rst falls as the search starts
 WINDOW_CYCLES = 32
-# The search spends one cycle in its first state and discards one window before it counts.
+BAND_WAIT_CYCLES = 16
+# The search spends one cycle in its first state and waits BAND_WAIT_CYCLES before it counts.
 # The Gray count is sampled on a falling REF edge and read at the second rising edge after it,
 # so the counted FB edges lie between the falling edges 2.5 cycles before the rising edges
 # that open and close the counting window.
-COUNT_FIRST_FALL = RELEASE_CYCLE + 1 + WINDOW_CYCLES - 3  # falling edge after this rising edge
+COUNT_FIRST_FALL = RELEASE_CYCLE + 1 + BAND_WAIT_CYCLES - 3  # falling edge after this rising edge
 
 # POWER-UP
 RAMP = 1e-9
@@ -46,15 +47,18 @@ STOP_AFTER = 0.3e-9  # past the falling edge that closes the window
 # A cap of 20 ps or more collapsed the step at ss on the supply ramp and again about 8 ns after
 # bias_en, where the buffer's ck_div flips while VREG is still near 0 V. A cap of 10 ps held, but
 # over the whole run it would cost about 1.2 s of CPU per ns. The run therefore takes a 200 ps cap
-# and a grid of PWL corners wherever something switches: the ramp, the bias state and the start
-# of the preset while VREG rises, 25 ps apart, and the running ring, 50 ps apart. ngspice restarts
-# the step at a tenth of the spacing after each corner. The ring itself holds the step near 3 ps,
-# and with corners 50 ps apart it ran at the frequency of the 25 ps grid within 0.002% at ss,
-# with 18% fewer points.
+# and a grid of PWL corners wherever something switches: the ramp, the start of the bias state
+# and the start of the preset while VREG rises, 25 ps apart, and the running ring, 50 ps apart.
+# ngspice restarts the step at a tenth of the spacing after each corner. The ring itself holds the
+# step near 3 ps, and with corners 50 ps apart it ran at the frequency of the 25 ps grid within
+# 0.002% at ss, with 18% fewer points. The rest of the bias state has corners 100 ps apart,
+# because the bare 200 ps cap collapsed there 46 ns after bias_en.
 CAP = 200e-12
 GRID = 25e-12
+QUIET_GRID = 100e-12
 RING_GRID = 50e-12
-PRESET_FINE = 100e-9  # after reg_en, while VREG and the held ring come up
+BIAS_FINE = 20e-9  # after bias_en
+PRESET_FINE = 50e-9  # after reg_en, while VREG and the held ring come up
 
 # IDEAL COUNT
 GUESS_MARGIN = 0.8  # the vco run takes a guess below the true frequency
@@ -164,8 +168,10 @@ def run_values(times, cap=CAP):
     values |= {name: times[name] for name in ("t_bias", "t_preset", "t_release", "ref_first")}
     lines = [f".param {name}={value:.10g}" for name, value in values.items()]
     lines.append(".csparam step=step stop=stop cap=cap")
+    fine = grid_source([(0.0, times["t_bias"] + BIAS_FINE), (times["t_preset"], times["t_preset"] + PRESET_FINE)])
+    quiet = grid_source([(times["t_bias"] + BIAS_FINE, times["t_preset"])], QUIET_GRID, "grid_quiet")
     ring = grid_source([(times["ref_first"] - TREF, times["stop"])], RING_GRID, "grid_ring")
-    return "\n".join(lines) + "\n" + grid_source([(0.0, times["t_preset"] + PRESET_FINE)]) + ring
+    return "\n".join(lines) + "\n" + fine + quiet + ring
 
 
 def write_fixtures(corner, folder):
@@ -249,7 +255,9 @@ def main():
     print(f"first_count = {figures['first_count']}")
     print(f"ideal_count = {ideal:.3f}")
     print(f"count_error = {count_error(figures['first_count'], ideal)}")
+    print(f"count_miss = {abs(count_error(figures['first_count'], ideal))}")
     print(f"vctrl_error_mv = {figures['vctrl_error_mv']:.2f}")
+    print(f"vctrl_miss_mv = {abs(figures['vctrl_error_mv']):.2f}")
     print(f"vctrl_start_mv = {figures['vctrl_start_mv']:.2f}")
     print(f"vctrl_release_mv = {figures['vctrl_release_mv']:.2f}")
     print(f"c1_error_mv = {figures['c1_error_mv']:.2f}")

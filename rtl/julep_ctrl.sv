@@ -35,12 +35,17 @@ module julep_ctrl (
   localparam int PRESET_CYCLES  = 256;   // R*C1 is about 220 ns at tt and 320 ns at ss
   localparam int ACQUIRE_CYCLES = 2048;
   localparam int LOCK_WINDOWS   = 4;
+  // After a band change the count starts once the ring has settled. From its release at ss the
+  // ring is within 0.03% of its final frequency in 4 cycles (poweron bench).
+  localparam int BAND_WAIT_CYCLES = 16;
 
   localparam int DELAY_BITS = $clog2(ACQUIRE_CYCLES);
   localparam logic [DELAY_BITS-1:0] BIAS_LAST    = DELAY_BITS'(BIAS_CYCLES - 1);
   localparam logic [DELAY_BITS-1:0] PRESET_LAST  = DELAY_BITS'(PRESET_CYCLES - 1);
   localparam logic [DELAY_BITS-1:0] ACQUIRE_LAST = DELAY_BITS'(ACQUIRE_CYCLES - 1);
   localparam logic [DELAY_BITS-1:0] DELAY_MAX    = '1;
+
+  localparam logic [4:0] BAND_WAIT_LAST = 5'(BAND_WAIT_CYCLES - 1);
 
   localparam logic [7:0] TARGET = 8'd32;   // FB edges in a 32-cycle window at N*fref
 
@@ -70,7 +75,7 @@ module julep_ctrl (
   typedef enum logic [1:0] {
     BAND_INIT,
     BAND_SETTLE,
-    BAND_DISCARD,
+    BAND_WAIT,
     BAND_COUNT
   } band_phase_t;
 
@@ -317,13 +322,13 @@ module julep_ctrl (
               state_next     = ST_TRIM;
               band_code_next = band_override_value;
             end else begin
-              band_phase_next = BAND_DISCARD;
+              band_phase_next = BAND_WAIT;
               window_restart  = 1'b1;
             end
           end
 
           // A relock or a change of tap moves VCTRL through R and C1, so it is
-          // given the full preset time instead of one discarded window.
+          // given the full preset time instead of the short wait.
           BAND_SETTLE:
             if (delay == PRESET_LAST) begin
               if (band_override && band_step == STEP_BINARY) begin
@@ -335,8 +340,11 @@ module julep_ctrl (
               end
             end
 
-          BAND_DISCARD:
-            if (window_done) band_phase_next = BAND_COUNT;
+          BAND_WAIT:
+            if (window_timer == BAND_WAIT_LAST) begin
+              band_phase_next = BAND_COUNT;
+              window_restart  = 1'b1;
+            end
 
           BAND_COUNT:
             if (window_done) begin
@@ -348,7 +356,7 @@ module julep_ctrl (
                   end else begin
                     count_above_next = window_count;
                   end
-                  band_phase_next = BAND_DISCARD;
+                  band_phase_next = BAND_WAIT;
                   window_restart  = 1'b1;
                   if (search_bit != 2'd0) begin
                     search_bit_next = search_bit - 1'b1;

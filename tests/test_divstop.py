@@ -90,3 +90,30 @@ def test_the_deck_holds_ck_by_its_driver_input():
     low = divstop.deck("tt", "low", "inv.sp", "probe.txt")
     assert "Xck 0 vsup 0 ck" in high
     assert "Xck 0 vsup vsup ck" in low
+
+
+# CONTROL
+
+def test_a_divide_by_16_gives_two_crossings_every_16_cycles():
+    assert divstop.expected_edges(2e9, 2e-9, 20e-9) == pytest.approx(4.5)
+    assert divstop.expected_edges(2e9, 2e-9, 20e-9, n=8) == pytest.approx(9.0)
+
+
+def test_the_control_takes_one_crossing_either_way():
+    assert divstop.control_agrees(4, 4.5) and divstop.control_agrees(5, 4.5)
+    assert divstop.control_agrees(3.5, 4.5)
+    assert not divstop.control_agrees(0, 4.5)
+    assert not divstop.control_agrees(9, 4.5)
+
+
+@pytest.mark.parametrize("clock_hz, start, stop", [(0.0, 2e-9, 20e-9), (2e9, 20e-9, 2e-9)])
+def test_a_control_without_clock_or_window_fails(clock_hz, start, stop):
+    with pytest.raises(divstop.MeasurementError):
+        divstop.expected_edges(clock_hz, start, stop)
+
+
+def test_the_running_deck_drives_ck_from_a_pulse():
+    running = divstop.deck("tt", "running", "inv.sp", "probe.txt")
+    assert "Vclock clock_in 0 PULSE(" in running and "Xck 0 vsup clock_in ck" in running
+    assert ".tran 5.000e-12 2.000e-08" in running
+    assert "Vclock" not in divstop.deck("tt", "high", "inv.sp", "probe.txt")

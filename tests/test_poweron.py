@@ -15,7 +15,7 @@ WINDOW = (1250e-9, 1378e-9)
 def test_window_follows_the_controller():
     times = poweron.schedule()
     assert times["t_release"] == pytest.approx(4e-9 + 281 * 4e-9)
-    assert times["window"][0] == pytest.approx(times["t_release"] + 30.5 * 4e-9)
+    assert times["window"][0] == pytest.approx(times["t_release"] + 14.5 * 4e-9)
     assert times["window"][1] - times["window"][0] == pytest.approx(128e-9)
     assert times["stop"] > times["window"][1]
 
@@ -119,10 +119,10 @@ def test_a_window_past_the_record_fails():
 
 # WHOLE RECORD
 
-def record(fb_first=1249e-9, fb_high=4e-9, ring_hz=1.6e9, offset=0.003, step=10e-12):
+def record(fb_first=1185e-9, fb_high=4e-9, ring_hz=1.6e9, offset=0.003, step=10e-12):
     """A power-on record around the first window: REF at 250 MHz, FB at ring_hz / 16 rising at
     fb_first, VCTRL offset above a 0.4275 V tap, C1 twice as far, a sine for the ring."""
-    time = np.arange(1100e-9, 1380e-9, step)
+    time = np.arange(1036e-9, 1316e-9, step)
     ref = np.where(((time - 4e-9) % 4e-9) < 2e-9, VDD, 0.0)
     since = (time - fb_first) % (16 / ring_hz)
     fb = np.where((time >= fb_first - 16 / ring_hz) & (since < fb_high), VDD, 0.0)
@@ -132,8 +132,8 @@ def record(fb_first=1249e-9, fb_high=4e-9, ring_hz=1.6e9, offset=0.003, step=10e
 
 
 def test_first_window_counts_rising_fb_edges_between_falling_ref_edges():
-    # rising FB edges at 1259 to 1369 ns are 12; the falling ones at 1253 to 1373 ns would be 13,
-    # and a window opened on the rising REF edges (1248 to 1376 ns) would also give 13
+    # rising FB edges at 1195 to 1305 ns are 12; the falling ones at 1189 to 1309 ns would be 13,
+    # and a window opened on the rising REF edges (1184 to 1312 ns) would also give 13
     time, columns = record()
     figures = poweron.first_window(poweron.schedule(), time, columns, VDD)
     assert figures["first_count"] == 12

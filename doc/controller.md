@@ -12,23 +12,23 @@ A write to CTRL with enable and start set starts the sequence from any state. Cl
 |---|---|---|---|
 | Bias | 1 | bias_en, ring_rst | 25 |
 | Preset | 2 | bias_en, reg_en, ring_rst, preset (vmid) | 256 (PRESET_CYCLES) |
-| Band search | 3 | bias_en, reg_en, preset | 321 |
+| Band search | 3 | bias_en, reg_en, preset | 241 |
 | Trim | 4 | bias_en, reg_en, preset, with cal_rst low and cal_clk high in turn | 16 (19 with the code 0 check) |
 | Acquire | 5 | bias_en, reg_en, pump_en | 128 at least, 2048 at most |
 | Retrim | 7 | bias_en, reg_en, pump_en, lock | 16 (19) |
 | Locked | 6 | bias_en, reg_en, pump_en, lock | until loss of lock |
 
-The fixed part of a cold start is 746 cycles (2.98 us) from bias to lock, before any time the loop needs to settle. With PRESET_CYCLES at 64 it is 554 cycles. PRESET_CYCLES is a localparam because C1 charges through R, and R·C1 is about 220 ns at tt and 320 ns at ss.
+The fixed part of a cold start is 666 cycles (2.66 us) from bias to lock, before any time the loop needs to settle. With PRESET_CYCLES at 64 it is 474 cycles. PRESET_CYCLES is a localparam because C1 charges through R, and R·C1 is about 220 ns at tt and 320 ns at ss.
 
 ### Band search
 
-Each trial sets a band, discards one 32-cycle window while the ring and regulator settle, and counts the next. The ring is released from ring_rst when the search starts.
+Each trial sets a band, waits 16 cycles (BAND_WAIT_CYCLES) while the ring and regulator settle, and then counts a 32-cycle window. The ring is released from ring_rst when the search starts. In the power-on run at ss the ring was within 0.03% of its later frequency 4 cycles after its release, and a count started 2 to 32 cycles after the release gave the same number of edges (`doc/poweron.md`).
 
 - A 4-bit binary search from band 8 keeps a trial bit when its count is below 32. The result is the highest band counted slow.
 - The band above the result was the last trial dropped and the result itself the last trial kept, so both counts are already known. Only the band below is counted again (band 0 when nothing was kept). The band whose count is nearest 32 is used, and ties keep the search result. Neighbours are clamped at 0 and 15.
 - If the chosen band is 15 with a count below 32, or band 0 with a count above 32, the preset moves to vhigh or vlow, waits PRESET_CYCLES and counts once more. A count that still misses raises error 1, and otherwise the sequence goes on with the preset at that tap.
 
-The search takes 4 × 64 + 64 cycles and one set-up cycle. A ring that gives no FB edge counts 0 in every band, chooses band 15, misses at vhigh and ends in error 1.
+The search takes 4 × 48 + 48 cycles and one set-up cycle. A ring that gives no FB edge counts 0 in every band, chooses band 15, misses at vhigh and ends in error 1.
 
 ### Trim
 
@@ -44,7 +44,7 @@ A 5-bit binary search from code 16 keeps a bit when cmp_out is high, which gives
 
 In acquire the preset is released and the pump enabled. Lock is declared after four consecutive windows of exactly 32 FB edges, and the trim then runs again at the live VCTRL with the pump on. Its result stays frozen until the next search. Error 3 is raised when four good windows have not been seen within 2048 cycles.
 
-From retrim on, every window is checked. One window with any other count is a loss of lock. The sticky flag is set and lock goes low. With auto_relock the sequence restarts at the band search, which first holds the preset at vmid for PRESET_CYCLES and then counts band 8 without a discarded window. Without auto_relock the controller stops with error 4. A loss of lock during the retrim restores the code that was in use before it.
+From retrim on, every window is checked. One window with any other count is a loss of lock. The sticky flag is set and lock goes low. With auto_relock the sequence restarts at the band search, which first holds the preset at vmid for PRESET_CYCLES and then counts band 8 without the wait. Without auto_relock the controller stops with error 4. A loss of lock during the retrim restores the code that was in use before it.
 
 ## Registers
 
