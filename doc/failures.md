@@ -235,8 +235,26 @@ Figures here are from schematic runs of the block benches at the corner named, w
 
 - **Step collapse in the power-on deck.** With caps of 20, 50 and 200 ps at ss, ngspice stopped with "timestep too small" on the 1 ns supply ramp at 0.59 ns (FB swung from 0.24 V to -0.006 V in about 90 ps), and again about 7.5 ns after bias_en, where ck_div flipped with VREG near 0.04 V. A 10 ps cap held. The deck now caps the step at 200 ps with PWL corners every 25 ps over the ramp, the bias state and 100 ns after reg_en, and every 50 ps over the running ring. The 50 ps grid gave the ring frequency of the 25 ps grid within 0.002% (1.59433 against 1.59430 GHz) with 18% fewer points.
 - **Missing include in the held-frequency run.** The first full run at ss (about 1950 CPU s) stopped with "Could not find include file .../held/inverter.sp". The bench now writes the inverter into that folder.
-- **Power-on run too long for CI.** One run takes 1664 CPU s at ss against the 300 s it was given: about 260 s for the ramp and bias state, 315 s for the preset and 1070 s for the discarded and the counting window with the ring, buffers and divider running. It stays a make target, and the power_on item stays pending.
+- **Power-on run too long for CI.** One run takes 1664 CPU s at ss against the 300 s it was given: about 260 s for the ramp and bias state, 315 s for the preset and 1070 s for the discarded and the counting window with the ring, buffers and divider running. It stayed a make target, and the power_on item stayed pending. For the release the bias state after its first 20 ns got PWL corners 100 ps apart in place of 25 ps (a bare 200 ps cap collapsed there 46 ns after bias_en, build/lead_po/a), the fine grid after reg_en was cut from 100 to 50 ns, and the band search's 16-cycle wait shortened the running ring by 64 ns. One run at ss then took 96243 points and 851 CPU s, with the same first count, and it is the project bench poweron at ss.
 
 ### Wire loads doubled
 
 - **Finished benches read as stopped.** The first whole run of `make wireload2x` (27 runs at doubled load, 8229 CPU s) reported no figure for the loop, model and start-up benches, because the tool took a bench to have finished only when cpu_s was its last figure, and those three print one or two figures after it. The tool now takes the last cpu_s anywhere in the log, and `--reuse` read the same runs again without simulating them. Every row then held at doubled load.
+
+## Release
+
+### Pump bench
+
+- **Mismatch applied on top of the previous seed.** Each seed pointed SIGNOFF_NETLIST at its own mismatched copy, so the next seed read that copy and added its offsets after the old ones: seed k carried k delvtrand values on every transistor (pump/tt/seed09/step_14.sp in CI's run of 3a22796). An operating-point run with repeated values showed that ngspice takes the last one, so every seed did run with its own offsets and the recorded figures stand. The bench now reads the nominal netlist once, and `spicerun.mismatched` refuses a netlist that already carries an offset.
+
+### Charge curve CPU
+
+- **Pump runs on a 1 ps grid.** The charge curve took 81 CPU s at tt in the model bench (nine skews) and 118 s in the loop bench (fifteen), a quarter of that on a 1 ps grid over the whole first nanosecond. A 2 ps grid read the nine-skew curve within 0.002 fC of the 1 ps grid at tt, ss and ff, and a grid around the two clearing edges alone read it within 0.00003 fC of the full start grid. The run now takes 28 to 38 CPU s.
+
+### Band search wait
+
+- **A discarded window at every trial.** The search discarded a whole 32-cycle window after each band change, so it took 321 cycles and the cold start missed the 3 us stretch row by 0.13 us. In the ss power-on record the ring was within 0.03% of its later frequency 4 cycles after its release, and a count started 2, 4, 8, 16 or 32 cycles after the release gave the same 13 edges. The search now waits BAND_WAIT_CYCLES = 16 before each count. A wait of 8 cycles failed the rtl bench's cold_start_ss_n10: bands 11 and 12 counted 30 and 34, both the ceiling of their true counts (29.1 and 33.3), the tie kept band 11, and the bench allows one edge more than the best band. Two quantized counts can be off in opposite directions, so the chosen band can be up to two edges further from 32 than the best one. 12 and 16 cycles passed, and 16 was taken for its settling margin.
+
+### Divider stop bench
+
+- **No positive control.** The divstop rows read 0 FB edges with the clock held high and low, and a probe run with the supply at 0 V read 0 as well, so the row could not tell a stopped divider from a dead one. The bench now runs the same deck with ck running at 2 GHz for 18 ns and fails unless FB crosses within one of the 4.5 times a divide-by-16 gives (5 at ff, build/lead_divstop). It adds about 14 CPU s a corner.
