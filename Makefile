@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/julep.toml
 
-.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending loop-two-runs supply divstop rnm-params rtl coldstart bringup budget wireload2x poweron flow clean
+.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending loop-two-runs supply divstop rnm-params rtl coldstart bringup budget wireload2x poweron flow power rows-table clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -98,10 +98,17 @@ budget: setup
 poweron: setup
 	$(PY) benches/poweron.py --corner $(CORNER) --dir build/poweron/$(CORNER)
 
-# NOT BUILT YET
-flow:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# design aid: supply power of each block in lock at 4.0 GHz (doc/datasheet.md)
+power: setup
+	$(PY) benches/power.py --corner $(CORNER) --dir build/power/$(CORNER)
+
+# the rows table of doc/datasheet.md from the last signoff run
+rows-table: setup
+	$(PY) tools/rows_table.py build/signoff/julep/spec/values.csv
+
+# the controller through the stock OpenROAD flow (doc/flow.md)
+flow: setup
+	$(PY) flow/flow.py --dir build/flow
 
 clean:
 	rm -rf build

@@ -1,0 +1,44 @@
+export PLATFORM    = asap7
+export DESIGN_NAME = julep_ctrl
+
+export FLOW_DIR      := $(realpath $(dir $(DESIGN_CONFIG)))
+export VERILOG_FILES  = $(FLOW_DIR)/../rtl/julep_fb_counter.sv $(FLOW_DIR)/../rtl/julep_ctrl.sv
+export SDC_FILE       = $(FLOW_DIR)/constraint.sdc
+
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+# Synthesis maps at the slow corner. Every later step times slow and fast together.
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+export HOLD_SLACK_MARGIN = 20
+
+# CLOCK TREE
+# The stock step repairs timing before the port delays follow the tree, so the
+# repair runs in post_cts.tcl instead. SDC_FILE is unset there.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export JULEP_SDC = $(SDC_FILE)
+
+# FLOORPLAN
+# About 1300 cells from synthesis. The detailed router took less CPU on a
+# smaller core, and 55% still routes clean within a few iterations.
+export CORE_UTILIZATION  = 55
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 1
+export PLACE_DENSITY     = 0.70
+
+# ROUTING
+# The global route step has already computed pin access, and the detailed
+# router reuses it instead of spending another minute of CPU on it.
+# Every clean run here ended by the fourth router iteration. The later ones
+# widen their windows, and one took 6.5 minutes of CPU and 3 GB on a single
+# violation, so the router stops after its fifth and the violation row reports
+# whatever is left.
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 4 -verbose 1
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl

@@ -1,0 +1,4 @@
+current_design julep_ctrl
+create_clock -name clk -period 4000.0000 [get_ports {clk}]
+create_clock -name fb -period 1000.0000 [get_ports {fb}]
+set_timing_derate -late 1.0500

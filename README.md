@@ -102,10 +102,12 @@ make test            # the project's tests; CI runs this, then signoff run
 | `make budget CORNER=tt` | the noise budget: each source's random jitter and `doc/phase_noise_tt.png` |
 | `make wireload2x JOBS=8` | every corner bench again with the wire loads doubled, table in `doc/wireload2x.md` |
 | `make poweron CORNER=ss` | bias, preset, regulator, ring, buffers and divider from 0 V to the first band count |
+| `make flow` | julep_ctrl through the stock OpenROAD flow on asap7, slack at the slow and fast Liberty and route violations (`doc/flow.md`) |
+| `make power CORNER=tt` | design aid: the supply power of each block in lock at 4.0 GHz |
+| `make rows-table` | the rows table of `doc/datasheet.md` from the last signoff run |
 | `make plots` | the PNG plots in `doc/` from the last tt runs |
 | `make signoff` | `signoff run signoff/julep.toml`, every bench at tt, ss and ff |
 
-`make flow` is not built yet and stops with an error.
 
 ## Layout
 

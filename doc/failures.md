@@ -258,3 +258,10 @@ Figures here are from schematic runs of the block benches at the corner named, w
 ### Divider stop bench
 
 - **No positive control.** The divstop rows read 0 FB edges with the clock held high and low, and a probe run with the supply at 0 V read 0 as well, so the row could not tell a stopped divider from a dead one. The bench now runs the same deck with ck running at 2 GHz for 18 ns and fails unless FB crosses within one of the 4.5 times a divide-by-16 gives (5 at ff, build/lead_divstop). It adds about 14 CPU s a corner.
+
+### Controller flow
+
+- **Corner report failed in the final step.** The first run (NUM_CORES=2) stopped at 6_report with `invalid command name "sta::find_corner"`. This OpenROAD (26Q2) has scenes in place of corners in its Tcl API, and report_worst_slack has no corner option. `flow/corners.tcl` now writes `report_checks -scenes CORNER -path_delay max|min -format slack_only` for each corner.
+- **91 hold buffers on the ports.** With port delays against the ideal clock edge and a -min of 0, the tree's repair inserted 91 hold buffers, because every capture register sat 120 to 160 ps down the tree at slow. With port delays counted from the mean clock arrival (SDC read again in POST_CTS_TCL with SKIP_CTS_REPAIR_TIMING = 1) it inserted 13, and one more after global route.
+- **Flow CPU over budget.** The first clean run took about 840 CPU s, 491 s of it in the detailed router and 94 s in each of two pin-access passes. Lower density did not help (846 s at 30% utilisation). The detailed router now reuses the pin access of global route (-no_pin_access), utilisation is 55% and NUM_CORES is 1, which gives 606 to 684 s against the plan's 8 minutes.
+- **Router spent 6.5 minutes on one violation.** In the first run of the port-share fault the router was down to one violation after its fourth iteration and spent 387 CPU s and 3.2 GB in its sixth to clear it (1141 s for the run). Every clean run ended by the fourth iteration, so the router stops after its fifth (-droute_end_iter 4) and the violations row counts what is left.
