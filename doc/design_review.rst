@@ -76,10 +76,10 @@ on the pending list in ``signoff/pending``.
      - ``benches/cp_check.py`` prints the preset settling at each corner, and the real-number pump drives the preset
        through its measured source resistance in every cold start of the logic bench. The preset bench (a project
        row) holds the step down to vlow within the preset at each corner and its slowest crossing.
-       The poweron bench (project rows power_on_count and power_on_vctrl at ss, ``benches/poweron.py``) runs
-       bias, preset, regulator, ring, buffers and divider on transistors from 0 V with the controller's timing.
-       Its VCTRL error over the first band 8 count was -0.18 mV, and the count was 13 against 12.89 with VCTRL
-       held at the tap (``doc/poweron.md``).
+       ``benches/poweron.py`` (``make poweron``) runs bias, preset, regulator, ring, buffers and divider on
+       transistors from 0 V at ss with the controller's timing. In the release run of ef93f61 it was a project
+       bench with two rows, both met: VCTRL -0.18 mV off the tap over the first band 8 count, and the count 13
+       against 12.89 with VCTRL held at the tap (``doc/poweron.md``). CI does not run it, for its CPU.
    * - DR-9
      - At ss VREG needs 0.555 V for 4.0 GHz and the trim shifts between 0.45 and 0.55 V.
      - medium

@@ -19,7 +19,7 @@ Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/pll.sp` only 
 
 ## Results
 
-The figures below come from `signoff run signoff/julep.toml` on commit 9ebdfa6, which ended SIGNOFF OPEN with only the three flow rows failing, all on the pending list. The circuit figures are from the schematic (no block is drawn). Each row names its bench, and the loop rows also name the run within the bench. Random jitter and the figure of merit are estimates from device noise and simulated sensitivities.
+The figures below come from `signoff run signoff/julep.toml --release` on commit ef93f61, which ended SIGNOFF PASS with all four faults caught (10315 CPU s, 35 minutes on 8 cores). The datasheet (`doc/datasheet.md`) gives every row with its margin. The circuit figures are from the schematic (no block is drawn). Each row names its bench, and the loop rows also name the run within the bench. Random jitter and the figure of merit are estimates from device noise and simulated sensitivities.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -33,34 +33,37 @@ The figures below come from `signoff run signoff/julep.toml` on commit 9ebdfa6, 
 | OTA input noise, 1 to 125 MHz | (plan: 5 nV/rtHz) | 3.44 | 4.50 | 2.92 | supply bench, .noise |
 | Reference spur after trim | at most -35 dBc | -98.8 dBc | -98.0 dBc | -100.9 dBc | pump bench, worst of 10 mismatch seeds |
 | I/Q spacing, untrimmed, at 4.0 GHz | at most 3 ps | 0.91 ps | 1.06 ps | 0.72 ps | iq bench, worst of 16 mismatch seeds, in the band the controller picks (direct runs after 8b93f07) |
-| Loop bandwidth over N | 4 to 25 MHz | 15.4 to 16.4 | 13.8 to 15.3 | 15.3 to 15.8 | model bench, sampled model |
+| Loop bandwidth over N | 4 to 25 MHz | 15.3 to 16.4 | 13.8 to 15.3 | 15.3 to 15.8 | model bench, sampled model |
 | Peaking over N | at most 1.5 dB | 0.49 | 0.41 | 0.68 | model bench, sampled model |
 | Random jitter, 1 to 125 MHz at 4.0 GHz | at most 4 ps | 2.13 ps | 2.00 ps | 1.94 ps | model bench, noise budget (estimate) |
 | Random jitter by source: VCTRL line, ring, pump | | 2.05, 0.52, 0.17 ps | 1.90, 0.57, 0.17 ps | 1.88, 0.41, 0.15 ps | model bench, noise budget (estimate) |
 | Pump gain near balance, DC Icp | | 38.6, 26.1 uA | 41.5, 26.6 uA | 44.5, 30.9 uA | model bench, charge curve |
-| Cold start to lock, N = 10 to 16 | stretch, 3 us | 3.13 us | 3.13 us | 3.13 us | model bench, real-number models around the RTL |
+| Cold start to lock, N = 10 to 16 | stretch, 3 us | 2.81 us | 2.81 us | 2.81 us | model bench, real-number models around the RTL |
 | Lock on transistors, N = 16 | locked | locked | locked | locked | loop bench, ten-cycle run |
 | Static phase error | at most 10 ps | 0.11 ps | 0.68 ps | 0.44 ps | loop bench, ten-cycle run, mismatch seed 1 |
 | Power at 4.0 GHz | at most 20 mW | 3.40 mW | 2.94 mW | 4.68 mW | loop bench, ten-cycle run |
 | Figure of merit | stretch, at most -217 dB | -229.8 dB | | | loop bench, its own noise budget (1.75 ps, estimate) with the ten-cycle power |
 | Model against transistors | at most 20% | 1.2% | 2.4% | 1.1% | loop bench, settling run against the sampled model |
+| First band count after power-on from 0 V, VCTRL off the tap | no edge off, at most 5 mV | | 13 (12.89 held), 0.18 mV | | poweron bench, release run only (not in CI, for its CPU) |
 | Ring start-up from VREG = 0 | starts | starts | starts | starts | start-up bench |
 | FB edges with the divider's clock held | none | 0 | 0 | 0 | divstop bench |
 | Preset step down to vlow, corner and its slowest crossing | at most 1024 ns | 341 ns | 617 ns | 547 ns | preset bench |
 | Logic bench failures, cases | 0, at least 8 | 0 of 44 | | | rtl bench (Icarus and Verilator) |
 | Outputs unknown after reset | 0 | 0 | | | rtl bench, Icarus reset test |
+| Setup and hold slack, slow and fast Liberty with 5% derate | at least 0 ps | 471.4, 19.5 ps | | | flow bench, routed controller (OpenROAD) |
+| Violations after detailed routing | none | 0 | | | flow bench |
 
 The loop bench's figure of merit uses its own jitter estimate, 1.75 ps at tt, lower than the model bench's 2.13 ps because its mismatch seed gives the pump 59 uA of small-signal gain against 39 uA without mismatch (the pump_mismatch item of the pending list). With 2.13 ps it would be -228.1 dB.
 
 Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench kicks p0 of the running ring 23 times in one transient for its impulse sensitivity, takes the drain noise of the node's devices from .noise at 16 bias points of the cycle, and adds the filter resistor, the regulator's input noise and the pump's current noise through the sampled loop. The VCTRL line is over 90% of the total at every corner. The divider and REF path are a coarse kT/C estimate, and the reference source is taken at -150 dBc/Hz. `make budget CORNER=tt` prints each source's share and draws the plot below.
 
-The three faults of the configuration were each caught: with C1 a decade small the model bench's peaking, with the lock detector sampling on the rising REF edge the logic bench's swept-skew case, and with the replica's precharge switch on the replica source the pump bench's spur.
+The four faults of the configuration were each caught: with C1 a decade small the model bench's peaking, with the lock detector sampling on the rising REF edge the logic bench's swept-skew case, with the replica's precharge switch on the replica source the pump bench's spur, and with the controller's port delays at 80% of the REF period in place of 20% the flow's setup slack.
 
 With every wire load doubled (0.3 fF in place of 0.15 fF, `make wireload2x`, the table in `doc/wireload2x.md`) every row still holds at every corner. The smallest margins move little: the ss top band at vmid goes from 4.66 to 4.64 GHz against 4.12, the ss I/Q spacing from 1.19 to 1.21 ps against 3 (in band 15, before the iq bench moved to the controller's band), the ff peaking from 0.68 to 0.66 dB against 1.5, the ss model agreement from 2.4 to 3.5% against 20, and the random jitter from 2.13 to 2.09 ps at tt against 4.
 
-The loop bench of CI is the specification's two runs. The settling run keeps the transistor bias, regulator, PFD, pump and filter around a ring, buffer and divider fitted to the bench's own transistor ring runs, starts from a 40 ps step and lasts five R·C1. The ten-cycle run is the whole transistor deck started from the settled state, and shows ten FB edges and a correction of the right sign. One mismatch seed serves every run of the bench. The whole transistor loop from a 40 ps step is `make loop`. Run once at each corner outside CI (commit 0d0ea60), it locked at tt, ss and ff and agreed with the sampled model within 5.7%, and its results are in `doc/loop_results.md`. The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and the power-on run from 0 V at ss in `doc/poweron.md`.
+The loop bench of CI is the specification's two runs. The settling run keeps the transistor bias, regulator, PFD, pump and filter around a ring, buffer and divider fitted to the bench's own transistor ring runs, starts from a 40 ps step and lasts five R·C1. The ten-cycle run is the whole transistor deck started from the settled state, and shows ten FB edges and a correction of the right sign. One mismatch seed serves every run of the bench. The whole transistor loop from a 40 ps step is `make loop`. Run once at each corner outside CI (commit 0d0ea60), it locked at tt, ss and ff and agreed with the sampled model within 5.7%, and its results are in `doc/loop_results.md`. The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and the power-on run from 0 V at ss in `doc/poweron.md`. The search waits 16 REF cycles after each band change before it counts, which that run showed to be enough from the ring's release.
 
-The controller has not been through the OpenROAD flow yet. Its rows stand on the pending list, which CI prints.
+The controller goes through the kit's stock OpenROAD flow (`make flow`, `doc/flow.md`), synthesised at the slow corner and timed at the slow and fast Liberty corners with a 5% derate. The routed block is below.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -70,11 +73,13 @@ The controller has not been through the OpenROAD flow yet. Its rows stand on the
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-The plots are made by `make plots` from the vco bench, the loop bench's settling run and the noise budget at tt.
+![Routed julep_ctrl](doc/julep_ctrl_routed.png)
+
+The plots are made by `make plots` from the vco bench, the loop bench's settling run and the noise budget at tt, and the routed controller by `$PYTHON_EXE flow/plot.py` from the flow's GDS.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog 13, Verilator 5.046 and the ASAP7 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog 13, Verilator 5.046, the ASAP7 kit under `$PDK_ROOT`, and OpenROAD with Yosys and OpenROAD-flow-scripts (asap7 platform) at `$FLOW_HOME` for the controller's flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 On a fresh machine:
 

@@ -88,11 +88,11 @@ After reset, software writes CTRL with enable, start and nsel set. The controlle
 
 1. The bias starts while ring_rst holds the ring.
 2. The regulator starts with VCTRL preset to vmid (0.45 V), for PRESET_CYCLES (256).
-3. A binary band search counts FB edges in 32-cycle windows at vmid and picks the band whose count is nearest 32, checking the neighbours. If an end band still misses, the preset moves to vlow or vhigh for one more count.
+3. A binary band search counts FB edges in 32-cycle windows at vmid, each after a 16-cycle wait for the ring to settle in its new band, and picks the band whose count is nearest 32, checking the neighbours. If an end band still misses, the preset moves to vlow or vhigh for one more count.
 4. The pump trim sets the DN code by a 5-bit binary search on the comparator with VCTRL preset.
 5. The preset is released and the pump enabled. Lock is declared after four windows of exactly 32 FB edges, and the trim runs again at the live VCTRL and is frozen.
 
-STATUS.lock then reads 1. The cold start to lock took 3.13 us at every corner in the real-number model in the run of commit 3a22796 (the `lock_time` row below).
+STATUS.lock then reads 1. The cold start to lock took 2.81 us at every corner in the real-number model in the release run of commit ef93f61 (the `lock_time` row below).
 
 ### Division ratio
 
@@ -115,7 +115,7 @@ In lock, every 32-cycle window is checked, and one window with any other count t
 
 ## Results
 
-The rows below are the specification's and the project's own, with their limits. The table was made by `tools/rows_table.py` from `build/signoff/julep/spec/values.csv` of CI's `signoff run signoff/julep.toml` on commit 3a22796. To make it again from another run:
+The rows below are the specification's and the project's own, with their limits. The table was made by `tools/rows_table.py` from `build/signoff/julep/spec/values.csv` of `signoff run signoff/julep.toml --release` on commit ef93f61, which ended SIGNOFF PASS with all four faults caught. The power-on rows ran in that run only. CI no longer runs them, for its CPU (open items below). To make the table again from another run:
 
 ```
 .venv/bin/python tools/rows_table.py build/signoff/julep/spec/values.csv > table.md
@@ -132,23 +132,25 @@ The margin is the distance to the limit in the row's unit, negative when the lim
 | `supply_step` | at most 0.5 % | 0.01823 | 0.03083 | 0.01269 | +0.4692 % (ss) | supply | schematic |
 | `reference_spur` | at most -35 dBc | -98.79 | -97.95 | -100.9 | +62.95 dBc (ss) | pump | schematic |
 | `iq_spacing` | at most 3 ps | 0.907 | 1.063 | 0.722 | +1.937 ps (ss) | iq | schematic |
-| `bandwidth_low` | at least 4 MHz | 15.36 | 13.76 | 15.29 | +9.764 MHz (ss) | model | schematic |
-| `bandwidth_high` | at most 25 MHz | 16.42 | 15.26 | 15.8 | +8.58 MHz (tt) | model | schematic |
-| `peaking` | at most 1.5 dB | 0.487 | 0.409 | 0.677 | +0.823 dB (ff) | model | schematic |
-| `random_jitter` | at most 4 ps | 2.129 | 2.001 | 1.935 | +1.871 ps (tt) | model | schematic |
-| `lock_time` | at most 3 us (stretch) | 3.13 | 3.13 | 3.13 | -0.13 us (tt, ss, ff), stretch | model | schematic |
+| `bandwidth_low` | at least 4 MHz | 15.34 | 13.78 | 15.29 | +9.784 MHz (ss) | model | schematic |
+| `bandwidth_high` | at most 25 MHz | 16.4 | 15.28 | 15.8 | +8.599 MHz (tt) | model | schematic |
+| `peaking` | at most 1.5 dB | 0.487 | 0.408 | 0.677 | +0.823 dB (ff) | model | schematic |
+| `random_jitter` | at most 4 ps | 2.129 | 2 | 1.935 | +1.871 ps (tt) | model | schematic |
+| `lock_time` | at most 3 us (stretch) | 2.81 | 2.81 | 2.81 | +0.19 us (tt, ss, ff), stretch | model | schematic |
 | `lock_typical` | at least 1 | 1 |  |  | +0 | loop | schematic |
 | `lock` | at least 1 | 1 | 1 | 1 | +0 (tt, ss, ff) | loop | schematic |
 | `static_phase_error` | at most 10 ps | 0.111 | 0.68 | 0.437 | +9.32 ps (ss) | loop | schematic |
 | `power` | at most 20 mW | 3.396 |  |  | +16.6 mW | loop | schematic |
-| `model_agreement` | at most 20 % | 1.193 | 2.416 | 1.116 | +17.58 % (ss) | loop | schematic |
-| `fom` | at most -217 dB (stretch) | -229.8 |  |  | +12.83 dB, stretch | loop | schematic |
+| `model_agreement` | at most 20 % | 1.207 | 2.399 | 1.129 | +17.6 % (ss) | loop | schematic |
+| `fom` | at most -217 dB (stretch) | -229.8 |  |  | +12.84 dB, stretch | loop | schematic |
 | `logic_bench` | at most 0 | 0 |  |  | +0 | rtl | configured |
 | `logic_cases` | at least 8 | 44 |  |  | +36 | rtl | configured |
 | `logic_reset` | at most 0 | 0 |  |  | +0 | rtl | configured |
-| `setup_slack` | at least 0 ps | pending |  |  | not measured | flow | |
-| `hold_slack` | at least 0 ps | pending |  |  | not measured | flow | |
-| `route_violations` | at most 0 | pending |  |  | not measured | flow | |
+| `setup_slack` | at least 0 ps | 471.4 |  |  | +471.4 ps | flow | configured |
+| `hold_slack` | at least 0 ps | 19.52 |  |  | +19.52 ps | flow | configured |
+| `route_violations` | at most 0 | 0 |  |  | +0 | flow | configured |
+| `power_on_count` (project) | at most 0 |  | 0 |  | +0 | poweron | schematic |
+| `power_on_vctrl` (project) | at most 5 mV |  | 0.18 |  | +4.82 mV | poweron | schematic |
 | `range_low_vmid` (project) | at most 2.425 GHz | 1.454 | 1.031 | 2.169 | +0.2563 GHz (ff) | vco | schematic |
 | `range_high_vmid` (project) | at least 4.12 GHz | 5.557 | 4.662 | 6.678 | +0.5424 GHz (ss) | vco | schematic |
 | `ring_startup` (project) | at least 1 | 1 | 1 | 1 | +0 (tt, ss, ff) | startup | schematic |
@@ -166,7 +168,7 @@ Every analog block in these runs is the schematic, and the netlist column says s
 
 ### Other figures
 
-These figures gate nothing, but they describe the blocks. They come from the same CI run on commit 3a22796, from the bench named in each line.
+These figures gate nothing, but they describe the blocks. They come from CI's run on commit 3a22796, from the bench named in each line. The release run moved none of them by more than 0.2%.
 
 | Figure | tt | ss | ff | Bench and source |
 |---|---|---|---|---|
@@ -250,19 +252,16 @@ The plots are made by `make plots` from the last tt runs of the vco bench, the l
 
 ## Controller layout
 
-`julep_ctrl` goes through the kit's stock OpenROAD flow with `make flow`, which is described in `doc/flow.md`. Its figures (worst setup and hold slack at the slow and fast corners with a 5% derate, and the violations left after routing) come from that flow run and are recorded there.
+`julep_ctrl` goes through the kit's stock OpenROAD flow with `make flow`, which is described in `doc/flow.md`. It is synthesised at the slow corner and placed, clock-tree built, routed and timed at the slow and fast Liberty corners with a 5% derate. In the release run of ef93f61 the worst setup slack was 471.4 ps (the FB counter's increment at slow), the worst hold slack 19.5 ps (between the two synchroniser stages at fast), and the detailed router left no violation. The block holds 1522 cells and 130 tap cells on a die 19.8 um square. These figures are from the routed layout of the flow, which sign-off does not read back (the logic has no block configuration), and the flow's LVS step is left out because it fails as installed.
 
 ![Routed julep_ctrl](julep_ctrl_routed.png)
 
 ## Open items
 
-These items stand on the pending list (`signoff/pending`), and no release is cut while one does.
+These items stand on the pending list (`signoff/pending`). None of them is a row of the specification, and the release run passed with them open.
 
-- The flow rows `setup_slack`, `hold_slack` and `route_violations` have no figure in the run above, because the controller had not been through the flow. The layout fault comes with the flow.
-- The stretch row `lock_time` reads 3.13 us at tt, ss and ff against 3 us (model bench, real-number cold start with the 256-cycle preset).
+- The power-on run from 0 V (`benches/poweron.py`, `make poweron`) met both of its rows at ss in the release run: the first band count was 13 against 12.89 with VCTRL held at the tap, and VCTRL stayed within 0.18 mV of the tap. It took 943 CPU s there, which CI's 9000 s cannot carry beside the flow and its fault, so CI does not run it (`doc/poweron.md`).
 - The pump's small-signal current spreads with mismatch, set by the beta multiplier's core and its 1:1 output mirror. Over its 10 seeds the pump bench reads Icp at vmid from 13.3 to 38.8 uA at tt (16.9 to 35.1 at ss, 14.6 to 48.7 at ff) against 26 uA without mismatch. The spur does not depend on it, but the bandwidth rows are taken without mismatch and do not cover it.
 - At ss with VCTRL at 0.55 V the UP source has 97 mV across it and its current falls 9.4% from 0.45 to 0.55 V, so it leaves saturation at the top of the window. The trim still covers it.
 - The dump-node buffer sits 10.5 mV above VCTRL at 0.35 V and 9.3 mV below it at 0.55 V at ss, so the pump sources see a step of that size when they are steered.
 - Over the crossings the bias reference gives 6.9 to 16.1 uA against the 7 to 13 uA that its own check expects. The loop rows hold at every crossing (`doc/crossings.md`).
-- The power-on run from 0 V (`make poweron`) gave the exact first band count at ss, but it takes 1664 CPU s, so it is not a row. tt and ff were not run (`doc/poweron.md`).
-- The divstop row has no positive control. With the supply at 0 V it also reads 0 FB edges, so the divider's counting is checked by the model and loop benches instead.

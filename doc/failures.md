@@ -235,7 +235,7 @@ Figures here are from schematic runs of the block benches at the corner named, w
 
 - **Step collapse in the power-on deck.** With caps of 20, 50 and 200 ps at ss, ngspice stopped with "timestep too small" on the 1 ns supply ramp at 0.59 ns (FB swung from 0.24 V to -0.006 V in about 90 ps), and again about 7.5 ns after bias_en, where ck_div flipped with VREG near 0.04 V. A 10 ps cap held. The deck now caps the step at 200 ps with PWL corners every 25 ps over the ramp, the bias state and 100 ns after reg_en, and every 50 ps over the running ring. The 50 ps grid gave the ring frequency of the 25 ps grid within 0.002% (1.59433 against 1.59430 GHz) with 18% fewer points.
 - **Missing include in the held-frequency run.** The first full run at ss (about 1950 CPU s) stopped with "Could not find include file .../held/inverter.sp". The bench now writes the inverter into that folder.
-- **Power-on run too long for CI.** One run takes 1664 CPU s at ss against the 300 s it was given: about 260 s for the ramp and bias state, 315 s for the preset and 1070 s for the discarded and the counting window with the ring, buffers and divider running. It stayed a make target, and the power_on item stayed pending. For the release the bias state after its first 20 ns got PWL corners 100 ps apart in place of 25 ps (a bare 200 ps cap collapsed there 46 ns after bias_en, build/lead_po/a), the fine grid after reg_en was cut from 100 to 50 ns, and the band search's 16-cycle wait shortened the running ring by 64 ns. One run at ss then took 96243 points and 851 CPU s, with the same first count, and it is the project bench poweron at ss.
+- **Power-on run too long for CI.** One run takes 1664 CPU s at ss against the 300 s it was given: about 260 s for the ramp and bias state, 315 s for the preset and 1070 s for the discarded and the counting window with the ring, buffers and divider running. It stayed a make target, and the power_on item stayed pending. For the release the bias state after its first 20 ns got PWL corners 100 ps apart in place of 25 ps (a bare 200 ps cap collapsed there 46 ns after bias_en, build/lead_po/a), the fine grid after reg_en was cut from 100 to 50 ns, and the band search's 16-cycle wait shortened the running ring by 64 ns. One run at ss then took 96243 points and 851 CPU s, with the same first count. As the project bench poweron it met both rows in the release run of ef93f61 (943 CPU s there), but that run took 10315 CPU s in all with the flow and its fault, so the bench left CI again and power_on is back on the pending list.
 
 ### Wire loads doubled
 
