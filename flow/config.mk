@@ -40,5 +40,14 @@ export PLACE_DENSITY     = 0.70
 # whatever is left.
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 4 -verbose 1
 
+# CPU
+# The block is small and routes on M2 to M5. Global placement skips its
+# routability passes, and the repair after global route is left out: the
+# post-tree repair already closes setup and hold with the port budgets. With
+# these the clean run took 537 in place of 606 CPU s, with the same slack.
+export MAX_ROUTING_LAYER      = M5
+export GPL_ROUTABILITY_DRIVEN = 0
+export SKIP_INCREMENTAL_REPAIR = 1
+
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl

@@ -26,6 +26,7 @@ The final session reads `6_1_fill.sdc`, and the script also checks that this fil
 - Port delays count from the mean clock arrival at the registers, as sign-off counts them (`at_mean_arrival` from `/opt/signoff/sdc.tcl`). The stock CTS step repairs timing before that is known, so it is skipped (`SKIP_CTS_REPAIR_TIMING = 1`), and `post_cts.tcl` reads the SDC again with the tree built and then repairs and legalises. The path of the SDC reaches it as `JULEP_SDC`, because `SDC_FILE` is unset by then.
 - The detailed router reuses the pin access that the global route step has already computed (`-no_pin_access`), which saves about a minute of CPU.
 - Synthesis gives 1300 cells, of which 175 are flip-flops. The core is square at 55% utilisation with a placement density of 0.70. The detailed router took less CPU on this core than at 30% or 40%.
+- The block routes on M2 to M5 (`MAX_ROUTING_LAYER`), global placement skips its routability passes (`GPL_ROUTABILITY_DRIVEN = 0`), and the repair after global route is left out (`SKIP_INCREMENTAL_REPAIR = 1`), because the post-tree repair already closes setup and hold. Together these took the clean run from 606 to 537 CPU s with the slacks within 0.5 ps. M5 alone gave 561 s and M6 582 s.
 - The detailed router stops after its fifth iteration (`-droute_end_iter 4`). Every clean run ended by the fourth. The later iterations widen their windows, and in the fault run one of them took 6.5 minutes and 3 GB on a single violation. Whatever is left is counted by the violation row.
 
 ## Constraints
@@ -47,7 +48,7 @@ The FB count crosses into the REF domain as Gray code through two flops on the f
 
 ## Results
 
-The figures below come from `flow/flow.py` run on the tree of 21 December 2026 with these files not yet committed (default folder `build/flow`, one thread). They are from the routed and extracted layout at the two Liberty corners. An earlier run of the same files, before the router's iteration cap and a few comment edits, gave the same slacks, violations and cells with 684 s of CPU.
+The figures below come from `flow/flow.py` run on the tree of commit ef93f61 (default folder `build/flow`, one thread), which the release run of the same commit repeated to within 0.1 ps with 724 CPU s while seven benches ran beside it. They are from the routed and extracted layout at the two Liberty corners. The routing-layer and repair settings above came after it. A run of `flow/flow.py` with them, on the same day, gave a setup slack of 470.87 ps, a hold slack of 19.47 ps, no violation and 537 CPU s.
 
 | Figure | Value | Where |
 |---|---|---|
@@ -61,9 +62,9 @@ The figures below come from `flow/flow.py` run on the tree of 21 December 2026 w
 
 Every flip-flop is DFFASRHQNx1, the only one in the library with an asynchronous clear, so each one takes a tie cell on its unused set input. The slowest REF path (1467 ps slack at slow) is the Gray to binary decode after the synchroniser, which starts on the falling edge. The crossing bounds leave 830 ps for the Gray bits (fb to clk) and 819 ps for the count's reset (clk to fb) at slow. The worst hold path runs between the two synchroniser stages.
 
-Most of the CPU goes to routing. The detailed router took 322 s and the global route step 82 s (66 s of it the pin access). The other steps took 2 to 22 s each, much of it reading the Liberty files of both corners again. The CPU is twice the 300 s that we aimed for, and we found no setting of the stock flow that brings it there.
+Most of the CPU goes to routing. The detailed router took 322 s and the global route step 82 s (66 s of it the pin access). The other steps took 2 to 22 s each, much of it reading the Liberty files of both corners again. The CPU is well over the 300 s that we aimed for, and we found no setting of the stock flow that brings it there.
 
-The fault `tests/faults/flow_port_share.patch` sets the port delays to 80% of the period instead of 20%. Its run (`flow/flow.py` of a patched copy, same day) gave a setup slack of -2740.01 ps on prdata, a hold slack of 19.53 ps and 1 route violation after the fifth iteration, with 686 s of CPU. Without the iteration cap the router cleared that violation in a sixth iteration of 387 s, and the run took 1141 s.
+The fault `tests/faults/flow_port_share.patch` sets the port delays to 80% of the period instead of 20%. Its run (`flow/flow.py` of a patched copy, same day) gave a setup slack of -2740.01 ps on prdata, a hold slack of 19.53 ps and 1 route violation after the fifth iteration, with 686 s of CPU. Without the iteration cap the router cleared that violation in a sixth iteration of 387 s, and the run took 1141 s. With the routing-layer and repair settings the fault run gave -2741.24 ps of setup slack, 20.23 ps of hold slack and no violation, with 615 s of CPU. A second slip was tried as well, the post-tree hook left out of the configuration: it gave -115.54 ps of hold slack with 610 s, so it is no cheaper and the port-share slip stayed.
 
 ## Left out
 
