@@ -263,5 +263,5 @@ Figures here are from schematic runs of the block benches at the corner named, w
 
 - **Corner report failed in the final step.** The first run (NUM_CORES=2) stopped at 6_report with `invalid command name "sta::find_corner"`. This OpenROAD (26Q2) has scenes in place of corners in its Tcl API, and report_worst_slack has no corner option. `flow/corners.tcl` now writes `report_checks -scenes CORNER -path_delay max|min -format slack_only` for each corner.
 - **91 hold buffers on the ports.** With port delays against the ideal clock edge and a -min of 0, the tree's repair inserted 91 hold buffers, because every capture register sat 120 to 160 ps down the tree at slow. With port delays counted from the mean clock arrival (SDC read again in POST_CTS_TCL with SKIP_CTS_REPAIR_TIMING = 1) it inserted 13, and one more after global route.
-- **Flow CPU over budget.** The first clean run took about 840 CPU s, 491 s of it in the detailed router and 94 s in each of two pin-access passes. Lower density did not help (846 s at 30% utilisation). The detailed router now reuses the pin access of global route (-no_pin_access), utilisation is 55% and NUM_CORES is 1, which gives 606 to 684 s against the plan's 8 minutes.
+- **Flow CPU over budget.** The first clean run took about 840 CPU s, 491 s of it in the detailed router and 94 s in each of two pin-access passes. Lower density did not help (846 s at 30% utilisation). The detailed router now reuses the pin access of global route (-no_pin_access), utilisation is 55% and NUM_CORES is 1, which gave 606 to 684 s against the plan's 8 minutes. In the release run of ef93f61 the flow took 724 s beside seven other benches, and with the power-on bench CI came to 10315 CPU s. Routing on M2 to M5, global placement without its routability passes and no repair after global route then gave 537 s for the clean run and 615 s for the fault's.
 - **Router spent 6.5 minutes on one violation.** In the first run of the port-share fault the router was down to one violation after its fourth iteration and spent 387 CPU s and 3.2 GB in its sixth to clear it (1141 s for the run). Every clean run ended by the fourth iteration, so the router stops after its fifth (-droute_end_iter 4) and the violations row counts what is left.
