@@ -50,13 +50,13 @@ rnm-params: setup
 VCTRL ?= 0.45
 CODE ?= 13
 pump-offset: setup
-	$(PY) benches/pump_offset.py --corner $(CORNER) --vctrl $(VCTRL) --code $(CODE) --dir build/pump_offset/$(CORNER)
+	$(PY) benches/aids/pump_offset.py --corner $(CORNER) --vctrl $(VCTRL) --code $(CODE) --dir build/pump_offset/$(CORNER)
 
 devices: setup
 	$(PY) tools/devices.py build/devices
 
 dr5: setup
-	$(PY) benches/buf_dr5.py --dir build/dr5
+	$(PY) benches/aids/buf_dr5.py --dir build/dr5
 
 plots: setup
 	$(PY) tools/plots.py tuning build/vco/tt/tuning.csv doc/tuning_tt.png
@@ -100,7 +100,7 @@ poweron: setup
 
 # design aid: supply power of each block in lock at 4.0 GHz (doc/datasheet.md)
 power: setup
-	$(PY) benches/power.py --corner $(CORNER) --dir build/power/$(CORNER)
+	$(PY) benches/aids/power.py --corner $(CORNER) --dir build/power/$(CORNER)
 
 # the rows table of doc/datasheet.md from the last signoff run
 rows-table: setup

@@ -10,15 +10,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
-# the model package first, because trim puts benches/ (and benches/model.py) at the head of the path
+# the model package first, because benches/model.py shadows it wherever benches/ heads the path
 from model import loop as model  # noqa: E402
 from model.sampled import ChargeCurve  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import filter_values  # noqa: E402,F401
-import cp_check  # noqa: E402
-import div_check  # noqa: E402
+import divdeck  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
+import pumpdeck  # noqa: E402
 import regulator  # noqa: E402
 import vco  # noqa: E402
 
@@ -505,9 +505,9 @@ def _operating_point(corner, deck_body, folder, name, names):
 
 def pump_dc(corner, vctrl, code, folder):
     """UP and DN currents into a held VCTRL, each with its switch held on, at an operating point."""
-    up = _operating_point(corner, cp_check.fixture(corner, code, up=(1, [])) + cp_check.held(vctrl),
+    up = _operating_point(corner, pumpdeck.fixture(corner, code, up=(1, [])) + pumpdeck.held(vctrl),
                           folder, f"iup_{code}", {"iup": "i(vam)"})["iup"]
-    down = _operating_point(corner, cp_check.fixture(corner, code, dn=(1, [])) + cp_check.held(vctrl),
+    down = _operating_point(corner, pumpdeck.fixture(corner, code, dn=(1, [])) + pumpdeck.held(vctrl),
                             folder, f"idn_{code}", {"idn": "-i(vam)"})["idn"]
     if not (up > 0 and down > 0):
         raise spicerun.SimulationError(f"pump currents {up:.3e} A up and {down:.3e} A down")
@@ -518,7 +518,7 @@ def preset_resistance(corner, vtap, folder, offset=0.01):
     """Source resistance of the preset driver, from the current it gives into VCTRL held either side of vtap."""
     currents = []
     for sign in (-1, 1):
-        body = cp_check.fixture(corner, 16, pump_en=0, preset=(1, []), vtap=vtap) + cp_check.held(vtap + sign * offset)
+        body = pumpdeck.fixture(corner, 16, pump_en=0, preset=(1, []), vtap=vtap) + pumpdeck.held(vtap + sign * offset)
         currents.append(_operating_point(corner, body, folder, f"preset_{sign:+d}", {"ipre": "i(vam)"})["ipre"])
     change = currents[0] - currents[1]
     if not change > 0:
@@ -555,20 +555,20 @@ def divider_delay(corner, folder):
     frequency = N_LOOP * FREF
     stop = (DIVIDER_FB_CYCLES * N_LOOP + 2) / frequency
     deck, count = re.subn(r"(?m)^(\.tran \S+) \S+ (0 \S+ uic)$", rf"\g<1> {stop:.4e} \g<2>",
-                          div_check.deck(corner, N_LOOP, frequency))
+                          divdeck.deck(corner, N_LOOP, frequency))
     if count != 1:
         raise spicerun.SimulationError("the divider check deck has no .tran line to shorten")
     spicerun.run(deck, folder, f"div_n{N_LOOP}")
-    table = div_check.load(folder / f"div_n{N_LOOP}.dat")
+    table = divdeck.load(folder / f"div_n{N_LOOP}.dat")
     vdd = spicerun.corner_value(corner, "vdd")
-    ck_edges = div_check.rising_edges(table[:, 0], table[:, 1], vdd / 2)
-    fb_edges = div_check.rising_edges(table[:, 0], table[:, 2], vdd / 2)
+    ck_edges = phase.rising_crossings(table[:, 0], table[:, 1], vdd / 2)
+    fb_edges = phase.rising_crossings(table[:, 0], table[:, 2], vdd / 2)
     if len(fb_edges) < DIVIDER_FB_CYCLES - 1:
         raise spicerun.SimulationError(f"the divider gave {len(fb_edges)} FB edges")
     counts = np.diff(np.searchsorted(ck_edges, fb_edges[-3:]))
     if not np.all(counts == N_LOOP):
         raise spicerun.SimulationError(f"the divider counted {counts} clock edges between FB edges, not {N_LOOP}")
-    return div_check.launch_delay(ck_edges, fb_edges, fb_edges[-2])[0]
+    return divdeck.launch_delay(ck_edges, fb_edges, fb_edges[-2])[0]
 
 
 # MODEL BENCH

@@ -14,9 +14,9 @@ ROOT = BENCHES.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
 from model import sampled  # noqa: E402
-import cp_check  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
+import pumpdeck  # noqa: E402
 import regulator  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -409,7 +409,7 @@ def pump_noise(corner, folder, vctrl, code, grid):
     for name, switches in (("up", {"up": (1, [])}), ("dn", {"dn": (1, [])})):
         place = folder / name
         place.mkdir(parents=True, exist_ok=True)
-        (place / "fixture.inc").write_text(cp_check.fixture(corner, code, **switches))
+        (place / "fixture.inc").write_text(pumpdeck.fixture(corner, code, **switches))
         deck = PUMP_DECK.read_text().format(vctrl=f"{vctrl:.6f}", per_decade=5, low=f"{NOISE_FREQUENCIES[0]:g}",
                                             high=f"{NOISE_FREQUENCIES[1]:g}")
         spicerun.run(deck, place, "pump_noise")

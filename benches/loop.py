@@ -18,7 +18,7 @@ import budget  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
-import trim  # noqa: E402
+import trimsearch  # noqa: E402
 from blocks import (FREF, TREF, N_LOOP, START_TOLERANCE, cpu_seconds, filter_values, lock_point,  # noqa: E402
                     loop_parameters)
 from model import sampled  # noqa: E402
@@ -583,7 +583,7 @@ def pump_blocks(corner, vctrl, folder):
 
     A charge curve that can't be measured fails the bench, because a PFD that misbehaves near
     balance shows there first."""
-    code = trim.search(corner, vctrl, folder)
+    code = trimsearch.search(corner, vctrl, folder)
     sweep = blocks_module.pump_sweep(corner, vctrl, code, folder / "curve")
     curve = sweep["curve"]
     return {"code": code, "curve": curve, "icp": sampled.small_signal_gain(curve),

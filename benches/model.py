@@ -15,7 +15,7 @@ import budget  # noqa: E402
 import kitcell  # noqa: E402
 import rtl  # noqa: E402
 import spicerun  # noqa: E402
-import trim  # noqa: E402
+import trimsearch  # noqa: E402
 
 INVERTER = "INVx1_ASAP7_75t_L"
 # the bandwidth needs the slope near the balance only, so the bench takes fewer skews than the loop bench
@@ -49,7 +49,7 @@ def measure(corner, folder):
     print(f"cpu_ring_s = {blocks.cpu_seconds():.1f}", flush=True)
 
     # trim and pump at the N = 16 lock
-    code = trim.search(corner, lock["vctrl"], folder / "trim")
+    code = trimsearch.search(corner, lock["vctrl"], folder / "trim")
     sweep = blocks.pump_sweep(corner, lock["vctrl"], code, folder / "pump", MODEL_SKEWS)
     up, down = blocks.pump_dc(corner, lock["vctrl"], code, folder / "pump")
     found |= {"code": code, "charge": sweep["curve"], "pfd_delay": sweep["pfd_delay"],
@@ -197,6 +197,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, trim.TrimPinned, rtl.BenchError, ValueError, OSError) as problem:
+    except (spicerun.SimulationError, trimsearch.TrimPinned, rtl.BenchError, ValueError, OSError) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -6,8 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "benches"))
-import cp_check  # noqa: E402
+import pumpdeck  # noqa: E402
 import spicerun  # noqa: E402
 
 # The step the sink must make: the top of the window down to the bottom tap.
@@ -44,7 +43,7 @@ def main():
     for name, moved in (("corner", {}), ("crossing", CROSSING[options.corner])):
         if name == "crossing" and not moved:
             continue
-        settled, _, error = cp_check.preset_run(options.corner, TAP, folder / name, start=START,
+        settled, _, error = pumpdeck.preset_run(options.corner, TAP, folder / name, start=START,
                                                 moved=override_lines(moved))
         if settled is None:
             raise spicerun.SimulationError(f"VCTRL never settles within 5 mV of {TAP} V ({name})")

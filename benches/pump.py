@@ -13,12 +13,11 @@ BENCHES = ROOT / "benches"
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(BENCHES)]
 
 import blocks  # noqa: E402
-import cp_check  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
-import pump_offset  # noqa: E402
+import pumpdeck  # noqa: E402
 import spicerun  # noqa: E402
-import trim  # noqa: E402
+import trimsearch  # noqa: E402
 
 INVERTER = "INVx1_ASAP7_75t_L"
 FREF = blocks.FREF
@@ -64,7 +63,7 @@ def flip_search(decide, guess):
 
     decide(code) is True while DN is too weak. For decisions that fall once with the code, the
     search ends on the last True code; this walk confirms that flip with two decisions when the
-    guess is right. Returns (code, pinned) as trim.binary_search does."""
+    guess is right. Returns (code, pinned) as trimsearch.binary_search does."""
     def ask(code):
         weak = decide(code)
         if not isinstance(weak, bool):
@@ -97,7 +96,7 @@ def guess_code(current_low, current_high):
 
 def replica_current(corner, vctrl, code, folder):
     """Net replica current into vrep held at vctrl with cal_rst low, at an operating point."""
-    body = (cp_check.fixture(corner, code, cal_rst=(0, [])) + cp_check.held(vctrl)
+    body = (pumpdeck.fixture(corner, code, cal_rst=(0, [])) + pumpdeck.held(vctrl)
             + f"Vrep xcp.vrep 0 {vctrl}\n")
     return blocks._operating_point(corner, body, folder, f"replica_{code}", {"irep": "i(vrep)"})["irep"]
 
@@ -107,7 +106,7 @@ def trim_search(corner, vctrl, folder):
     decisions = []
 
     def decide(code):
-        weak, swing = trim.compare(corner, vctrl, code, folder)
+        weak, swing = trimsearch.compare(corner, vctrl, code, folder)
         decisions.append((code, weak, swing))
         return weak
 
@@ -206,7 +205,7 @@ def ripple_include(corner, vctrl, code, skews, cap):
     vdd = spicerun.corner_value(corner, "vdd")
     first = FIRST_EDGE + max(0.0, -min(skews))
     edges = [first + k * TREF for k in range(len(skews))]
-    values = {"ring_load": pump_offset.RING_LOAD_OHMS, "step": STEP, "cap": cap,
+    values = {"ring_load": pumpdeck.RING_LOAD_OHMS, "step": STEP, "cap": cap,
               "stop": first + (len(skews) - 0.2) * TREF}
     values |= {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
     lines = [f".param {name}={value:.10g}" for name, value in values.items()]
@@ -330,9 +329,9 @@ def seed_run(corner, seed, vlock, kvco, folder, nominal_cells):
     residuals, currents = {}, {}
     for vctrl in RESIDUAL_POINTS:
         up, down = blocks.pump_dc(corner, vctrl, code, folder)
-        residuals[vctrl] = (up - down) / cp_check.ICP * 100
+        residuals[vctrl] = (up - down) / pumpdeck.ICP * 100
         currents[vctrl] = (up + down) / 2
-    leaks = [cp_check.leakage(corner, vctrl, folder) for vctrl in RESIDUAL_POINTS]
+    leaks = [pumpdeck.leakage(corner, vctrl, folder) for vctrl in RESIDUAL_POINTS]
 
     measured = blocks.cpu_seconds()
     state = lock_state(corner, vlock, code, folder)

@@ -33,7 +33,7 @@ Rtrim4 s_trim4 trim4 1k
 
 * BLOCKS
 * The regulator is here for its input devices on VCTRL. A resistor draws the ring's current in
-* its place, sized as in benches/pump_offset.py.
+* its place, sized as RING_LOAD_OHMS in tools/pumpdeck.py.
 Xbias vdd 0 bias_en tsel0 tsel1 icp ireg vtap bias
 Xreg vdd 0 vctrl vreg reg_en ireg reg
 Rring vreg 0 {ring_load}

@@ -73,7 +73,7 @@ on the pending list in ``signoff/pending``.
      - The VCTRL preset from a divider at 10 uA takes 480 to 750 ns, so the first count sees 0.09 to 0.14 V.
      - medium
      - The pump's dump-node buffer drives the preset from a bias tap.
-     - ``benches/cp_check.py`` prints the preset settling at each corner, and the real-number pump drives the preset
+     - ``benches/aids/cp_check.py`` prints the preset settling at each corner, and the real-number pump drives the preset
        through its measured source resistance in every cold start of the logic bench. The preset bench (a project
        row) holds the step down to vlow within the preset at each corner and its slowest crossing.
        ``benches/poweron.py`` (``make poweron``) runs bias, preset, regulator, ring, buffers and divider on
@@ -195,5 +195,5 @@ The first loop on transistors was then reviewed as built, with short runs on cop
        the overlap was 28.7 ps at ss.
      - medium
      - The dump path has the main path's two-switch stack, and the PFD's overlap is at most 25 ps at ss.
-     - ``benches/pump_offset.py`` (balance skew -0.71 ps with one dump switch, -0.11 ps with two, tt) and
-       ``benches/pfd_check.py`` (24.8 ps at ss). The loop bench's second run carries one fixed mismatch seed.
+     - ``benches/aids/pump_offset.py`` (balance skew -0.71 ps with one dump switch, -0.11 ps with two, tt) and
+       ``benches/aids/pfd_check.py`` (24.8 ps at ss). The loop bench's second run carries one fixed mismatch seed.

@@ -6,6 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 import div_check  # noqa: E402
+import divdeck  # noqa: E402
+import phase  # noqa: E402
 
 VDD = 0.7
 TCK = 250e-12
@@ -28,26 +30,26 @@ def waveforms(ratio, fb_ratio=None, delay=30e-12, cycles=14):
 
 # EDGES
 
-def test_rising_edges_finds_rising_crossings_only():
+def test_rising_crossings_finds_rising_crossings_only():
     times = np.linspace(0, 4e-9, 4001)
     values = VDD / 2 * (1 - np.cos(2 * np.pi * 1e9 * times))
-    edges = div_check.rising_edges(times, values, VDD / 2)
+    edges = phase.rising_crossings(times, values, VDD / 2)
     assert np.allclose(edges, [0.25e-9, 1.25e-9, 2.25e-9, 3.25e-9], atol=2e-12)
 
 
-def test_rising_edges_takes_repeated_times():
+def test_rising_crossings_takes_repeated_times():
     times = [0, 1e-12, 1e-12, 2e-12, 3e-12]
     values = [0, 0.2, 0.2, 0.5, 0.7]
-    assert div_check.rising_edges(times, values, VDD / 2) == pytest.approx([1.5e-12])
+    assert phase.rising_crossings(times, values, VDD / 2) == pytest.approx([1.5e-12])
 
 
-def test_rising_edges_rejects_garbled_waveform():
+def test_rising_crossings_rejects_garbled_waveform():
     with pytest.raises(ValueError):
-        div_check.rising_edges([0, 1e-12, 2e-12], [0, np.nan, 0.7], VDD / 2)
+        phase.rising_crossings([0, 1e-12, 2e-12], [0, np.nan, 0.7], VDD / 2)
     with pytest.raises(ValueError):
-        div_check.rising_edges([0, 2e-12, 1e-12], [0, 0.7, 0], VDD / 2)
+        phase.rising_crossings([0, 2e-12, 1e-12], [0, 0.7, 0], VDD / 2)
     with pytest.raises(ValueError):
-        div_check.rising_edges([], [], VDD / 2)
+        phase.rising_crossings([], [], VDD / 2)
 
 
 # DIVISION
@@ -56,7 +58,7 @@ def test_rising_edges_rejects_garbled_waveform():
 def test_measure_passes_the_right_ratio(ratio):
     figures = div_check.measure(waveforms(ratio), ratio, VDD)
     assert figures[f"div_ok_n{ratio}"] == 1
-    assert figures[f"div_fb_edges_n{ratio}"] == div_check.COUNT_OUTPUT_CYCLES
+    assert figures[f"div_fb_edges_n{ratio}"] == divdeck.COUNT_OUTPUT_CYCLES
     assert figures[f"div_fb_mhz_n{ratio}"] == pytest.approx(4e3 / ratio, rel=1e-3)
 
 
@@ -97,7 +99,7 @@ def test_delay_is_taken_from_the_previous_ck_edge():
 def test_delay_spread_in_both_orders(order):
     ck = np.arange(100) * TCK
     fb = np.array([ck[10] + order[0], ck[20] + order[1]])
-    mean, spread = div_check.launch_delay(ck, fb, 0.0)
+    mean, spread = divdeck.launch_delay(ck, fb, 0.0)
     assert mean == pytest.approx(35e-12)
     assert spread == pytest.approx(30e-12)
 
@@ -110,17 +112,17 @@ def test_power_sign_and_scale():
 # FILES
 
 def test_load_rejects_garbled_and_short_files():
-    with pytest.raises(div_check.spicerun.SimulationError):
-        div_check.load(CASES / "div_garbled.dat")
-    with pytest.raises(div_check.spicerun.SimulationError):
-        div_check.load(CASES / "div_short_columns.dat")
-    with pytest.raises(div_check.spicerun.SimulationError):
-        div_check.load(CASES / "div_missing.dat")
+    with pytest.raises(divdeck.spicerun.SimulationError):
+        divdeck.load(CASES / "div_garbled.dat")
+    with pytest.raises(divdeck.spicerun.SimulationError):
+        divdeck.load(CASES / "div_short_columns.dat")
+    with pytest.raises(divdeck.spicerun.SimulationError):
+        divdeck.load(CASES / "div_missing.dat")
 
 
 # START STATE
 
 def test_start_state_sets_each_flop_and_its_complement():
-    text = div_check.start_state(0b0101)
+    text = divdeck.start_state(0b0101)
     for node, level in {"q1": 1, "s1": 0, "q2": 0, "s2": 1, "q3": 1, "s3": 0, "q4": 0, "s4": 1}.items():
         assert f"v(xdut.{node})={{vdd*{level}}}" in text

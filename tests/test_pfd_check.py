@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "aids"))
 import pfd_check  # noqa: E402
 
 CASE = json.loads((ROOT / "tests" / "cases" / "pfd_edges.json").read_text())

@@ -24,7 +24,7 @@ def test_every_block_gets_its_own_supply():
 
 
 def test_the_deck_connects_the_supplies_in_header_order():
-    deck = (ROOT / "benches" / "power.sp").read_text()
+    deck = (ROOT / "benches" / "aids" / "power.sp").read_text()
     instance = re.search(r"(?m)^Xpll (.*)$", deck).group(1).split()
     header = re.search(r"(?m)^\.subckt pll (.*)$", power.split_supplies(TOP)).group(1).split()
     assert instance[:8] == header[:7] + ["0"]

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import pump
-import trim
+import trimsearch
 
 CASES = Path(__file__).resolve().parent / "cases"
 TREF = 4e-9
@@ -24,7 +24,7 @@ def threshold_decisions(threshold, trials=None):
 
 @pytest.mark.parametrize("threshold", range(-1, 32))
 def test_walk_ends_where_the_binary_search_does(threshold):
-    expected = trim.binary_search(threshold_decisions(threshold))
+    expected = trimsearch.binary_search(threshold_decisions(threshold))
     for guess in range(32):
         assert pump.flip_search(threshold_decisions(threshold), guess) == expected
 

@@ -93,6 +93,25 @@ def rising_edges(time, voltage, threshold, rearm=None):
     return np.array(edges)
 
 
+def rising_crossings(times, values, level):
+    """Every upward crossing of level, interpolated, with no rearm; a repeated time stamp is dropped."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise ValueError("times and values must be equal 1-D arrays of two or more points")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(times) < 0):
+        raise ValueError("waveform has non-finite values or time running backwards")
+
+    # ngspice prints sub-attosecond steps at source breakpoints as repeated times
+    keep = np.append(np.diff(times) > 0, True)
+    times, values = times[keep], values[keep]
+    below = values[:-1] < level
+    above = values[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
 def _check_edges(edges, name):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1:

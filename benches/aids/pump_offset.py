@@ -14,19 +14,19 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT / "tools")]
 
 import kitcell  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
+from pumpdeck import RING_LOAD_OHMS  # noqa: E402
 
 INVERTER = "INVx1_ASAP7_75t_L"
 TREF = 4e-9
 CYCLES = 8
 FIRST = 1e-9
 EDGE = 20e-12
-RING_LOAD_OHMS = 155  # VREG 0.45 V over the ring's 2.9 mA at tt (supply bench, band 8)
 SKEWS = (-20e-12, -10e-12, 0.0, 10e-12)
 
 

@@ -1,11 +1,9 @@
-#!/usr/bin/env python3
-import argparse
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import cp_check  # noqa: E402
+import pumpdeck  # noqa: E402
 import spicerun  # noqa: E402
 
 BITS = 5
@@ -63,7 +61,7 @@ def compare(corner, vctrl, code, folder):
     vdd = spicerun.corner_value(corner, "vdd")
     release, strobe = PERIOD, 2 * PERIOD
     deck = (f"cp trim step {corner} vctrl={vctrl} code={code}\n"
-            + cp_check.fixture(corner, code, cal_rst=(1, [(release, 0), (strobe + 1e-9, 1)]),
+            + pumpdeck.fixture(corner, code, cal_rst=(1, [(release, 0), (strobe + 1e-9, 1)]),
                                cal_clk=(0, [(strobe, 1), (strobe + PERIOD / 2, 0)]))
             + f"Vam vc vctrl 0\nVhold s_hold 0 {vctrl}\nRhold s_hold vctrl 1Meg\n"
             + f".ic v(vctrl)={vctrl} v(xlf.nz)={vctrl}\n"
@@ -111,26 +109,3 @@ def search(corner, vctrl, folder):
     if pinned:
         raise TrimPinned(code)
     return code
-
-
-def main():
-    parser = argparse.ArgumentParser(description="DN trim search on transistors")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vctrl", type=float, default=0.45)
-    parser.add_argument("--dir", default=None)
-    options = parser.parse_args()
-    folder = Path(options.dir or cp_check.ROOT / "build" / "cp" / f"trim_{options.corner}")
-    try:
-        code = search(options.corner, options.vctrl, folder)
-        pinned = 0
-    except TrimPinned as error:
-        code, pinned = error.code, 1
-    print(f"trim_code = {code}")
-    print(f"trim_pinned = {pinned}")
-    up, down = cp_check.pump_currents(options.corner, options.vctrl, code, folder)
-    print(f"residual_pct = {(up - down) / cp_check.ICP * 100:.2f}")
-    return 1 if pinned else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

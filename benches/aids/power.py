@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-BENCHES = Path(__file__).resolve().parent
-ROOT = BENCHES.parent
+AIDS = Path(__file__).resolve().parent
+ROOT = AIDS.parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
 import blocks  # noqa: E402
@@ -18,9 +18,9 @@ import kitcell  # noqa: E402
 import loop  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
-import trim  # noqa: E402
+import trimsearch  # noqa: E402
 
-# block, the supply pin it draws from, and its ammeter in benches/power.sp
+# block, the supply pin it draws from, and its ammeter in benches/aids/power.sp
 SUPPLIES = (("bias", "vdd", "vmbias"), ("reg", "vdd", "vmreg"), ("buf", "vdd", "vmbuf"),
             ("div", "vdd", "vmdiv"), ("pfd", "vdd", "vmpfd"), ("cp", "vdd", "vmcp"),
             ("ring", "vreg", "vmring"))
@@ -153,7 +153,7 @@ def lock_point(corner, folder):
     band = blocks.controller_band(table.frequency, target)
     gain, curve = blocks.ring_fit(corner, band, table, folder)
     vctrl, kvco = blocks.fitted_lock(table.frequency(band), gain, curve, target)
-    code = trim.search(corner, vctrl, folder / "trim")
+    code = trimsearch.search(corner, vctrl, folder / "trim")
     middle = table[band]
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "code": code, "gate": middle["gate"],
             "vreg": vctrl + middle["vreg"] - blocks.VMID}
@@ -165,7 +165,7 @@ def run_deck(corner, folder, name, point, ref_edges, pump_on, stop, step):
     state = {"vctrl": point["vctrl"], "nz": point["vctrl"], "vreg": point["vreg"], "gate": point["gate"]}
     values = loop.lock_values(corner, {"band": point["band"]}, point["code"], state, ref_edges, pump_on, stop, step)
     (folder / "power.inc").write_text(values)
-    spicerun.run((BENCHES / "power.sp").read_text(), folder, name)
+    spicerun.run((AIDS / "power.sp").read_text(), folder, name)
     record = folder / f"{name}.txt"
     (folder / "power.txt").replace(record)
     return phase.read_wrdata(record)
@@ -269,6 +269,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, trim.TrimPinned, PowerError, ValueError, OSError) as problem:
+    except (spicerun.SimulationError, trimsearch.TrimPinned, PowerError, ValueError, OSError) as problem:
         print(f"power bench: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -123,8 +123,9 @@ make test            # the project's tests; CI runs this, then signoff run
 | `model/` | the sampled loop model (Python) and the real-number block models (SystemVerilog) |
 | `tb/` | the logic bench, the reset test, the bring-up top and the model parameters of each corner |
 | `sw/` | bring-up firmware and its Verilator harness |
-| `benches/` | bench commands for sign-off and the block checks, with their decks |
-| `tools/` | corner headers, ngspice runs, waveform measurements, plots |
+| `benches/` | the sign-off benches with their decks, and `blocks.py`, the block measurements that the loop, model and pump benches share |
+| `benches/aids/` | design aids outside sign-off: the block checks (`cp_check.py`, `pfd_check.py`, `div_check.py`, `bias_check.py`), the DR-5 buffer points, the pump balance, the trim search on its own, the per-block power bench and a behavioural loop deck |
+| `tools/` | corner headers, ngspice runs, waveform measurements, plots, and the decks that benches and aids share: the pump fixture (`pumpdeck.py`), the divider deck (`divdeck.py`) and the trim search (`trimsearch.py`) |
 | `tests/` | pytest tests; inputs in `tests/cases/`, deliberate test bugs in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
 | `doc/` | device data, controller, design review, failures, loop results and plots |

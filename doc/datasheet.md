@@ -201,7 +201,7 @@ The divider and REF path are a coarse kT/C estimate, and the reference source is
 
 ### Power by block
 
-The power bench (`benches/power.py` with its deck `benches/power.sp`) runs the whole PLL on transistors at tt and 4.0 GHz with every block on its own ammeter from one VDD. It finds the N = 16 lock point as the model bench does (the controller's band search at vmid, VCTRL from the band's fitted curve, and the trim search there), runs a short preview with the pump off for the first FB edge, and then places REF on FB with the pump on. Power is averaged over two REF cycles. A first run of four cycles moved by 0.1% from one cycle to the next. The ring is metered between VREG and its supply pin, and its share of VDD is its current times VDD, so it includes the drop across the regulator's pass device. The regulator line is what the regulator draws beyond that. A bias current is counted in the block whose supply it leaves, so the pump's 10 uA is in the pump and the regulator's in the bias. The serializer inputs and the REF driver are on supplies of their own and are not counted, as in the loop bench.
+The power bench (`benches/aids/power.py` with its deck `benches/aids/power.sp`) runs the whole PLL on transistors at tt and 4.0 GHz with every block on its own ammeter from one VDD. It finds the N = 16 lock point as the model bench does (the controller's band search at vmid, VCTRL from the band's fitted curve, and the trim search there), runs a short preview with the pump off for the first FB edge, and then places REF on FB with the pump on. Power is averaged over two REF cycles. A first run of four cycles moved by 0.1% from one cycle to the next. The ring is metered between VREG and its supply pin, and its share of VDD is its current times VDD, so it includes the drop across the regulator's pass device. The regulator line is what the regulator draws beyond that. A bias current is counted in the block whose supply it leaves, so the pump's 10 uA is in the pump and the regulator's in the bias. The serializer inputs and the REF driver are on supplies of their own and are not counted, as in the loop bench.
 
 Both columns are from the schematic at tt on the netlists of commit 473f9cd, one run without mismatch and one with the loop bench's mismatch seed 1.
 
@@ -223,7 +223,7 @@ The bench checks that the meters add up to the supply's own reading (within 0.2%
 
 With the same mismatch seed the total is within 0.2% of the loop bench's 3.396 mW (CI run of 3a22796, ten-cycle run). Without mismatch it is 3.0% lower, and within 0.5% of the 3.31 mW of the whole transistor loop at tt (`doc/loop_results.md`, no mismatch). Nearly all of the difference (0.093 of 0.097 mW) lies in the bias, the regulator OTA and the pump. The bias block's own draw rises 21% with this seed. The OTA tail (30 times ireg through a 4-fin diode) and the pump sources are mirrored from its outputs and add mismatch of their own, which is also what spreads the pump's current (open items below). The ring, buffers, divider and PFD move by less than 0.2%. The vco bench's 3.36 mW is a different measurement: bias, regulator, ring and buffers at VCTRL = 0.45 ± 0.01 V in band 13, which runs about 3% faster than 4.0 GHz there by its Kvco, with the serializer inverters on the same supply. It was not broken down further.
 
-The bench is a design aid outside CI. `.venv/bin/python benches/power.py --corner tt --dir build/power/tt` runs it, and `--seed 1` adds the mismatch.
+The bench is a design aid outside CI. `.venv/bin/python benches/aids/power.py --corner tt --dir build/power/tt` runs it, and `--seed 1` adds the mismatch.
 
 ### Wire loads doubled
 

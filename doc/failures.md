@@ -12,7 +12,7 @@ Each note gives what failed, the cause and the fix. Figures come from schematic 
 - **CPU time of the transistor loop (DR-10).** A 10 ns run of the whole deck took 66 s of CPU at tt with a 2.5 ps step cap (5022 time points, 3.5 Newton iterations a point, 4.5 ms of device evaluation an iteration, about 330 BSIM-CMG devices). The same 10 ns at ff took 93 s and collapsed at 9.3 ns. At the 1.25 ps cap that the loop needs, 24 ns at ff took 244 s with other runs sharing the machine. The first whole loop runs took 57 to 60 minutes of CPU each (ss and tt, 64 settling cycles, four runs sharing the machine), so the full run takes far more than 20 minutes a corner and the two-run form of the specification is needed in CI; it is not built yet.
 - **Start frequency off by 0.5 to 1.4%.** The first loop runs at tt and ss started 0.54% and 1.38% away from 4.0 GHz, and after 64 cycles the phase error was still settling through the filter zero (R·C1 is 221 ns at tt), so neither locked. The vco bench's short run starts the ring from a snapshot with the regulator off its level, and 1.5 ns of settling left the frequency 0.5% high at ss. The loop bench now settles each start point for 10 ns from the pass gate of the previous point, and then trims the filter's start voltage on the whole deck with the pump off, because the deck's own power-up moves the filter charge by a few tenths of a mV.
 - **CI read the verdict as a failure.** The CI run of the first landing ended with `SIGNOFF OPEN julep (not signed off): ...` and exit 1, because `.ci/run` compared the whole last line with `SIGNOFF OPEN`. The verdict line goes on after its first two words; `.ci/run` now matches the first two words and also checks signoff's exit status.
-- **Static phase error from the pump's steering switches.** The CI loop runs read 11.0 ps at tt and 11.4 ps at ff with FB leading. A pump balance run (`benches/pump_offset.py`: bias, regulator, PFD and pump with VCTRL held at the lock voltage, REF and FB through kit inverters) put the PFD and pump alone at -6.4 ps at tt and -5.9 ps at ss with 16-fin steering switches, with leakage on VCTRL under 0.2 nA, and the UP and DN steering crossings within 0.5 ps of each other. The offset is a charge a cycle that scales with Icp (about -5.6 ps with the pump doubled), not a fixed injected charge. It moved with the switch size: -7.3 ps with 4 fins, +4.5 ps with 32 and over +10 ps with 64 (tt). A likely cause, not traced further, is that the NMOS DN switch, with its source near VCTRL, conducts only near the top of its short pulse, so the switch width trades that overdrive against the load on the PFD drivers. 24 fins gave +0.6 ps at tt, -2.1 ps at ss and +3.2 ps at ff, and the main, enable and replica switches are now 24 fins. With them, and with the start fixes below, CI's loop runs of commit 76e2610 read 0.70 ps (FB lagging), 4.52 ps (FB leading) and 1.62 ps (FB lagging) at tt, ss and ff.
+- **Static phase error from the pump's steering switches.** The CI loop runs read 11.0 ps at tt and 11.4 ps at ff with FB leading. A pump balance run (`benches/aids/pump_offset.py`: bias, regulator, PFD and pump with VCTRL held at the lock voltage, REF and FB through kit inverters) put the PFD and pump alone at -6.4 ps at tt and -5.9 ps at ss with 16-fin steering switches, with leakage on VCTRL under 0.2 nA, and the UP and DN steering crossings within 0.5 ps of each other. The offset is a charge a cycle that scales with Icp (about -5.6 ps with the pump doubled), not a fixed injected charge. It moved with the switch size: -7.3 ps with 4 fins, +4.5 ps with 32 and over +10 ps with 64 (tt). A likely cause, not traced further, is that the NMOS DN switch, with its source near VCTRL, conducts only near the top of its short pulse, so the switch width trades that overdrive against the load on the PFD drivers. 24 fins gave +0.6 ps at tt, -2.1 ps at ss and +3.2 ps at ff, and the main, enable and replica switches are now 24 fins. With them, and with the start fixes below, CI's loop runs of commit 76e2610 read 0.70 ps (FB lagging), 4.52 ps (FB leading) and 1.62 ps (FB lagging) at tt, ss and ff.
 - **The loop's phase step was 25 ps, not 40.** The loop bench placed the REF source edges 40 ps ahead of FB, but the REF pin crosses VDD/2 15 ps after its source edge starts (the 20 ps source edge and the kit inverter), so the step at the PFD was 25 ps at tt (first paired edge of the tt run with 24-fin switches). The bench now measures that path delay on a short deck of the kit inverter into the PFD at the corner (15.0, 15.7 and 14.3 ps at tt, ss and ff) and places the REF pin itself 40 ps ahead.
 - **VCTRL still creeping when the loop closes.** With every node at 0 V, the supply ramp took charge from C2 into the nodes around VCTRL: VCTRL fell 37 mV within 1 ns at ss, and R refilled C2 from C1 with a time constant of about 6 ns, so VCTRL was still 1.8 mV short at 20 ns at ss (0.5 mV at tt), and C1 ended 0.1 to 0.3 mV low. The first preview's frequency error (+0.30% at tt) came from that, and at ss the loop closed on a VCO still speeding up. Three changes: the pump's nodes that sit at VCTRL in operation (replica, dump node, steering midpoints) start there, which cut the drop to 5.6 mV at tt and 17 mV at ss; the first preview measures the charge the rest took (what R carried plus what C2 still lacks) and later runs start C2 that much higher; and the previews settle for 30 ns instead of 20. A first version also raised the boost again in the run that trimmed the frequency, and overshot to -0.037% at tt and -0.076% at ss, where the ss loop then undershot to -23 ps and read 20 ps; the boost is now set by the first preview alone. With these, the second preview read +0.018% at tt and -0.0015% at ss (start runs of the final bench).
 - **Band switch terminals drifting for 100 ns at ss.** With VCTRL held, a 150 ns pump-off run of the whole deck at ss (band 13) showed the FB frequency drifting from -0.08% at 41 ns to +0.27% at 150 ns, still moving. The terminals of the off band switches, meant to sit at VREG (0.472 V) through 200 kOhm, sat at 0.655 V and above and were still settling (bit 3 from 0.78 V to 0.67 V), so the ring's load changed for hundreds of ns. A rerun of the CI commit's ss loop gave the same 40.9 ps: its phase error fell from 42 ps to -1 ps by cycle 8 and then rose to 47 ps by cycle 36 while the loop tracked the drift and the VCTRL creep. The resistors are now 20 kOhm, which settles the terminals within about 5 ns and holds them against the ring's swing 10 times more firmly, and the loop deck starts the terminals at VREG/2, where they sit before the ring nodes rise.
