@@ -20,13 +20,13 @@ import kitcell  # noqa: E402
 import phase  # noqa: E402
 import pumpdeck  # noqa: E402
 import regulator  # noqa: E402
+import rtl  # noqa: E402
 import vco  # noqa: E402
 
 FREF = 250e6
 TREF = 1 / FREF
 N_LOOP = 16
 N_ALL = (10, 12, 14, 16)
-VMID = 0.45
 START_TOLERANCE = 2e-4
 SEARCH_GIVE_UP = 2e-3
 SETTLE_PRECISE = 10e-9
@@ -241,29 +241,29 @@ def oscillator(corner, band, vctrl, folder, guess=None, gate=None, settle=None):
     return hertz * 1e9, gate
 
 
-def choose_band(corner, target, folder):
-    """The controller's band search at vmid: binary search, then the nearer neighbour."""
+def choose_band(corner, target, folder, vmid):
+    """The controller's band search at the vmid tap: binary search, then the nearer neighbour."""
     measured = {}
 
     def at(band):
         if band not in measured:
-            measured[band] = oscillator(corner, band, VMID, folder, target)
+            measured[band] = oscillator(corner, band, vmid, folder, target)
         return measured[band][0]
 
     best = controller_band(at, target)
     return best, measured[best]
 
 
-def start_vctrl(corner, band, target, folder, first, tolerance=START_TOLERANCE, tries=8):
+def start_vctrl(corner, band, target, folder, first, vmid, tolerance=START_TOLERANCE, tries=8):
     """Newton steps on the settled transistor oscillator for N·fref within a tolerance.
 
-    first is the band search's (frequency, pass gate) at vmid. The slope comes from the first two
+    first is the band search's (frequency, pass gate) at the vmid tap. The slope comes from the first two
     points, KVCO_STEP apart, because near the target the points lie closer than the settling
     residual allows a slope to be taken. After the last try the nearest point is returned if it
     lies within SEARCH_GIVE_UP, since the loop bench trims the start again on the whole deck.
     Returns VCTRL, the frequency there, the slope in Hz/V and the pass gate."""
     gate = first[1]
-    v_old = VMID
+    v_old = vmid
     f_old, gate = oscillator(corner, band, v_old, folder, target, gate, SETTLE_PRECISE)
     v_new = v_old + KVCO_STEP * (1 if f_old < target else -1)
     f_new, gate = oscillator(corner, band, v_new, folder, target, gate, SETTLE_PRECISE)
@@ -312,8 +312,8 @@ def _short_run(corner, band, vctrl, guess_hz, folder, gate, caps=None):
 class BandTable:
     """Frequency, mean VREG and pass gate of each band at vmid, from short runs made when first asked for."""
 
-    def __init__(self, corner, folder):
-        self.corner, self.folder, self.points = corner, Path(folder), {}
+    def __init__(self, corner, folder, vmid):
+        self.corner, self.folder, self.vmid, self.points = corner, Path(folder), vmid, {}
         self.off_mid = {}
         # a step cap halved by one collapse holds for the rest of the table
         self.caps = {}
@@ -326,18 +326,18 @@ class BandTable:
             # a guess must stay below the frequency, since one above it leaves too few periods
             guess = self.points[near]["frequency"] * 0.88 ** max(near - band, 0) if near is not None else 0.6 * N_LOOP * FREF
             gate = self.points[near]["gate"] if near is not None else None
-            ghz, vreg, gate = _short_run(self.corner, band, VMID, guess, self.folder, gate, self.caps)
+            ghz, vreg, gate = _short_run(self.corner, band, self.vmid, guess, self.folder, gate, self.caps)
             self.points[band] = {"frequency": ghz * 1e9, "vreg": vreg, "gate": gate}
         return self.points[band]
 
-    def frequency(self, band, vctrl=VMID):
-        """Hz at vctrl, a run away from vmid starting from the band's own vmid point."""
-        if vctrl == VMID:
+    def frequency(self, band, vctrl=None):
+        """Hz at vctrl (default the vmid tap), a run away from vmid starting from the band's own vmid point."""
+        if vctrl is None or vctrl == self.vmid:
             return self[band]["frequency"]
         if (band, vctrl) not in self.off_mid:
             middle = self[band]
             # a guess must stay below the frequency
-            guess = middle["frequency"] * (0.8 if vctrl < VMID else 1.0)
+            guess = middle["frequency"] * (0.8 if vctrl < self.vmid else 1.0)
             ghz = _short_run(self.corner, band, vctrl, guess, self.folder, middle["gate"], self.caps)[0]
             self.off_mid[(band, vctrl)] = ghz * 1e9
         return self.off_mid[(band, vctrl)]
@@ -352,7 +352,8 @@ class BandTable:
 
 def ring_fit(corner, band, table, folder, step=RING_FIT_STEP):
     """d(ln f)/dV and d2(ln f)/dV2 at vmid in one band, from its vmid point and two short runs."""
-    return fit_gain(table.frequency(band, VMID - step), table.frequency(band), table.frequency(band, VMID + step), step)
+    vmid = table.vmid
+    return fit_gain(table.frequency(band, vmid - step), table.frequency(band), table.frequency(band, vmid + step), step)
 
 
 def fit_gain(low, middle, high, step):
@@ -377,7 +378,7 @@ def controller_band(frequency, target, bands=16):
     return min(candidates, key=lambda band: abs(frequency(band) - target))
 
 
-def fitted_lock(f_vmid, gain, curve, target):
+def fitted_lock(f_vmid, gain, curve, target, vmid):
     """VCTRL and Kvco (Hz/V) where the fitted band reaches the target."""
     needed = math.log(target / f_vmid)
     if abs(curve) < 1e-9:
@@ -389,15 +390,15 @@ def fitted_lock(f_vmid, gain, curve, target):
         offset = (-gain + math.sqrt(discriminant)) / curve
     slope = gain + curve * offset
     if slope <= 0:
-        raise spicerun.SimulationError(f"the fitted band falls with VCTRL at {VMID + offset:.3f} V")
-    return VMID + offset, target * slope
+        raise spicerun.SimulationError(f"the fitted band falls with VCTRL at {vmid + offset:.3f} V")
+    return vmid + offset, target * slope
 
 
 def fitted_lock_points(table, gain, curve):
     points = {}
     for n in N_ALL:
         band = controller_band(table.frequency, n * FREF)
-        vctrl, kvco = fitted_lock(table.frequency(band), gain, curve, n * FREF)
+        vctrl, kvco = fitted_lock(table.frequency(band), gain, curve, n * FREF, table.vmid)
         points[n] = {"band": band, "vctrl": vctrl, "frequency": n * FREF, "kvco": kvco}
     return points
 
@@ -545,6 +546,27 @@ def preset_taps(corner, folder):
     return dict(zip(("low", "mid", "high"), taps))
 
 
+def vmid_tap(corner, folder):
+    """The vmid tap of the bias block at the corner, where the controller presets VCTRL for its band search."""
+    return preset_taps(corner, Path(folder))["mid"]
+
+
+def check_band(corner, band, folder, n=N_LOOP, params=None):
+    """Fails unless the real-number cold start at the corner picks this band at N. The parameter file is
+    tb/params/CORNER.txt unless given, so a band plan that moved since the file was made fails here."""
+    params = Path(params) if params else ROOT / "tb" / "params" / f"{corner}.txt"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        picked = rtl.cold_start_result(folder, params, n)["band"]
+    except rtl.BenchError as problem:
+        raise spicerun.SimulationError(f"band check at {corner}: {problem}") from None
+    if picked != band:
+        raise spicerun.SimulationError(f"the bench runs band {band} at {corner} for N = {n}, "
+                                       f"where the controller's cold start picks band {picked}")
+    return picked
+
+
 DIVIDER_FB_CYCLES = 4  # the divider check runs 13, but the delay is read once the count has joined its cycle
 
 
@@ -576,8 +598,9 @@ def divider_delay(corner, folder):
 def lock_point(corner, n, folder, tolerance=START_TOLERANCE):
     """Band, VCTRL and Kvco where the loop locks at N, found on the transistor oscillator."""
     target = n * FREF
-    band, first = choose_band(corner, target, folder)
-    vctrl, frequency, _, gate = start_vctrl(corner, band, target, folder, first, tolerance)
+    vmid = vmid_tap(corner, Path(folder) / "bias")
+    band, first = choose_band(corner, target, folder, vmid)
+    vctrl, frequency, _, gate = start_vctrl(corner, band, target, folder, first, vmid, tolerance)
     kvco = kvco_at(corner, band, vctrl, folder, target, gate)
     return {"band": band, "vctrl": vctrl, "frequency": frequency, "kvco": kvco}
 

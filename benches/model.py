@@ -40,12 +40,13 @@ def measure(corner, folder):
     found = {}
 
     # bands the search visits, ring gain, lock points
-    table = blocks.BandTable(corner, folder)
+    vmid = blocks.vmid_tap(corner, folder / "bias")
+    table = blocks.BandTable(corner, folder, vmid)
     band = blocks.controller_band(table.frequency, blocks.N_LOOP * blocks.FREF)
     gain, curve = blocks.ring_fit(corner, band, table, folder)
     points = blocks.fitted_lock_points(table, gain, curve)
     lock = points[blocks.N_LOOP]
-    found |= {"table": table, "gain": gain, "curve_per_v2": curve, "points": points}
+    found |= {"vmid": vmid, "table": table, "gain": gain, "curve_per_v2": curve, "points": points}
     print(f"cpu_ring_s = {blocks.cpu_seconds():.1f}", flush=True)
 
     # trim and pump at the N = 16 lock
@@ -68,8 +69,8 @@ def measure(corner, folder):
 def rnm_measurements(corner, folder, found):
     """The real-number model figures that the loop itself does not need."""
     found["table"].complete()
-    up, idn_code0 = blocks.pump_dc(corner, blocks.VMID, 0, folder / "pump")
-    _, idn_code31 = blocks.pump_dc(corner, blocks.VMID, 31, folder / "pump")
+    up, idn_code0 = blocks.pump_dc(corner, found["vmid"], 0, folder / "pump")
+    _, idn_code31 = blocks.pump_dc(corner, found["vmid"], 31, folder / "pump")
     taps = blocks.preset_taps(corner, folder / "bias")
     return {"icp_up": up, "idn_code0": idn_code0, "idn_code31": idn_code31, "taps": taps,
             "preset_r": blocks.preset_resistance(corner, taps["mid"], folder / "pump"),

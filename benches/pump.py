@@ -23,7 +23,6 @@ INVERTER = "INVx1_ASAP7_75t_L"
 FREF = blocks.FREF
 TREF = blocks.TREF
 TARGET = blocks.N_LOOP * FREF
-VMID = blocks.VMID
 SEEDS = range(1, 11)
 RESIDUAL_POINTS = (0.35, 0.45, 0.55)
 CODES = 32
@@ -287,17 +286,17 @@ def next_centre(first, second):
 
 # RING GAIN
 
-def ring_gain(corner, folder, step=KVCO_STEP):
+def ring_gain(corner, folder, vmid, step=KVCO_STEP):
     """Band, VCTRL and Kvco where the ring makes the N = 16 frequency: the controller's band search
-    at vmid, then one more point step towards the target, with ln f taken as straight between them."""
+    at the vmid tap, then one more point step towards the target, with ln f taken as straight between them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
-    ring = blocks.BandTable(corner, folder)
+    ring = blocks.BandTable(corner, folder, vmid)
     band = blocks.controller_band(ring.frequency, TARGET)
     middle = ring.frequency(band)
-    other = VMID + (step if middle < TARGET else -step)
-    return (band,) + exponential_lock(VMID, middle, other, ring.frequency(band, other), TARGET)
+    other = vmid + (step if middle < TARGET else -step)
+    return (band,) + exponential_lock(vmid, middle, other, ring.frequency(band, other), TARGET)
 
 
 def exponential_lock(v_a, f_a, v_b, f_b, target):
@@ -312,7 +311,7 @@ def exponential_lock(v_a, f_a, v_b, f_b, target):
 
 # SEEDS
 
-def seed_run(corner, seed, vlock, kvco, folder, nominal_cells):
+def seed_run(corner, seed, vmid, vlock, kvco, folder, nominal_cells):
     """Trim, residual, leakage and the lock state on one mismatched netlist."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
@@ -322,7 +321,7 @@ def seed_run(corner, seed, vlock, kvco, folder, nominal_cells):
     os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.inc")
 
     began = blocks.cpu_seconds()
-    code, pinned = trim_search(corner, VMID, folder)
+    code, pinned = trim_search(corner, vmid, folder)
     trimmed = blocks.cpu_seconds()
     if pinned:
         raise BenchError(f"seed {seed}: trim search pinned at code {code}")
@@ -330,14 +329,15 @@ def seed_run(corner, seed, vlock, kvco, folder, nominal_cells):
     for vctrl in RESIDUAL_POINTS:
         up, down = blocks.pump_dc(corner, vctrl, code, folder)
         residuals[vctrl] = (up - down) / pumpdeck.ICP * 100
-        currents[vctrl] = (up + down) / 2
+    up, down = blocks.pump_dc(corner, vmid, code, folder)
+    currents[vmid] = (up + down) / 2
     leaks = [pumpdeck.leakage(corner, vctrl, folder) for vctrl in RESIDUAL_POINTS]
 
     measured = blocks.cpu_seconds()
     state = lock_state(corner, vlock, code, folder)
     r, c1, c2 = spicerun.filter_values(corner)
     ripple = abs(filter_impedance(FREF, r, c1, c2) * state["current"])
-    found = {"code": code, "icp_ua": currents[VMID] * 1e6,
+    found = {"code": code, "icp_ua": currents[vmid] * 1e6,
              "residual_pct": max(residuals.values(), key=abs), "leak_na": max(leaks, key=abs) * 1e9,
              "skew_ps": state["skew"] * 1e12, "ripple_uv": ripple * 1e6, "quiet_na": state["quiet"] * 1e9,
              "spur_dbc": spur_dbc(kvco, ripple)}
@@ -358,7 +358,9 @@ def main():
     folder = Path(options.dir or f"build/pump/{corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    band, vlock, kvco = ring_gain(corner, folder / "ring")
+    vmid = blocks.vmid_tap(corner, folder / "bias")
+    print(f"vmid_v = {vmid:.4f}")
+    band, vlock, kvco = ring_gain(corner, folder / "ring", vmid)
     print(f"band = {band}")
     print(f"vctrl_lock = {vlock:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
@@ -371,7 +373,7 @@ def main():
     nominal_cells = spicerun.netlist()
     results = {}
     for seed in list(SEEDS)[:options.seeds]:
-        results[seed] = seed_run(corner, seed, vlock, kvco, folder / f"seed{seed:02d}", nominal_cells)
+        results[seed] = seed_run(corner, seed, vmid, vlock, kvco, folder / f"seed{seed:02d}", nominal_cells)
         if spicerun.missed_rows("pump", {"spur_dbc": results[seed]["spur_dbc"]}):
             print(f"seed {seed}: spur over its row's limit, no further seeds run", file=sys.stderr)
             break

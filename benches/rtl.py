@@ -34,6 +34,7 @@ BRINGUP_TIMEOUT_S = 600
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 CASE = re.compile(r"^(PASS|FAIL) \S+")
+COLD_START = re.compile(r"^PASS cold_start_n(\d+): lock \S+ us, band (\S+),")
 BRINGUP_LINE = re.compile(r"^bringup N=(\d+): (.+)$")
 BRINGUP_LOCKED = re.compile(r"^locked after ([0-9.]+) us$")
 
@@ -102,6 +103,20 @@ def lock_time(text):
     if not (math.isfinite(value) and value > 0):
         raise BenchError(f"lock_time_us = {values[0]} is not a positive time")
     return value
+
+
+def cold_start_band(text, n):
+    """The band of the single passing cold start at N."""
+    found = [COLD_START.match(line.strip()) for line in text.splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} passing cold start lines, expected one")
+    ratio, band = found[0].groups()
+    if int(ratio) != n:
+        raise BenchError(f"the cold start ran at N = {ratio}, not {n}")
+    if not re.fullmatch(r"\d+", band) or not 0 <= int(band) < 16:
+        raise BenchError(f"band {band} is not a band code")
+    return int(band)
 
 
 # RUNNING
@@ -215,6 +230,11 @@ def bench(folder):
 
 
 def cold_start(folder, params, n):
+    return cold_start_result(folder, params, n)["lock_us"]
+
+
+def cold_start_result(folder, params, n):
+    """Lock time in us and the band of one real-number cold start at N."""
     need_tools("iverilog", "vvp")
     params = Path(params).resolve()
     if not params.is_file():
@@ -226,7 +246,7 @@ def cold_start(folder, params, n):
             print(line, file=sys.stderr)
     if code != 0:
         raise BenchError(f"the cold start at N = {n} failed (exit {code})")
-    return lock_time(output)
+    return {"lock_us": lock_time(output), "band": cold_start_band(output, n)}
 
 
 def main(arguments=None):

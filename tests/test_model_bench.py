@@ -113,11 +113,11 @@ def test_fit_returns_the_gain_and_curvature_of_an_exact_band():
 
 
 def test_fitted_lock_solves_the_band_model():
-    vctrl, kvco = blocks.fitted_lock(3.9e9, 5.0, -30.0, 4.0e9)
-    offset = vctrl - blocks.VMID
+    vctrl, kvco = blocks.fitted_lock(3.9e9, 5.0, -30.0, 4.0e9, 0.4735)
+    offset = vctrl - 0.4735
     assert 3.9e9 * math.exp(5.0 * offset - 15.0 * offset ** 2) == pytest.approx(4.0e9)
     assert kvco == pytest.approx(4.0e9 * (5.0 - 30.0 * offset))
-    assert blocks.fitted_lock(3.9e9, 5.0, 0.0, 4.0e9)[0] == pytest.approx(blocks.VMID + math.log(4 / 3.9) / 5)
+    assert blocks.fitted_lock(3.9e9, 5.0, 0.0, 4.0e9, 0.4285)[0] == pytest.approx(0.4285 + math.log(4 / 3.9) / 5)
 
 
 @pytest.mark.parametrize("target, band", [(2.5e9, 2), (3.0e9, 6), (4.0e9, 14), (1.0e9, 0), (9.0e9, 15)])

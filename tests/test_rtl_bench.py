@@ -158,3 +158,25 @@ def test_bringup_that_cannot_build_fails_the_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(rtl, "run", lambda *args: (2, "make: *** [Makefile:62: bringup] Error 1\n"))
     with pytest.raises(rtl.BenchError):
         rtl.bringup(tmp_path)
+
+
+def test_cold_start_band_read_from_its_line():
+    text = "PASS cold_start_n16: lock 2.81 us, band 15, trim 13, VCTRL 0.416 V\nlock_time_us = 2.8100\n"
+    assert rtl.cold_start_band(text, 16) == 15
+    assert rtl.cold_start_band(text.replace("band 15", "band 8"), 16) == 8
+
+
+def test_cold_start_band_refuses_other_ratio_failure_and_garble():
+    line = "PASS cold_start_n16: lock 2.81 us, band 15, trim 13, VCTRL 0.416 V\n"
+    with pytest.raises(rtl.BenchError):
+        rtl.cold_start_band(line, 12)
+    with pytest.raises(rtl.BenchError):
+        rtl.cold_start_band(line.replace("PASS", "FAIL"), 16)
+    with pytest.raises(rtl.BenchError):
+        rtl.cold_start_band(line.replace("band 15", "band x"), 16)
+    with pytest.raises(rtl.BenchError):
+        rtl.cold_start_band(line.replace("band 15", "band 16"), 16)
+    with pytest.raises(rtl.BenchError):
+        rtl.cold_start_band(line + line, 16)
+    with pytest.raises(rtl.BenchError):
+        rtl.cold_start_band("", 16)

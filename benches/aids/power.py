@@ -148,15 +148,15 @@ def breakdown(powers, total_mw):
 def lock_point(corner, folder):
     """Band, VCTRL and trim code where the loop locks at 4.0 GHz, as the model bench finds them,
     and the regulator's gate and offset at vmid in that band for the start."""
-    table = blocks.BandTable(corner, folder)
+    table = blocks.BandTable(corner, folder, blocks.vmid_tap(corner, folder / "bias"))
     target = blocks.N_LOOP * blocks.FREF
     band = blocks.controller_band(table.frequency, target)
     gain, curve = blocks.ring_fit(corner, band, table, folder)
-    vctrl, kvco = blocks.fitted_lock(table.frequency(band), gain, curve, target)
+    vctrl, kvco = blocks.fitted_lock(table.frequency(band), gain, curve, target, table.vmid)
     code = trimsearch.search(corner, vctrl, folder / "trim")
     middle = table[band]
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "code": code, "gate": middle["gate"],
-            "vreg": vctrl + middle["vreg"] - blocks.VMID}
+            "vreg": vctrl + middle["vreg"] - table.vmid}
 
 
 # RUNS
