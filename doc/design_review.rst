@@ -197,3 +197,12 @@ The first loop on transistors was then reviewed as built, with short runs on cop
      - The dump path has the main path's two-switch stack, and the PFD's overlap is at most 25 ps at ss.
      - ``benches/aids/pump_offset.py`` (balance skew -0.71 ps with one dump switch, -0.11 ps with two, tt) and
        ``benches/aids/pfd_check.py`` (24.8 ps at ss). The loop bench's second run carries one fixed mismatch seed.
+   * - DR-22
+     - The layout fault moved the port share from 20% to 80% of the period, which failed setup by 2741 ps before
+       any cell was placed, so it never exercised placement or routing.
+     - medium
+     - The layout fault leaves the post-tree hook out of the flow configuration. The port delays then stay counted
+       from the clock source, and the tree's latency (about 150 ps at slow) lands on the APB inputs' hold checks,
+       which pass after placement with ideal clocks.
+     - The fault ``flow_no_post_cts_hook`` fails the flow bench's ``hold_slack`` row (-115.54 ps at slow, against
+       19.47 ps on the clean tree, at about the clean run's CPU).

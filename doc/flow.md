@@ -27,7 +27,7 @@ The final session reads `6_1_fill.sdc`, and the script also checks that this fil
 - The detailed router reuses the pin access that the global route step has already computed (`-no_pin_access`), which saves about a minute of CPU.
 - Synthesis gives 1300 cells, of which 175 are flip-flops. The core is square at 55% utilisation with a placement density of 0.70. The detailed router took less CPU on this core than at 30% or 40%.
 - The block routes on M2 to M5 (`MAX_ROUTING_LAYER`), global placement skips its routability passes (`GPL_ROUTABILITY_DRIVEN = 0`), and the repair after global route is left out (`SKIP_INCREMENTAL_REPAIR = 1`), because the post-tree repair already closes setup and hold. Together these took the clean run from 606 to 537 CPU s with the slacks within 0.5 ps. M5 alone gave 561 s and M6 582 s.
-- The detailed router stops after its fifth iteration (`-droute_end_iter 4`). Every clean run ended by the fourth. The later iterations widen their windows, and in the fault run one of them took 6.5 minutes and 3 GB on a single violation. Whatever is left is counted by the violation row.
+- The detailed router stops after its fifth iteration (`-droute_end_iter 4`). Every clean run ended by the fourth. The later iterations widen their windows, and in a run of an earlier fault one of them took 6.5 minutes and 3 GB on a single violation. Whatever is left is counted by the violation row.
 
 ## Constraints
 
@@ -64,7 +64,25 @@ Every flip-flop is DFFASRHQNx1, the only one in the library with an asynchronous
 
 Most of the CPU goes to routing. The detailed router took 322 s and the global route step 82 s (66 s of it the pin access). The other steps took 2 to 22 s each, much of it reading the Liberty files of both corners again. The CPU is well over the 300 s that we aimed for, and we found no setting of the stock flow that brings it there.
 
-The fault `tests/faults/flow_port_share.patch` sets the port delays to 80% of the period instead of 20%. Its run (`flow/flow.py` of a patched copy, same day) gave a setup slack of -2740.01 ps on prdata, a hold slack of 19.53 ps and 1 route violation after the fifth iteration, with 686 s of CPU. Without the iteration cap the router cleared that violation in a sixth iteration of 387 s, and the run took 1141 s. With the routing-layer and repair settings the fault run gave -2741.24 ps of setup slack, 20.23 ps of hold slack and no violation, with 615 s of CPU. A second slip was tried as well, the post-tree hook left out of the configuration: it gave -115.54 ps of hold slack with 610 s, so it is no cheaper and the port-share slip stayed.
+## Layout fault
+
+The fault `flow_no_post_cts_hook` (`tests/faults/flow_no_post_cts_hook.patch`) deletes the `POST_CTS_TCL` line from `flow/config.mk`, a slip that leaves the SDC untouched. The stock repair after clock-tree synthesis stays skipped, so nothing reads the SDC again once the tree is built and nothing repairs timing after it. The port delays stay counted from the clock source while the registers see the clock one tree latency later, and because the APB inputs have a minimum delay of 0, that latency lands on their hold checks. The placed design still has ideal clocks and no hold violation, so only the built tree and the routed block show the slip. The fault is caught by the hold_slack row.
+
+We ran `flow/flow.py --dir DIR` once on a clean copy of commit ed4f5d7 and once on a copy with the patch applied, and once more on a copy with only the two repair lines of `post_cts.tcl` removed. The clean run gave the same slacks as the run of 537 s above.
+
+| Run | Setup slack | Hold slack | Violations | CPU |
+|---|---|---|---|---|
+| Clean | 470.87 ps | 19.47 ps | 0 | 687 s |
+| Hook left out (the fault) | 470.91 ps | -115.54 ps | 0 | 805 s |
+| Post-tree repair left out, hook kept | 470.91 ps | 1.50 ps | 0 | 695 s |
+
+In the fault run the worst hold path runs from pwdata[4] to trim_override_value[4] at the slow corner. The data arrives at 59.48 ps, and the register's clock arrives at 150.33 ps with a hold time of 24.69 ps. The fast corner reads -55.00 ps in the same group.
+
+Leaving out the repair alone is not caught. The repair's log in the clean run gives a worst hold slack of 2.1 ps before it starts, and the repair only adds the 20 ps margin, so the routed block reads 1.50 ps and passes. The fault therefore leaves out the whole hook.
+
+Other work loaded the machine during these runs (a load of 11 to 18 on 8 cores), so every CPU figure is above the 537 s of a run alone. The clean run and the repair-only run ran side by side, and the fault run ran later under heavier load. The fault run and the repair-only run placed and routed the same layout (identical netlist and DEF, the same router iterations), and the two routing steps alone took 115 s more in the fault run, against 110 s for the whole run. The extra CPU of the fault run comes from the load, and the fault costs about what the clean run costs.
+
+The earlier layout fault moved the port share from 20% to 80% of the period. It failed setup by 2741 ps before any cell was placed, so it never exercised placement or routing.
 
 ## Left out
 
