@@ -5,10 +5,9 @@
 * p(j) is driven from p(j+3), so the eight inverters form one loop p0 p5 p2 p7 p4 p1 p6 p3
 * that the latches below hold in its differential mode, 45 degrees per stage.
 * With the diffusion in, the ring is self-loaded in band 15, so width sets power and the
-* band capacitors' share rather than speed. 408 fins put band 15 at 4.64 GHz at vmid at ss and
-* band 0 at 2.16 GHz at ff, and draw 3.34 mW from VDD at 4.1 GHz at tt with the regulator and
-* buffers (vco bench), which the jitter budget asks for. Twice the minimum length keeps
-* flicker noise down.
+* band capacitors' share rather than speed. 408 fins draw 3.23 mW from VDD at 4.0 GHz at tt
+* with the regulator and buffers, 2.66 mW of it through the ring, which the jitter budget asks
+* for. Twice the minimum length keeps flicker noise down.
 NP0 p0 p3 vreg vreg pmos_lvt l=42n nfin=408
 NN0 p0 p3 vss vss nmos_lvt l=42n nfin=408
 NP1 p1 p4 vreg vreg pmos_lvt l=42n nfin=408
@@ -68,90 +67,96 @@ NRD6 p6 vss vss vss nmos_lvt l=21n nfin=192
 * switch midpoint is a virtual ground, so each node sees the full capacitor. A low band bit
 * turns the switch on and adds the capacitor, so band 15 is the fastest. The 20k resistors hold
 * both switch terminals at VREG, which keeps the off switch off over the whole swing. With 200k
-* the off terminals crept up to 0.655 V at ss over 100 ns. An off switch still loads the ring
-* with its diffusion in series with its capacitor, so the switches have 30 fins per 33 fF unit,
-* about half the first cut's ratio, which moved band 0 at ff by 1%.
-C0_0 p0 s0_0 {33f*cscale}
-C0_4 p4 s0_4 {33f*cscale}
-NS0_0 s0_0 band0 s0_4 vreg pmos_lvt l=21n nfin=30
+* the off terminals crept up to 0.655 V at ss over 100 ns.
+* The band search runs at the bias block's vmid tap (0.4285 V at ss, 0.4735 V at ff). There,
+* 33 fF units with 30 switch fins each put band 0 at 2.497 GHz at ff and band 15 at 4.203 GHz at
+* ss, against 2.425 and 4.12 GHz. A larger unit lowers band 0 and leaves band 15 alone (36.5 fF:
+* 2.326 and 7.527 GHz at ff), since an off switch loads the ring only with its diffusion in
+* series with its capacitor. Fewer switch fins raise band 15 and cost band 0 about 1% at ff.
+* With 38.5 fF and 20 fins a unit, band 0 at ff reads 2.267 GHz and band 15 at ss 4.382 GHz at
+* the tap. The on switch's resistance falls as VREG rises, so the thinner switches raise Kvco
+* at 4.0 GHz at tt from 23.3 to 24.5 GHz/V.
+C0_0 p0 s0_0 {38.5f*cscale}  $ band 0 at ff 6.5% under 2.425 GHz at the tap
+C0_4 p4 s0_4 {38.5f*cscale}
+NS0_0 s0_0 band0 s0_4 vreg pmos_lvt l=21n nfin=20  $ band 15 at ss 6.3% over 4.12 GHz at the tap
 R0_0 s0_0 vreg {20k*rscale}
 R0_4 s0_4 vreg {20k*rscale}
-C0_1 p1 s0_1 {33f*cscale}
-C0_5 p5 s0_5 {33f*cscale}
-NS0_1 s0_1 band0 s0_5 vreg pmos_lvt l=21n nfin=30
+C0_1 p1 s0_1 {38.5f*cscale}
+C0_5 p5 s0_5 {38.5f*cscale}
+NS0_1 s0_1 band0 s0_5 vreg pmos_lvt l=21n nfin=20
 R0_1 s0_1 vreg {20k*rscale}
 R0_5 s0_5 vreg {20k*rscale}
-C0_2 p2 s0_2 {33f*cscale}
-C0_6 p6 s0_6 {33f*cscale}
-NS0_2 s0_2 band0 s0_6 vreg pmos_lvt l=21n nfin=30
+C0_2 p2 s0_2 {38.5f*cscale}
+C0_6 p6 s0_6 {38.5f*cscale}
+NS0_2 s0_2 band0 s0_6 vreg pmos_lvt l=21n nfin=20
 R0_2 s0_2 vreg {20k*rscale}
 R0_6 s0_6 vreg {20k*rscale}
-C0_3 p3 s0_3 {33f*cscale}
-C0_7 p7 s0_7 {33f*cscale}
-NS0_3 s0_3 band0 s0_7 vreg pmos_lvt l=21n nfin=30
+C0_3 p3 s0_3 {38.5f*cscale}
+C0_7 p7 s0_7 {38.5f*cscale}
+NS0_3 s0_3 band0 s0_7 vreg pmos_lvt l=21n nfin=20
 R0_3 s0_3 vreg {20k*rscale}
 R0_7 s0_7 vreg {20k*rscale}
 
-C1_0 p0 s1_0 {66f*cscale}
-C1_4 p4 s1_4 {66f*cscale}
-NS1_0 s1_0 band1 s1_4 vreg pmos_lvt l=21n nfin=60
+C1_0 p0 s1_0 {77f*cscale}
+C1_4 p4 s1_4 {77f*cscale}
+NS1_0 s1_0 band1 s1_4 vreg pmos_lvt l=21n nfin=40
 R1_0 s1_0 vreg {20k*rscale}
 R1_4 s1_4 vreg {20k*rscale}
-C1_1 p1 s1_1 {66f*cscale}
-C1_5 p5 s1_5 {66f*cscale}
-NS1_1 s1_1 band1 s1_5 vreg pmos_lvt l=21n nfin=60
+C1_1 p1 s1_1 {77f*cscale}
+C1_5 p5 s1_5 {77f*cscale}
+NS1_1 s1_1 band1 s1_5 vreg pmos_lvt l=21n nfin=40
 R1_1 s1_1 vreg {20k*rscale}
 R1_5 s1_5 vreg {20k*rscale}
-C1_2 p2 s1_2 {66f*cscale}
-C1_6 p6 s1_6 {66f*cscale}
-NS1_2 s1_2 band1 s1_6 vreg pmos_lvt l=21n nfin=60
+C1_2 p2 s1_2 {77f*cscale}
+C1_6 p6 s1_6 {77f*cscale}
+NS1_2 s1_2 band1 s1_6 vreg pmos_lvt l=21n nfin=40
 R1_2 s1_2 vreg {20k*rscale}
 R1_6 s1_6 vreg {20k*rscale}
-C1_3 p3 s1_3 {66f*cscale}
-C1_7 p7 s1_7 {66f*cscale}
-NS1_3 s1_3 band1 s1_7 vreg pmos_lvt l=21n nfin=60
+C1_3 p3 s1_3 {77f*cscale}
+C1_7 p7 s1_7 {77f*cscale}
+NS1_3 s1_3 band1 s1_7 vreg pmos_lvt l=21n nfin=40
 R1_3 s1_3 vreg {20k*rscale}
 R1_7 s1_7 vreg {20k*rscale}
 
-C2_0 p0 s2_0 {132f*cscale}
-C2_4 p4 s2_4 {132f*cscale}
-NS2_0 s2_0 band2 s2_4 vreg pmos_lvt l=21n nfin=120
+C2_0 p0 s2_0 {154f*cscale}
+C2_4 p4 s2_4 {154f*cscale}
+NS2_0 s2_0 band2 s2_4 vreg pmos_lvt l=21n nfin=80
 R2_0 s2_0 vreg {20k*rscale}
 R2_4 s2_4 vreg {20k*rscale}
-C2_1 p1 s2_1 {132f*cscale}
-C2_5 p5 s2_5 {132f*cscale}
-NS2_1 s2_1 band2 s2_5 vreg pmos_lvt l=21n nfin=120
+C2_1 p1 s2_1 {154f*cscale}
+C2_5 p5 s2_5 {154f*cscale}
+NS2_1 s2_1 band2 s2_5 vreg pmos_lvt l=21n nfin=80
 R2_1 s2_1 vreg {20k*rscale}
 R2_5 s2_5 vreg {20k*rscale}
-C2_2 p2 s2_2 {132f*cscale}
-C2_6 p6 s2_6 {132f*cscale}
-NS2_2 s2_2 band2 s2_6 vreg pmos_lvt l=21n nfin=120
+C2_2 p2 s2_2 {154f*cscale}
+C2_6 p6 s2_6 {154f*cscale}
+NS2_2 s2_2 band2 s2_6 vreg pmos_lvt l=21n nfin=80
 R2_2 s2_2 vreg {20k*rscale}
 R2_6 s2_6 vreg {20k*rscale}
-C2_3 p3 s2_3 {132f*cscale}
-C2_7 p7 s2_7 {132f*cscale}
-NS2_3 s2_3 band2 s2_7 vreg pmos_lvt l=21n nfin=120
+C2_3 p3 s2_3 {154f*cscale}
+C2_7 p7 s2_7 {154f*cscale}
+NS2_3 s2_3 band2 s2_7 vreg pmos_lvt l=21n nfin=80
 R2_3 s2_3 vreg {20k*rscale}
 R2_7 s2_7 vreg {20k*rscale}
 
-C3_0 p0 s3_0 {264f*cscale}
-C3_4 p4 s3_4 {264f*cscale}
-NS3_0 s3_0 band3 s3_4 vreg pmos_lvt l=21n nfin=240
+C3_0 p0 s3_0 {308f*cscale}
+C3_4 p4 s3_4 {308f*cscale}
+NS3_0 s3_0 band3 s3_4 vreg pmos_lvt l=21n nfin=160
 R3_0 s3_0 vreg {20k*rscale}
 R3_4 s3_4 vreg {20k*rscale}
-C3_1 p1 s3_1 {264f*cscale}
-C3_5 p5 s3_5 {264f*cscale}
-NS3_1 s3_1 band3 s3_5 vreg pmos_lvt l=21n nfin=240
+C3_1 p1 s3_1 {308f*cscale}
+C3_5 p5 s3_5 {308f*cscale}
+NS3_1 s3_1 band3 s3_5 vreg pmos_lvt l=21n nfin=160
 R3_1 s3_1 vreg {20k*rscale}
 R3_5 s3_5 vreg {20k*rscale}
-C3_2 p2 s3_2 {264f*cscale}
-C3_6 p6 s3_6 {264f*cscale}
-NS3_2 s3_2 band3 s3_6 vreg pmos_lvt l=21n nfin=240
+C3_2 p2 s3_2 {308f*cscale}
+C3_6 p6 s3_6 {308f*cscale}
+NS3_2 s3_2 band3 s3_6 vreg pmos_lvt l=21n nfin=160
 R3_2 s3_2 vreg {20k*rscale}
 R3_6 s3_6 vreg {20k*rscale}
-C3_3 p3 s3_3 {264f*cscale}
-C3_7 p7 s3_7 {264f*cscale}
-NS3_3 s3_3 band3 s3_7 vreg pmos_lvt l=21n nfin=240
+C3_3 p3 s3_3 {308f*cscale}
+C3_7 p7 s3_7 {308f*cscale}
+NS3_3 s3_3 band3 s3_7 vreg pmos_lvt l=21n nfin=160
 R3_3 s3_3 vreg {20k*rscale}
 R3_7 s3_7 vreg {20k*rscale}
 
@@ -207,36 +212,36 @@ Cjp4 p4 vss {1320*cjfin}
 Cjp5 p5 vss {1320*cjfin}
 Cjp6 p6 vss {1320*cjfin}
 Cjp7 p7 vss {1320*cjfin}
-Cjs0_0 s0_0 vss {30*cjfin}
-Cjs0_1 s0_1 vss {30*cjfin}
-Cjs0_2 s0_2 vss {30*cjfin}
-Cjs0_3 s0_3 vss {30*cjfin}
-Cjs0_4 s0_4 vss {30*cjfin}
-Cjs0_5 s0_5 vss {30*cjfin}
-Cjs0_6 s0_6 vss {30*cjfin}
-Cjs0_7 s0_7 vss {30*cjfin}
-Cjs1_0 s1_0 vss {60*cjfin}
-Cjs1_1 s1_1 vss {60*cjfin}
-Cjs1_2 s1_2 vss {60*cjfin}
-Cjs1_3 s1_3 vss {60*cjfin}
-Cjs1_4 s1_4 vss {60*cjfin}
-Cjs1_5 s1_5 vss {60*cjfin}
-Cjs1_6 s1_6 vss {60*cjfin}
-Cjs1_7 s1_7 vss {60*cjfin}
-Cjs2_0 s2_0 vss {120*cjfin}
-Cjs2_1 s2_1 vss {120*cjfin}
-Cjs2_2 s2_2 vss {120*cjfin}
-Cjs2_3 s2_3 vss {120*cjfin}
-Cjs2_4 s2_4 vss {120*cjfin}
-Cjs2_5 s2_5 vss {120*cjfin}
-Cjs2_6 s2_6 vss {120*cjfin}
-Cjs2_7 s2_7 vss {120*cjfin}
-Cjs3_0 s3_0 vss {240*cjfin}
-Cjs3_1 s3_1 vss {240*cjfin}
-Cjs3_2 s3_2 vss {240*cjfin}
-Cjs3_3 s3_3 vss {240*cjfin}
-Cjs3_4 s3_4 vss {240*cjfin}
-Cjs3_5 s3_5 vss {240*cjfin}
-Cjs3_6 s3_6 vss {240*cjfin}
-Cjs3_7 s3_7 vss {240*cjfin}
+Cjs0_0 s0_0 vss {20*cjfin}
+Cjs0_1 s0_1 vss {20*cjfin}
+Cjs0_2 s0_2 vss {20*cjfin}
+Cjs0_3 s0_3 vss {20*cjfin}
+Cjs0_4 s0_4 vss {20*cjfin}
+Cjs0_5 s0_5 vss {20*cjfin}
+Cjs0_6 s0_6 vss {20*cjfin}
+Cjs0_7 s0_7 vss {20*cjfin}
+Cjs1_0 s1_0 vss {40*cjfin}
+Cjs1_1 s1_1 vss {40*cjfin}
+Cjs1_2 s1_2 vss {40*cjfin}
+Cjs1_3 s1_3 vss {40*cjfin}
+Cjs1_4 s1_4 vss {40*cjfin}
+Cjs1_5 s1_5 vss {40*cjfin}
+Cjs1_6 s1_6 vss {40*cjfin}
+Cjs1_7 s1_7 vss {40*cjfin}
+Cjs2_0 s2_0 vss {80*cjfin}
+Cjs2_1 s2_1 vss {80*cjfin}
+Cjs2_2 s2_2 vss {80*cjfin}
+Cjs2_3 s2_3 vss {80*cjfin}
+Cjs2_4 s2_4 vss {80*cjfin}
+Cjs2_5 s2_5 vss {80*cjfin}
+Cjs2_6 s2_6 vss {80*cjfin}
+Cjs2_7 s2_7 vss {80*cjfin}
+Cjs3_0 s3_0 vss {160*cjfin}
+Cjs3_1 s3_1 vss {160*cjfin}
+Cjs3_2 s3_2 vss {160*cjfin}
+Cjs3_3 s3_3 vss {160*cjfin}
+Cjs3_4 s3_4 vss {160*cjfin}
+Cjs3_5 s3_5 vss {160*cjfin}
+Cjs3_6 s3_6 vss {160*cjfin}
+Cjs3_7 s3_7 vss {160*cjfin}
 .ends ring
