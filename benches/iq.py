@@ -28,10 +28,10 @@ SEEDS = range(1, 17)
 # OPERATING POINT SEARCH
 TARGET_GHZ = 4.0
 SEARCH_TOLERANCE = 0.005
-SEARCH_SETTLE_S = vco.SWEEP_SETTLE_S[vco.VMID]
+SEARCH_SETTLE_S = vco.SWEEP_SETTLE_S["mid"]
 SEARCH_STEP_V = 0.02
 SEARCH_STEP_S = 2e-12
-SEARCH_FIRST_GUESS_GHZ = 1.5  # under band 7 at vmid at every corner (1.64 GHz at ss)
+SEARCH_FIRST_GUESS_GHZ = 1.3  # under band 7 at the vmid tap at every corner (1.48 GHz at ss)
 VCTRL_WINDOW = (vco.VLOW, vco.VHIGH)
 
 # RUNS
@@ -136,10 +136,10 @@ def settled_state(time_s, waves, period):
 
 # OPERATING POINT
 
-def find_point(corner, folder, inverter_path):
+def find_point(corner, folder, inverter_path, vmid):
     """Band, a VCTRL estimate for TARGET_GHZ, the pass gate there and the gain d(ln f)/dVCTRL,
-    from the vco bench's own runs: the band that its gain rule picks at vmid, then a second
-    VCTRL in that band. The nominal run confirms the frequency."""
+    from the vco bench's own runs: the controller's band at the vmid tap, then a second VCTRL in
+    that band. The nominal run confirms the frequency."""
     caps = {"step": SEARCH_STEP_S}
     measured, gates = {}, {}
 
@@ -162,14 +162,14 @@ def find_point(corner, folder, inverter_path):
 
     # BAND
     # the band that the controller's search picks, where the loop itself runs at 4.0 GHz
-    band = blocks.controller_band(lambda trial: at(trial, vco.VMID), TARGET_GHZ)
+    band = blocks.controller_band(lambda trial: at(trial, vmid), TARGET_GHZ)
 
     # VCTRL
-    first = at(band, vco.VMID)
-    second_v = vco.VMID + SEARCH_STEP_V * (1 if first < TARGET_GHZ else -1)
+    first = at(band, vmid)
+    second_v = vmid + SEARCH_STEP_V * (1 if first < TARGET_GHZ else -1)
     second = at(band, second_v)
-    gain = (math.log(second) - math.log(first)) / (second_v - vco.VMID)
-    nearer = min((vco.VMID, second_v), key=lambda volts: abs(math.log(measured[(band, volts)] / TARGET_GHZ)))
+    gain = (math.log(second) - math.log(first)) / (second_v - vmid)
+    nearer = min((vmid, second_v), key=lambda volts: abs(math.log(measured[(band, volts)] / TARGET_GHZ)))
     vctrl = nearer + math.log(TARGET_GHZ / measured[(band, nearer)]) / gain
     if not VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1]:
         raise MeasurementError(f"band {band} reaches {TARGET_GHZ} GHz only at VCTRL {vctrl:.3f} V")
@@ -243,7 +243,10 @@ def main():
     inverter_path = write_fixtures(corner, folder)
     vdd = spicerun.corner_value(corner, "vdd")
 
-    band, vctrl, gate, gain = find_point(corner, folder, inverter_path)
+    vmid = blocks.vmid_tap(corner, folder / "bias")
+    print(f"vmid_v = {vmid:.4f}", flush=True)
+    band, vctrl, gate, gain = find_point(corner, folder, inverter_path, vmid)
+    blocks.check_band(corner, band, folder / "band_check", n=round(TARGET_GHZ * 1e9 / blocks.FREF))
 
     # NOMINAL
     nominal_cells = spicerun.netlist(BLOCKS)

@@ -1,4 +1,4 @@
-"""Pump bench: trim, residual, leakage and the reference spur in lock, worst over mismatch seeds."""
+"""Pump bench: trim, residual, leakage, Icp spread and the reference spur in lock, worst over mismatch seeds."""
 
 import argparse
 import math
@@ -24,10 +24,11 @@ FREF = blocks.FREF
 TREF = blocks.TREF
 TARGET = blocks.N_LOOP * FREF
 SEEDS = range(1, 11)
-RESIDUAL_POINTS = (0.35, 0.45, 0.55)
+VLOW, VHIGH = 0.35, 0.55  # window edges, with the corner's vmid tap between them
 CODES = 32
-# The second ring point lies this far from vmid towards the target. The lock sits within 7 mV of
-# vmid at every corner, and a 40 mV secant read Kvco 2 to 6% away from this one.
+# The second ring point lies this far from the vmid tap towards the target. The lock sits within
+# 13 mV of the tap at every corner (13 mV below it at ss), and a 40 mV secant read Kvco 2 to 6%
+# away from this one.
 KVCO_STEP = 0.02
 
 # LOCK STATE
@@ -56,6 +57,13 @@ class BenchError(RuntimeError):
 
 
 # TRIM
+
+def window_points(vmid):
+    """VCTRL points of the residual and leakage: the window edges and the vmid tap between them."""
+    if not VLOW < vmid < VHIGH:
+        raise BenchError(f"the vmid tap {vmid!r} V is not inside the window {VLOW} to {VHIGH} V")
+    return (VLOW, vmid, VHIGH)
+
 
 def flip_search(decide, guess):
     """The code that the controller's MSB-first search reaches, found by walking from a guess.
@@ -178,6 +186,21 @@ def worst_spur(results):
         raise ValueError("no seed results")
     seed = max(results, key=lambda found: results[found]["spur_dbc"])
     return seed, results[seed]["spur_dbc"]
+
+
+def icp_spread_pct(nominal_ua, results):
+    """Largest |Icp / Icp_nominal - 1| over the seeds, in percent."""
+    if not (isinstance(nominal_ua, (int, float)) and math.isfinite(nominal_ua) and nominal_ua > 0):
+        raise ValueError(f"nominal Icp {nominal_ua!r} uA is not a positive current")
+    if not results:
+        raise ValueError("no seed results")
+    spreads = []
+    for seed, found in results.items():
+        current = found.get("icp_ua") if isinstance(found, dict) else None
+        if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
+            raise ValueError(f"seed {seed} has no Icp")
+        spreads.append(abs(current / nominal_ua - 1))
+    return max(spreads) * 100
 
 
 def worst(results, key):
@@ -309,6 +332,18 @@ def exponential_lock(v_a, f_a, v_b, f_b, target):
     return v_a + math.log(target / f_a) / gain, target * gain
 
 
+# NOMINAL PUMP
+
+def nominal_icp(corner, vmid, folder):
+    """Trim code and Icp at the vmid tap of the netlist without mismatch, from its own trim search."""
+    folder.mkdir(parents=True, exist_ok=True)
+    code, pinned = trim_search(corner, vmid, folder)
+    if pinned:
+        raise BenchError(f"nominal: trim search pinned at code {code}")
+    up, down = blocks.pump_dc(corner, vmid, code, folder)
+    return code, (up + down) / 2
+
+
 # SEEDS
 
 def seed_run(corner, seed, vmid, vlock, kvco, folder, nominal_cells):
@@ -326,12 +361,12 @@ def seed_run(corner, seed, vmid, vlock, kvco, folder, nominal_cells):
     if pinned:
         raise BenchError(f"seed {seed}: trim search pinned at code {code}")
     residuals, currents = {}, {}
-    for vctrl in RESIDUAL_POINTS:
+    points = window_points(vmid)
+    for vctrl in points:
         up, down = blocks.pump_dc(corner, vctrl, code, folder)
         residuals[vctrl] = (up - down) / pumpdeck.ICP * 100
-    up, down = blocks.pump_dc(corner, vmid, code, folder)
-    currents[vmid] = (up + down) / 2
-    leaks = [pumpdeck.leakage(corner, vctrl, folder) for vctrl in RESIDUAL_POINTS]
+        currents[vctrl] = (up + down) / 2
+    leaks = [pumpdeck.leakage(corner, vctrl, folder) for vctrl in points]
 
     measured = blocks.cpu_seconds()
     state = lock_state(corner, vlock, code, folder)
@@ -362,9 +397,16 @@ def main():
     print(f"vmid_v = {vmid:.4f}")
     band, vlock, kvco = ring_gain(corner, folder / "ring", vmid)
     print(f"band = {band}")
+    blocks.check_band(corner, band, folder / "band_check")
     print(f"vctrl_lock = {vlock:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"ring_cpu_s = {blocks.cpu_seconds():.1f}", flush=True)
+
+    began = blocks.cpu_seconds()
+    nominal_code, nominal_current = nominal_icp(corner, vmid, folder / "nominal")
+    print(f"nominal_code = {nominal_code}")
+    print(f"icp_nominal_ua = {nominal_current * 1e6:.3f}")
+    print(f"nominal_cpu_s = {blocks.cpu_seconds() - began:.1f}", flush=True)
 
     # A seed over the row's limit ends the run, since the worst over the seeds can only be higher.
     # This keeps a fault's reruns short.
@@ -390,6 +432,7 @@ def main():
         print(f"{key} = {value:.3f}")
     print(f"icp_min_ua = {min(found['icp_ua'] for found in results.values()):.3f}")
     print(f"icp_max_ua = {max(found['icp_ua'] for found in results.values()):.3f}")
+    print(f"icp_spread_pct = {icp_spread_pct(nominal_current * 1e6, results):.2f}")
     print(f"ripple_uv = {results[spur_seed]['ripple_uv']:.4f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"cpu_s = {blocks.cpu_seconds():.1f}")

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "benches")]
+import blocks  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
@@ -16,7 +17,6 @@ CORNERS = ("tt", "ss", "ff")
 BANDS = (0, 15)
 N_DIV = 16
 NSEL = {"nsel0": 1, "nsel1": 1}
-VMID = 0.45
 INVERTER = "INVx1_ASAP7_75t_L"
 
 # POWER-UP TIMING
@@ -117,7 +117,7 @@ def drive(name, level, vdd, release=None):
     return f"V{name} drv_{name} 0 PWL({pwl})\nR{name} drv_{name} {name} {DRIVE_OHMS}\n"
 
 
-def deck(corner, band, hold, probe, step=MAX_STEP):
+def deck(corner, band, hold, probe, vmid, step=MAX_STEP):
     vdd = spicerun.corner_value(corner, "vdd")
     resistor, _, c2 = spicerun.filter_values(corner)
     bits = {"bias_en": 1, "reg_en": 1, "tsel0": 0, "tsel1": 0} | NSEL
@@ -146,9 +146,9 @@ Xbuf vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ck_i ck_q ck_ib ck_qb ck_div buf
 Xdiv vdd 0 ck_div nsel0 nsel1 fb div
 
 * CONTROL VOLTAGE
-* C1 of the filter is replaced by a held source, so VCTRL sits at vmid behind the filter
-* resistor and C2 as it would with the preset done.
-Vctrl vhold 0 {VMID}
+* C1 of the filter is replaced by a held source, so VCTRL sits at the vmid tap behind the
+* filter resistor and C2 as it would with the preset done.
+Vctrl vhold 0 {vmid:.6f}
 Rlf vhold vctrl {resistor:.6g}
 Clf vctrl 0 {c2:.6g}
 
@@ -160,7 +160,7 @@ Cvtap vtap 0 1f
 {loads}Xfb 0 vdd fb fb_load {INVERTER}
 Cfb fb_load 0 1f
 
-.ic v(vctrl)={VMID}
+.ic v(vctrl)={vmid:.6f}
 .options method=trap chgtol=1e-16
 .control
 tran {step:.4e} {STOP[band]:.4e} 0 {step:.4e} uic
@@ -173,18 +173,18 @@ quit
 
 # CASES
 
-def run_case(corner, band, hold, folder):
+def run_case(corner, band, hold, folder, vmid):
     """Start time or None, fb toggled, ck_div still running, final frequency and drift (None without edges)."""
     name = f"b{band}_{'rst' if hold else 'free'}"
     probe = f"{name}.dat"
     try:
-        spicerun.run(deck(corner, band, hold, probe), folder, name)
+        spicerun.run(deck(corner, band, hold, probe, vmid), folder, name)
     except spicerun.SimulationError:
         log = folder / f"{name}.log"
         if not (log.exists() and "timestep too small" in log.read_text().lower()):
             raise
         log.rename(folder / f"{name}_collapsed.log")
-        spicerun.run(deck(corner, band, hold, probe, MAX_STEP / 2), folder, name)
+        spicerun.run(deck(corner, band, hold, probe, vmid, MAX_STEP / 2), folder, name)
     time, columns, _ = phase.read_wrdata(folder / probe)
     if len(columns) < 2:
         raise spicerun.SimulationError(f"{probe} lacks ck_div or fb")
@@ -206,10 +206,12 @@ def run_corner(corner, folder, margin=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
     began = spicerun.cpu_seconds()
+    vmid = blocks.vmid_tap(corner, folder / "bias")
+    print(f"vmid_v = {vmid:.4f}")
     started = True
     for band in BANDS:
         try:
-            start, fb_ok, _, final, drift = run_case(corner, band, True, folder)
+            start, fb_ok, _, final, drift = run_case(corner, band, True, folder, vmid)
         except (spicerun.SimulationError, ValueError) as error:
             print(f"{corner} band {band}: {error}", file=sys.stderr)
             start, fb_ok, final, drift = None, False, None, None
@@ -227,7 +229,7 @@ def run_corner(corner, folder, margin=False):
         if not margin:
             continue
         try:
-            _, _, free_alive, _, _ = run_case(corner, band, False, folder)
+            _, _, free_alive, _, _ = run_case(corner, band, False, folder, vmid)
             print(f"starts_without_rst_b{band} = {int(free_alive)}")
         except (spicerun.SimulationError, ValueError) as error:
             print(f"{corner} band {band} without rst: {error}", file=sys.stderr)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Supply step bench: the regulated ring at mid-band with VCTRL held, VDD stepped by +5% and -5%."""
+"""Supply step bench: the regulated ring at mid-band with VCTRL held at the vmid tap, VDD stepped by +5% and -5%."""
 
 import argparse
 import os
@@ -13,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "benches")]
+import blocks  # noqa: E402
 import kitcell  # noqa: E402
 import regulator  # noqa: E402
 import spicerun  # noqa: E402
@@ -20,7 +21,6 @@ import spicerun  # noqa: E402
 DECK = Path(__file__).resolve().parent / "supply.sp"
 INVERTER = "INVx1_ASAP7_75t_L"
 BAND = 8                 # middle of the 16 bands
-VCTRL = 0.45
 VCTRL_STEP = 0.01
 SUPPLY_STEP = 0.05
 
@@ -97,25 +97,25 @@ def filter_resistor(corner):
     return value * spicerun.corner_value(corner, "rscale")
 
 
-def prepare(corner, folder, step):
+def prepare(corner, folder, step, vctrl):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.inc").write_text(spicerun.header(corner))
     (folder / "netlist.inc").write_text(spicerun.netlist(["bias", "reg", "ring", "buf"]))
     (folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
     bits = "\n".join(f".param bit{bit}={(BAND >> bit) & 1}" for bit in range(4))
-    snapshot = " ".join(f"v(p{k})={VCTRL * (0.5 + 0.5 * np.sin(np.pi * (0.125 - k / 4))):.4f}" for k in range(8))
+    snapshot = " ".join(f"v(p{k})={vctrl * (0.5 + 0.5 * np.sin(np.pi * (0.125 - k / 4))):.4f}" for k in range(8))
     (folder / "params.inc").write_text(
-        f".param vctrl={VCTRL} dvctl={VCTRL_STEP} rfilter={filter_resistor(corner):.6g}\n"
+        f".param vctrl={vctrl:.6f} dvctl={VCTRL_STEP} rfilter={filter_resistor(corner):.6g}\n"
         f".param tup={T_UP:g} tdown={T_DOWN:g} tctl={T_CTL:g} tedge={EDGE:g}\n{bits}\n"
-        f".ic {snapshot} v(vreg)={VCTRL}\n")
+        f".ic {snapshot} v(vreg)={vctrl:.6f}\n")
     (folder / "tran.inc").write_text(f".tran {step:g} {STOP:g} 0 {step:g}\n")
 
 
-def simulate(corner, folder):
+def simulate(corner, folder, vctrl):
     """Run the deck, halving the step cap once if the step collapses on a ring edge."""
     step = MAX_STEP
     while True:
-        prepare(corner, folder, step)
+        prepare(corner, folder, step, vctrl)
         try:
             spicerun.run(DECK.read_text(), folder, "supply")
             return distinct_times(spicerun.read_vectors(folder / "supply.txt"))
@@ -166,16 +166,18 @@ def main():
 
     try:
         vdd = spicerun.corner_value(options.corner, "vdd")
-        result = measure(simulate(options.corner, folder / "step"), vdd)
+        vmid = blocks.vmid_tap(options.corner, folder / "bias")
+        result = {"vmid_v": vmid} | measure(simulate(options.corner, folder / "step", vmid), vdd)
         load = result["vreg_v"] / (result["ring_ma"] * 1e-3)
-        result["ota_noise_nv"] = regulator.ota_noise(options.corner, VCTRL, load, folder / "noise") * 1e9
+        result["ota_noise_nv"] = regulator.ota_noise(options.corner, vmid, load, folder / "noise") * 1e9
     except (spicerun.SimulationError, MeasurementError, regulator.MeasurementError, OSError) as error:
         print(f"supply failed: {error}", file=sys.stderr)
         return 1
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = clock.process_time() - started + children.ru_utime + children.ru_stime
-    print(f"# {options.corner}, schematic, band {BAND}, VCTRL {VCTRL} V through {filter_resistor(options.corner):.0f} Ohm")
+    resistor = filter_resistor(options.corner)
+    print(f"# {options.corner}, schematic, band {BAND}, VCTRL at the vmid tap through {resistor:.0f} Ohm")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     if result["drift_pct"] > DRIFT_LIMIT_PCT:

@@ -1,4 +1,4 @@
-"""Tuning range, band overlap and gain of the regulated ring, every band at vlow, vmid and vhigh."""
+"""Tuning range, band overlap and gain of the regulated ring, every band at vlow, the vmid tap and vhigh."""
 
 import argparse
 import csv
@@ -10,12 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "benches")]
+import blocks  # noqa: E402
 import kitcell  # noqa: E402
 import spicerun  # noqa: E402
 
 BANDS = range(16)
-VLOW, VMID, VHIGH = 0.35, 0.45, 0.55
+# The window edges are fixed, and vmid is the bias block's tap at the corner, a ratio of VDD.
+VLOW, VHIGH = 0.35, 0.55
 KVCO_STEP = 0.01
 KVCO_TARGET_GHZ = 4.0
 INVERTER = "INVx1_ASAP7_75t_L"
@@ -27,7 +30,7 @@ MEASURE_PERIODS = 2
 # unchanged after 0.5 ns at vlow (ff band 1), and one period is exact once settled. This keeps
 # the bench within its CPU budget. The two gain points keep the long run, because the short one
 # read Kvco 24% low at ss.
-SWEEP_SETTLE_S = {VLOW: 0.5e-9, VMID: 0.8e-9, VHIGH: 0.8e-9}
+SWEEP_SETTLE_S = {"low": 0.5e-9, "mid": 0.8e-9, "high": 0.8e-9}
 SWEEP_PERIODS = 1
 STEPS_PER_PERIOD = 50
 # Steps above about 3 ps can put NaN into the BSIM-CMG state on a ring edge, after which
@@ -37,9 +40,9 @@ STEPS_PER_PERIOD = 50
 MAX_STEP_S = 2.5e-12
 # A guess below the true frequency only lengthens the run, while one above it leaves too few
 # periods and costs a rerun, so every guess is a lower bound: band 0 at vlow below every
-# corner, then the band below, or band 0 at the previous VCTRL times the least rise per step.
+# corner, then the band below, or band 0 at the previous VCTRL times the least rise over the step.
 FIRST_GUESS_GHZ = 0.5
-LEAST_RISE = 1.3
+LEAST_RISE = 1.3  # band 0, for each 0.1 V of VCTRL
 
 
 class MeasurementError(ValueError):
@@ -96,14 +99,21 @@ def slope(frequency_low, frequency_high, step):
     return (frequency_high - frequency_low) / step
 
 
-def kvco_band(table, vmid=VMID, target=KVCO_TARGET_GHZ, bands=BANDS):
-    """Lowest band whose frequency at vmid reaches the target, else the top band."""
-    bands = sorted(bands)
-    try:
-        reached = [band for band in bands if table[(band, vmid)] >= target]
-    except KeyError as missing:
-        raise MeasurementError(f"no frequency for band and vctrl {missing}") from None
-    return reached[0] if reached else bands[-1]
+def kvco_band(table, vmid, target=KVCO_TARGET_GHZ, bands=len(BANDS)):
+    """The band that the controller's search picks for the target from the table at the vmid tap."""
+    def at(band):
+        if (band, vmid) not in table:
+            raise MeasurementError(f"no frequency for band {band} at {vmid} V")
+        return table[(band, vmid)]
+
+    return blocks.controller_band(at, target, bands)
+
+
+def least_rise(v_from, v_to):
+    """Lower bound on band 0's frequency ratio from v_from up to v_to."""
+    if not v_to > v_from:
+        raise MeasurementError(f"the sweep must rise, not go from {v_from} to {v_to} V")
+    return LEAST_RISE ** ((v_to - v_from) / 0.1)
 
 
 def mean_power_mw(time_s, current, vdd):
@@ -241,25 +251,33 @@ def main():
     inverter_path = folder / "inverter.sp"
     inverter_path.write_text(kitcell.cell_text(INVERTER))
 
+    vmid = blocks.vmid_tap(arguments.corner, folder / "bias")
+    print(f"vmid_v = {vmid:.4f}", flush=True)
+    levels = {"low": VLOW, "mid": vmid, "high": VHIGH}
+
     table, supply, gate, caps = {}, {}, {}, {}
-    for index, vctrl in enumerate((VLOW, VMID, VHIGH)):
-        guess = FIRST_GUESS_GHZ if index == 0 else table[(0, (VLOW, VMID)[index - 1])] * LEAST_RISE
+    below = None
+    for level, vctrl in levels.items():
+        guess = FIRST_GUESS_GHZ if below is None else table[(0, below)] * least_rise(below, vctrl)
+        below = vctrl
         previous = None
         for band in BANDS:
-            settle = SETTLE_S if previous is None else SWEEP_SETTLE_S[vctrl]
+            settle = SETTLE_S if previous is None else SWEEP_SETTLE_S[level]
             table[(band, vctrl)], supply[(band, vctrl)], previous = measure(
                 arguments.corner, band, vctrl, guess, folder, inverter_path, previous, settle, SWEEP_PERIODS,
                 caps=caps)
             gate[(band, vctrl)] = previous
             guess = table[(band, vctrl)]
-            print(f"band {band:2d} vctrl {vctrl:.2f} V: {table[(band, vctrl)]:.3f} GHz, "
+            print(f"band {band:2d} vctrl {vctrl:.4f} V: {table[(band, vctrl)]:.3f} GHz, "
                   f"vreg {supply[(band, vctrl)]:.4f} V", flush=True)
 
     # GAIN AT VMID
-    band = kvco_band(table)
-    around = [measure(arguments.corner, band, vctrl, 0.95 * table[(band, VMID)], folder, inverter_path,
-                      gate[(band, VMID)], with_power=True, caps=caps)
-              for vctrl in (VMID - KVCO_STEP, VMID + KVCO_STEP)]
+    # in the band of the controller's search for 4.0 GHz, which the real-number cold start must pick too
+    band = kvco_band(table, vmid)
+    blocks.check_band(arguments.corner, band, folder / "band_check")
+    around = [measure(arguments.corner, band, vctrl, 0.95 * table[(band, vmid)], folder, inverter_path,
+                      gate[(band, vmid)], with_power=True, caps=caps)
+              for vctrl in (vmid - KVCO_STEP, vmid + KVCO_STEP)]
     kvco = slope(around[0][0], around[1][0], 2 * KVCO_STEP)
     power = (around[0][3] + around[1][3]) / 2
 
@@ -274,11 +292,11 @@ def main():
     print(f"kvco_band = {band}")
     print(f"fmin_ghz = {min(table[(b, VLOW)] for b in BANDS):.4f}")
     print(f"fmax_ghz = {max(table[(b, VHIGH)] for b in BANDS):.4f}")
-    print(f"fmin_vmid_ghz = {min(table[(b, VMID)] for b in BANDS):.4f}")
-    print(f"fmax_vmid_ghz = {max(table[(b, VMID)] for b in BANDS):.4f}")
+    print(f"fmin_vmid_ghz = {min(table[(b, vmid)] for b in BANDS):.4f}")
+    print(f"fmax_vmid_ghz = {max(table[(b, vmid)] for b in BANDS):.4f}")
     print(f"overlap_pct = {band_overlap_pct(table):.2f}")
     print(f"kvco_ghz_per_v = {kvco:.3f}")
-    print(f"kvco_per_v = {kvco / table[(band, VMID)]:.3f}")
+    print(f"kvco_per_v = {kvco / table[(band, vmid)]:.3f}")
     print(f"power_mw = {power:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -160,3 +160,43 @@ def test_the_deck_writes_the_columns_that_the_bench_reads():
     deck = (ROOT / "benches" / "iq.sp").read_text()
     written = re.search(r"(?m)^wrdata iq\.txt (.*)$", deck).group(1).split()
     assert written == [f"v({name})" for name in iq.OUTPUTS + ["vreg", "xreg.gate"] + iq.STATE]
+
+
+# OPERATING POINT
+
+def exponential_ring(asked, vmid=0.4285, top_ghz=4.20, ratio=1.13, gain=4.0):
+    """A stand-in for vco.measure: sixteen bands 13% apart at vmid, each rising as exp(gain*dV)."""
+    def measure(corner, band, vctrl, guess, folder, inverter_path, gate=None, settle=None, periods=None,
+                caps=None):
+        asked.append((band, vctrl))
+        return top_ghz / ratio ** (15 - band) * np.exp(gain * (vctrl - vmid)), vctrl, 0.3
+    return measure
+
+
+def test_operating_point_is_searched_at_the_tap(monkeypatch, tmp_path):
+    asked = []
+    monkeypatch.setattr(iq.vco, "measure", exponential_ring(asked))
+    band, vctrl, gate, gain = iq.find_point("ss", tmp_path, tmp_path / "inverter.sp", 0.4285)
+    # 4.20 GHz in band 15 against 3.72 GHz in band 14, so band 15, 12 mV below the tap
+    assert band == 15
+    assert vctrl == pytest.approx(0.4285 + np.log(4.0 / 4.20) / 4.0, abs=1e-6)
+    assert gain == pytest.approx(4.0)
+    searched = [volts for _, volts in asked]
+    assert 0.45 not in searched
+    assert searched.count(0.4285) == len(asked) - 1 and asked[-1] == (15, pytest.approx(0.4085))
+
+
+def test_operating_point_follows_the_tap(monkeypatch, tmp_path):
+    # the same ring read at a tap 45 mV higher runs 20% faster, where band 13 (3.94 GHz) is the nearest
+    asked = []
+    monkeypatch.setattr(iq.vco, "measure", exponential_ring(asked))
+    band, vctrl, _, _ = iq.find_point("ff", tmp_path, tmp_path / "inverter.sp", 0.4735)
+    assert band == 13
+    assert vctrl == pytest.approx(0.4285 + np.log(4.0 * 1.13 ** 2 / 4.20) / 4.0, abs=1e-6)
+    assert all(volts in (0.4735, 0.4935) for _, volts in asked)
+
+
+def test_a_point_outside_the_window_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(iq.vco, "measure", exponential_ring([], top_ghz=2.0))
+    with pytest.raises(iq.MeasurementError):
+        iq.find_point("ss", tmp_path, tmp_path / "inverter.sp", 0.4285)

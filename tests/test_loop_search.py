@@ -38,6 +38,6 @@ def test_falling_band_fails(monkeypatch):
 
 
 def test_target_out_of_reach_fails(monkeypatch):
-    monkeypatch.setattr(blocks, "oscillator", lambda *args, **kwargs: (2.0e9, 0.4), TAP)
+    monkeypatch.setattr(blocks, "oscillator", lambda *args, **kwargs: (2.0e9, 0.4))
     with pytest.raises(spicerun.SimulationError):
         blocks.start_vctrl("ss", 12, 3.0e9, Path("."), (2.0e9, 0.4), TAP)

@@ -228,3 +228,102 @@ def test_next_centre_on_a_line_in_both_orders():
 def test_a_spur_over_the_locked_row_is_missed():
     assert pump.spicerun.missed_rows("pump", {"spur_dbc": -35.5}) == []
     assert pump.spicerun.missed_rows("pump", {"spur_dbc": -34.5}) == ["reference_spur"]
+
+
+# RESIDUAL POINTS
+
+def test_residual_points_take_the_tap_between_the_window_edges():
+    assert pump.window_points(0.4285) == (0.35, 0.4285, 0.55)
+    assert pump.window_points(0.4735) == (0.35, 0.4735, 0.55)
+    for outside in (0.35, 0.56, 0.0):
+        with pytest.raises(pump.BenchError):
+            pump.window_points(outside)
+
+
+# ICP SPREAD
+
+def test_icp_spread_of_known_seeds():
+    # 20 and 35 uA against 26 uA: the high seed is 34.6% off
+    assert pump.icp_spread_pct(26.0, {1: {"icp_ua": 20.0}, 2: {"icp_ua": 35.0}}) == pytest.approx(900 / 26)
+    assert pump.icp_spread_pct(26.0, {2: {"icp_ua": 35.0}, 1: {"icp_ua": 20.0}}) == pytest.approx(900 / 26)
+
+
+def test_icp_spread_takes_a_low_seed_as_its_size_in_either_order():
+    # 13.3 uA is 48.8% under 26 uA, more than 30 uA is over it
+    seeds = {3: {"icp_ua": 13.3}, 4: {"icp_ua": 30.0}}
+    assert pump.icp_spread_pct(26.0, seeds) == pytest.approx(1270 / 26)
+    assert pump.icp_spread_pct(26.0, dict(reversed(list(seeds.items())))) == pytest.approx(1270 / 26)
+    assert pump.icp_spread_pct(26.0, {5: {"icp_ua": 26.0}}) == 0.0
+
+
+def test_icp_spread_is_taken_against_the_nominal():
+    seeds = {1: {"icp_ua": 27.0}, 2: {"icp_ua": 24.0}}
+    assert pump.icp_spread_pct(25.0, seeds) == pytest.approx(8.0)
+    assert pump.icp_spread_pct(24.0, seeds) == pytest.approx(12.5)
+
+
+@pytest.mark.parametrize("nominal", [0.0, -26.0, math.nan, None])
+def test_icp_spread_without_a_nominal_fails(nominal):
+    with pytest.raises(ValueError):
+        pump.icp_spread_pct(nominal, {1: {"icp_ua": 26.0}})
+
+
+@pytest.mark.parametrize("results", [
+    {},
+    {1: {"icp_ua": 26.0}, 2: {"spur_dbc": -90.0}},
+    {1: {"icp_ua": 26.0}, 2: None},
+    {1: {"icp_ua": math.nan}},
+    {1: {"icp_ua": 0.0}},
+])
+def test_icp_spread_with_a_seed_missing_its_current_fails(results):
+    with pytest.raises(ValueError):
+        pump.icp_spread_pct(26.0, results)
+
+
+def test_nominal_icp_is_the_mean_current_at_its_own_trimmed_code(tmp_path, monkeypatch):
+    asked = []
+
+    def trim(corner, vctrl, folder):
+        asked.append(("trim", vctrl))
+        return 13, False
+
+    def currents(corner, vctrl, code, folder):
+        asked.append(("dc", vctrl, code))
+        return 27e-6, 25e-6
+
+    monkeypatch.setattr(pump, "trim_search", trim)
+    monkeypatch.setattr(pump.blocks, "pump_dc", currents)
+    code, current = pump.nominal_icp("ss", 0.4285, tmp_path / "nominal")
+    assert (code, current) == (13, pytest.approx(26e-6))
+    assert asked == [("trim", 0.4285), ("dc", 0.4285, 13)]
+
+
+def test_a_pinned_nominal_trim_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump, "trim_search", lambda corner, vctrl, folder: (31, True))
+    with pytest.raises(pump.BenchError):
+        pump.nominal_icp("ss", 0.4285, tmp_path)
+
+
+def test_a_seed_reads_its_residual_and_icp_at_the_tap(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "unused.inc"))
+    asked = {"dc": [], "leak": []}
+    currents = {0.35: (27.0e-6, 26.0e-6), 0.4285: (25.0e-6, 24.0e-6), 0.55: (23.0e-6, 24.5e-6)}
+
+    def dc(corner, vctrl, code, folder):
+        asked["dc"].append(vctrl)
+        return currents[vctrl]
+
+    def leak(corner, vctrl, folder):
+        asked["leak"].append(vctrl)
+        return 1e-9
+
+    monkeypatch.setattr(pump, "trim_search", lambda corner, vctrl, folder: (12, False))
+    monkeypatch.setattr(pump.blocks, "pump_dc", dc)
+    monkeypatch.setattr(pump.pumpdeck, "leakage", leak)
+    monkeypatch.setattr(pump.kitcell, "cell_text", lambda name: "")
+    monkeypatch.setattr(pump, "lock_state", lambda *args: {"skew": 1e-12, "current": 2e-9, "quiet": 1e-10})
+    found = pump.seed_run("ss", 3, 0.4285, 0.416, 17e9, tmp_path / "seed03", "N1 d g s b nmos_lvt l=21n nfin=4\n")
+    assert asked["dc"] == [0.35, 0.4285, 0.55] and asked["leak"] == [0.35, 0.4285, 0.55]
+    assert found["icp_ua"] == pytest.approx(24.5)
+    assert found["residual_pct"] == pytest.approx(-6.0)
+    assert found["code"] == 12

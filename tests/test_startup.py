@@ -73,16 +73,24 @@ def test_fb_toggle_needs_a_rise_and_a_fall_after_release():
 # DECK
 
 def test_deck_holds_rst_until_release_only_when_asked():
-    held = startup.deck("tt", 15, True, "wave.dat")
-    free = startup.deck("tt", 15, False, "wave.dat")
+    held = startup.deck("tt", 15, True, "wave.dat", 0.45)
+    free = startup.deck("tt", 15, False, "wave.dat", 0.45)
     assert "6.0000e-09 0.7 6.0200e-09 0" in held
     assert "Vrst drv_rst 0 PWL(0.0000e+00 0 1.0000e-09 0)" in free
-    assert ".ic v(vctrl)=0.45" in held and "uic" in held
+    assert "uic" in held
+
+
+def test_deck_holds_vctrl_at_the_tap_it_is_given():
+    held = startup.deck("ss", 0, True, "wave.dat", 0.4285)
+    assert "Vctrl vhold 0 0.428500\n" in held
+    assert ".ic v(vctrl)=0.428500\n" in held
+    assert "0.45" not in held.split(".include")[-1]
+    assert "Vctrl vhold 0 0.473500\n" in startup.deck("ff", 15, True, "wave.dat", 0.4735)
 
 
 def test_deck_takes_the_step_cap_it_is_given():
-    assert "tran 2.5000e-12 2.0000e-08 0 2.5000e-12 uic" in startup.deck("tt", 0, True, "wave.dat")
-    assert "tran 1.2500e-12 2.0000e-08 0 1.2500e-12 uic" in startup.deck("tt", 0, True, "wave.dat", 1.25e-12)
+    assert "tran 2.5000e-12 2.0000e-08 0 2.5000e-12 uic" in startup.deck("tt", 0, True, "wave.dat", 0.45)
+    assert "tran 1.2500e-12 2.0000e-08 0 1.2500e-12 uic" in startup.deck("tt", 0, True, "wave.dat", 0.45, 1.25e-12)
 
 
 def test_a_failed_run_that_did_not_collapse_is_not_repeated(tmp_path, monkeypatch):
@@ -95,7 +103,7 @@ def test_a_failed_run_that_did_not_collapse_is_not_repeated(tmp_path, monkeypatc
 
     monkeypatch.setattr(startup.spicerun, "run", failing)
     with pytest.raises(startup.spicerun.SimulationError):
-        startup.run_case("tt", 0, True, tmp_path)
+        startup.run_case("tt", 0, True, tmp_path, 0.45)
     assert len(calls) == 1
 
 
@@ -109,7 +117,7 @@ def test_a_collapsed_run_is_repeated_once_with_half_the_cap(tmp_path, monkeypatc
 
     monkeypatch.setattr(startup.spicerun, "run", collapsing)
     with pytest.raises(startup.spicerun.SimulationError):
-        startup.run_case("tt", 0, True, tmp_path)
+        startup.run_case("tt", 0, True, tmp_path, 0.45)
     assert len(calls) == 2
     assert "tran 1.2500e-12" in calls[1]
 
@@ -137,3 +145,21 @@ def test_running_needs_enough_edges_up_to_the_end():
     assert not startup.running(edges, RELEASE, edges[-1] + 3e-9)
     assert not startup.running(edges[:7], RELEASE, edges[6] + 100e-12)
     assert not startup.running([], RELEASE, 20e-9)
+
+
+def test_each_end_band_runs_at_the_corner_tap(tmp_path, monkeypatch, capsys):
+    runs = []
+
+    def case(corner, band, hold, folder, vmid):
+        runs.append((corner, band, hold, vmid))
+        return 5e-9, True, True, 4e9, 0.01
+
+    monkeypatch.setattr(startup.blocks, "vmid_tap", lambda corner, folder: {"ss": 0.4285, "ff": 0.4735}[corner])
+    monkeypatch.setattr(startup, "run_case", case)
+    monkeypatch.setattr(startup.kitcell, "cell_text", lambda name: "")
+    assert startup.run_corner("ss", tmp_path)
+    assert runs == [("ss", 0, True, 0.4285), ("ss", 15, True, 0.4285)]
+    assert "vmid_v = 0.4285" in capsys.readouterr().out
+    runs.clear()
+    startup.run_corner("ff", tmp_path, margin=True)
+    assert {vmid for *_, vmid in runs} == {0.4735} and len(runs) == 4

@@ -175,3 +175,17 @@ def test_measure_fails_on_a_record_that_stops_early():
     table, vdd = synthetic_run()
     with pytest.raises((supply.MeasurementError, regulator.MeasurementError)):
         supply.measure(table[table[:, 0] < supply.T_CTL], vdd)
+
+
+# DECK
+
+def test_the_deck_holds_vctrl_at_the_tap_it_is_given(tmp_path):
+    supply.prepare("ss", tmp_path, supply.MAX_STEP, 0.4285)
+    params = (tmp_path / "params.inc").read_text()
+    assert ".param vctrl=0.428500 " in params
+    assert "v(vreg)=0.428500" in params
+    assert "0.45" not in params
+    # the snapshot scales with the held level: p0 starts at 0.5 + 0.5*sin(pi/8) of it
+    assert f"v(p0)={0.4285 * (0.5 + 0.5 * math.sin(math.pi / 8)):.4f}" in params
+    supply.prepare("ff", tmp_path, supply.MAX_STEP, 0.4735)
+    assert ".param vctrl=0.473500 " in (tmp_path / "params.inc").read_text()

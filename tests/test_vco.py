@@ -110,13 +110,48 @@ def test_slope_known_answer_and_sign():
         vco.slope(3.9, 4.1, 0.0)
 
 
-def test_kvco_band_is_the_lowest_that_reaches_the_target():
-    table = {(0, 0.45): 3.2, (1, 0.45): 4.3, (2, 0.45): 4.05, (3, 0.45): 5.0}
-    assert vco.kvco_band(table, bands=[3, 2, 1, 0]) == 1
-    assert vco.kvco_band(table, bands=[0, 1, 2, 3]) == 1
-    assert vco.kvco_band({(0, 0.45): 3.0, (1, 0.45): 3.5}, bands=[0, 1]) == 1
+SS_TAP = 0.4285  # the ss vmid tap, away from 0.45 V so that a fixed 0.45 V shows
+
+
+def ladder(vmid, top_ghz=4.62, ratio=1.13):
+    """Sixteen bands at vmid, each 13% above the one below."""
+    return {(band, vmid): top_ghz / ratio ** (15 - band) for band in range(16)}
+
+
+def test_kvco_band_is_the_controller_band_at_the_tap():
+    # 4.09 and 3.62 GHz around the target: the nearer one, band 14
+    table = ladder(SS_TAP)
+    assert table[(14, SS_TAP)] == pytest.approx(4.088, abs=1e-3)
+    assert vco.kvco_band(table, SS_TAP) == 14
+    # moved down 9%, band 15 (4.20 GHz) is nearer than band 14 (3.72 GHz)
+    assert vco.kvco_band(ladder(SS_TAP, top_ghz=4.20), SS_TAP) == 15
+
+
+def test_kvco_band_takes_the_nearer_band_below_over_the_first_above():
+    # band 10 is the first at or above 4.0 GHz but band 9 lies nearer, as the controller's neighbour check finds
+    table = ladder(SS_TAP, top_ghz=4.45 * 1.13 ** 5)
+    assert table[(10, SS_TAP)] == pytest.approx(4.45) and table[(9, SS_TAP)] == pytest.approx(3.938, abs=1e-3)
+    assert vco.kvco_band(table, SS_TAP) == 9
+    table[(9, SS_TAP)], table[(10, SS_TAP)] = 3.70, 4.02
+    assert vco.kvco_band(table, SS_TAP) == 10
+
+
+def test_kvco_band_reads_the_tap_it_is_given():
+    table = ladder(0.45)
     with pytest.raises(vco.MeasurementError):
-        vco.kvco_band({(0, 0.45): 3.0}, bands=[0, 1])
+        vco.kvco_band(table, SS_TAP)
+    missing = ladder(SS_TAP)
+    del missing[(7, SS_TAP)]
+    with pytest.raises(vco.MeasurementError):
+        vco.kvco_band(missing, SS_TAP)
+
+
+def test_least_rise_scales_with_the_step():
+    assert vco.least_rise(0.35, 0.45) == pytest.approx(vco.LEAST_RISE)
+    assert vco.least_rise(0.35, SS_TAP) == pytest.approx(vco.LEAST_RISE ** 0.785)
+    assert vco.least_rise(SS_TAP, 0.55) == pytest.approx(vco.LEAST_RISE ** 1.215)
+    with pytest.raises(vco.MeasurementError):
+        vco.least_rise(0.55, 0.45)
 
 
 # POWER
