@@ -79,3 +79,31 @@ def test_garbled_signoff_value_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7V")
     with pytest.raises(spicerun.SimulationError):
         spicerun.corner_value("tt", "vdd")
+
+
+# MISMATCH STREAMS
+
+BLOCK_A = ".subckt alpha vdd vss a y\nN1 y a vss vss nmos_lvt l=21n nfin=2\nN2 y a vdd vdd pmos_lvt l=21n nfin=2\n.ends alpha\n"
+BLOCK_B = ".subckt beta vdd vss a y\nN1 y a vss vss nmos_lvt l=21n nfin=2\n.ends beta\n"
+
+
+def offsets(text, block):
+    inside, found = False, []
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            inside = line.split()[1] == block
+        elif "delvtrand=" in line and inside:
+            found.append(float(line.split("delvtrand=")[1].split()[0]))
+    return found
+
+
+def test_a_block_keeps_its_offsets_whatever_comes_before_it():
+    alone = offsets(spicerun.mismatched(BLOCK_A, 4), "alpha")
+    after = offsets(spicerun.mismatched(BLOCK_B + BLOCK_A, 4), "alpha")
+    assert len(alone) == 2 and alone == after
+    assert offsets(spicerun.mismatched(BLOCK_A, 5), "alpha") != alone
+
+
+def test_blocks_draw_from_different_streams():
+    both = spicerun.mismatched(BLOCK_A + BLOCK_B.replace("beta", "gamma"), 4)
+    assert offsets(both, "alpha")[0] != offsets(both, "gamma")[0]

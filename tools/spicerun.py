@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import tomllib
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -173,10 +174,16 @@ def read_vectors(path):
 
 
 def mismatched(netlist, seed):
-    """The netlist with a seeded delvtrand on every transistor, sigma 10 mV*sqrt(2/nfin)."""
-    generator = np.random.default_rng(seed)
+    """The netlist with a seeded delvtrand on every transistor, sigma 10 mV*sqrt(2/nfin).
+
+    Each subcircuit draws from its own stream, keyed by the seed and its name, so a block carries
+    the same offsets for a seed whichever other blocks a bench puts in its netlist."""
+    generator = np.random.default_rng([seed, 0])
     lines = []
     for line in netlist.splitlines():
+        block = re.match(r"(?i)^\.subckt\s+(\S+)", line)
+        if block:
+            generator = np.random.default_rng([seed, zlib.crc32(block.group(1).lower().encode())])
         device = re.match(r"(?i)^(N\S*\s[^$]*?\bnfin=(\d+)[^$]*?)(\s*\$.*)?$", line)
         if device:
             # ngspice takes the last of repeated instance parameters, so a second pass would
