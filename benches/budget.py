@@ -14,11 +14,13 @@ ROOT = BENCHES.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
 from model import sampled  # noqa: E402
+import blocks  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
 import pumpdeck  # noqa: E402
 import regulator  # noqa: E402
 import spicerun  # noqa: E402
+import trimsearch  # noqa: E402
 
 ISF_DECK = BENCHES / "budget_isf.sp"
 NOISE_DECK = BENCHES / "budget_noise.sp"
@@ -48,6 +50,7 @@ KICK_SETTLE = 3e-9
 KICK_GUARD_PERIODS = 0.5
 KICK_SIDE = 2
 LINEARITY_KICKS = 3
+SETTLED_PERIODS = 4  # averaged at the end of the settling run
 STEPS_PER_PERIOD = 200
 
 # DEVICE NOISE
@@ -353,16 +356,16 @@ def isf_run(corner, folder, band, vctrl, gate=None, carrier=CARRIER):
     (folder / "header.inc").write_text(spicerun.header(corner))
     (folder / "netlist.inc").write_text(spicerun.netlist(["bias", "reg", "ring", "buf"]))
     (folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
-    period = 1 / carrier
-    times, charges = kick_schedule(period, KICK_SETTLE)
-    step = period / STEPS_PER_PERIOD
-    stop = times[-1] + (KICK_GAP_PERIODS + 1) * period
     bits = "\n".join(f".param bit{bit}={(band >> bit) & 1}" for bit in range(4))
     snapshot = " ".join(f"v(p{k})={vctrl * (0.5 + 0.5 * math.sin(math.pi * (0.125 - k / 4))):.4f}" for k in range(8))
     gate_ic = "" if gate is None else f" v(xreg.gate)={gate:.4f}"
     (folder / "params.inc").write_text(
         f".param vctrl={vctrl:.6f} rfilter={spicerun.filter_values(corner)[0]:.6g}\n{bits}\n"
         f".ic {snapshot} v(vreg_ring)={vctrl:.6f}{gate_ic}\n")
+    period = settled_period(folder, carrier)
+    times, charges = kick_schedule(period, KICK_SETTLE)
+    step = period / STEPS_PER_PERIOD
+    stop = times[-1] + (KICK_GAP_PERIODS + 1) * period
     (folder / "kicks.inc").write_text(kick_source(times, charges))
     (folder / "tran.inc").write_text(f".tran {step:.4g} {stop:.4g} 0 {step:.4g}\n")
     spicerun.run(ISF_DECK.read_text(), folder, "isf")
@@ -381,6 +384,29 @@ def isf_run(corner, folder, band, vctrl, gate=None, carrier=CARRIER):
     return {"crossings": crossings[crossings > KICK_SETTLE / 2], "kicks": times, "charges": charges,
             "bias": bias_points(time, nets, start, measured), "period": measured,
             "vreg": float(np.mean(rows[window, 5])), "current": float(np.mean(rows[window, 6]))}
+
+
+def settled_period(folder, carrier, periods=SETTLED_PERIODS):
+    """The ring's period at the end of the kick run's settling time, from the same deck without kicks.
+
+    The fitted lock point can leave the ring more than 1% off the carrier, and kicks spaced by the
+    carrier's period would then drift together in phase."""
+    step = 1 / carrier / STEPS_PER_PERIOD
+    (folder / "kicks.inc").write_text("Ikick 0 p0 0\n")
+    (folder / "tran.inc").write_text(f".tran {step:.4g} {KICK_SETTLE:.4g} 0 {step:.4g}\n")
+    deck = ISF_DECK.read_text()
+    if "wrdata isf.txt" not in deck:
+        raise MeasurementError(f"{ISF_DECK.name} writes no isf.txt")
+    spicerun.run(deck.replace("wrdata isf.txt", "wrdata settle.txt"), folder, "settle")
+    rows = np.array(spicerun.read_vectors(folder / "settle.txt"))
+    if rows.ndim != 2 or rows.shape[1] < 2:
+        raise MeasurementError("settle.txt lacks columns")
+    rows = rows[np.append(np.diff(rows[:, 0]) > 0, True)]
+    crossings = np.asarray(phase.rising_edges(rows[:, 0], rows[:, 1], 0.0))
+    crossings = crossings[crossings > KICK_SETTLE / 2]
+    if crossings.size < periods + 1:
+        raise MeasurementError(f"the ring gave {crossings.size} edges in the second half of its settling run")
+    return float(crossings[-1] - crossings[-1 - periods]) / periods
 
 
 def ring_noise(corner, folder, voltages, grid):
@@ -429,21 +455,17 @@ STAGE_DELAY = 10e-12
 LINEARITY_TOLERANCE = 0.15
 
 
-def estimate(corner, folder, lock):
-    """Every source's timing noise at the output and its rms over the band.
+def device_spectra(corner, folder, lock, grid):
+    """Every source's timing noise before the loop acts on it, from the runs at the lock point.
 
-    lock holds the loop at the corner's N = 16 lock point: band, vctrl, gate (or None), kvco (Hz/V),
-    params (the sampled loop's LoopParameters), gain (its small-signal gain, A), code, pfd_reset,
-    pfd_delay and div_delay (s), reg_pole (Hz)."""
+    Returns the run figures and the open-loop densities on the grid. The pump enters as its current
+    noise (white level and flicker excess, A^2/Hz) with its duty, since its timing noise depends on
+    the gain."""
     folder = Path(folder)
-    grid = np.geomspace(BAND_HZ[0], BAND_HZ[1], GRID_POINTS)
-    closed = sampled.closed_loop(grid, lock["params"], lock["gain"])
-    low_pass = np.abs(closed) ** 2
-    high_pass = np.abs(1 - closed) ** 2
     temperature = spicerun.corner_value(corner, "temp")
     vdd = spicerun.corner_value(corner, "vdd")
     kt = BOLTZMANN * (temperature + 273.15)
-    found = {}
+    found, sources = {}, {}
 
     # RING
     run = isf_run(corner, folder / "isf", lock["band"], lock["vctrl"], lock.get("gate"))
@@ -454,12 +476,12 @@ def estimate(corner, folder, lock):
     deviation = linearity(phases, shifts, run["charges"], fine_points, fine_h)
     found |= {"isf_peak_ps_per_fc": float(np.max(np.abs(h))) * 1e12 * 1e-15,
               "isf_residual_fs": residual * 1e15, "kick_linearity_pct": deviation * 100,
-              "ring_ma": run["current"] * 1e3}
+              "ring_ma": run["current"] * 1e3, "isf_ring_ghz": 1e-9 / run["period"]}
     if deviation > LINEARITY_TOLERANCE:
         raise MeasurementError(f"doubled kicks miss the single-kick prediction by {deviation * 100:.0f}% of "
                                f"their peak, so the kicks are not small")
     _, white, flicker = ring_noise(corner, folder / "ring_noise", run["bias"], grid)
-    spectra = {"ring": ring_spectrum(grid, h, white, flicker) * high_pass}
+    sources["ring"] = ring_spectrum(grid, h, white, flicker)
 
     # VCTRL LINE
     r, c1, c2 = spicerun.filter_values(corner)
@@ -468,29 +490,63 @@ def estimate(corner, folder, lock):
     load = run["vreg"] / run["current"]
     ota_average = regulator.ota_noise(corner, lock["vctrl"], load, folder / "ota")
     ota = on_grid(*read_spectrum(folder / "ota" / "noise.txt"), grid)
-    spectra["vctrl_r"] = line_spectrum(grid, resistor, kvco, CARRIER, pole) * high_pass
-    spectra["vctrl_ota"] = line_spectrum(grid, ota, kvco, CARRIER, pole) * high_pass
+    sources["vctrl_r"] = line_spectrum(grid, resistor, kvco, CARRIER, pole)
+    sources["vctrl_ota"] = line_spectrum(grid, ota, kvco, CARRIER, pole)
     found["ota_noise_nv"] = ota_average * 1e9
 
     # PUMP
-    pump_white, pump_flicker = pump_noise(corner, folder / "pump", lock["vctrl"], lock["code"], grid)
-    duty = lock["pfd_reset"] / (1 / FREF)
-    spectra["pump"] = pump_input(pump_white, lock["gain"], duty, pump_flicker) * low_pass
-    found["pump_duty_pct"] = duty * 100
+    sources["pump_white"], sources["pump_flicker"] = pump_noise(corner, folder / "pump", lock["vctrl"],
+                                                                lock["code"], grid)
+    sources["pump_duty"] = lock["pfd_reset"] / (1 / FREF)
+    found["pump_duty_pct"] = sources["pump_duty"] * 100
 
     # DIVIDER, REF PATH AND REFERENCE
     sigma_div = path_jitter(lock["div_delay"], temperature, vdd, STAGE_DELAY, STAGE_CAP)
     sigma_ref = path_jitter(lock["pfd_delay"], temperature, vdd, STAGE_DELAY, STAGE_CAP)
-    spectra["div"] = edge_spectrum(grid, sigma_div) * low_pass
-    spectra["ref_path"] = edge_spectrum(grid, sigma_ref) * low_pass
-    spectra["ref_source"] = reference_spectrum(grid) * low_pass
+    sources["div"] = edge_spectrum(grid, sigma_div)
+    sources["ref_path"] = edge_spectrum(grid, sigma_ref)
+    sources["ref_source"] = reference_spectrum(grid)
+    return found, sources
 
+
+def loop_spectra(grid, sources, params, gain, nominal_gain=None):
+    """Each source's timing noise at the output through the sampled loop at a small-signal gain.
+
+    For a mismatch seed, nominal_gain is the gain that the pump's noise was measured at. A weaker
+    seed keeps the nominal current noise, and a stronger one is taken with its noise current grown
+    as fast as its gain, so the pump's share is never read low."""
+    closed = sampled.closed_loop(grid, params, gain)
+    low_pass = np.abs(closed) ** 2
+    high_pass = np.abs(1 - closed) ** 2
+    pump_gain = gain if nominal_gain is None else min(gain, nominal_gain)
+    spectra = {name: sources[name] * high_pass for name in ("ring", "vctrl_r", "vctrl_ota")}
+    spectra["pump"] = pump_input(sources["pump_white"], pump_gain, sources["pump_duty"],
+                                 sources["pump_flicker"]) * low_pass
+    for name in ("div", "ref_path", "ref_source"):
+        spectra[name] = sources[name] * low_pass
     spectra["vctrl"] = spectra["vctrl_r"] + spectra["vctrl_ota"]
-    total = sum(spectra[name] for name in SOURCES)
-    for name in SOURCES + ("vctrl_r", "vctrl_ota"):
-        found[f"rj_{name}_ps"] = rms_jitter(grid, spectra[name]) * 1e12
-    found["rj_ps"] = rms_jitter(grid, total) * 1e12
-    spectra["total"] = total
+    spectra["total"] = sum(spectra[name] for name in SOURCES)
+    return spectra
+
+
+def jitter_figures(grid, spectra):
+    """Rms over the band of every source and of the total, in ps."""
+    found = {f"rj_{name}_ps": rms_jitter(grid, spectra[name]) * 1e12 for name in SOURCES + ("vctrl_r", "vctrl_ota")}
+    found["rj_ps"] = rms_jitter(grid, spectra["total"]) * 1e12
+    return found
+
+
+def estimate(corner, folder, lock):
+    """Every source's timing noise at the output and its rms over the band.
+
+    lock holds the loop at the corner's N = 16 lock point: band, vctrl, gate (or None), kvco (Hz/V),
+    params (the sampled loop's LoopParameters), gain (its small-signal gain, A), code, pfd_reset,
+    pfd_delay and div_delay (s), reg_pole (Hz)."""
+    folder = Path(folder)
+    grid = np.geomspace(BAND_HZ[0], BAND_HZ[1], GRID_POINTS)
+    found, sources = device_spectra(corner, folder, lock, grid)
+    spectra = loop_spectra(grid, sources, lock["params"], lock["gain"])
+    found |= jitter_figures(grid, spectra)
     write_spectra(folder / "spectra.csv", grid, spectra)
     return found, grid, spectra
 
@@ -530,6 +586,102 @@ def report(found):
         print(f"share_{name}_pct = {found[f'rj_{name}_ps'] ** 2 / total * 100:.1f}")
     for name, value in found.items():
         print(f"{name} = {value:.4g}")
+
+
+# MISMATCH SEEDS
+# The device spectra are those of the nominal netlist at the lock point. A seed moves the pump's
+# gain and with it the loop's transfers, which the jitter depends on far more than on the seed's
+# own device noise.
+
+SEEDS = range(1, 11)  # the pump bench's
+
+
+def replica_current(corner, vctrl, code, folder):
+    """Net replica current into vrep held at VCTRL with cal_rst low, at an operating point; positive
+    while DN is too weak, as the comparator decides."""
+    body = (pumpdeck.fixture(corner, code, cal_rst=(0, [])) + pumpdeck.held(vctrl)
+            + f"Vrep xcp.vrep 0 {vctrl}\n")
+    return blocks._operating_point(corner, body, folder, f"replica_{code}", {"irep": "i(vrep)"})["irep"]
+
+
+def seed_pump(corner, vctrl, folder):
+    """Trim code, UP and DN currents of the pump at VCTRL on the netlist that SIGNOFF_NETLIST names.
+
+    The code is the controller's MSB-first search with each decision read from the replica's net
+    current at an operating point in place of the clocked comparator. The comparator's own offset is
+    therefore left out: on the weakest seed at ss the transistor search ended two codes lower, 1.7%
+    less Icp."""
+    code, pinned = trimsearch.binary_search(lambda trial: replica_current(corner, vctrl, trial, folder) > 0)
+    if pinned:
+        raise trimsearch.TrimPinned(code)
+    up, down = blocks.pump_dc(corner, vctrl, code, folder)
+    return {"code": code, "up": up, "down": down, "icp": (up + down) / 2}
+
+
+def seed_gains(corner, folder, vctrl, nominal_icp, nominal_gain, cells, seeds=SEEDS):
+    """Each seed's pump at VCTRL and its small-signal gain, the nominal gain scaled by the seed's Icp.
+
+    cells is the nominal netlist text, which each seed mismatches with spicerun.mismatched."""
+    folder = Path(folder)
+    before = os.environ.get("SIGNOFF_NETLIST")
+    found = {}
+    try:
+        for seed in seeds:
+            place = folder / f"seed{seed:02d}"
+            place.mkdir(parents=True, exist_ok=True)
+            (place / "cells.inc").write_text(spicerun.mismatched(cells, seed))
+            os.environ["SIGNOFF_NETLIST"] = str(place / "cells.inc")
+            found[seed] = seed_pump(corner, vctrl, place)
+            found[seed]["gain"] = sampled.seed_gain(nominal_gain, nominal_icp, found[seed]["icp"])
+    finally:
+        if before is None:
+            os.environ.pop("SIGNOFF_NETLIST", None)
+        else:
+            os.environ["SIGNOFF_NETLIST"] = before
+    return found
+
+
+def seed_jitter(corner, folder, lock, gains, seeds=SEEDS):
+    """Random jitter at a lock point with the nominal pump gain and with each seed's.
+
+    lock is what estimate() takes, its gain the nominal small-signal gain; gains maps every seed to
+    its small-signal gain in A. The device runs are made once. Returns the nominal figures
+    (as estimate's), the worst seed's figures and that seed, and rj_ps by seed."""
+    gains = sampled.seed_values(gains, seeds)
+    if not all(gain > 0 for gain in gains.values()):
+        raise MeasurementError(f"a seed's pump gain is not positive: {gains}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    grid = np.geomspace(BAND_HZ[0], BAND_HZ[1], GRID_POINTS)
+    found, sources = device_spectra(corner, folder, lock, grid)
+    spectra = loop_spectra(grid, sources, lock["params"], lock["gain"])
+    nominal = found | jitter_figures(grid, spectra)
+    write_spectra(folder / "spectra.csv", grid, spectra)
+    by_seed = {seed: jitter_figures(grid, loop_spectra(grid, sources, lock["params"], gain, lock["gain"]))
+               for seed, gain in gains.items()}
+    seed, _ = sampled.worst_seed({seed: figures["rj_ps"] for seed, figures in by_seed.items()}, seeds)
+    write_spectra(folder / "spectra_worst_seed.csv", grid,
+                  loop_spectra(grid, sources, lock["params"], gains[seed], lock["gain"]))
+    return {"nominal": nominal, "worst": by_seed[seed], "worst_seed": seed,
+            "by_seed": {seed: figures["rj_ps"] for seed, figures in by_seed.items()}}
+
+
+def report_seeds(result):
+    """The nominal budget by source, then the worst seed's, whose total is rj_ps."""
+    nominal, worst = result["nominal"], result["worst"]
+    print(f"# {ESTIMATE_NOTE}")
+    for name in SOURCES:
+        print(f"share_{name}_pct = {nominal[f'rj_{name}_ps'] ** 2 / nominal['rj_ps'] ** 2 * 100:.1f}")
+    for name, value in nominal.items():
+        if name != "rj_ps":
+            print(f"{name} = {value:.4g}")
+    for seed, value in result["by_seed"].items():
+        print(f"rj_ps_s{seed} = {value:.4f}")
+    for name in SOURCES + ("vctrl_r", "vctrl_ota"):
+        print(f"rj_{name}_worst_ps = {worst[f'rj_{name}_ps']:.4g}")
+    print(f"rj_nominal_ps = {nominal['rj_ps']:.4f}")
+    print(f"rj_seed = {result['worst_seed']}")
+    print(f"rj_ps = {worst['rj_ps']:.4f}")
 
 
 def from_model(found, params, gain):
@@ -573,7 +725,6 @@ def plot(grid, spectra, path, title):
 
 def main():
     import importlib.util
-    import blocks
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -614,6 +765,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, MeasurementError, regulator.MeasurementError, ValueError, OSError) as problem:
+    except (spicerun.SimulationError, MeasurementError, regulator.MeasurementError, trimsearch.TrimPinned,
+            ValueError, OSError) as problem:
         print(f"budget: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,4 @@
-"""Model bench: block measurements at the corner, and the sampled loop over N."""
+"""Model bench: block measurements at the corner, and the sampled loop over N and mismatch seeds."""
 
 import argparse
 import os
@@ -21,12 +21,13 @@ INVERTER = "INVx1_ASAP7_75t_L"
 # the bandwidth needs the slope near the balance only, so the bench takes fewer skews than the loop bench
 MODEL_SKEWS = (-20e-12, -12e-12, -6e-12, -3e-12, 0.0, 3e-12, 6e-12, 12e-12, 20e-12)
 RNM_NAMES = (["fref_hz"] + [f"ring_hz_b{band}" for band in range(16)]
-             + ["ring_gain_per_v", "ring_curve_per_v2", "ring_stop_v", "reg_pole_hz", "reg_offset_v",
+             + ["ring_table_v", "ring_gain_per_v", "ring_curve_per_v2", "ring_stop_v", "reg_pole_hz", "reg_offset_v",
                 "icp_up_a", "idn_code0_a", "idn_code31_a", "cal_offset_a", "preset_r_ohm",
                 "vtap_low_v", "vtap_mid_v", "vtap_high_v", "lf_r_ohm", "lf_c1_f", "lf_c2_f",
                 "div_delay_s", "pfd_reset_s"])
 
 RNM_NOTES = {
+    "ring_table_v": "VCTRL of the band frequencies above, the bias block's vmid tap",
     "ring_stop_v": "band 0 gives fewer than two edges in 8 ns below this (about 250 MHz)",
     "cal_offset_a": "from the trim code at the N = 16 lock VCTRL and the vmid currents, to half an LSB",
     "reg_offset_v": "after a 10 mV VCTRL step at the N = 16 lock point",
@@ -95,7 +96,7 @@ def rnm_values(corner, found, extra):
     cal_offset = extra["idn_code0"] + (found["code"] + 0.5) * lsb - extra["icp_up"]
     values = {"fref_hz": blocks.FREF}
     values |= {f"ring_hz_b{band}": table[band]["frequency"] for band in range(16)}
-    values |= {"ring_gain_per_v": found["gain"], "ring_curve_per_v2": found["curve_per_v2"],
+    values |= {"ring_table_v": table.vmid, "ring_gain_per_v": found["gain"], "ring_curve_per_v2": found["curve_per_v2"],
                "ring_stop_v": extra["ring_stop"], "reg_pole_hz": found["reg_pole"],
                "reg_offset_v": found["reg_offset"], "icp_up_a": extra["icp_up"],
                "idn_code0_a": extra["idn_code0"], "idn_code31_a": extra["idn_code31"],
@@ -138,33 +139,62 @@ def main():
     (folder / "trim" / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
     began = time.time()
 
+    # the nominal netlist, read once before the seeds point SIGNOFF_NETLIST at their own copies
+    cells = spicerun.netlist()
     found = measure(corner, folder)
     by_n = loop_by_n(corner, found)
-    summary = sampled.sweep(by_n, found["charge"])
+    nominal = sampled.sweep(by_n, found["charge"])
+    lock = found["points"][blocks.N_LOOP]
     print(f"trim_code = {found['code']}")
     print(f"icp_ua = {found['icp'] * 1e6:.3f}")
-    print(f"gain_ua = {summary['gain'] * 1e6:.3f}")
+    print(f"gain_ua = {nominal['gain'] * 1e6:.3f}")
     print(f"balance_ps = {found['charge'].balance() * 1e12:.3f}")
     print(f"pfd_delay_ps = {found['pfd_delay'] * 1e12:.2f}")
     print(f"pfd_reset_ps = {found['pfd_reset'] * 1e12:.2f}")
     print(f"div_delay_ps = {found['div_delay'] * 1e12:.2f}")
     print(f"reg_pole_mhz = {found['reg_pole'] / 1e6:.1f}")
     print(f"ring_gain_per_v = {found['gain']:.4f}")
+    print(f"vmid_v = {found['vmid']:.4f}")
     for n in blocks.N_ALL:
         point = found["points"][n]
         print(f"band_n{n} = {point['band']}")
         print(f"vctrl_n{n} = {point['vctrl']:.4f}")
         print(f"kvco_ghz_per_v_n{n} = {point['kvco'] / 1e9:.3f}")
-        print(f"bw_mhz_n{n} = {summary['bandwidths'][n] / 1e6:.3f}")
-        print(f"peaking_db_n{n} = {summary['peaking'][n]:.3f}")
-    print(f"bw_min_mhz = {summary['bw_min'] / 1e6:.3f}")
-    print(f"bw_max_mhz = {summary['bw_max'] / 1e6:.3f}")
-    print(f"peaking_db = {summary['peaking_max']:.3f}")
+        print(f"bw_mhz_n{n} = {nominal['bandwidths'][n] / 1e6:.3f}")
+        print(f"peaking_db_n{n} = {nominal['peaking'][n]:.3f}")
+    print(f"bw_min_nominal_mhz = {nominal['bw_min'] / 1e6:.3f}")
+    print(f"bw_max_nominal_mhz = {nominal['bw_max'] / 1e6:.3f}")
+    print(f"peaking_nominal_db = {nominal['peaking_max']:.3f}")
+
+    # MISMATCH SEEDS
+    # Each seed's pump at the N = 16 lock VCTRL with the code its own replica trims to, by operating
+    # points; its gain is the nominal curve's scaled by its Icp.
+    before = blocks.cpu_seconds()
+    pumps = budget.seed_gains(corner, folder / "seeds", lock["vctrl"], found["icp"], nominal["gain"], cells)
+    gains = {seed: pump["gain"] for seed, pump in pumps.items()}
+    worst = sampled.seed_sweep(by_n, gains, budget.SEEDS)
+    for seed, pump in pumps.items():
+        print(f"trim_code_s{seed} = {pump['code']}")
+        print(f"icp_ua_s{seed} = {pump['icp'] * 1e6:.3f}")
+        print(f"gain_ua_s{seed} = {pump['gain'] * 1e6:.3f}")
+        print(f"bw_min_mhz_s{seed} = {worst['by_seed'][seed]['bw_min'] / 1e6:.3f}")
+        print(f"bw_max_mhz_s{seed} = {worst['by_seed'][seed]['bw_max'] / 1e6:.3f}")
+        print(f"peaking_db_s{seed} = {worst['by_seed'][seed]['peaking_max']:.3f}")
+    currents = [pump["icp"] for pump in pumps.values()]
+    print(f"icp_min_ua = {min(currents) * 1e6:.3f}")
+    print(f"icp_max_ua = {max(currents) * 1e6:.3f}")
+    print(f"bw_min_seed = {worst['bw_min_seed']}")
+    print(f"bw_max_seed = {worst['bw_max_seed']}")
+    print(f"peaking_seed = {worst['peaking_seed']}")
+    print(f"bw_min_mhz = {worst['bw_min'] / 1e6:.3f}")
+    print(f"bw_max_mhz = {worst['bw_max'] / 1e6:.3f}")
+    print(f"peaking_db = {worst['peaking_max']:.3f}")
+    print(f"cpu_seeds_s = {blocks.cpu_seconds() - before:.1f}")
     print(f"loop_cpu_s = {blocks.cpu_seconds():.1f}", flush=True)
 
     # A loop that already misses its bandwidth or peaking is not worth a noise budget or a cold start.
-    figures = {"bw_min_mhz": summary["bw_min"] / 1e6, "bw_max_mhz": summary["bw_max"] / 1e6,
-               "peaking_db": summary["peaking_max"]}
+    figures = {"bw_min_mhz": worst["bw_min"] / 1e6, "bw_max_mhz": worst["bw_max"] / 1e6,
+               "peaking_db": worst["peaking_max"]}
     missed = spicerun.missed_rows("model", figures)
     if missed:
         print(f"model bench: the loop misses {', '.join(missed)}, so the noise budget and the cold start "
@@ -174,23 +204,28 @@ def main():
 
     # NOISE BUDGET
     before = blocks.cpu_seconds()
-    lock = budget.from_model(found, by_n[blocks.N_LOOP], summary["gain"])
-    budget.report(budget.estimate(corner, folder / "budget", lock)[0])
+    point = budget.from_model(found, by_n[blocks.N_LOOP], nominal["gain"])
+    jitter = budget.seed_jitter(corner, folder / "budget", point, gains)
+    budget.report_seeds(jitter)
     print(f"cpu_budget_s = {blocks.cpu_seconds() - before:.1f}", flush=True)
 
     (folder / "sampled_loop.txt").write_text(loop_case(by_n[blocks.N_LOOP], found["charge"], corner))
 
     extra = rnm_measurements(corner, folder, found)
     values = rnm_values(corner, found, extra)
-    (folder / "rnm_params.txt").write_text(
-        rnm_text(values, f"written by benches/model.py at {corner} from its own block runs (schematic)"))
+    params = folder / "rnm_params.txt"
+    params.write_text(rnm_text(values, f"written by benches/model.py at {corner} from its own block runs (schematic)"))
 
     # COLD START
-    # the real-number models around the RTL, with the parameters just measured
-    times = {n: rtl.cold_start(folder / "coldstart", folder / "rnm_params.txt", n) for n in blocks.N_ALL}
-    for n, value in times.items():
-        print(f"lock_time_us_n{n} = {value:.4f}")
-    print(f"lock_time_us = {max(times.values()):.4f}")
+    # The real-number models around the RTL take the parameters just measured. Their cold start at
+    # N = 16 must pick the band that the loop above was measured in.
+    blocks.check_band(corner, lock["band"], folder / "coldstart", params=params)
+    print(f"band_check_n{blocks.N_LOOP} = {lock['band']}")
+    starts = {n: rtl.cold_start_result(folder / "coldstart", params, n) for n in blocks.N_ALL}
+    for n, result in starts.items():
+        print(f"coldstart_band_n{n} = {result['band']}")
+        print(f"lock_time_us_n{n} = {result['lock_us']:.4f}")
+    print(f"lock_time_us = {max(result['lock_us'] for result in starts.values()):.4f}")
     print(f"cpu_s = {blocks.cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - began:.1f}")
 

@@ -3,12 +3,12 @@
 
 package julep_params;
 
-  localparam int NAMES = 35;
-  localparam real VCTRL_MID = 0.45;  // the ring table is taken here
+  localparam int NAMES = 36;
 
   // FILE VALUES
   real fref_hz;
   real ring_hz [16];
+  real ring_table_v;  // VCTRL at which ring_hz was measured
   real ring_gain_per_v;
   real ring_curve_per_v2;
   real ring_stop_v;
@@ -53,7 +53,8 @@ package julep_params;
       31: return "lf_c1_f";
       32: return "lf_c2_f";
       33: return "div_delay_s";
-      default: return "pfd_reset_s";
+      34: return "pfd_reset_s";
+      default: return "ring_table_v";
     endcase
   endfunction
 
@@ -92,7 +93,8 @@ package julep_params;
       31: lf_c1_f = value;
       32: lf_c2_f = value;
       33: div_delay_s = value;
-      default: pfd_reset_s = value;
+      34: pfd_reset_s = value;
+      default: ring_table_v = value;
     endcase
   endfunction
 
@@ -188,10 +190,11 @@ package julep_params;
         $display("params: %s: %s is missing", path, name_of(i));
         problems++;
       end
-    positive = fref_hz > 0 && lf_r_ohm > 0 && lf_c1_f > 0 && lf_c2_f > 0 && preset_r_ohm > 0 && reg_pole_hz > 0;
+    positive = fref_hz > 0 && ring_table_v > 0 && lf_r_ohm > 0 && lf_c1_f > 0 && lf_c2_f > 0
+               && preset_r_ohm > 0 && reg_pole_hz > 0;
     for (int band = 0; band < 16; band++) positive = positive && ring_hz[band] > 0;
     if (problems == 0 && !positive) begin
-      $display("params: %s: a frequency, resistance or capacitance is not positive", path);
+      $display("params: %s: a frequency, voltage, resistance or capacitance is not positive", path);
       problems++;
     end
     loaded = (problems == 0);
@@ -210,7 +213,7 @@ package julep_params;
   // voltage is clamped there to keep the loop gain from changing sign when VCTRL overshoots.
   function automatic real ring_frequency(int band, real vctrl);
     real dv;
-    dv = vctrl - VCTRL_MID;
+    dv = vctrl - ring_table_v;
     if (ring_curve_per_v2 < 0 && dv > -ring_gain_per_v / ring_curve_per_v2)
       dv = -ring_gain_per_v / ring_curve_per_v2;
     return ring_hz[band] * $exp(ring_gain_per_v * dv + 0.5 * ring_curve_per_v2 * dv * dv);

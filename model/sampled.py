@@ -1,5 +1,6 @@
 import math
 from dataclasses import dataclass, replace
+from functools import lru_cache
 
 import numpy as np
 from scipy.linalg import expm
@@ -75,6 +76,8 @@ def small_signal_gain(curve, span=SMALL_SIGNAL_SPAN):
 
 # DISCRETE LOOP
 
+# Bandwidth and peaking ask for the same loop's transitions hundreds of times.
+@lru_cache(maxsize=64)
 def _transitions(p):
     """One reference cycle of the filter, regulator and ring, split at the charge.
 
@@ -91,6 +94,8 @@ def _transitions(p):
     before = expm(augmented * p.t_delay)
     after = expm(augmented * (p.tref - p.t_delay))
     kick = np.array([0.0, 1 / p.c2, 0.0, 0.0, 0.0])
+    for shared in (before, after, kick):
+        shared.setflags(write=False)
     return before, after, kick
 
 
@@ -138,10 +143,8 @@ def open_loop(f, p, gain):
     drive = (after @ kick)[:4]
     f = np.atleast_1d(np.asarray(f, dtype=float))
     z = np.exp(2j * math.pi * f * p.tref)
-    out = np.empty(len(f), dtype=complex)
-    for k, point in enumerate(z):
-        out[k] = -gain * np.linalg.solve(point * np.eye(4) - transition, drive)[3]
-    return out
+    systems = z[:, None, None] * np.eye(4) - transition
+    return -gain * np.linalg.solve(systems, np.broadcast_to(drive, (len(f), 4))[..., None])[:, 3, 0]
 
 
 def closed_loop(f, p, gain):
@@ -199,9 +202,15 @@ def equivalent(p, curve):
 
 def sweep(params_by_n, curve):
     """Least and greatest sampled bandwidth and the worst peaking over the division ratios given."""
+    return sweep_at(params_by_n, small_signal_gain(curve))
+
+
+def sweep_at(params_by_n, gain):
+    """sweep() at a given small-signal gain in A."""
     if not params_by_n:
         raise ValueError("no division ratio to sweep")
-    gain = small_signal_gain(curve)
+    if not (math.isfinite(gain) and gain > 0):
+        raise ValueError(f"the small-signal gain {gain} A is not a positive number")
     bandwidths = {n: bandwidth_hz(p, gain) for n, p in params_by_n.items()}
     peaking = {n: peaking_db(p, gain) for n, p in params_by_n.items()}
     n_min = min(bandwidths, key=bandwidths.get)
@@ -213,3 +222,51 @@ def sweep(params_by_n, curve):
         "peaking_max": peaking[n_peak], "n_peaking_max": n_peak,
         "bandwidths": bandwidths, "peaking": peaking, "gain": gain,
     }
+
+
+# MISMATCH SEEDS
+
+def seed_gain(nominal_gain, nominal_icp, seed_icp):
+    """A seed's small-signal gain: the nominal charge curve's, scaled by the seed's DC pump current
+    over the nominal one."""
+    for name, value in (("nominal gain", nominal_gain), ("nominal Icp", nominal_icp), ("seed Icp", seed_icp)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"the {name} {value} A is not a positive number")
+    return nominal_gain * seed_icp / nominal_icp
+
+
+def seed_values(values, seeds):
+    """values for exactly the seeds given, each a finite number; a missing seed fails."""
+    seeds = list(seeds)
+    if not seeds:
+        raise ValueError("no mismatch seed")
+    missing = [seed for seed in seeds if seed not in values]
+    if missing:
+        raise ValueError(f"no value for seed {', '.join(map(str, missing))}")
+    garbled = [seed for seed in seeds if not math.isfinite(values[seed])]
+    if garbled:
+        raise ValueError(f"seed {', '.join(map(str, garbled))} has no finite value")
+    return {seed: float(values[seed]) for seed in seeds}
+
+
+def worst_seed(values, seeds, worst=max):
+    """The seed whose value is worst (max or min) over every seed, and that value."""
+    checked = seed_values(values, seeds)
+    seed = worst(checked, key=checked.get)
+    return seed, checked[seed]
+
+
+def seed_sweep(params_by_n, gains, seeds):
+    """sweep_at() at each seed's gain, and over every seed and ratio the least and greatest
+    bandwidth and the worst peaking, each with the seed that set it."""
+    gains = seed_values(gains, seeds)
+    if not all(gain > 0 for gain in gains.values()):
+        raise ValueError(f"a seed's gain is not positive: {gains}")
+    by_seed = {seed: sweep_at(params_by_n, gain) for seed, gain in gains.items()}
+    bw_min_seed, bw_min = worst_seed({seed: found["bw_min"] for seed, found in by_seed.items()}, gains, min)
+    bw_max_seed, bw_max = worst_seed({seed: found["bw_max"] for seed, found in by_seed.items()}, gains, max)
+    peak_seed, peaking = worst_seed({seed: found["peaking_max"] for seed, found in by_seed.items()}, gains, max)
+    return {"bw_min": bw_min, "bw_min_seed": bw_min_seed, "n_bw_min": by_seed[bw_min_seed]["n_bw_min"],
+            "bw_max": bw_max, "bw_max_seed": bw_max_seed, "n_bw_max": by_seed[bw_max_seed]["n_bw_max"],
+            "peaking_max": peaking, "peaking_seed": peak_seed, "n_peaking_max": by_seed[peak_seed]["n_peaking_max"],
+            "by_seed": by_seed}

@@ -435,7 +435,7 @@ module julep_tb;
     real lock_us, scale;
     string note;
     if (use_corner("tt")) begin
-      scale = 250e6 * n * (1.0 + miss) / ring_hz[end_band];
+      scale = 250e6 * n * (1.0 + miss) / ring_frequency(end_band, vtap_mid_v);
       for (int i = 0; i < 16; i++) ring_hz[i] = ring_hz[i] * scale;
       cold_start(n, 1'b0, lock_us, note);
       if (!(end_band == 15 ? high_tap_seen : low_tap_seen)) fail("the preset never moved to the window edge");

@@ -161,6 +161,15 @@ module model_tb;
     // band 15 at 0.45 V is its table entry, the regulator offset taken off VREG
     ring_frequency_at(0.455, 4'd15, frequency, edges);
     check(near(frequency, 5.0e9, 5.0e6), $sformatf("band 15 at 0.45 V gave %.4g Hz, not 5.0e9", frequency));
+
+    // a table taken at 0.40 V reads its entry there, and exp(5 * 0.05 - 20 * 0.0025) above it
+    ring_table_v = 0.40;
+    ring_frequency_at(0.405, 4'd15, frequency, edges);
+    check(near(frequency, 5.0e9, 5.0e6), $sformatf("band 15 at its 0.40 V table point gave %.4g Hz, not 5.0e9", frequency));
+    ring_frequency_at(0.455, 4'd15, frequency, edges);
+    check(near(frequency, 6.10701e9, 6.1e6),
+          $sformatf("band 15 at 0.45 V with the table at 0.40 V gave %.4g Hz, not 6.1070e9", frequency));
+    ring_table_v = 0.45;
     close_case("ring_band15_vmid");
 
     // exp(5 * 0.1 - 40 * 0.01 / 2) = exp(0.3)
@@ -168,7 +177,7 @@ module model_tb;
     check(near(frequency, 2.69972e9, 2.7e6), $sformatf("band 0 at 0.55 V gave %.4g Hz, not 2.6997e9", frequency));
     close_case("ring_band0_vhigh");
 
-    // vertex at 0.125 V above vmid, exp(5 * 0.125 - 20 * 0.015625) = exp(0.3125)
+    // vertex at 0.125 V above the table voltage, exp(5 * 0.125 - 20 * 0.015625) = exp(0.3125)
     ring_frequency_at(0.655, 4'd0, frequency, edges);
     check(near(frequency, 2.73380e9, 2.7e6), $sformatf("band 0 at 0.65 V gave %.4g Hz, not the vertex 2.7338e9", frequency));
     close_case("ring_clamped_above_vertex");
@@ -351,10 +360,12 @@ module model_tb;
     check(load({cases_dir, "/rnm_params_missing.txt"}) != 0, "a file without ring_gain_per_v loaded");
     check(load({cases_dir, "/rnm_params_garbled.txt"}) != 0, "a garbled file loaded");
     check(load({cases_dir, "/rnm_params_zero_band.txt"}) != 0, "a file with a band at 0 Hz loaded");
+    check(load({cases_dir, "/rnm_params_no_table_v.txt"}) != 0, "a file without ring_table_v loaded");
     check(load({cases_dir, "/no_such_file.txt"}) != 0, "a missing file loaded");
     check(!loaded, "loaded stayed set after a bad file");
     check(load({cases_dir, "/rnm_params_known.txt"}) == 0, "the known file failed on reloading");
-    check(near(vtap_mid_v, 0.45, 1e-12) && near(ring_hz[15], 5e9, 1.0), "the known file read back wrong values");
+    check(near(vtap_mid_v, 0.45, 1e-12) && near(ring_hz[15], 5e9, 1.0) && near(ring_table_v, 0.45, 1e-12),
+          "the known file read back wrong values");
     close_case("params_loader");
   endtask
 

@@ -306,3 +306,141 @@ def test_spectra_without_a_source_column_fail(tmp_path):
 def test_missing_spectra_fail(tmp_path):
     with pytest.raises(budget.MeasurementError):
         budget.read_spectra(tmp_path / "spectra.csv")
+
+
+# MISMATCH SEEDS
+
+from model import loop, sampled  # noqa: E402
+
+
+def loop_params():
+    return loop.LoopParameters(icp=40e-6, r=1.3e3, c1=170e-12, c2=2.8e-12, kvco_hz_per_v=20e9, n=16,
+                               f_reg_pole=300e6, t_delay=0.1e-9)
+
+
+def seed_sources(grid):
+    """Ring and VCTRL line as random walks that the loop high-passes, small flat low-passed sources, and
+    the pump as a current noise at 1% duty."""
+    walk = 1e-28 * (1e6 / grid) ** 2
+    sources = {name: walk for name in ("ring", "vctrl_r", "vctrl_ota")}
+    sources |= {name: np.full(len(grid), 1e-33) for name in ("div", "ref_path", "ref_source")}
+    return sources | {"pump_white": np.full(len(grid), 1e-24), "pump_flicker": np.zeros(len(grid)), "pump_duty": 0.01}
+
+
+def test_a_weaker_seed_passes_more_line_noise_and_the_pump_is_never_read_low():
+    grid = np.geomspace(1e6, 125e6, 50)
+    sources, params = seed_sources(grid), loop_params()
+    nominal = budget.loop_spectra(grid, sources, params, 40e-6)
+    weak = budget.loop_spectra(grid, sources, params, 20e-6, nominal_gain=40e-6)
+    strong = budget.loop_spectra(grid, sources, params, 80e-6, nominal_gain=40e-6)
+    assert budget.rms_jitter(grid, weak["vctrl"]) > 1.2 * budget.rms_jitter(grid, nominal["vctrl"])
+    assert budget.rms_jitter(grid, strong["vctrl"]) < budget.rms_jitter(grid, nominal["vctrl"]) / 1.2
+
+    # the pump's input-referred noise goes as 1/gain^2 for a weaker seed and stays nominal for a stronger one
+    def pump_at(spectra, gain):
+        return spectra["pump"] / np.abs(sampled.closed_loop(grid, params, gain)) ** 2
+    assert pump_at(weak, 20e-6) == pytest.approx(4 * pump_at(nominal, 40e-6), rel=1e-9)
+    assert pump_at(strong, 80e-6) == pytest.approx(pump_at(nominal, 40e-6), rel=1e-9)
+
+
+def seed_run(monkeypatch, folder, gains, seeds=(1, 2, 3)):
+    grid = np.geomspace(budget.BAND_HZ[0], budget.BAND_HZ[1], budget.GRID_POINTS)
+    monkeypatch.setattr(budget, "device_spectra", lambda *arguments: ({"ring_ma": 1.0}, seed_sources(grid)))
+    return budget.seed_jitter("tt", folder, {"params": loop_params(), "gain": 40e-6}, gains, seeds)
+
+
+def test_the_worst_jitter_is_the_weakest_seed_in_either_order(monkeypatch, tmp_path):
+    gains = {1: 40e-6, 2: 20e-6, 3: 60e-6}
+    for table in (gains, dict(reversed(list(gains.items())))):
+        found = seed_run(monkeypatch, tmp_path, table)
+        assert found["worst_seed"] == 2
+        assert found["worst"]["rj_ps"] == max(found["by_seed"].values())
+        assert found["by_seed"][1] == pytest.approx(found["nominal"]["rj_ps"], rel=1e-12)
+        assert found["by_seed"][2] > found["nominal"]["rj_ps"] > found["by_seed"][3]
+
+
+@pytest.mark.parametrize("gains", [{1: 40e-6, 3: 60e-6}, {1: 40e-6, 2: float("nan"), 3: 60e-6},
+                                   {1: 40e-6, 2: 0.0, 3: 60e-6}])
+def test_seed_jitter_with_a_missing_or_garbled_gain_fails_before_any_run(monkeypatch, gains):
+    monkeypatch.setattr(budget, "device_spectra", lambda *arguments: pytest.fail("ran the devices"))
+    with pytest.raises(ValueError):
+        budget.seed_jitter("tt", ROOT / "no_such_folder", {"params": loop_params(), "gain": 40e-6}, gains, (1, 2, 3))
+
+
+def test_the_seed_report_prints_the_worst_as_rj_ps_once(monkeypatch, capsys, tmp_path):
+    found = seed_run(monkeypatch, tmp_path, {1: 40e-6, 2: 20e-6, 3: 60e-6})
+    budget.report_seeds(found)
+    text = capsys.readouterr().out
+    assert text.count("\nrj_ps = ") == 1 and "estimate from device noise" in text
+    figures = spicerun.figures(text)
+    assert figures["rj_ps"] == pytest.approx(found["by_seed"][2], rel=1e-3)
+    assert figures["rj_seed"] == 2
+    assert figures["rj_nominal_ps"] == pytest.approx(found["nominal"]["rj_ps"], rel=1e-3)
+
+
+def test_a_seed_pump_takes_the_last_code_with_dn_too_weak(monkeypatch, tmp_path):
+    # DN grows 0.5 uA a code, and the replica's net current crosses zero at code 13.4
+    monkeypatch.setattr(budget, "replica_current", lambda corner, vctrl, code, folder: (13.4 - code) * 0.5e-6)
+    monkeypatch.setattr(budget.blocks, "pump_dc", lambda corner, vctrl, code, folder: (26e-6, 19.6e-6 + 0.5e-6 * code))
+    found = budget.seed_pump("tt", 0.45, tmp_path)
+    assert found["code"] == 13
+    assert found["icp"] == pytest.approx((26e-6 + 26.1e-6) / 2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_seed_pump_pinned_at_an_end_fails(monkeypatch, tmp_path, sign):
+    monkeypatch.setattr(budget, "replica_current", lambda corner, vctrl, code, folder: sign * 1e-6)
+    monkeypatch.setattr(budget.blocks, "pump_dc", lambda *arguments: (26e-6, 26e-6))
+    with pytest.raises(budget.trimsearch.TrimPinned):
+        budget.seed_pump("tt", 0.45, tmp_path)
+
+
+NETLIST = """.subckt cp vdd vss out
+N1 out g vss vss nmos_lvt l=42n nfin=4 $ sink
+N2 out g vdd vdd pmos_lvt l=42n nfin=16
+.ends cp
+"""
+
+
+def test_each_seed_mismatches_the_nominal_netlist_and_scales_the_gain(monkeypatch, tmp_path):
+    seen = {}
+
+    def pump(corner, vctrl, folder):
+        text = Path(budget.os.environ["SIGNOFF_NETLIST"]).read_text()
+        seen[folder.name] = text
+        # a current that the seed's offsets set, so each seed gets its own
+        offset = float(text.split("delvtrand=")[1].split()[0])
+        return {"code": 13, "up": 26e-6, "down": 26e-6, "icp": 26e-6 * (1 + 10 * offset)}
+
+    monkeypatch.setattr(budget, "seed_pump", pump)
+    monkeypatch.setenv("SIGNOFF_NETLIST", "nominal.sp")
+    found = budget.seed_gains("tt", tmp_path, 0.45, 26e-6, 40e-6, NETLIST, seeds=(1, 2))
+    assert budget.os.environ["SIGNOFF_NETLIST"] == "nominal.sp"
+    assert seen["seed01"] == spicerun.mismatched(NETLIST, 1) and seen["seed02"] == spicerun.mismatched(NETLIST, 2)
+    assert seen["seed01"] != seen["seed02"]
+    for seed in (1, 2):
+        assert found[seed]["gain"] == pytest.approx(40e-6 * found[seed]["icp"] / 26e-6)
+    with pytest.raises(ValueError):
+        budget.seed_gains("tt", tmp_path, 0.45, 26e-6, 40e-6, spicerun.mismatched(NETLIST, 1), seeds=(1,))
+    assert budget.os.environ["SIGNOFF_NETLIST"] == "nominal.sp"
+
+
+def fake_settle_run(monkeypatch, period, stop=budget.KICK_SETTLE):
+    def run(deck, folder, name):
+        assert "wrdata settle.txt" in deck and name == "settle"
+        time = np.arange(0.0, stop, 1e-12)
+        np.savetxt(Path(folder) / "settle.txt", np.column_stack([time, np.sin(2 * math.pi * time / period)]))
+        return {}
+    monkeypatch.setattr(budget.spicerun, "run", run)
+
+
+def test_the_kicks_are_spaced_by_the_ring_period_not_the_carrier(monkeypatch, tmp_path):
+    fake_settle_run(monkeypatch, 253.3e-12)
+    assert budget.settled_period(tmp_path, 4e9) == pytest.approx(253.3e-12, abs=0.05e-12)
+    assert "Ikick 0 p0 0" in (tmp_path / "kicks.inc").read_text()
+
+
+def test_a_ring_that_stops_while_settling_fails(monkeypatch, tmp_path):
+    fake_settle_run(monkeypatch, 2e-9)
+    with pytest.raises(budget.MeasurementError):
+        budget.settled_period(tmp_path, 4e9)

@@ -199,3 +199,69 @@ def test_missed_rows_on_the_locked_limits():
     text = (ROOT / "signoff" / "julep.limits.toml").read_text()
     assert spicerun.missed_rows("model", {"bw_min_mhz": 15.0, "bw_max_mhz": 16.0, "peaking_db": 0.5}, text) == []
     assert spicerun.missed_rows("model", {"bw_min_mhz": 15.0, "bw_max_mhz": 16.0, "peaking_db": 4.1}, text) == ["peaking"]
+
+
+# PARAMETER FORMAT AND THE TABLE'S VOLTAGE
+
+def model_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def package_names():
+    import re
+    text = (ROOT / "model" / "julep_params.sv").read_text()
+    count = int(re.search(r"localparam int NAMES = (\d+);", text).group(1))
+    names = re.findall(r'return "(\w+)";', text) + [f"ring_hz_b{band}" for band in range(16)]
+    return count, names
+
+
+def test_the_bench_and_the_model_package_take_the_same_names():
+    count, names = package_names()
+    bench_names = model_bench().RNM_NAMES
+    assert sorted(names) == sorted(bench_names) and count == len(bench_names)
+    assert "ring_table_v" in bench_names
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_every_parameter_file_carries_every_name_once(corner):
+    lines = [line.split("#")[0].split() for line in (ROOT / "tb" / "params" / f"{corner}.txt").read_text().splitlines()]
+    names = [words[0] for words in lines if words]
+    assert sorted(names) == sorted(model_bench().RNM_NAMES)
+
+
+class FakeTable:
+    vmid = 0.4285
+
+    def __getitem__(self, band):
+        return {"frequency": 2.0e9 + 0.1e9 * band}
+
+
+def test_the_ring_table_voltage_is_the_voltage_the_table_was_taken_at():
+    found = {"table": FakeTable(), "gain": 4.2, "curve_per_v2": -25.0, "reg_pole": 250e6, "reg_offset": 4e-4,
+             "code": 15, "div_delay": 45e-12, "pfd_reset": 23e-12}
+    extra = {"ring_stop": 0.26, "icp_up": 27e-6, "idn_code0": 20e-6, "idn_code31": 33e-6, "preset_r": 15.0,
+             "taps": {"low": 0.33, "mid": 0.4285, "high": 0.52}}
+    values = model_bench().rnm_values("ss", found, extra)
+    assert values["ring_table_v"] == 0.4285 and values["ring_hz_b3"] == pytest.approx(2.3e9)
+    FakeTable.vmid = 0.44
+    try:
+        assert model_bench().rnm_values("ss", found, extra)["ring_table_v"] == 0.44
+    finally:
+        FakeTable.vmid = 0.4285
+
+
+def test_the_cold_start_reads_the_table_at_its_own_voltage(tmp_path):
+    """The tt file's table moved 50 mV above the tap reads about 25% slow there, so the search ends in
+    a faster band, and the band check against the moved file fails."""
+    params = ROOT / "tb" / "params" / "tt.txt"
+    band = blocks.rtl.cold_start_result(tmp_path, params, 16)["band"]
+    moved = tmp_path / "moved.txt"
+    moved.write_text("\n".join("ring_table_v 0.50" if line.startswith("ring_table_v") else line
+                               for line in params.read_text().splitlines()) + "\n")
+    assert blocks.rtl.cold_start_result(tmp_path, moved, 16)["band"] > band
+    with pytest.raises(spicerun.SimulationError):
+        blocks.check_band("tt", band, tmp_path, params=moved)

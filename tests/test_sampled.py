@@ -184,3 +184,55 @@ def test_equivalent_loop_takes_the_small_signal_gain():
     skews = np.array([-20, -5, 0, 5, 20]) * 1e-12
     curve = sampled.ChargeCurve(skews, np.array([-0.5, -0.2, 0.0, 0.2, 0.5]) * 1e-15)
     assert sampled.equivalent(parameters(), curve).icp == pytest.approx(40e-6)
+
+
+# MISMATCH SEEDS
+
+def test_a_seed_gain_scales_the_curve_gain_by_its_current():
+    assert sampled.seed_gain(40e-6, 26e-6, 13e-6) == pytest.approx(20e-6)
+    assert sampled.seed_gain(40e-6, 26e-6, 39e-6) == pytest.approx(60e-6)
+
+
+@pytest.mark.parametrize("gain, nominal, seed", [(40e-6, 26e-6, float("nan")), (40e-6, 0.0, 13e-6),
+                                                 (float("inf"), 26e-6, 13e-6), (40e-6, 26e-6, -13e-6)])
+def test_a_seed_gain_without_finite_positive_currents_fails(gain, nominal, seed):
+    with pytest.raises(ValueError):
+        sampled.seed_gain(gain, nominal, seed)
+
+
+def test_the_worst_seed_is_found_in_either_order():
+    values = {1: 3.0, 2: 5.0, 3: 4.0}
+    backwards = dict(reversed(list(values.items())))
+    for table in (values, backwards):
+        assert sampled.worst_seed(table, (1, 2, 3)) == (2, 5.0)
+        assert sampled.worst_seed(table, (3, 2, 1), min) == (1, 3.0)
+
+
+def test_a_missing_seed_or_a_value_that_is_not_a_number_fails():
+    with pytest.raises(ValueError):
+        sampled.worst_seed({1: 3.0, 3: 4.0}, (1, 2, 3))
+    with pytest.raises(ValueError):
+        sampled.worst_seed({1: 3.0, 2: float("nan"), 3: 4.0}, (1, 2, 3))
+    with pytest.raises(ValueError):
+        sampled.worst_seed({}, ())
+
+
+# peaking grows at either end of the gain, so the seed that sets it need not set a bandwidth
+@pytest.mark.parametrize("strong, peak_seed", [(4, 2), (2, 3)])
+def test_the_seed_sweep_takes_each_figure_from_its_own_worst_seed(strong, peak_seed):
+    by_n = {10: parameters(n=10, kvco_hz_per_v=21e9 * 10 / 16), 16: parameters()}
+    gains = {1: ICP, 2: strong * ICP, 3: 0.5 * ICP}
+    for table in (gains, dict(reversed(list(gains.items())))):
+        found = sampled.seed_sweep(by_n, table, (1, 2, 3))
+        assert (found["bw_min_seed"], found["bw_max_seed"], found["peaking_seed"]) == (3, 2, peak_seed)
+        assert found["bw_min"] == pytest.approx(sampled.sweep_at(by_n, 0.5 * ICP)["bw_min"])
+        assert found["bw_max"] == pytest.approx(sampled.sweep_at(by_n, strong * ICP)["bw_max"])
+        assert found["peaking_max"] == pytest.approx(sampled.sweep_at(by_n, gains[peak_seed])["peaking_max"])
+    assert sampled.sweep_at(by_n, ICP)["bw_min"] == pytest.approx(sampled.sweep(by_n, linear_curve())["bw_min"])
+
+
+@pytest.mark.parametrize("gains", [{1: ICP, 2: 2 * ICP}, {1: ICP, 2: 2 * ICP, 3: float("nan")},
+                                   {1: ICP, 2: 2 * ICP, 3: 0.0}])
+def test_the_seed_sweep_fails_on_a_missing_or_garbled_gain(gains):
+    with pytest.raises(ValueError):
+        sampled.seed_sweep({16: parameters()}, gains, (1, 2, 3))

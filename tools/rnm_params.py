@@ -26,8 +26,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner")
     parser.add_argument("--out", default=None, help="default tb/params/CORNER.txt")
+    parser.add_argument("--dir", default=None, help="the model bench's folder, default build/model/CORNER")
     options = parser.parse_args()
-    folder = ROOT / "build" / "model" / options.corner
+    folder = Path(options.dir).resolve() if options.dir else ROOT / "build" / "model" / options.corner
     out = Path(options.out) if options.out else ROOT / "tb" / "params" / f"{options.corner}.txt"
 
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--corner", options.corner,
