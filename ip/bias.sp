@@ -2,30 +2,49 @@
 .subckt bias vdd vss bias_en tsel0 tsel1 icp ireg vtap
 
 * BETA MULTIPLIER
-* The core sits in moderate inversion. The pump current tracks the filter resistor only in part.
-* It goes as R to the power -1.1 to -1.4 and rises about 1.3 times from 0 to 105 C.
-N1 nbias nbias vss vss nmos_lvt l=84n nfin=4      $ 2.5 uA/fin, Vgs 0.36 V at tt
-N2 pbias nbias rtop vss nmos_lvt l=84n nfin=16    $ 4x diode area, 73 mV across R1
-N3 nbias pbias vdd vdd pmos_lvt l=84n nfin=8      $ 1.25 uA/fin, Vsg 0.35 V at tt
-N4 pbias pbias vdd vdd pmos_lvt l=84n nfin=8
-R1 rtop vss {7.3k*rscale}
+* The core runs in weak inversion on many short fins. Offset sigma here depends on the fin count
+* only, and at 0.665 V a strong-inversion core drops little more than 0.1 V across R1, while the
+* long gates it needs slow start-up to hundreds of ns. N1 runs at 16 times the current density of
+* N2, so R1 drops n*UT*ln(16), about 76 mV at tt, and the current goes as T/R as before.
+N1 nbias nbias vss vss nmos_lvt l=84n nfin=512      $ 40 uA, 4x N2's branch so its offset weighs half
+N2 pbias nbias rtop vss nmos_lvt l=84n nfin=2048    $ 10 uA, a sixteenth of N1's density
+N3 nbias pbias psrc3 vdd pmos_lvt l=84n nfin=800    $ 4x N4 with a quarter of its resistor
+N4 pbias pbias psrc4 vdd pmos_lvt l=84n nfin=200
+R1 rtop vss {7.55k*rscale}
+* The 50 mV across each PMOS source resistor cuts the mirror's share of the offset about 2.5 times
+* and leaves N2 0.3 V of drain headroom at 0.665 V.
+R7 vdd psrc3 {1.25k*rscale}
+R8 vdd psrc4 {5k*rscale}
 
-* OUTPUT MIRRORS
-* 84n rather than 42n halves the off leakage of N6 at 105 C and keeps icp and ireg within 2%.
-N5 icp nbias vss vss nmos_lvt l=84n nfin=4        $ 1:1 with N1
-N6 ireg pbias vdd vdd pmos_lvt l=84n nfin=8       $ 1:1 with N4
+* OUTPUTS
+* Each output copies a whole core branch with its resistor, so the copy's own offset is divided by
+* 1 + gm*R, near 3.8, and N1 does not enter twice as it would through a plain mirror.
+N5 icp_cut nbias rout vss nmos_lvt l=84n nfin=2048  $ copy of N2 and R1
+R6 rout vss {7.55k*rscale}
+N6 ireg_cut pbias psrc6 vdd pmos_lvt l=84n nfin=200 $ copy of N4 and R8
+R9 vdd psrc6 {5k*rscale}
+
+* OUTPUT SWITCHES
+* With the block off, the wide copies leak tens of nA from their drains at 105 C, and a switch in
+* the source leg still left 10 to 20 nA. The switches sit at the drains instead, and the node
+* between is pulled to the rail where the output rests when off, so the open switch has no
+* voltage across it.
+N22 icp bias_en icp_cut vss nmos_lvt l=42n nfin=16   $ leaves N5 0.29 V or more, near N2's drain
+N23 ireg enable_b ireg_cut vdd pmos_lvt l=42n nfin=16
+N24 icp_cut bias_en vdd vdd pmos_lvt l=84n nfin=1    $ carries N5's leakage when off, 1 nA when on
+N25 ireg_cut enable_b vss vss nmos_lvt l=84n nfin=1
 
 * ENABLE
-N7 enable_b bias_en vss vss nmos_lvt l=21n nfin=1  $ drives three gates only
+N7 enable_b bias_en vss vss nmos_lvt l=21n nfin=1  $ drives a few small gates
 N8 enable_b bias_en vdd vdd pmos_lvt l=21n nfin=1
 N9 pbias bias_en vdd vdd pmos_lvt l=21n nfin=2     $ PMOS gates to vdd when off
 N10 nbias enable_b vss vss nmos_lvt l=21n nfin=2   $ NMOS gates to vss when off
 
 * START-UP
-* kick is high only while nbias is low and the block is enabled. The load is long so that
-* N12 holds kick near 10 mV once the core runs.
-N11 kick enable_b vdd vdd pmos_lvt l=1u nfin=1
-N12 kick nbias vss vss nmos_lvt l=21n nfin=2
+* kick is high only while nbias is low and the block is enabled. nbias runs at only 0.18 to 0.24 V,
+* so N12 is wide and the load long, which holds kick under 15 mV once the core runs.
+N11 kick enable_b vdd vdd pmos_lvt l=2u nfin=1
+N12 kick nbias vss vss nmos_lvt l=21n nfin=16
 N13 kick enable_b vss vss nmos_lvt l=21n nfin=1
 N14 pbias kick vss vss nmos_lvt l=21n nfin=1       $ pulls pbias down to seed current
 
@@ -48,34 +67,46 @@ N20 vtap tsel0 upper vdd pmos_lvt l=21n nfin=2
 N21 vtap tsel0 tap_low vss nmos_lvt l=21n nfin=2
 
 * DIFFUSION
-Cj1 nbias vss {14*cjfin}
-Cj2 pbias vss {27*cjfin}
-Cj3 rtop vss {16*cjfin}
-Cj4 icp vss {4*cjfin}
-Cj5 ireg vss {8*cjfin}
-Cj6 enable_b vss {2*cjfin}
-Cj7 kick vss {4*cjfin}
-Cj8 foot vss {4*cjfin}
-Cj9 tsel1_b vss {2*cjfin}
-Cj10 upper vss {6*cjfin}
-Cj11 tap_mid vss {2*cjfin}
-Cj12 tap_high vss {2*cjfin}
-Cj13 vtap vss {4*cjfin}
-Cj14 tap_low vss {2*cjfin}
+Cj1 nbias vss {1314*cjfin}
+Cj2 pbias vss {2251*cjfin}
+Cj3 rtop vss {2048*cjfin}
+Cj4 psrc3 vss {800*cjfin}
+Cj5 psrc4 vss {200*cjfin}
+Cj6 icp_cut vss {2065*cjfin}
+Cj7 rout vss {2048*cjfin}
+Cj8 icp vss {16*cjfin}
+Cj9 ireg_cut vss {217*cjfin}
+Cj10 psrc6 vss {200*cjfin}
+Cj11 ireg vss {16*cjfin}
+Cj12 enable_b vss {2*cjfin}
+Cj13 kick vss {18*cjfin}
+Cj14 foot vss {4*cjfin}
+Cj15 tsel1_b vss {2*cjfin}
+Cj16 upper vss {6*cjfin}
+Cj17 tap_mid vss {2*cjfin}
+Cj18 tap_high vss {2*cjfin}
+Cj19 vtap vss {4*cjfin}
+Cj20 tap_low vss {2*cjfin}
 
 * WIRE LOAD
 Cw1 nbias vss {cwire}
 Cw2 pbias vss {cwire}
 Cw3 rtop vss {cwire}
-Cw4 enable_b vss {cwire}
-Cw5 kick vss {cwire}
-Cw6 foot vss {cwire}
-Cw7 tap_high vss {cwire}
-Cw8 tap_mid vss {cwire}
-Cw9 tap_low vss {cwire}
-Cw10 tsel1_b vss {cwire}
-Cw11 upper vss {cwire}
-Cw12 icp vss {cwire}
-Cw13 ireg vss {cwire}
-Cw14 vtap vss {cwire}
+Cw4 psrc3 vss {cwire}
+Cw5 psrc4 vss {cwire}
+Cw6 icp_cut vss {cwire}
+Cw7 rout vss {cwire}
+Cw8 icp vss {cwire}
+Cw9 ireg_cut vss {cwire}
+Cw10 psrc6 vss {cwire}
+Cw11 ireg vss {cwire}
+Cw12 enable_b vss {cwire}
+Cw13 kick vss {cwire}
+Cw14 foot vss {cwire}
+Cw15 tsel1_b vss {cwire}
+Cw16 upper vss {cwire}
+Cw17 tap_mid vss {cwire}
+Cw18 tap_high vss {cwire}
+Cw19 vtap vss {cwire}
+Cw20 tap_low vss {cwire}
 .ends bias

@@ -2,20 +2,23 @@
 .subckt cp vdd vss up upb dn dnb vctrl icp trim0 trim1 trim2 trim3 trim4 pump_en preset vtap cal_rst cal_clk cmp_out
 
 * BIAS
-* The 10 uA diode sets 0.05 uA/fin, weak inversion, so the sources saturate
-* within about 4 UT and keep headroom at ss with VCTRL at 0.55 V.
-Npd icp icp vdd vdd pmos_lvt l=42n nfin=200
+* The 10 uA diode sets 0.0125 uA/fin, weak inversion, so the sources saturate
+* within about 4 UT and keep headroom at ss with VCTRL at 0.55 V. The diode and
+* every source on icp have four times the fins of the first cut at the same
+* currents, since the offset between this diode and the UP source sets most of
+* the spread of Icp (2.3% at 1 sigma at ff).
+Npd icp icp vdd vdd pmos_lvt l=42n nfin=800
 Cpb icp vdd {200f*cscale}
 
 * DN TRIM DAC
-* Base 93 fins is 75% of nominal, LSB 2 fins. The switched branches feed the
+* Base 372 fins is 75% of nominal, LSB 8 fins. The switched branches feed the
 * NMOS diode, so main and replica DN sinks follow one gate and track the code.
-Npb nbias icp vdd vdd pmos_lvt l=42n nfin=93
-Np0 d0 icp vdd vdd pmos_lvt l=42n nfin=2
-Np1 d1 icp vdd vdd pmos_lvt l=42n nfin=4
-Np2 d2 icp vdd vdd pmos_lvt l=42n nfin=8
-Np3 d3 icp vdd vdd pmos_lvt l=42n nfin=16
-Np4 d4 icp vdd vdd pmos_lvt l=42n nfin=32
+Npb nbias icp vdd vdd pmos_lvt l=42n nfin=372
+Np0 d0 icp vdd vdd pmos_lvt l=42n nfin=8
+Np1 d1 icp vdd vdd pmos_lvt l=42n nfin=16
+Np2 d2 icp vdd vdd pmos_lvt l=42n nfin=32
+Np3 d3 icp vdd vdd pmos_lvt l=42n nfin=64
+Np4 d4 icp vdd vdd pmos_lvt l=42n nfin=128
 Ns0 d0 trim0 nbias vss nmos_lvt l=21n nfin=4
 Ns1 d1 trim1 nbias vss nmos_lvt l=21n nfin=4
 Ns2 d2 trim2 nbias vss nmos_lvt l=21n nfin=4
@@ -27,7 +30,7 @@ Cnb nbias vss {200f*cscale}
 * MAIN SOURCES
 * 25 uA from 2.5x the diode and 500/145 of the DAC current, both at the
 * diodes' own current density.
-Nup nup icp vdd vdd pmos_lvt l=42n nfin=500
+Nup nup icp vdd vdd pmos_lvt l=42n nfin=2000
 Ndn ndn nbias vss vss nmos_lvt l=42n nfin=500
 
 * STEERING
@@ -91,7 +94,7 @@ Rz cz dump {2k*rscale}
 * LSB over 4 ns about 18 mV. The replica sink is half an LSB weaker than the
 * main one, so the search, which stops at the last code with DN too weak,
 * lands on the code nearest the balance.
-Nrup nru icp vdd vdd pmos_lvt l=42n nfin=500
+Nrup nru icp vdd vdd pmos_lvt l=42n nfin=2000
 Nrdn nrd nbias vss vss nmos_lvt l=42n nfin=496
 Nru1 vrep cal_rst nru vdd pmos_lvt l=21n nfin=24
 Nru2 dump rstb nru vdd pmos_lvt l=21n nfin=24
@@ -124,14 +127,14 @@ Nlb3 qb on lb vss nmos_lvt l=21n nfin=2
 Nlb4 lb cmp_out vss vss nmos_lvt l=21n nfin=2
 
 * DIFFUSION
-Cj1 icp vss {200*cjfin}
-Cj2 nbias vss {258*cjfin}
-Cj3 d0 vss {6*cjfin}
-Cj4 d1 vss {8*cjfin}
-Cj5 d2 vss {12*cjfin}
-Cj6 d3 vss {20*cjfin}
-Cj7 d4 vss {36*cjfin}
-Cj8 nup vss {572*cjfin}
+Cj1 icp vss {800*cjfin}
+Cj2 nbias vss {537*cjfin}
+Cj3 d0 vss {12*cjfin}
+Cj4 d1 vss {20*cjfin}
+Cj5 d2 vss {36*cjfin}
+Cj6 d3 vss {68*cjfin}
+Cj7 d4 vss {132*cjfin}
+Cj8 nup vss {2072*cjfin}
 Cj9 ndn vss {572*cjfin}
 Cj10 xu vss {48*cjfin}
 Cj11 vctrl vss {244*cjfin}
@@ -150,7 +153,7 @@ Cj35 pd vss {96*cjfin}
 Cj36 pa vss {100*cjfin}
 Cj37 tq vss {416*cjfin}
 Cj38 sq vss {1664*cjfin}
-Cj22 nru vss {548*cjfin}
+Cj22 nru vss {2048*cjfin}
 Cj23 nrd vss {544*cjfin}
 Cj24 vrep vss {52*cjfin}
 Cj25 tn vss {48*cjfin}
