@@ -5,6 +5,7 @@ import math
 import os
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -15,8 +16,10 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
 import blocks as blocks_module  # noqa: E402
 import budget  # noqa: E402
+import divdeck  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
+import regulator  # noqa: E402
 import spicerun  # noqa: E402
 import trimsearch  # noqa: E402
 from blocks import (FREF, TREF, N_LOOP, START_TOLERANCE, cpu_seconds, filter_values, lock_point,  # noqa: E402
@@ -43,7 +46,6 @@ SETTLED = 30e-9
 MAX_STEP = 1.25e-12
 
 # RING FIT
-VMID = 0.45
 VREG_RANGE = (0.3, 0.6)
 RING_STEP = 2.5e-12
 RING_SETTLE = 1e-9
@@ -71,6 +73,11 @@ STEP_TOLERANCE = 0.2e-12
 
 # LOCK RUN
 LOCK_CYCLES = 10
+# After one cycle at the settled skew, REF steps this much earlier, so FB starts late and the
+# first corrections are UP pulses of a size that the sampled model predicts.
+LOCK_OFFSET = 5e-12
+LOCK_LEAD_IN = 1
+START_SPREAD = 2e-12  # s, how far the first judged skew may lie from the offset
 # With diffusion capacitance on every node the whole deck is tried at twice the whole run's cap.
 LOCK_STEP = 2.5e-12
 LOCK_PREVIEW = 3.2e-9
@@ -197,7 +204,7 @@ def reference_delay(corner, folder):
     """Delay from the start of a REF source edge to the REF pin crossing VDD/2, through the kit
     inverter into the PFD, so that the bench can place the REF pin itself PHASE_STEP ahead of FB."""
     vdd = spicerun.corner_value(corner, "vdd")
-    edge_at = 1e-9
+    edge_at = 0.2e-9
     deck = f"""REF path delay
 {spicerun.header(corner)}
 {spicerun.netlist(['pfd'])}
@@ -210,7 +217,7 @@ Vfb fb 0 0
 Xpfd vdd 0 ref fb up upb dn dnb pfd
 .options method=trap chgtol=1e-16
 .control
-tran 0.1p 2n 0 0.5p
+tran 0.1p {edge_at + 0.2e-9:.3e} 0 0.5p
 wrdata refdelay.txt v(ref)
 quit
 .endc
@@ -441,35 +448,39 @@ def ring_hertz(ring, vreg):
     return math.exp(ring["lnf0"] + ring["gain"] * offset + ring["curve"] * offset ** 2)
 
 
-def measure_ring(corner, folder):
-    """Band search at vmid, then the ring at three VREG points around N*fref in that band."""
+def lower_bound(measured, band, target):
+    """A frequency guess below the band's own, from the nearest band measured, since a guess above it
+    leaves too few periods and costs a rerun: the nearest band's frequency for a band above it, less
+    12% a band for one below, and 60% of the target before any band is measured."""
+    if not measured:
+        return 0.6 * target
+    near = min(measured, key=lambda other: (abs(other - band), other))
+    return measured[near][0] * 0.88 ** max(near - band, 0)
+
+
+def measure_ring(corner, folder, vmid):
+    """The controller's band search at the vmid tap, then the ring at three VREG points around N*fref
+    in that band."""
     target = N_LOOP * FREF
     measured = {}
 
     def at(band):
         if band not in measured:
-            measured[band] = ring_point(corner, band, VMID, folder, target)
+            measured[band] = ring_point(corner, band, vmid, folder, lower_bound(measured, band, target))
         return measured[band][0]
 
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high) // 2
-        if at(middle) < target:
-            low = middle + 1
-        else:
-            high = middle
-    band = min((b for b in (low - 1, low, low + 1) if 0 <= b <= 15), key=lambda b: abs(at(b) - target))
+    band = blocks_module.controller_band(at, target)
     first = measured[band]
 
     # a second point for the slope, then three around the estimate
-    second_v = VMID + RING_PROBE * (1 if first[0] < target else -1)
+    second_v = vmid + RING_PROBE * (1 if first[0] < target else -1)
     second = ring_point(corner, band, second_v, folder, target)
-    slope = math.log(second[0] / first[0]) / (second_v - VMID)
-    estimate = VMID + math.log(target / first[0]) / slope
+    slope = math.log(second[0] / first[0]) / (second_v - vmid)
+    estimate = vmid + math.log(target / first[0]) / slope
     if not VREG_RANGE[0] < estimate < VREG_RANGE[1]:
         raise spicerun.SimulationError(f"band {band} reaches {target / 1e9:.2f} GHz only at VREG {estimate:.3f} V")
     points = [(v, *ring_point(corner, band, v, folder, target)) for v in (estimate - FIT_SPAN, estimate, estimate + FIT_SPAN)]
-    points += [(v, *measured) for v, measured in ((VMID, first), (second_v, second)) if abs(v - estimate) < 2 * FIT_SPAN]
+    points += [(v, *measured) for v, measured in ((vmid, first), (second_v, second)) if abs(v - estimate) < 2 * FIT_SPAN]
     ring = fit_ring(points, target) | {"band": band, "points": points}
     if ring["residual"] > FIT_RESIDUAL or ring["current_residual"] > CURRENT_RESIDUAL:
         raise spicerun.SimulationError(f"the ring fit misses a point by {ring['residual'] * 100:.3f}% in frequency"
@@ -543,6 +554,34 @@ def settle_start(corner, ring, code, folder):
     return {"vctrl": vstart, "phase": phase0, "regulator_gain": regulator_gain}, offset_hz, skew
 
 
+# REGULATOR POLE
+# The pole is read with the fitted ring's load, the settling run's own, in place of the running
+# ring. At tt that read 528 against 493 MHz, which moved the model's skews by under 0.01 ps,
+# for 0.3 in place of 27 CPU s.
+POLE_SETTLE = 3e-9
+POLE_OBSERVE = 3e-9
+POLE_STEP = 10e-3
+POLE_CAP = 10e-12
+
+
+def regulator_pole(corner, ring, vctrl, folder):
+    """Closed-loop pole of the regulator from the 63% time of VREG after a POLE_STEP step of VCTRL
+    through the filter resistor."""
+    r, _, _ = filter_values(corner)
+    values = {"vlock": ring["vlock"], "iring": ring["iring"], "exponent": ring["exponent"], "vstart": vctrl,
+              "vstep": POLE_STEP, "tstep": POLE_SETTLE, "edge": EDGE, "rfilter": r, "step": POLE_CAP,
+              "stop": POLE_SETTLE + POLE_OBSERVE}
+    time_s, (vreg,), _ = run_deck("pole", folder, "pole", parameters(values))
+    before = window_mean(time_s, vreg, POLE_SETTLE - 0.5e-9, POLE_SETTLE)
+    after = window_mean(time_s, vreg, time_s[-1] - 0.5e-9, time_s[-1])
+    if not 0.5 < (after - before) / POLE_STEP < 1.5:
+        raise spicerun.SimulationError(f"VREG moved {(after - before) * 1e3:.2f} mV for a {POLE_STEP * 1e3:g} mV step")
+    try:
+        return regulator.step_pole_hz(time_s, vreg, POLE_SETTLE + EDGE / 2, before, after)
+    except regulator.MeasurementError as problem:
+        raise spicerun.SimulationError(f"regulator pole: {problem}") from None
+
+
 def settle_cycles(corner):
     r, c1, _ = filter_values(corner)
     return math.ceil(SETTLE_RC * r * c1 / TREF)
@@ -600,6 +639,8 @@ def modelled_errors(corner, pump, kvco, reg_pole, step, offset_hz, cycles, n=N_L
 # LOCK RUN
 
 def lock_values(corner, ring, code, state, ref_edges, pump_on, stop, step=MAX_STEP):
+    """Parameters, REF and pump enable sources and initial conditions of the lock deck. pump_on is
+    True for a pump enabled from the operating point on, False for one held off."""
     vdd = spicerun.corner_value(corner, "vdd")
     values = {"step": step, "stop": stop} | band_bits(ring["band"]) | trim_bits(code) | nsel_bits(N_LOOP)
     if ref_edges:
@@ -610,10 +651,7 @@ def lock_values(corner, ring, code, state, ref_edges, pump_on, stop, step=MAX_ST
         reference = f"Vref refsrc 0 PWL({' '.join(f'{t:.6e} {vdd - v:g}' for t, v in points)})\n"
     else:
         reference = f"Vref refsrc 0 {vdd}\n"
-    if pump_on is None:
-        pump = "Vpump pump_src 0 0\n"
-    else:
-        pump = f"Vpump pump_src 0 PWL(0 0 {pump_on:.6e} 0 {pump_on + EDGE:.6e} {vdd})\n"
+    pump = f"Vpump pump_src 0 {vdd if pump_on else 0}\n"
     vreg = state["vreg"]
     nodes = {"vctrl": state["vctrl"], "xpll.xlf.nz": state["nz"], "vreg": vreg, "xpll.xreg.gate": state["gate"],
              "cmp_out": 0.0, "xpll.xcp.qb": vdd}
@@ -626,24 +664,25 @@ def lock_values(corner, ring, code, state, ref_edges, pump_on, stop, step=MAX_ST
     return parameters(values) + reference + pump + initial(nodes)
 
 
-def lock_run(corner, ring, code, state, folder):
+def lock_run(corner, ring, pump, reg_pole, state, folder):
     """lock_cycles with LOCK_STEP, and again with half of it if the step collapses."""
     for step in (LOCK_STEP, LOCK_STEP / 2):
         try:
-            return lock_cycles(corner, ring, code, state, folder, step) | {"step_ps": step * 1e12}
+            return lock_cycles(corner, ring, pump, reg_pole, state, folder, step) | {"step_ps": step * 1e12}
         except spicerun.SimulationError as failure:
             if "timestep too small" not in str(failure).lower() or step < LOCK_STEP:
                 raise
             print(f"lock run: the step collapsed with a {step * 1e12:.2f} ps cap, rerun with half")
 
 
-def preview_lock(corner, ring, code, state, folder, step, name, stop=LOCK_PREVIEW):
-    """The whole deck with the pump off and REF held low: its FB edges, the ring's frequency error
-    against N*fref (positive when fast) over the last LOCK_MEASURE, and VREG and the pass gate
-    averaged over the last ring period."""
+def preview_lock(corner, ring, code, state, folder, step, name, stop, pump_on):
+    """The whole deck with REF held low: its FB edges, the ring's frequency error against N*fref
+    (positive when fast) over the last LOCK_MEASURE, and VREG and the pass gate averaged over the
+    last ring period. With the pump on, the first FB edge leaves DN asserted, so only the FB edges
+    up to the first one mean anything."""
     vdd = spicerun.corner_value(corner, "vdd")
-    time_s, (_, fb, _, _, _, _, _, ring_phase, vreg, gate), _ = run_deck(
-        "lock", folder, name, lock_values(corner, ring, code, state, [], None, stop, step))
+    time_s, (_, fb, _, _, _, _, _, ring_phase, vreg, gate, _), _ = run_deck(
+        "lock", folder, name, lock_values(corner, ring, code, state, [], pump_on, stop, step))
     fb_edges = phase.rising_edges(time_s, fb, vdd / 2)
     crossings = phase.rising_edges(time_s, ring_phase, 0.0, rearm=-0.2 * state["vreg"])
     error = phase.frequency(crossings, start=stop - LOCK_MEASURE) / (N_LOOP * FREF) - 1
@@ -657,44 +696,94 @@ def window_mean(time_s, values, start, stop):
     return float(np.trapezoid(np.interp(grid, time_s, values), grid) / (stop - start))
 
 
-def lock_cycles(corner, ring, code, state, folder, step):
-    """Ten REF cycles of the whole deck, REF placed on FB as the settling run left it.
+def lock_reference(fb_first, skew, delay, offset=LOCK_OFFSET, cycles=LOCK_CYCLES, lead_in=LOCK_LEAD_IN):
+    """REF source edges that put the REF pin skew ahead of an FB edge at fb_first, given the REF path
+    delay, for lead_in cycles, and skew + offset ahead for the judged cycles after them."""
+    start = fb_first - skew - delay
+    return [(start + k * TREF - (offset if k >= lead_in else 0.0), start + (k + 0.5) * TREF)
+            for k in range(lead_in + cycles)]
+
+
+def predicted_skews(corner, pump, kvco, reg_pole, offset_hz, offset=LOCK_OFFSET, cycles=LOCK_CYCLES):
+    """The sampled model's skews at each judged REF edge of the ten-cycle run, less the settled skew,
+    from a start offset off it.
+
+    The charge curve is moved along the skew so that its balance sits on the settled skew, where
+    the settling run left the loop with no net charge. offset_hz is the ring's start error (positive
+    when fast)."""
+    curve = pump["curve"]
+    centred = sampled.ChargeCurve(curve.skew_s - curve.balance(), curve.charge_c)
+    p = loop_parameters(corner, pump["icp"], kvco, N_LOOP, f_reg_pole=reg_pole, t_delay=pump["pfd_delay"])
+    return sampled.step_response(p, centred, cycles - 1, phase_step_s=offset, offset_hz=offset_hz).error
+
+
+def first_judged_skew(t_ref, t_fb, lead_in=LOCK_LEAD_IN):
+    """FB minus REF at the first judged REF edge, from the FB edge nearest it."""
+    if len(t_ref) <= lead_in or len(t_fb) == 0:
+        raise spicerun.SimulationError(f"the lock run gave {len(t_ref)} REF and {len(t_fb)} FB edges")
+    edge = t_ref[lead_in]
+    return float(t_fb[np.argmin(np.abs(t_fb - edge))] - edge)
+
+
+def lock_cycles(corner, ring, pump, reg_pole, state, folder, step):
+    """Ten judged REF cycles of the whole deck, REF placed LOCK_OFFSET ahead of where the settling
+    run left it after a lead-in cycle at the settled skew.
 
     The ring on transistors runs a little off the fitted one, and the pass gate that the fitted
     load left settles for several ns on the real ring, so a longer preview with the pump off takes
     the gate, VREG and the ring's own frequency from its end, and VCTRL and the filter's C1 node
     are trimmed by the ring gain. A short preview from that state gives the first FB edge. The run
-    then repeats it with REF edges state["skew"] ahead of FB and the pump enabled just before the
-    first paired edge."""
+    then repeats it with REF edges placed on FB by the settled skew, and each judged cycle's
+    correction is held to the sampled model's."""
     vdd = spicerun.corner_value(corner, "vdd")
     state = dict(state)
     kvco = N_LOOP * FREF * ring["gain"] * state["regulator_gain"]
-    settled = preview_lock(corner, ring, code, state, folder, step, "settle", LOCK_SETTLE)
+    settled = preview_lock(corner, ring, pump["code"], state, folder, step, "settle", LOCK_SETTLE, False)
     shift = -settled["error"] * N_LOOP * FREF / kvco
     state |= {"vctrl": state["vctrl"] + shift, "nz": state["nz"] + shift,
               "vreg": settled["vreg"] + shift * state["regulator_gain"], "gate": settled["gate"]}
-    preview = preview_lock(corner, ring, code, state, folder, step, "preview")
-    fb_edges = preview["fb_edges"]
-    if len(fb_edges) != 1 or fb_edges[0] < LOCK_FIRST:
-        raise spicerun.SimulationError(f"the preview gave FB edges at {fb_edges}, not one after {LOCK_FIRST:.1e} s")
-    fb_first = fb_edges[0]
 
-    # REF source edges that put the REF pin the settled skew ahead of FB
+    # Enabling the pump just before the first REF edge set FB 0.6 ps late in the first cycle at tt,
+    # so the pump is on from the operating point, and the preview and the run agree up to that edge.
+    fb_edges = preview_lock(corner, ring, pump["code"], state, folder, step, "preview", LOCK_PREVIEW, True)["fb_edges"]
+    if len(fb_edges) < 1 or fb_edges[0] < LOCK_FIRST:
+        raise spicerun.SimulationError(f"the preview gave FB edges at {fb_edges}, none after {LOCK_FIRST:.1e} s")
+
     delay = reference_delay(corner, folder)
-    start = fb_first - state["skew"] - delay
-    edges = [(start + k * TREF, start + (k + 0.5) * TREF) for k in range(LOCK_CYCLES)]
-    pump_on = start - 0.3e-9
+    edges = lock_reference(fb_edges[0], state["skew"], delay)
     stop = edges[-1][0] + delay + LOCK_TAIL
-    time_s, (ref, fb, vctrl, current, _, _, _, _, _, _), _ = run_deck(
-        "lock", folder, "lock", lock_values(corner, ring, code, state, edges, pump_on, stop, step))
+    time_s, (ref, fb, vctrl, current, _, _, _, _, _, _, ck_div), _ = run_deck(
+        "lock", folder, "lock", lock_values(corner, ring, pump["code"], state, edges, True, stop, step))
     t_ref = phase.rising_edges(time_s, ref, vdd / 2)
     t_fb = phase.rising_edges(time_s, fb, vdd / 2)
-    t_ref = t_ref[t_ref > pump_on]
-    figures = phase.short_lock_figures(t_ref, t_fb, TREF, LOCK_CYCLES)
-    figures["power_mw"] = phase.power(time_s, vdd, current, t_ref[0], t_ref[LOCK_CYCLES - 1]) * 1e3
+
+    # The lead-in cycle takes the ring's own start-up drift, about 0.5 ps at tt, so the model
+    # starts from the skew that the first judged edge shows. The trim leaves the ring on N*fref, so the
+    # model starts on frequency.
+    start = first_judged_skew(t_ref, t_fb) - state["skew"]
+    if abs(start - LOCK_OFFSET) > START_SPREAD:
+        raise spicerun.SimulationError(f"the judged cycles start {start * 1e12:.2f} ps off the settled skew, "
+                                       f"not {LOCK_OFFSET * 1e12:.1f} ps")
+    predicted = predicted_skews(corner, pump, kvco, reg_pole, 0.0, start)
+    figures = phase.step_lock_figures(t_ref, t_fb, predicted, TREF, LOCK_LEAD_IN)
+    judged = t_ref[LOCK_LEAD_IN:LOCK_LEAD_IN + LOCK_CYCLES]
+    figures["power_mw"] = phase.power(time_s, vdd, current, judged[0], judged[-1]) * 1e3
     figures |= {"vctrl_end": float(vctrl[-1]), "vctrl_start": state["vctrl"], "ref_path_ps": delay * 1e12,
-                "first_error": settled["error"], "start_error": preview["error"]}
+                "first_error": settled["error"], "predicted": predicted, "settled_skew": state["skew"],
+                "start": start, "div_delay": divider_delay(time_s, ck_div, fb, vdd)}
     return figures
+
+
+def divider_delay(time_s, ck_div, fb, vdd):
+    """Divider clock to FB in the lock run, from the clock edge that launched each FB edge after the first."""
+    ck_edges = phase.rising_edges(time_s, ck_div, vdd / 2)
+    fb_edges = phase.rising_edges(time_s, fb, vdd / 2)
+    if len(fb_edges) < 2:
+        raise spicerun.SimulationError(f"the lock run gave {len(fb_edges)} FB edges")
+    counts = np.diff(np.searchsorted(ck_edges, fb_edges[1:]))
+    if not np.all(counts == N_LOOP):
+        raise spicerun.SimulationError(f"the divider counted {counts} clock edges between FB edges, not {N_LOOP}")
+    return divdeck.launch_delay(ck_edges, fb_edges, fb_edges[1])[0]
 
 
 # CI RUN
@@ -712,12 +801,20 @@ def two_runs(corner, folder):
 
     # One mismatched copy of the blocks serves every run, so that the settled state is the one the
     # whole deck settles to. The trim search and the charge curve read it through SIGNOFF_NETLIST.
+    # The vmid tap is read on the nominal netlist, since the operating point of the three tap
+    # copies found no solution for vhigh with the seed's offsets at tt. At ss and ff the seed
+    # moved vmid by under 1 uV.
     folder.mkdir(parents=True, exist_ok=True)
-    cells = spicerun.mismatched(spicerun.netlist(), MISMATCH_SEED)
+    vmid = blocks_module.vmid_tap(corner, folder / "bias")
+    print(f"vmid_v = {vmid:.4f}")
+    nominal = spicerun.netlist()
+    cells = spicerun.mismatched(nominal, MISMATCH_SEED)
+    (folder / "nominal.sp").write_text(nominal)
     (folder / "mismatched.sp").write_text(cells)
     os.environ["SIGNOFF_NETLIST"] = str(folder / "mismatched.sp")
     write_fixtures(corner, folder, cells)
-    ring = measure_ring(corner, folder)
+    ring = measure_ring(corner, folder, vmid)
+    band_problem = band_check(corner, ring["band"], folder / "band")
     lap("ring")
     print(f"band = {ring['band']}")
     print(f"vreg_lock = {ring['vlock']:.6f}")
@@ -726,12 +823,6 @@ def two_runs(corner, folder):
     print(f"ring_current_residual_pct = {ring['current_residual'] * 100:.3f}")
     print(f"ring_current_ma = {ring['iring'] * 1e3:.4f}")
     print(f"ring_current_exponent = {ring['exponent']:.4f}")
-    reg_folder = folder / "regulator"
-    write_fixtures(corner, reg_folder, cells)
-    (reg_folder / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
-    reg_pole, _ = blocks_module.reg_pole(corner, ring["band"], ring["vlock"], None, reg_folder)
-    lap("regulator")
-    print(f"reg_pole_mhz = {reg_pole / 1e6:.1f}")
 
     # the pump blocks at the lock point
     trim_folder = folder / "trim"
@@ -747,6 +838,9 @@ def two_runs(corner, folder):
     settle = settling_run(corner, ring, code, folder)
     write_lock_record(folder / "lock.csv", *settle["record"], settle["errors"])
     lap("settle")
+    reg_pole = regulator_pole(corner, ring, settle["start"]["vctrl"], folder)
+    lap("regulator")
+    print(f"reg_pole_mhz = {reg_pole / 1e6:.1f}")
     kvco = N_LOOP * FREF * ring["gain"] * settle["start"]["regulator_gain"]
     modelled = modelled_errors(corner, pump, kvco, reg_pole, settle["step"], settle["offset_hz"], settle["cycles"] - 1)
     lap("model")
@@ -768,18 +862,23 @@ def two_runs(corner, folder):
 
     lock_folder = folder / "lock"
     write_fixtures(corner, lock_folder, cells)
-    lock = lock_run(corner, ring, code, settle["end"], lock_folder)
+    lock = lock_run(corner, ring, pump, reg_pole, settle["end"], lock_folder)
     lap("lock")
     print(f"lock_first_error_pct = {lock['first_error'] * 100:.5f}")
-    print(f"lock_start_error_pct = {lock['start_error'] * 100:.5f}")
     print(f"lock_vctrl_start = {lock['vctrl_start']:.6f}")
     print(f"lock_ref_path_ps = {lock['ref_path_ps']:.3f}")
+    print(f"lock_div_delay_ps = {lock['div_delay'] * 1e12:.3f}")
+    print(f"lock_offset_ps = {LOCK_OFFSET * 1e12:.3f}")
+    print(f"lock_start_ps = {lock['start'] * 1e12:.3f}")
     print(f"lock_fb_edges = {lock['fb_edges']}")
-    if len(lock["errors"]):
-        print(f"lock_first_skew_ps = {lock['errors'][0] * 1e12:.3f}")
-        print(f"lock_last_skew_ps = {lock['errors'][-1] * 1e12:.3f}")
-    print(f"lock_spread_ps = {lock['spread_ps']:.3f}")
-    print(f"lock_correction = {lock['correction']:.4f}")
+    for cycle, predicted in enumerate(lock["predicted"]):
+        measured = lock["errors"][cycle] - lock["settled_skew"] if len(lock["errors"]) else math.nan
+        print(f"lock_skew_{cycle}_ps = {measured * 1e12:.3f}")
+        print(f"lock_model_skew_{cycle}_ps = {predicted * 1e12:.3f}")
+    print(f"lock_correction_miss_pct = {lock['correction_miss'] * 100:.1f}")
+    print(f"lock_worst_cycle = {lock['worst_cycle']}")
+    print(f"lock_fit_amplitude = {lock['fit_amplitude']:.4f}")
+    print(f"lock_fit_residual_ps = {lock['fit_residual_ps']:.4f}")
     print(f"lock_spe_sign = {lock['spe_sign']:+d}")
     print(f"lock_vctrl_end = {lock['vctrl_end']:.6f}")
 
@@ -790,19 +889,63 @@ def two_runs(corner, folder):
 
     # FIGURE OF MERIT
     # The stretch row is judged at tt alone, so the noise budget runs only there, on this bench's
-    # own ring, pump and regulator at the settled lock point and with its ten-cycle power.
+    # own ring, pump and regulator at the settled lock point, with the jitter of the worst
+    # mismatch seed and the ten-cycle power.
     if corner == "tt":
         jitter = {"band": ring["band"], "vctrl": settle["end"]["vctrl"], "gate": settle["end"]["gate"], "kvco": kvco,
                   "params": loop_parameters(corner, pump["icp"], kvco, N_LOOP, f_reg_pole=reg_pole,
                                             t_delay=pump["pfd_delay"]),
                   "gain": pump["icp"], "code": code, "pfd_reset": pump["pfd_reset"], "pfd_delay": pump["pfd_delay"],
-                  "div_delay": blocks_module.divider_delay(corner, folder / "budget" / "div"), "reg_pole": reg_pole}
-        found = budget.estimate(corner, folder / "budget", jitter)[0]
+                  "div_delay": lock["div_delay"], "reg_pole": reg_pole}
+        found = fom_jitter(corner, folder / "budget", jitter, folder / "nominal.sp")
         lap("budget")
-        print(f"fom_rj_ps = {found['rj_ps']:.4f}")
-        print(f"fom_db = {budget.fom_db(found['rj_ps'] * 1e-12, lock['power_mw']):.2f}")
+        print(f"fom_icp_seed_ua = {found['seed_icp'] * 1e6:.3f}")
+        print(f"fom_icp_nominal_ua = {found['icp'] * 1e6:.3f}")
+        print(f"fom_gain_nominal_ua = {found['gain'] * 1e6:.3f}")
+        print(f"fom_rj_nominal_ps = {found['nominal']['rj_ps']:.4f}")
+        print(f"fom_rj_seed = {found['worst_seed']}")
+        print(f"fom_rj_ps = {found['worst']['rj_ps']:.4f}")
+        print(f"fom_db = {budget.fom_db(found['worst']['rj_ps'] * 1e-12, lock['power_mw']):.2f}")
     for name, value in seconds.items():
         print(f"cpu_{name}_s = {value:.1f}")
+    if band_problem:
+        raise spicerun.SimulationError(band_problem)
+
+
+def band_check(corner, band, folder, n=N_LOOP):
+    """What failed when the real-number cold start at the corner picks another band at N, else None.
+    The bench goes on and fails at its end, so that a band check that fails still shows the loop's
+    figures in the band that the bench ran."""
+    try:
+        blocks_module.check_band(corner, band, folder, n)
+    except spicerun.SimulationError as problem:
+        print(f"band check: {problem}", file=sys.stderr, flush=True)
+        return str(problem)
+    return None
+
+
+def fom_jitter(corner, folder, lock, nominal_netlist):
+    """Random jitter for the figure of merit at this bench's lock point, nominal and worst over the
+    pump bench's mismatch seeds, as the model bench takes it.
+
+    The bench's own seed gives the pump a strong gain, which would read the jitter low. Each seed's
+    gain scales a nominal one by its trimmed Icp over the nominal netlist's, and the nominal gain is
+    this bench's charge-curve gain scaled the same way from its own seed, each Icp from the same
+    trim and operating point."""
+    folder = Path(folder)
+    seed_netlist = os.environ["SIGNOFF_NETLIST"]
+    os.environ["SIGNOFF_NETLIST"] = str(nominal_netlist)
+    try:
+        nominal = budget.seed_pump(corner, lock["vctrl"], folder / "nominal")
+    finally:
+        os.environ["SIGNOFF_NETLIST"] = seed_netlist
+    pumps = budget.seed_gains(corner, folder / "seeds", lock["vctrl"], nominal["icp"], lock["gain"],
+                              Path(nominal_netlist).read_text())
+    gain = lock["gain"] * nominal["icp"] / pumps[MISMATCH_SEED]["icp"]
+    gains = {seed: sampled.seed_gain(gain, nominal["icp"], pump["icp"]) for seed, pump in pumps.items()}
+    result = budget.seed_jitter(corner, folder, lock | {"gain": gain, "params": replace(lock["params"], icp=gain)},
+                                gains)
+    return result | {"gain": gain, "icp": nominal["icp"], "seed_icp": pumps[MISMATCH_SEED]["icp"]}
 
 
 def write_lock_record(path, time_s, vctrl, ref_edges, errors):
@@ -823,6 +966,7 @@ def whole_run(corner, n, folder):
     (folder / "trim" / f"{INVERTER}.sp").write_text(kitcell.cell_text(INVERTER))
 
     blocks = lock_point(corner, n, folder)
+    band_problem = band_check(corner, blocks["band"], folder / "band", n)
     pump = pump_blocks(corner, blocks["vctrl"], folder / "trim")
     reg_folder = folder / "regulator"
     reg_folder.mkdir(exist_ok=True)
@@ -854,6 +998,8 @@ def whole_run(corner, n, folder):
     print(f"model_half_cycles = {agreement['model_half_cycles']:.3f}")
     print(f"loop_half_cycles = {agreement['loop_half_cycles']:.3f}")
     print(f"model_error_pct = {agreement['model_error_pct']:.3f}")
+    if band_problem:
+        raise spicerun.SimulationError(band_problem)
 
 
 def main():

@@ -1,4 +1,4 @@
-loop bench lock run: the whole PLL on transistors started in lock
+loop bench lock run: the whole PLL on transistors started a known skew off lock
 .include header.inc
 .include cells.inc
 .include INVx1_ASAP7_75t_L.sp
@@ -73,7 +73,7 @@ Cld_qby ld_qb 0 1f
 .options method=trap chgtol=1e-16
 .control
 tran $&step $&stop 0 $&step
-wrdata lock.txt v(ref) v(fb) v(vctrl) i(vdd) v(xpll.xlf.nz) v(xpll.up) v(xpll.dn) v(xpll.p0)-v(xpll.p4) v(vreg) v(xpll.xreg.gate)
+wrdata lock.txt v(ref) v(fb) v(vctrl) i(vdd) v(xpll.xlf.nz) v(xpll.up) v(xpll.dn) v(xpll.p0)-v(xpll.p4) v(vreg) v(xpll.xreg.gate) v(xpll.ck_div)
 quit
 .endc
 .end

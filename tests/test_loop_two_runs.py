@@ -127,11 +127,12 @@ def test_a_settling_tail_does_not_read_as_static_error():
     end_skew = np.mean(errors[-loop.SETTLED_CYCLES:])
     assert abs(end_skew) < 0.1e-12
 
-    # the short run starts from the settled skew, and a slow ring drifts until the loop pulls it back
-    k = np.arange(loop.LOCK_CYCLES)
-    figures = phase.short_lock_figures(*edges_from(end_skew + 2e-12 * k * 0.8 ** k), TREF, loop.LOCK_CYCLES)
+    # the ten cycles start off the settled skew, and their fitted asymptote is the static error
+    predicted = model.phase_step_response(linear_loop(), loop.LOCK_OFFSET, loop.LOCK_CYCLES - 1).error
+    figures = phase.step_lock_figures(*edges_from(end_skew + predicted), predicted, TREF)
     assert figures["locked"] == 1
-    assert figures["spe_ps"] == pytest.approx(np.mean(2 * k * 0.8 ** k), abs=0.1)
+    assert figures["spe_ps"] == pytest.approx(abs(end_skew) * 1e12, abs=0.01)
+    assert abs(np.mean(predicted)) > 2e-12
 
 
 # TIME GRID
@@ -163,3 +164,18 @@ def test_window_mean_weights_by_time():
     values = np.where(time < 1e-9, 1.0, 0.0)
     assert loop.window_mean(time, values, 0.0, 2e-9) == pytest.approx(0.5, rel=1e-3)
     assert loop.window_mean(time, values, 1.5e-9, 3e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+# RING SEARCH GUESSES
+
+def test_first_guess_is_below_the_target():
+    assert loop.lower_bound({}, 7, TARGET) == pytest.approx(0.6 * TARGET)
+
+
+def test_guess_stays_below_the_band_either_side_of_the_nearest():
+    measured = {7: (3.0e9, 3e-3), 11: (3.6e9, 3e-3)}
+    assert loop.lower_bound(measured, 12, TARGET) == pytest.approx(3.6e9)
+    assert loop.lower_bound(measured, 10, TARGET) == pytest.approx(3.6e9 * 0.88)
+    assert loop.lower_bound(measured, 5, TARGET) == pytest.approx(3.0e9 * 0.88 ** 2)
+    # band 9 lies as near to 7 as to 11, and the lower band gives the guess
+    assert loop.lower_bound(measured, 9, TARGET) == pytest.approx(3.0e9)

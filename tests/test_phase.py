@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -287,70 +286,3 @@ def test_half_time_needs_a_clean_step():
     garbled[3] = np.inf
     with pytest.raises(ValueError):
         phase.half_time(garbled)
-
-
-# SHORT RUN STARTED IN LOCK
-
-def short_run(errors):
-    t_ref = (np.arange(len(errors)) + 0.5) * TREF
-    return t_ref, t_ref + np.asarray(errors)
-
-
-def pulled_back(scale, settled=0.0, cycles=10):
-    k = np.arange(cycles)
-    return settled + scale * k * 0.8 ** k
-
-
-@pytest.mark.parametrize("scale", [2e-12, -2e-12])
-def test_short_run_pulled_back_is_locked(scale):
-    figures = phase.short_lock_figures(*short_run(pulled_back(scale, settled=1e-12)), TREF, 10)
-    assert figures["locked"] == 1 and figures["fb_edges"] == 10
-    assert figures["correction"] < 0
-    assert figures["spe_ps"] == pytest.approx(abs(np.mean(pulled_back(scale, settled=1e-12))) * 1e12, abs=1e-6)
-    assert figures["spe_sign"] == (1 if scale > 0 else -1)
-
-
-def test_short_run_spe_has_the_sign_of_the_lag():
-    lag = phase.short_lock_figures(*short_run(pulled_back(2e-12, settled=6e-12)), TREF, 10)
-    lead = phase.short_lock_figures(*short_run(-pulled_back(2e-12, settled=6e-12)), TREF, 10)
-    assert lag["spe_ps"] == pytest.approx(lead["spe_ps"]) and lag["spe_ps"] > 6
-    assert (lag["spe_sign"], lead["spe_sign"]) == (1, -1)
-
-
-@pytest.mark.parametrize("scale", [1e-12, -1e-12])
-def test_short_run_running_away_is_not_locked(scale):
-    # the error grows faster the larger it gets: a correction of the wrong sign
-    errors = scale * (1.3 ** np.arange(10) - 1)
-    figures = phase.short_lock_figures(*short_run(errors), TREF, 10)
-    assert figures["correction"] > 0
-    assert figures["locked"] == 0
-
-
-def test_short_run_without_spread_cannot_show_a_correction():
-    figures = phase.short_lock_figures(*short_run(np.full(10, 3e-12)), TREF, 10)
-    assert math.isnan(figures["correction"])
-    assert figures["locked"] == 0
-    assert figures["spe_ps"] == pytest.approx(3.0)
-
-
-def test_short_run_beyond_an_eighth_of_a_cycle_is_not_locked():
-    assert phase.short_lock_figures(*short_run(pulled_back(2e-12, 480e-12)), TREF, 10)["locked"] == 1
-    assert phase.short_lock_figures(*short_run(pulled_back(2e-12, 500e-12)), TREF, 10)["locked"] == 0
-
-
-def test_short_run_with_a_missing_or_extra_fb_edge_is_not_locked():
-    t_ref, t_fb = short_run(pulled_back(2e-12))
-    missing = phase.short_lock_figures(t_ref, np.delete(t_fb, 6), TREF, 10)
-    extra = phase.short_lock_figures(t_ref, np.sort(np.append(t_fb, 6 * TREF)), TREF, 10)
-    assert (missing["locked"], missing["fb_edges"]) == (0, 9)
-    assert (extra["locked"], extra["fb_edges"]) == (0, 11)
-
-
-def test_short_run_needs_its_ref_edges_and_clean_input():
-    t_ref, t_fb = short_run(pulled_back(2e-12))
-    with pytest.raises(ValueError):
-        phase.short_lock_figures(t_ref[:9], t_fb, TREF, 10)
-    garbled = t_fb.copy()
-    garbled[4] = np.nan
-    with pytest.raises(ValueError):
-        phase.short_lock_figures(t_ref, garbled, TREF, 10)

@@ -6,7 +6,10 @@ import numpy as np
 TREF = 4e-9
 LOCK_WINDOW = 40
 DRIFT_LIMIT = 0.5e-12  # s per reference cycle
-SPREAD_MIN = 0.5e-12  # s, least spread of the skews over which a correction can be judged
+CORRECTION_TOLERANCE = 0.3  # of the predicted correction
+CORRECTION_FLOOR = 0.2  # of the start offset
+FIT_AMPLITUDE = 0.3  # the fitted multiple of the model shape, either side of one
+FIT_RESIDUAL = 0.1  # of the start offset, rms
 
 
 # WAVEFORM FILES
@@ -170,39 +173,66 @@ def lock_figures(t_ref, t_fb, tref=TREF, window=LOCK_WINDOW, t_stop=None):
     }
 
 
-def short_lock_figures(t_ref, t_fb, tref=TREF, cycles=10):
-    """Count, static phase error and the sign of the correction over a short run started in lock.
+def step_lock_figures(t_ref, t_fb, predicted, tref=TREF, lead_in=0):
+    """Lock and static phase error of a short run started a known offset off its settled skew.
 
-    The first cycles REF edges must each own exactly one FB edge within half a cycle, and every
-    skew (FB minus REF) must stay within an eighth of a cycle. The correction is the slope of each
-    cycle's change in skew against the skew itself. It is negative when the loop pulls a late FB
-    back, and it is judged only when the skews spread over at least SPREAD_MIN.
-    """
+    The first lead_in REF edges lead the run in and are not judged. predicted holds the sampled
+    model's skew (FB minus REF) at each judged REF edge, less the settled skew, so predicted[0] is
+    the start offset and its length is the number of judged cycles. The correction of a cycle is
+    the change in skew from its REF edge to the next. Each measured correction must lie within
+    CORRECTION_TOLERANCE of the predicted one, or of CORRECTION_FLOOR times the start offset where
+    the prediction is smaller, because late in the run the predicted corrections shrink below what
+    the whole deck follows. The skews are fitted as a free asymptote plus a multiple of the model's
+    shape, and the asymptote is the static phase error. The fit is sound when its multiple lies
+    within FIT_AMPLITUDE of one and its rms residual within FIT_RESIDUAL of the start offset. Lock
+    needs exactly one FB edge for each REF edge, every skew within an eighth of a cycle, every
+    correction matched and a sound fit."""
     t_ref = _check_edges(t_ref, "REF")
     t_fb = _check_edges(t_fb, "FB")
-    if len(t_ref) < cycles:
-        raise ValueError(f"{len(t_ref)} REF edges, the run needs {cycles}")
-    used = t_ref[:cycles]
-    owned = [np.nonzero((t_fb >= edge - tref / 2) & (t_fb < edge + tref / 2))[0] for edge in used]
-    fb_edges = int(np.count_nonzero((t_fb >= used[0] - tref / 2) & (t_fb < used[-1] + tref / 2)))
-    paired = fb_edges == cycles and all(len(found) == 1 for found in owned)
-    if not paired:
-        return {"locked": 0, "fb_edges": fb_edges, "spe_ps": math.nan, "spe_sign": 0,
-                "spread_ps": math.nan, "correction": math.nan, "errors": np.array([])}
+    predicted = np.asarray(predicted, dtype=float)
+    if predicted.ndim != 1 or len(predicted) < 3:
+        raise ValueError("the prediction needs at least three cycles")
+    _check_finite(predicted)
+    offset = float(predicted[0])
+    if offset == 0:
+        raise ValueError("the prediction starts at the settled skew, so it has no correction to compare")
+    cycles = len(predicted)
+    if len(t_ref) < lead_in + cycles:
+        raise ValueError(f"{len(t_ref)} REF edges, the run needs {lead_in + cycles}")
+    every = t_ref[:lead_in + cycles]
+    owned = [np.nonzero((t_fb >= edge - tref / 2) & (t_fb < edge + tref / 2))[0] for edge in every]
+    fb_edges = int(np.count_nonzero((t_fb >= every[0] - tref / 2) & (t_fb < every[-1] + tref / 2)))
+    if fb_edges != len(every) or any(len(found) != 1 for found in owned):
+        return {"locked": 0, "fb_edges": fb_edges, "spe_ps": math.nan, "spe_sign": 0, "correction_miss": math.nan,
+                "worst_cycle": -1, "fit_amplitude": math.nan, "fit_residual_ps": math.nan, "errors": np.array([]),
+                "corrections": np.array([]), "predicted_corrections": np.diff(predicted)}
 
-    errors = np.array([t_fb[found[0]] - edge for found, edge in zip(owned, used)])
-    mean = float(np.mean(errors))
-    spread = float(np.ptp(errors))
-    correction = float(np.polyfit(errors[:-1], np.diff(errors), 1)[0]) if spread >= SPREAD_MIN else math.nan
-    locked = bool(np.all(np.abs(errors) < tref / 8)) and correction < 0
+    # CORRECTIONS
+    errors = np.array([t_fb[found[0]] - edge for found, edge in zip(owned, every)])[lead_in:]
+    corrections = np.diff(errors)
+    expected = np.diff(predicted)
+    misses = np.abs(corrections - expected) / np.maximum(np.abs(expected), CORRECTION_FLOOR * abs(offset))
+    worst = int(np.argmax(misses))
+
+    # ASYMPTOTE
+    shape = np.column_stack([np.ones(cycles), predicted / offset])
+    (asymptote, amplitude), *_ = np.linalg.lstsq(shape, errors, rcond=None)
+    residual = float(np.sqrt(np.mean((errors - shape @ [asymptote, amplitude]) ** 2)))
+    sound = abs(amplitude / offset - 1) <= FIT_AMPLITUDE and residual <= FIT_RESIDUAL * abs(offset)
+
+    locked = bool(np.all(np.abs(errors) < tref / 8)) and misses[worst] <= CORRECTION_TOLERANCE and sound
     return {
         "locked": 1 if locked else 0,
         "fb_edges": fb_edges,
-        "spe_ps": abs(mean) * 1e12,
-        "spe_sign": 1 if mean >= 0 else -1,
-        "spread_ps": spread * 1e12,
-        "correction": correction,
+        "spe_ps": abs(asymptote) * 1e12,
+        "spe_sign": 1 if asymptote >= 0 else -1,
+        "correction_miss": float(misses[worst]),
+        "worst_cycle": worst,
+        "fit_amplitude": float(amplitude / offset),
+        "fit_residual_ps": residual * 1e12,
         "errors": errors,
+        "corrections": corrections,
+        "predicted_corrections": expected,
     }
 
 
