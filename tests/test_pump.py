@@ -322,7 +322,9 @@ def test_a_seed_reads_its_residual_and_icp_at_the_tap(tmp_path, monkeypatch):
     monkeypatch.setattr(pump.pumpdeck, "leakage", leak)
     monkeypatch.setattr(pump.kitcell, "cell_text", lambda name: "")
     monkeypatch.setattr(pump, "lock_state", lambda *args: {"skew": 1e-12, "current": 2e-9, "quiet": 1e-10})
-    found = pump.seed_run("ss", 3, 0.4285, 0.416, 17e9, tmp_path / "seed03", "N1 d g s b nmos_lvt l=21n nfin=4\n")
+    cells = ("N1 d g s b nmos_lvt l=21n nfin=4\n"
+             ".subckt lf vctrl vss\nR1 vctrl nz {1.3k*rscale}\nC1 nz vss {170p*cscale}\nC2 vctrl vss {2.8p*cscale}\n.ends lf\n")
+    found = pump.seed_run("ss", 3, 0.4285, 0.416, 17e9, tmp_path / "seed03", cells)
     assert asked["dc"] == [0.35, 0.4285, 0.55] and asked["leak"] == [0.35, 0.4285, 0.55]
     assert found["icp_ua"] == pytest.approx(24.5)
     assert found["residual_pct"] == pytest.approx(-6.0)

@@ -107,3 +107,22 @@ def test_a_block_keeps_its_offsets_whatever_comes_before_it():
 def test_blocks_draw_from_different_streams():
     both = spicerun.mismatched(BLOCK_A + BLOCK_B.replace("beta", "gamma"), 4)
     assert offsets(both, "alpha")[0] != offsets(both, "gamma")[0]
+
+
+# FILTER VALUES
+
+def test_filter_values_come_from_the_netlist_the_bench_runs(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.inc"
+    cells.write_text(".subckt cp a b\n.ends cp\n.subckt lf vctrl vss\nR1 vctrl nz {2k*rscale}\n"
+                     "C1 nz vss {300p*cscale}\nC2 vctrl vss {4p*cscale}\n.ends lf\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    r, c1, c2 = spicerun.filter_values("ss")
+    assert r == pytest.approx(2e3 * 1.2) and c1 == pytest.approx(300e-12 * 1.2) and c2 == pytest.approx(4e-12 * 1.2)
+
+
+def test_filter_values_without_a_filter_fail(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.inc"
+    cells.write_text(".subckt cp a b\n.ends cp\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.filter_values("tt")

@@ -102,8 +102,12 @@ def corner_value(corner_name, key):
 
 
 def filter_values(corner):
-    """R, C1 and C2 of ip/lf.sp, scaled to the corner, so that no bench writes them again."""
-    text = (ROOT / "ip" / "lf.sp").read_text()
+    """R, C1 and C2 of the filter in the netlist that the bench runs (signoff's copy, else ip/lf.sp),
+    scaled to the corner, so that no bench writes them again."""
+    block = re.search(r"(?ims)^\.subckt\s+lf\b.*?^\.ends\b", netlist(["lf"]))
+    if not block:
+        raise SimulationError("the netlist has no lf subcircuit")
+    text = block.group(0)
     found = {}
     for name in ("R1", "C1", "C2"):
         match = re.search(rf"(?m)^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([kpf]?)\*(rscale|cscale)\}}", text)
