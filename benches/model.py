@@ -86,6 +86,16 @@ def loop_by_n(corner, found):
             for n, point in found["points"].items()}
 
 
+def worst_with_nominal(worst, nominal):
+    """The seeds' worst figures, each replaced by the nominal loop's where that is worse (seed 0)."""
+    worst = dict(worst)
+    for key, pick in (("bw_min", min), ("bw_max", max), ("peaking_max", max)):
+        seed_key = "peaking_seed" if key == "peaking_max" else f"{key}_seed"
+        if pick(worst[key], nominal[key]) != worst[key]:
+            worst[key], worst[seed_key] = nominal[key], 0
+    return worst
+
+
 # PARAMETER FILE
 
 def rnm_values(corner, found, extra):
@@ -166,6 +176,19 @@ def main():
     print(f"bw_max_nominal_mhz = {nominal['bw_max'] / 1e6:.3f}")
     print(f"peaking_nominal_db = {nominal['peaking_max']:.3f}")
 
+    # The rows take the worst of the nominal loop and the seeds, so a nominal loop that already
+    # misses one ends the bench here, before the seeds, the noise budget and the cold start.
+    figures = {"bw_min_mhz": nominal["bw_min"] / 1e6, "bw_max_mhz": nominal["bw_max"] / 1e6,
+               "peaking_db": nominal["peaking_max"]}
+    missed = spicerun.missed_rows("model", figures)
+    if missed:
+        for name, value in figures.items():
+            print(f"{name} = {value:.3f}")
+        print(f"model bench: the nominal loop misses {', '.join(missed)}, so the seeds, the noise budget and "
+              "the cold start were not run", file=sys.stderr)
+        print(f"cpu_s = {blocks.cpu_seconds():.1f}")
+        return
+
     # MISMATCH SEEDS
     # Each seed's pump at the N = 16 lock VCTRL with the code its own replica trims to, by operating
     # points; its gain is the nominal curve's scaled by its Icp.
@@ -183,6 +206,7 @@ def main():
     currents = [pump["icp"] for pump in pumps.values()]
     print(f"icp_min_ua = {min(currents) * 1e6:.3f}")
     print(f"icp_max_ua = {max(currents) * 1e6:.3f}")
+    worst = worst_with_nominal(worst, nominal)
     print(f"bw_min_seed = {worst['bw_min_seed']}")
     print(f"bw_max_seed = {worst['bw_max_seed']}")
     print(f"peaking_seed = {worst['peaking_seed']}")

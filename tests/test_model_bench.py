@@ -265,3 +265,20 @@ def test_the_cold_start_reads_the_table_at_its_own_voltage(tmp_path):
     assert blocks.rtl.cold_start_result(tmp_path, moved, 16)["band"] > band
     with pytest.raises(spicerun.SimulationError):
         blocks.check_band("tt", band, tmp_path, params=moved)
+
+
+# WORST OF NOMINAL AND SEEDS
+
+def test_the_nominal_loop_counts_where_it_is_worse():
+    seeds = {"bw_min": 9e6, "bw_max": 14e6, "peaking_max": 0.6, "bw_min_seed": 3, "bw_max_seed": 2, "peaking_seed": 3}
+    nominal = {"bw_min": 8e6, "bw_max": 13e6, "peaking_max": 0.7}
+    bench = model_bench()
+    worst = bench.worst_with_nominal(seeds, nominal)
+    assert (worst["bw_min"], worst["bw_min_seed"]) == (8e6, 0)
+    assert (worst["bw_max"], worst["bw_max_seed"]) == (14e6, 2)
+    assert (worst["peaking_max"], worst["peaking_seed"]) == (0.7, 0)
+    flipped = bench.worst_with_nominal(dict(nominal, bw_min_seed=1, bw_max_seed=1, peaking_seed=1),
+                                      {key: seeds[key] for key in ("bw_min", "bw_max", "peaking_max")})
+    assert (flipped["bw_min"], flipped["bw_min_seed"]) == (8e6, 1)
+    assert (flipped["bw_max"], flipped["bw_max_seed"]) == (14e6, 0)
+    assert (flipped["peaking_max"], flipped["peaking_seed"]) == (0.7, 1)
