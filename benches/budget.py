@@ -680,8 +680,13 @@ def report_seeds(result):
     for name in SOURCES + ("vctrl_r", "vctrl_ota"):
         print(f"rj_{name}_worst_ps = {worst[f'rj_{name}_ps']:.4g}")
     print(f"rj_nominal_ps = {nominal['rj_ps']:.4f}")
-    print(f"rj_seed = {result['worst_seed']}")
-    print(f"rj_ps = {worst['rj_ps']:.4f}")
+    # seed 0 is the nominal netlist, where it is worse than every seed
+    if nominal["rj_ps"] > worst["rj_ps"]:
+        print("rj_seed = 0")
+        print(f"rj_ps = {nominal['rj_ps']:.4f}")
+    else:
+        print(f"rj_seed = {result['worst_seed']}")
+        print(f"rj_ps = {worst['rj_ps']:.4f}")
 
 
 def from_model(found, params, gain):

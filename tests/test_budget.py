@@ -378,6 +378,15 @@ def test_the_seed_report_prints_the_worst_as_rj_ps_once(monkeypatch, capsys, tmp
     assert figures["rj_nominal_ps"] == pytest.approx(found["nominal"]["rj_ps"], rel=1e-3)
 
 
+def test_the_seed_report_takes_the_nominal_where_every_seed_is_better(monkeypatch, capsys, tmp_path):
+    found = seed_run(monkeypatch, tmp_path, {1: 60e-6, 2: 55e-6, 3: 70e-6})
+    assert found["nominal"]["rj_ps"] > max(found["by_seed"].values())
+    budget.report_seeds(found)
+    figures = spicerun.figures(capsys.readouterr().out)
+    assert figures["rj_seed"] == 0
+    assert figures["rj_ps"] == pytest.approx(found["nominal"]["rj_ps"], rel=1e-3)
+
+
 def test_a_seed_pump_takes_the_last_code_with_dn_too_weak(monkeypatch, tmp_path):
     # DN grows 0.5 uA a code, and the replica's net current crosses zero at code 13.4
     monkeypatch.setattr(budget, "replica_current", lambda corner, vctrl, code, folder: (13.4 - code) * 0.5e-6)
