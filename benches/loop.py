@@ -903,9 +903,12 @@ def two_runs(corner, folder):
         print(f"fom_icp_nominal_ua = {found['icp'] * 1e6:.3f}")
         print(f"fom_gain_nominal_ua = {found['gain'] * 1e6:.3f}")
         print(f"fom_rj_nominal_ps = {found['nominal']['rj_ps']:.4f}")
-        print(f"fom_rj_seed = {found['worst_seed']}")
-        print(f"fom_rj_ps = {found['worst']['rj_ps']:.4f}")
-        print(f"fom_db = {budget.fom_db(found['worst']['rj_ps'] * 1e-12, lock['power_mw']):.2f}")
+        # seed 0 is the nominal netlist, where it is worse than every seed
+        seed, jitter = max([(0, found["nominal"]["rj_ps"]), (found["worst_seed"], found["worst"]["rj_ps"])],
+                           key=lambda pair: pair[1])
+        print(f"fom_rj_seed = {seed}")
+        print(f"fom_rj_ps = {jitter:.4f}")
+        print(f"fom_db = {budget.fom_db(jitter * 1e-12, lock['power_mw']):.2f}")
     for name, value in seconds.items():
         print(f"cpu_{name}_s = {value:.1f}")
     if band_problem:
