@@ -903,9 +903,7 @@ def two_runs(corner, folder):
         print(f"fom_icp_nominal_ua = {found['icp'] * 1e6:.3f}")
         print(f"fom_gain_nominal_ua = {found['gain'] * 1e6:.3f}")
         print(f"fom_rj_nominal_ps = {found['nominal']['rj_ps']:.4f}")
-        # seed 0 is the nominal netlist, where it is worse than every seed
-        seed, jitter = max([(0, found["nominal"]["rj_ps"]), (found["worst_seed"], found["worst"]["rj_ps"])],
-                           key=lambda pair: pair[1])
+        seed, jitter = fom_pick(found)
         print(f"fom_rj_seed = {seed}")
         print(f"fom_rj_ps = {jitter:.4f}")
         print(f"fom_db = {budget.fom_db(jitter * 1e-12, lock['power_mw']):.2f}")
@@ -949,6 +947,15 @@ def fom_jitter(corner, folder, lock, nominal_netlist):
     result = budget.seed_jitter(corner, folder, lock | {"gain": gain, "params": replace(lock["params"], icp=gain)},
                                 gains)
     return result | {"gain": gain, "icp": nominal["icp"], "seed_icp": pumps[MISMATCH_SEED]["icp"]}
+
+
+def fom_pick(found):
+    """The seed and jitter in ps that the figure of merit takes: the worse of the nominal netlist
+    (seed 0) and the worst seed."""
+    pairs = [(0, found["nominal"]["rj_ps"]), (found["worst_seed"], found["worst"]["rj_ps"])]
+    if not all(math.isfinite(value) and value > 0 for _, value in pairs):
+        raise ValueError(f"jitter figures {pairs} are not positive numbers")
+    return max(pairs, key=lambda pair: pair[1])
 
 
 def write_lock_record(path, time_s, vctrl, ref_edges, errors):

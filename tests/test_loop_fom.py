@@ -77,3 +77,12 @@ def test_a_seed_list_without_the_bench_seed_fails(monkeypatch, tmp_path):
     fake_budget(monkeypatch, tmp_path, {2: 20e-6, 3: 26e-6})
     with pytest.raises(KeyError):
         loop.fom_jitter("tt", tmp_path / "budget", LOCK, tmp_path / "nominal.sp")
+
+
+def test_the_figure_of_merit_takes_the_worse_of_nominal_and_worst_seed():
+    seeds_worse = {"nominal": {"rj_ps": 2.1}, "worst": {"rj_ps": 2.3}, "worst_seed": 4}
+    nominal_worse = {"nominal": {"rj_ps": 2.4}, "worst": {"rj_ps": 2.2}, "worst_seed": 7}
+    assert loop.fom_pick(seeds_worse) == (4, 2.3)
+    assert loop.fom_pick(nominal_worse) == (0, 2.4)
+    with pytest.raises(ValueError):
+        loop.fom_pick({"nominal": {"rj_ps": float("nan")}, "worst": {"rj_ps": 2.2}, "worst_seed": 7})
