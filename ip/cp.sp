@@ -2,12 +2,13 @@
 .subckt cp vdd vss up upb dn dnb vctrl icp trim0 trim1 trim2 trim3 trim4 pump_en preset vtap cal_rst cal_clk cmp_out
 
 * BIAS
-* The 10 uA diode sets 0.0125 uA/fin, weak inversion, so the sources saturate
-* within about 4 UT and keep headroom at ss with VCTRL at 0.55 V. The diode and
-* every source on icp have four times the fins of the first cut at the same
-* currents, since the offset between this diode and the UP source sets most of
-* the spread of Icp (2.3% at 1 sigma at ff).
-Npd icp icp vdd vdd pmos_lvt l=42n nfin=800
+* The 10 uA diode sets 0.025 uA/fin, weak inversion, so the sources saturate
+* within about 4 UT. Its 400 fins give 50 uA of Icp, so the filter resistor
+* halves at the same bandwidth and its noise with it. The UP source keeps 65 mV
+* at ss with VCTRL at 0.55 V, where Iup is 15% below its value at vmid. The
+* sources on icp keep four times the first cut's fins, since the offset between
+* this diode and the UP source sets most of the spread of Icp.
+Npd icp icp vdd vdd pmos_lvt l=42n nfin=400
 Cpb icp vdd {200f*cscale}
 
 * DN TRIM DAC
@@ -28,7 +29,7 @@ Nnd nbias nbias vss vss nmos_lvt l=42n nfin=145
 Cnb nbias vss {200f*cscale}
 
 * MAIN SOURCES
-* 25 uA from 2.5x the diode and 500/145 of the DAC current, both at the
+* 50 uA from 5x the diode and 500/145 of the DAC current, both at the
 * diodes' own current density.
 Nup nup icp vdd vdd pmos_lvt l=42n nfin=2000
 Ndn ndn nbias vss vss nmos_lvt l=42n nfin=500
@@ -62,7 +63,7 @@ Nir2 rstb cal_rst vdd vdd pmos_lvt l=21n nfin=2
 * opens in preset, leaving dump to the preset amplifier alone.
 Nba1 oa vctrl ta vss nmos_lvt l=42n nfin=32
 Nba2 dump dump ta vss nmos_lvt l=42n nfin=32
-Nbt1 ta nbias ts vss nmos_lvt l=42n nfin=1200  $ about 50 uA, twice the pump current
+Nbt1 ta nbias ts vss nmos_lvt l=42n nfin=1200  $ about 100 uA, twice the pump current
 Nbts ts presetb vss vss nmos_lvt l=21n nfin=64  $ tail switch, 1/20 of the tail's drop
 Nbl1 oa oa vdd vdd pmos_lvt l=42n nfin=192
 Nbl2 dump oa vdd vdd pmos_lvt l=42n nfin=192
@@ -71,17 +72,17 @@ Npre vctrl presetb dump vdd pmos_lvt l=21n nfin=192  $ tens of ohms, so dump has
 * PRESET AMPLIFIER
 * Two stages, so VCTRL reaches vtap within a few mV where one stage at
 * 0.665 V left 24 mV. The first stage senses VCTRL itself, through the switch.
-* Each load carries 10 uA in 64 fins and the output device 80 uA in 512 fins,
+* Each load carries 20 uA in 64 fins and the output device 160 uA in 512 fins,
 * one current density, so the first stage balances with VCTRL on vtap.
 Nbb1 pd vctrl tb vss nmos_lvt l=42n nfin=32
 Nbb2 pa vtap tb vss nmos_lvt l=42n nfin=32
-Nbt2 tb nbias tq vss nmos_lvt l=42n nfin=400  $ 20 uA from the 0.05 uA/fin diode
+Nbt2 tb nbias tq vss nmos_lvt l=42n nfin=400  $ 40 uA from the 0.1 uA/fin diode
 Nbq tq preset vss vss nmos_lvt l=21n nfin=16
 Npl1 pd pd vdd vdd pmos_lvt l=42n nfin=64
 Npl2 pa pd vdd vdd pmos_lvt l=42n nfin=64
 Npof pa preset vdd vdd pmos_lvt l=21n nfin=4  $ holds the output device off outside preset
 Npo dump pa vdd vdd pmos_lvt l=42n nfin=512  $ holds VCTRL on vtap while R passes 350 uA into C1
-Nsk dump nbias sq vss nmos_lvt l=42n nfin=1600  $ 80 uA, so a step down to vlow settles in 256 cycles at ss and 0 C
+Nsk dump nbias sq vss nmos_lvt l=42n nfin=1600  $ 160 uA, so a step down to vlow settles in 256 cycles at ss and 0 C
 Nsq sq preset vss vss nmos_lvt l=21n nfin=64
 * Miller capacitor with a nulling resistor above 1/gm of the output device:
 * without it pa's pole meets the output's and the stage rings at 370 MHz.
@@ -127,7 +128,7 @@ Nlb3 qb on lb vss nmos_lvt l=21n nfin=2
 Nlb4 lb cmp_out vss vss nmos_lvt l=21n nfin=2
 
 * DIFFUSION
-Cj1 icp vss {800*cjfin}
+Cj1 icp vss {400*cjfin}
 Cj2 nbias vss {537*cjfin}
 Cj3 d0 vss {12*cjfin}
 Cj4 d1 vss {20*cjfin}

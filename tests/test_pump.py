@@ -327,5 +327,5 @@ def test_a_seed_reads_its_residual_and_icp_at_the_tap(tmp_path, monkeypatch):
     found = pump.seed_run("ss", 3, 0.4285, 0.416, 17e9, tmp_path / "seed03", cells)
     assert asked["dc"] == [0.35, 0.4285, 0.55] and asked["leak"] == [0.35, 0.4285, 0.55]
     assert found["icp_ua"] == pytest.approx(24.5)
-    assert found["residual_pct"] == pytest.approx(-6.0)
+    assert found["residual_pct"] == pytest.approx(-1.5e-6 / pump.pumpdeck.ICP * 100)
     assert found["code"] == 12

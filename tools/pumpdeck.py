@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kitcell  # noqa: E402
 import spicerun  # noqa: E402
 
-ICP = 25e-6
+ICP = 50e-6  # nominal pump current at vmid, the cp diode at 400 fins
 EDGE = 15e-12
 SETTLE_BAND = 5e-3
 INVERTER = "INVx1_ASAP7_75t_L"
