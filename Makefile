@@ -58,11 +58,16 @@ devices: setup
 dr5: setup
 	$(PY) benches/aids/buf_dr5.py --dir build/dr5
 
+# every PNG in doc/ from the tt folders of one signoff run; RUN_NAME names that run in each title
+RUN ?= build/signoff/julep/spec
+RUN_NAME ?= signoff run in $(RUN)
 plots: setup
-	$(PY) tools/plots.py tuning build/vco/tt/tuning.csv doc/tuning_tt.png
-	$(PY) tools/plots.py lock build/loop2/tt/lock.csv doc/lock_tt.png
-	$(PY) tools/plots.py agreement build/loop2/tt/agreement.csv doc/agreement_tt.png
-	$(PY) benches/budget.py --corner tt --spectra build/budget/tt/budget/spectra.csv --plot doc/phase_noise_tt.png
+	$(PY) tools/plots.py tuning $(RUN)/vco/tt/tuning.csv doc/tuning_tt.png --title "Ring tuning at tt, $(RUN_NAME)"
+	$(PY) tools/plots.py lock $(RUN)/loop/tt/lock.csv doc/lock_tt.png --title "Settling run at tt, $(RUN_NAME)"
+	$(PY) tools/plots.py agreement $(RUN)/loop/tt/agreement.csv doc/agreement_tt.png \
+		--title "Phase step at tt, model and settling run, $(RUN_NAME)"
+	$(PY) benches/budget.py --corner tt --spectra $(RUN)/model/tt/budget/spectra.csv --plot doc/phase_noise_tt.png \
+		--title "Phase noise by source at tt, nominal netlist (estimate), $(RUN_NAME)"
 
 # LOGIC
 rtl: setup

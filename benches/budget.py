@@ -736,9 +736,10 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="PNG of the phase noise by source")
     parser.add_argument("--spectra", help="plot from this spectra.csv of an earlier run, without simulating")
+    parser.add_argument("--title", help="the plot's title, default naming the corner")
     options = parser.parse_args()
     corner = options.corner
-    title = f"Phase noise at 4.0 GHz by source, {corner} (estimate, schematic)"
+    title = options.title or f"Phase noise at 4.0 GHz by source, {corner} (estimate, schematic)"
     if options.spectra:
         if not options.plot:
             raise MeasurementError("--spectra needs --plot")

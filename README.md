@@ -110,7 +110,7 @@ make test            # the project's tests; CI runs this, then signoff run
 | `make flow` | julep_ctrl through the stock OpenROAD flow on asap7, slack at the slow and fast Liberty and route violations (`doc/flow.md`) |
 | `make power CORNER=tt` | design aid: the supply power of each block in lock at 4.0 GHz |
 | `make rows-table` | the rows table of `doc/datasheet.md` from the last signoff run |
-| `make plots` | the PNG plots in `doc/` from the last tt runs |
+| `make plots RUN=... RUN_NAME=...` | the PNG plots in `doc/` from the tt folders of one signoff run, each titled with that run |
 | `make signoff` | `signoff run signoff/julep.toml`, every bench at tt, ss and ff |
 
 
