@@ -16,6 +16,11 @@ RAMP = 1e-9
 QUIET_AFTER = 2e-9
 STOP = 30e-9
 MAX_STEP = 5e-12
+# With the clock held the divider is quiet after the ramp, and a 20 ps cap took 3106 Newton
+# iterations against 12182 at tt with no edge and the same levels. The ramp collapsed the step at
+# 50 ps. A held run that collapses is repeated at MAX_STEP: the TSPC divider of DR-17 at ss, with
+# ck low, collapsed at 20 ps and gave its 95 edges at 5 ps, so a fault still shows.
+HELD_MAX_STEP = 20e-12
 # nsel1 = nsel0 = 1 (N = 16), the setting that the start-up bench runs
 NSEL = (1, 1)
 N_DIV = 16
@@ -71,7 +76,7 @@ def control_agrees(count, expected):
 
 # DECK
 
-def deck(corner, state, inverter_path, probe):
+def deck(corner, state, inverter_path, probe, step=MAX_STEP):
     vdd = spicerun.corner_value(corner, "vdd")
     ramp = f"PWL(0 0 {RAMP:.3e} {vdd})"
 
@@ -104,7 +109,7 @@ Xload 0 vsup fb fb_load {INVERTER}
 Cload fb_load 0 0.5f
 
 .options method=trap
-.tran {MAX_STEP:.3e} {stop:.3e} 0 {MAX_STEP:.3e} uic
+.tran {MAX_STEP:.3e} {stop:.3e} 0 {step:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -120,7 +125,13 @@ def run_state(corner, state, folder):
     inverter_path = folder / f"{INVERTER}.sp"
     inverter_path.write_text(kitcell.cell_text(INVERTER))
     probe = f"clock_{state}.txt"
-    spicerun.run(deck(corner, state, inverter_path.name, probe), folder, f"clock_{state}")
+    try:
+        spicerun.run(deck(corner, state, inverter_path.name, probe, HELD_MAX_STEP), folder, f"clock_{state}")
+    except spicerun.SimulationError as failure:
+        if "timestep too small" not in str(failure).lower():
+            raise
+        (folder / f"clock_{state}.log").replace(folder / f"clock_{state}_collapsed.log")
+        spicerun.run(deck(corner, state, inverter_path.name, probe), folder, f"clock_{state}")
     return fb_edges(folder / probe, state, spicerun.corner_value(corner, "vdd"))
 
 

@@ -30,7 +30,6 @@ TARGET_GHZ = 4.0
 SEARCH_TOLERANCE = 0.005
 SEARCH_SETTLE_S = vco.SWEEP_SETTLE_S["mid"]
 SEARCH_STEP_V = 0.02
-SEARCH_STEP_S = 2e-12
 SEARCH_FIRST_GUESS_GHZ = 1.3  # under band 7 at the vmid tap at every corner (1.48 GHz at ss)
 VCTRL_WINDOW = (vco.VLOW, vco.VHIGH)
 
@@ -140,7 +139,7 @@ def find_point(corner, folder, inverter_path, vmid):
     """Band, a VCTRL estimate for TARGET_GHZ, the pass gate there and the gain d(ln f)/dVCTRL,
     from the vco bench's own runs: the controller's band at the vmid tap, then a second VCTRL in
     that band. The nominal run confirms the frequency."""
-    caps = {"step": SEARCH_STEP_S}
+    caps = {}
     measured, gates = {}, {}
 
     # Each run starts the pass gate where the nearest band settled, as the vco sweep does. The

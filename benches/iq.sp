@@ -61,7 +61,18 @@ Cwire_qb ck_qb 0 10f
 * DIVIDER INPUT
 Xload_div 0 vdd ck_div load_div INVx1_ASAP7_75t_L
 
-.options method=trap
+* LOAD OUTPUTS
+* Six drain fins and a wire on each. Bare, their 2 ps edges collapsed the step of one or two
+* seeds in 16 at ff.
+Cload_i load_i 0 {6*cjfin+cwire}
+Cload_q load_q 0 {6*cjfin+cwire}
+Cload_ib load_ib 0 {6*cjfin+cwire}
+Cload_qb load_qb 0 {6*cjfin+cwire}
+Cload_div load_div 0 {6*cjfin+cwire}
+
+* Plain Newton fails from the start state and gmin stepping takes over, so the operating point
+* starts with gmin stepping: 2606 against 2707 iterations for seed 16 at tt, the same error.
+.options method=trap noopiter
 .control
 set wr_singlescale
 set wr_vecnames

@@ -25,12 +25,21 @@ RST_RELEASE = 6e-9
 # Band 0 at ss needs 9.7 ns from release to its eighth steady period, band 15 at most 3.0 ns,
 # so band 15 stops early to save CPU time.
 STOP = {0: 20e-9, 15: 14e-9}
+# The power-up with rst held is quiet after the ramp. It runs on its own to HELD_UNTIL with a
+# 5 ps cap under a tight charge tolerance, and the run from release starts from every node
+# voltage it ended at. At tt in band 15 that read the start, end frequency and drift of the
+# single run (2.063 ns, 5.8017 GHz, 0.021 %/ns) in 15812 Newton iterations against 18244. A
+# 10 ps cap collapsed just after the ramp at ff in band 0.
+HELD_UNTIL = RST_RELEASE - 0.1e-9
+HELD_STEP = 5e-12
 EDGE = 20e-12
 DRIVE_OHMS = 1000
 
 # A 2.5 ps cap collapsed to "timestep too small" at ff on an edge of the dynamic divider. The
 # static divider ran clean with it at tt and ff in band 15, and a run that still collapses is
-# repeated once with half the cap.
+# repeated once with half the cap. The pump's tight charge tolerance is left out: at the cap it
+# only added rejected steps (tt band 15: 28858 against 18244 Newton iterations, start 2.061
+# against 2.063 ns, end frequency 5.8035 against 5.8017 GHz).
 MAX_STEP = 2.5e-12
 
 # START CRITERION
@@ -108,25 +117,72 @@ def toggles(rising, falling, release):
 
 # DECK
 
-def drive(name, level, vdd, release=None):
+def pwl(points, offset=0.0):
+    """PWL text of (time, value) points, moved back by offset, with the value reached by then at time 0."""
+    if offset:
+        times, values = zip(*points)
+        points = [(0.0, float(np.interp(offset, times, values)))] + [(t - offset, v) for t, v in points if t > offset]
+    return "PWL(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
+
+
+def drive(name, level, vdd, release=None, offset=0.0):
     """A control pin from a PWL source through 1 kOhm, rising with the supply and optionally falling at release."""
     points = [(0.0, 0.0), (RAMP, level * vdd)]
     if release is not None:
         points += [(release, level * vdd), (release + EDGE, 0.0)]
-    pwl = " ".join(f"{t:.4e} {v:g}" for t, v in points)
-    return f"V{name} drv_{name} 0 PWL({pwl})\nR{name} drv_{name} {name} {DRIVE_OHMS}\n"
+    return f"V{name} drv_{name} 0 {pwl(points, offset)}\nR{name} drv_{name} {name} {DRIVE_OHMS}\n"
 
 
-def deck(corner, band, hold, probe, vmid, step=MAX_STEP):
+def final_state(path):
+    """Every node voltage at the last time point of a wrdata file with its names, leaving out time,
+    which ngspice writes again among the vectors, branch currents and the models' internal nodes,
+    which an initial condition can't name."""
+    path = Path(path)
+    if not path.exists():
+        raise spicerun.SimulationError(f"{path.name} was not written")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 2 or not rows[0] or rows[0][0] != "time" or len(rows[-1]) != len(rows[0]):
+        raise spicerun.SimulationError(f"{path.name} holds no named record")
+    try:
+        values = [float(word) for word in rows[-1]]
+    except ValueError:
+        raise spicerun.SimulationError(f"{path.name} ends in a line that is not numbers") from None
+    if not all(np.isfinite(values)):
+        raise spicerun.SimulationError(f"{path.name} ends in a value that is not a number")
+    state = {name: value for name, value in zip(rows[0][1:], values[1:])
+             if "#" not in name and "(" not in name and name != "time"}
+    if not state:
+        raise spicerun.SimulationError(f"{path.name} holds no node voltage")
+    return state
+
+
+def deck(corner, band, hold, probe, vmid, step=MAX_STEP, until=None, state=None):
+    """The start-up run. until stops a run with rst held there and writes every vector; state starts
+    the run from the node voltages of such a run, with every source moved back by HELD_UNTIL."""
     vdd = spicerun.corner_value(corner, "vdd")
     resistor, _, c2 = spicerun.filter_values(corner)
+    offset = 0.0 if state is None else HELD_UNTIL
     bits = {"bias_en": 1, "reg_en": 1, "tsel0": 0, "tsel1": 0} | NSEL
     bits |= {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
-    pins = "".join(drive(name, level, vdd) for name, level in bits.items())
-    pins += drive("rst", 1, vdd, RST_RELEASE) if hold else drive("rst", 0, vdd)
+    pins = "".join(drive(name, level, vdd, offset=offset) for name, level in bits.items())
+    pins += drive("rst", 1, vdd, RST_RELEASE, offset) if hold else drive("rst", 0, vdd, offset=offset)
     loads = "".join(f"Xld_{out} 0 vser {out} ld_{out} {INVERTER}\nCld_{out} {out} 0 9f\nCly_{out} ld_{out} 0 1f\n"
                     for out in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
-    ramp = f"PWL(0 0 {RAMP:.3e} {vdd})"
+    ramp = pwl([(0.0, 0.0), (RAMP, vdd)], offset)
+    if state is None:
+        start = f".ic v(vctrl)={vmid:.6f}"
+    else:
+        items = [f"v({node})={volts:.6g}" for node, volts in state.items()]
+        start = "\n".join(".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8))
+    if until is None:
+        options = "method=trap"
+        analysis = f"tran {step:.4e} {STOP[band] - offset:.4e} 0 {step:.4e}{' uic' if state is None else ''}"
+        record = f"wrdata {probe} v(ck_div) v(fb) v(vreg) v(p0) v(p4) v(xdiv.ck2)"
+    else:
+        # only the end is kept, since every vector of the whole run fills 15 MB
+        options = "method=trap chgtol=1e-16"
+        analysis = f"tran {MAX_STEP:.4e} {until:.4e} {until - 4 * HELD_STEP:.4e} {step:.4e} uic"
+        record = f"set wr_singlescale\nset wr_vecnames\nwrdata {probe} all"
     return f"""julep-clock start-up {corner} band {band} {'with' if hold else 'without'} rst
 {spicerun.header(corner)}
 {spicerun.netlist(["bias", "reg", "ring", "buf", "div"])}
@@ -160,11 +216,11 @@ Cvtap vtap 0 1f
 {loads}Xfb 0 vdd fb fb_load {INVERTER}
 Cfb fb_load 0 1f
 
-.ic v(vctrl)={vmid:.6f}
-.options method=trap chgtol=1e-16
+{start}
+.options {options}
 .control
-tran {step:.4e} {STOP[band]:.4e} 0 {step:.4e} uic
-wrdata {probe} v(ck_div) v(fb) v(vreg) v(p0) v(p4) v(xdiv.ck2)
+{analysis}
+{record}
 quit
 .endc
 .end
@@ -173,19 +229,31 @@ quit
 
 # CASES
 
+def _run(make, folder, name, steps):
+    """Run make(step) at each cap in turn while the step collapses."""
+    for number, step in enumerate(steps):
+        try:
+            return spicerun.run(make(step), folder, name)
+        except spicerun.SimulationError:
+            log = folder / f"{name}.log"
+            if not (log.exists() and "timestep too small" in log.read_text().lower()) or number == len(steps) - 1:
+                raise
+            log.rename(folder / f"{name}_collapsed.log")
+
+
 def run_case(corner, band, hold, folder, vmid):
     """Start time or None, fb toggled, ck_div still running, final frequency and drift (None without edges)."""
     name = f"b{band}_{'rst' if hold else 'free'}"
     probe = f"{name}.dat"
-    try:
-        spicerun.run(deck(corner, band, hold, probe, vmid), folder, name)
-    except spicerun.SimulationError:
-        log = folder / f"{name}.log"
-        if not (log.exists() and "timestep too small" in log.read_text().lower()):
-            raise
-        log.rename(folder / f"{name}_collapsed.log")
-        spicerun.run(deck(corner, band, hold, probe, vmid, MAX_STEP / 2), folder, name)
+    state, offset = None, 0.0
+    if hold:
+        held = f"{name}_held.txt"
+        _run(lambda step: deck(corner, band, True, held, vmid, step, until=HELD_UNTIL), folder, f"{name}_held",
+             (HELD_STEP, MAX_STEP))
+        state, offset = final_state(folder / held), HELD_UNTIL
+    _run(lambda step: deck(corner, band, hold, probe, vmid, step, state=state), folder, name, (MAX_STEP, MAX_STEP / 2))
     time, columns, _ = phase.read_wrdata(folder / probe)
+    time = time + offset
     if len(columns) < 2:
         raise spicerun.SimulationError(f"{probe} lacks ck_div or fb")
     vdd = spicerun.corner_value(corner, "vdd")

@@ -26,12 +26,16 @@ SUPPLY_STEP = 0.05
 
 # TIMELINE
 EDGE = 100e-12
+# The band switches' terminals follow VREG through 20k and their capacitors, up to 9 ns at ss,
+# so the ring's frequency still moved 0.08% between the halves of a window that began 4 ns after
+# a step. Each stepped level therefore runs 8 ns before its window.
 T_UP = 9e-9
-T_DOWN = 17e-9
-T_CTL = 25e-9
-STOP = 31e-9
+T_DOWN = 21e-9
+T_CTL = 33e-9
+STOP = 39e-9
 SETTLED = 4e-9           # each level is read over the last 4 ns before the next change
-MAX_STEP = 1.25e-12      # 2.5 ps collapsed within the first ns at tt and ff
+# 2.5 ps collapsed within the first ns at tt and ff while the load inverters' outputs were bare
+MAX_STEP = 2.5e-12
 DRIFT_LIMIT_PCT = 0.05   # frequency change between the halves of a window that still counts as settled
 
 

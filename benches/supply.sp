@@ -60,6 +60,12 @@ Cwire_q ck_q 0 10f
 Cwire_ib ck_ib 0 10f
 Cwire_qb ck_qb 0 10f
 Xload_div 0 vdd ck_div ck_div_y INVx1_ASAP7_75t_L
+* Each load output carries its six drain fins and a wire; bare, its fast edge collapsed the step
+Cload_i ck_i_y 0 {6*cjfin+cwire}
+Cload_q ck_q_y 0 {6*cjfin+cwire}
+Cload_ib ck_ib_y 0 {6*cjfin+cwire}
+Cload_qb ck_qb_y 0 {6*cjfin+cwire}
+Cload_div ck_div_y 0 {6*cjfin+cwire}
 
 .option method=trap
 .include tran.inc

@@ -35,8 +35,8 @@ SWEEP_PERIODS = 1
 STEPS_PER_PERIOD = 50
 # Steps above about 3 ps can put NaN into the BSIM-CMG state on a ring edge, after which
 # every smaller step fails too. A run where that still happens is repeated with half the cap,
-# and the sweep keeps the halved cap, because at tt and ff nearly every point collapsed at
-# 2.5 ps within its first nanosecond.
+# and the sweep keeps the halved cap. At tt and ff nearly every point collapsed at 2.5 ps until
+# the load inverters' outputs carried their loads.
 MAX_STEP_S = 2.5e-12
 # A guess below the true frequency only lengthens the run, while one above it leaves too few
 # periods and costs a rerun, so every guess is a lower bound: band 0 at vlow below every
@@ -99,14 +99,26 @@ def slope(frequency_low, frequency_high, step):
     return (frequency_high - frequency_low) / step
 
 
-def kvco_band(table, vmid, target=KVCO_TARGET_GHZ, bands=len(BANDS)):
-    """The band that the controller's search picks for the target from the table at the vmid tap."""
-    def at(band):
-        if (band, vmid) not in table:
-            raise MeasurementError(f"no frequency for band {band} at {vmid} V")
-        return table[(band, vmid)]
+def tap_band(at, target=KVCO_TARGET_GHZ, bands=len(BANDS)):
+    """The controller's band for the target at the vmid tap, where at(band) measures a band's
+    frequency there: band 0, the bands that the search visits, then the top band. Each is
+    measured once, in rising order where the search allows, since a guess comes from below."""
+    at(0)
+    band = blocks.controller_band(at, target, bands)
+    at(bands - 1)
+    return band
 
-    return blocks.controller_band(at, target, bands)
+
+def rising_bands(table, vctrl, bands=BANDS):
+    """Fails unless each band runs faster than the one below at vctrl, which lets the end bands
+    stand for the lowest and highest of them."""
+    try:
+        values = [table[(band, vctrl)] for band in bands]
+    except KeyError as missing:
+        raise MeasurementError(f"no frequency for band and vctrl {missing}") from None
+    for band, lower, upper in zip(list(bands)[1:], values, values[1:]):
+        if not upper > lower:
+            raise MeasurementError(f"band {band} runs at {upper:.4g}, not above {lower:.4g}, at {vctrl} V")
 
 
 def least_rise(v_from, v_to):
@@ -137,8 +149,14 @@ def deck(corner, band, vctrl, step_s, stop_s, inverter_path, gate=None):
                      f"Rband{bit} band{bit}_src band{bit} 1k\nCband{bit} band{bit} 0 1f" for bit in range(4))
     snapshot = " ".join(f"v(p{k})={vctrl * (0.5 + 0.5 * np.sin(np.pi * (0.125 - k / 4))):.4f}" for k in range(8))
     gate_ic = "" if gate is None else f" v(xreg.gate)={gate:.4f}"
+    # The load inverters' outputs carry their six drain fins and a wire. Left bare, they swung
+    # 0.3 V in 2 ps, a 2.5 ps step there put NaN into the device state, and nearly every point
+    # reran at 1.25 ps. Loaded, tt band 8 at vmid ran at 2.5 ps in 2879 Newton iterations against
+    # 4825 and read 2.31500 against 2.31526 GHz.
     loads = "\n".join(f"Xload_{name} 0 vdd {name} {name}_y {INVERTER}\nCwire_{name} {name} 0 10f"
                       for name in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
+    loads += f"\nXload_div 0 vdd ck_div ck_div_y {INVERTER}"
+    loads += "".join(f"\nCload_{name} {name}_y 0 {{6*cjfin+cwire}}" for name in ("ck_i", "ck_q", "ck_ib", "ck_qb", "ck_div"))
     return f"""vco band {band} vctrl {vctrl}
 {spicerun.header(corner)}
 .include {inverter_path}
@@ -179,9 +197,10 @@ Xbuf vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ck_i ck_q ck_ib ck_qb ck_div buf
 Nicp icp icp vdd vdd pmos_lvt l=42n nfin=4
 Cvtap vtap 0 1f
 {loads}
-Xload_div 0 vdd ck_div ck_div_y {INVERTER}
 
-.option method=trap
+* Plain Newton fails from the snapshot and gmin stepping takes over, so the operating point
+* starts with gmin stepping: 2778 against 2879 iterations at tt in band 8, the same frequency.
+.option method=trap noopiter
 .tran {step_s:.4g} {stop_s:.4g} 0 {step_s:.4g}
 .control
 set wr_singlescale
@@ -256,24 +275,47 @@ def main():
     levels = {"low": VLOW, "mid": vmid, "high": VHIGH}
 
     table, supply, gate, caps = {}, {}, {}, {}
-    below = None
-    for level, vctrl in levels.items():
-        guess = FIRST_GUESS_GHZ if below is None else table[(0, below)] * least_rise(below, vctrl)
-        below = vctrl
-        previous = None
+
+    def point(band, level, guess):
+        """One sweep point, its pass gate started from the nearest band measured at this level."""
+        vctrl = levels[level]
+        known = [other for other, volts in gate if volts == vctrl]
+        nearest = min(known, key=lambda other: abs(other - band), default=None)
+        start = None if nearest is None else gate[(nearest, vctrl)]
+        settle = SETTLE_S if start is None else SWEEP_SETTLE_S[level]
+        table[(band, vctrl)], supply[(band, vctrl)], gate[(band, vctrl)] = measure(
+            arguments.corner, band, vctrl, guess, folder, inverter_path, start, settle, SWEEP_PERIODS, caps=caps)
+        print(f"band {band:2d} vctrl {vctrl:.4f} V: {table[(band, vctrl)]:.3f} GHz, "
+              f"vreg {supply[(band, vctrl)]:.4f} V", flush=True)
+        return table[(band, vctrl)]
+
+    def sweep(level, guess):
         for band in BANDS:
-            settle = SETTLE_S if previous is None else SWEEP_SETTLE_S[level]
-            table[(band, vctrl)], supply[(band, vctrl)], previous = measure(
-                arguments.corner, band, vctrl, guess, folder, inverter_path, previous, settle, SWEEP_PERIODS,
-                caps=caps)
-            gate[(band, vctrl)] = previous
-            guess = table[(band, vctrl)]
-            print(f"band {band:2d} vctrl {vctrl:.4f} V: {table[(band, vctrl)]:.3f} GHz, "
-                  f"vreg {supply[(band, vctrl)]:.4f} V", flush=True)
+            guess = point(band, level, guess)
+
+    # VLOW
+    sweep("low", FIRST_GUESS_GHZ)
+
+    # VMID TAP
+    # Bands 0 and 15 and the bands that the controller's search for 4.0 GHz visits, since no row
+    # reads the others. The pass gate moved by under 3 mV from band 0 to band 15 at tt, so a point
+    # started from a band further off settles as one started from its neighbour. Bands that rise
+    # in order at vlow and vhigh make bands 0 and 15 the lowest and highest at vmid.
+    def at_vmid(band):
+        if (band, vmid) not in table:
+            lower = [table[(other, vmid)] for other in BANDS if other < band and (other, vmid) in table]
+            point(band, "mid", max(lower, default=table[(0, VLOW)] * least_rise(VLOW, vmid)))
+        return table[(band, vmid)]
+
+    band = tap_band(at_vmid)
+
+    # VHIGH
+    sweep("high", table[(0, vmid)] * least_rise(vmid, VHIGH))
+    for vctrl in (VLOW, VHIGH):
+        rising_bands(table, vctrl)
 
     # GAIN AT VMID
     # in the band of the controller's search for 4.0 GHz, which the real-number cold start must pick too
-    band = kvco_band(table, vmid)
     blocks.check_band(arguments.corner, band, folder / "band_check")
     around = [measure(arguments.corner, band, vctrl, 0.95 * table[(band, vmid)], folder, inverter_path,
                       gate[(band, vmid)], with_power=True, caps=caps)
@@ -292,8 +334,8 @@ def main():
     print(f"kvco_band = {band}")
     print(f"fmin_ghz = {min(table[(b, VLOW)] for b in BANDS):.4f}")
     print(f"fmax_ghz = {max(table[(b, VHIGH)] for b in BANDS):.4f}")
-    print(f"fmin_vmid_ghz = {min(table[(b, vmid)] for b in BANDS):.4f}")
-    print(f"fmax_vmid_ghz = {max(table[(b, vmid)] for b in BANDS):.4f}")
+    print(f"fmin_vmid_ghz = {table[(BANDS[0], vmid)]:.4f}")
+    print(f"fmax_vmid_ghz = {table[(BANDS[-1], vmid)]:.4f}")
     print(f"overlap_pct = {band_overlap_pct(table):.2f}")
     print(f"kvco_ghz_per_v = {kvco:.3f}")
     print(f"kvco_per_v = {kvco / table[(band, vmid)]:.3f}")

@@ -117,3 +117,53 @@ def test_the_running_deck_drives_ck_from_a_pulse():
     assert "Vclock clock_in 0 PULSE(" in running and "Xck 0 vsup clock_in ck" in running
     assert ".tran 5.000e-12 2.000e-08" in running
     assert "Vclock" not in divstop.deck("tt", "high", "inv.sp", "probe.txt")
+
+
+# HELD RUNS
+
+def held_runs(collapses, message="doAnalyses: TRAN:  Timestep too small"):
+    """A stand-in for spicerun.run that fails the first runs, then writes fb and ck2 quiet with ck held high."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if len(decks) <= collapses:
+            (Path(folder) / f"{name}.log").write_text(message + "\n")
+            raise spicerun.SimulationError(message)
+        grid = np.linspace(0, 30e-9, 301)
+        rows = ["time v(fb) v(ck) v(xdut.ck2)"] + [f"{t:.6e} 0.7 0.7 0.0" for t in grid]
+        (Path(folder) / "clock_high.txt").write_text("\n".join(rows) + "\n")
+        return {}
+
+    return run, decks
+
+
+def test_a_held_run_takes_the_coarse_cap(tmp_path, monkeypatch):
+    run, decks = held_runs(0)
+    monkeypatch.setattr(divstop.spicerun, "run", run)
+    assert divstop.run_state("tt", "high", tmp_path) == 0
+    assert len(decks) == 1 and f"0 {divstop.HELD_MAX_STEP:.3e} uic" in decks[0]
+
+
+def test_a_collapsed_held_run_is_repeated_at_the_fine_cap(tmp_path, monkeypatch):
+    run, decks = held_runs(1)
+    monkeypatch.setattr(divstop.spicerun, "run", run)
+    assert divstop.run_state("tt", "high", tmp_path) == 0
+    assert len(decks) == 2 and f"0 {divstop.MAX_STEP:.3e} uic" in decks[1]
+    assert (tmp_path / "clock_high_collapsed.log").exists()
+
+
+@pytest.mark.parametrize("collapses, message", [(2, "doAnalyses: TRAN:  Timestep too small"),
+                                                (1, "Error: unknown subckt: div")])
+def test_a_held_run_that_fails_again_or_otherwise_fails(tmp_path, monkeypatch, collapses, message):
+    run, decks = held_runs(collapses, message)
+    monkeypatch.setattr(divstop.spicerun, "run", run)
+    with pytest.raises(spicerun.SimulationError):
+        divstop.run_state("tt", "high", tmp_path)
+    assert len(decks) == collapses
+
+
+def test_the_control_keeps_the_fine_cap():
+    running = divstop.deck("tt", "running", "inv.sp", "probe.txt")
+    assert f"0 {divstop.MAX_STEP:.3e} uic" in running
+    assert divstop.HELD_MAX_STEP > divstop.MAX_STEP

@@ -200,3 +200,11 @@ def test_a_point_outside_the_window_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(iq.vco, "measure", exponential_ring([], top_ghz=2.0))
     with pytest.raises(iq.MeasurementError):
         iq.find_point("ss", tmp_path, tmp_path / "inverter.sp", 0.4285)
+
+
+def test_every_load_output_carries_its_diffusion_and_wire():
+    deck = (ROOT / "benches" / "iq.sp").read_text()
+    outputs = re.findall(r"(?m)^Xload_\w+ 0 vdd \w+ (\w+) INVx1_ASAP7_75t_L$", deck)
+    assert len(outputs) == 5
+    for name in outputs:
+        assert re.search(rf"(?m)^C\w+ {name} 0 {{6\*cjfin\+cwire}}$", deck)

@@ -107,19 +107,97 @@ def test_a_failed_run_that_did_not_collapse_is_not_repeated(tmp_path, monkeypatc
     assert len(calls) == 1
 
 
+def fake_runs(collapse_held=0, collapse_release=0):
+    """A stand-in for spicerun.run: held runs write a named record of two nodes, runs from release
+    write nothing; each kind collapses its first given number of times."""
+    calls = {"held": [], "release": []}
+
+    def run(deck, folder, name):
+        kind = "held" if " all\n" in deck else "release"
+        calls[kind].append(deck)
+        if len(calls[kind]) <= {"held": collapse_held, "release": collapse_release}[kind]:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise startup.spicerun.SimulationError("timestep too small")
+        if kind == "held":
+            (folder / f"{name}.txt").write_text("time vreg xring.s0_1 vdd#branch\n0 0 0 0\n5.9e-9 0.45 0.3 -1e-3\n")
+        return {}
+
+    return run, calls
+
+
 def test_a_collapsed_run_is_repeated_once_with_half_the_cap(tmp_path, monkeypatch):
-    calls = []
-
-    def collapsing(deck, folder, name):
-        calls.append(deck)
-        (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
-        raise startup.spicerun.SimulationError("timestep too small")
-
-    monkeypatch.setattr(startup.spicerun, "run", collapsing)
+    run, calls = fake_runs(collapse_release=5)
+    monkeypatch.setattr(startup.spicerun, "run", run)
     with pytest.raises(startup.spicerun.SimulationError):
         startup.run_case("tt", 0, True, tmp_path, 0.45)
-    assert len(calls) == 2
-    assert "tran 1.2500e-12" in calls[1]
+    assert len(calls["held"]) == 1 and len(calls["release"]) == 2
+    assert "tran 1.2500e-12" in calls["release"][1]
+    assert (tmp_path / "b0_rst_collapsed.log").exists()
+
+
+def test_a_collapsed_held_run_is_repeated_at_the_release_cap(tmp_path, monkeypatch):
+    run, calls = fake_runs(collapse_held=1, collapse_release=5)
+    monkeypatch.setattr(startup.spicerun, "run", run)
+    with pytest.raises(startup.spicerun.SimulationError):
+        startup.run_case("tt", 15, True, tmp_path, 0.45)
+    assert len(calls["held"]) == 2
+    assert f"tran {startup.MAX_STEP:.4e} {startup.HELD_UNTIL:.4e} " in calls["held"][1]
+    assert f" {startup.MAX_STEP:.4e} uic\n" in calls["held"][1]
+    # the run from release starts from the held record's nodes, not from its branch current
+    release = calls["release"][0]
+    assert ".ic v(vreg)=0.45 v(xring.s0_1)=0.3\n" in release
+    assert "#branch" not in release.split(".options")[0].split("* NEXT STAGES")[-1]
+
+
+# HELD POWER-UP
+
+def test_held_deck_stops_before_release_and_writes_every_vector():
+    held = startup.deck("tt", 0, True, "held.txt", 0.45, startup.HELD_STEP, until=startup.HELD_UNTIL)
+    assert startup.HELD_UNTIL < startup.RST_RELEASE
+    assert (f"tran 2.5000e-12 {startup.HELD_UNTIL:.4e} {startup.HELD_UNTIL - 4 * startup.HELD_STEP:.4e} "
+            f"{startup.HELD_STEP:.4e} uic") in held
+    assert startup.HELD_STEP > startup.MAX_STEP
+    assert "wrdata held.txt all" in held and "set wr_vecnames" in held
+    assert ".ic v(vctrl)=0.450000" in held
+
+
+def test_release_deck_moves_every_source_back_and_starts_from_the_state():
+    state = {"vreg": 0.4512, "xbias.nbias": 0.2180, "vctrl": 0.45}
+    release = startup.deck("tt", 15, True, "wave.dat", 0.45, state=state)
+    shift = startup.HELD_UNTIL
+    assert "Vdd vdd 0 PWL(0.0000e+00 0.7)" in release
+    assert "Vband0 drv_band0 0 PWL(0.0000e+00 0.7)" in release
+    assert "Vtsel0 drv_tsel0 0 PWL(0.0000e+00 0)" in release
+    assert (f"Vrst drv_rst 0 PWL(0.0000e+00 0.7 {startup.RST_RELEASE - shift:.4e} 0.7 "
+            f"{startup.RST_RELEASE + startup.EDGE - shift:.4e} 0)") in release
+    assert ".ic v(vreg)=0.4512 v(xbias.nbias)=0.218 v(vctrl)=0.45" in release
+    assert f"tran 2.5000e-12 {startup.STOP[15] - shift:.4e} 0 2.5000e-12\n" in release
+    assert "chgtol" not in release
+
+
+def test_pwl_moved_back_starts_at_the_value_it_had_reached():
+    assert startup.pwl([(0.0, 0.0), (1e-9, 0.7)]) == "PWL(0.0000e+00 0 1.0000e-09 0.7)"
+    assert startup.pwl([(0.0, 0.0), (1e-9, 0.7)], 0.5e-9) == "PWL(0.0000e+00 0.35 5.0000e-10 0.7)"
+    assert startup.pwl([(0.0, 0.0), (1e-9, 0.7), (6e-9, 0.7), (6.02e-9, 0.0)], 5.9e-9) == \
+        "PWL(0.0000e+00 0.7 1.0000e-10 0.7 1.2000e-10 0)"
+
+
+def test_final_state_reads_the_last_row_without_branches_or_internal_nodes(tmp_path):
+    path = tmp_path / "held.txt"
+    path.write_text("time vreg n.xbias.n1#di vdd#branch time p0\n0 0 0 0 0 0\n1e-9 0.3 0.1 -2e-3 1e-9 0.05\n"
+                    "2e-9 0.45 0.2 -3e-3 2e-9 0.01\n")
+    assert startup.final_state(path) == {"vreg": 0.45, "p0": 0.01}
+
+
+@pytest.mark.parametrize("text", ["", "time vreg\n", "0 0\n1e-9 0.45\n", "time vreg\n0 0\n1e-9 nan\n",
+                                  "time vreg\n0 0\n1e-9\n", "time vreg\n0 0\n1e-9 x\n", "time vdd#branch\n0 0\n1 2\n"])
+def test_final_state_of_a_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "held.txt"
+    path.write_text(text)
+    with pytest.raises(startup.spicerun.SimulationError):
+        startup.final_state(path)
+    with pytest.raises(startup.spicerun.SimulationError):
+        startup.final_state(tmp_path / "absent.txt")
 
 
 # DRIFT

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -189,3 +190,11 @@ def test_the_deck_holds_vctrl_at_the_tap_it_is_given(tmp_path):
     assert f"v(p0)={0.4285 * (0.5 + 0.5 * math.sin(math.pi / 8)):.4f}" in params
     supply.prepare("ff", tmp_path, supply.MAX_STEP, 0.4735)
     assert ".param vctrl=0.473500 " in (tmp_path / "params.inc").read_text()
+
+
+def test_every_load_output_carries_its_diffusion_and_wire():
+    deck = supply.DECK.read_text()
+    outputs = re.findall(r"(?m)^Xload_\w+ 0 vdd \w+ (\w+) INVx1_ASAP7_75t_L$", deck)
+    assert len(outputs) == 5
+    for name in outputs:
+        assert re.search(rf"(?m)^C\w+ {name} 0 {{6\*cjfin\+cwire}}$", deck)

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -118,32 +119,31 @@ def ladder(vmid, top_ghz=4.62, ratio=1.13):
     return {(band, vmid): top_ghz / ratio ** (15 - band) for band in range(16)}
 
 
-def test_kvco_band_is_the_controller_band_at_the_tap():
+def tap(table, vmid):
+    return vco.tap_band(lambda band: table[(band, vmid)])
+
+
+def test_tap_band_is_the_controller_band_at_the_tap():
     # 4.09 and 3.62 GHz around the target: the nearer one, band 14
     table = ladder(SS_TAP)
     assert table[(14, SS_TAP)] == pytest.approx(4.088, abs=1e-3)
-    assert vco.kvco_band(table, SS_TAP) == 14
+    assert tap(table, SS_TAP) == 14
     # moved down 9%, band 15 (4.20 GHz) is nearer than band 14 (3.72 GHz)
-    assert vco.kvco_band(ladder(SS_TAP, top_ghz=4.20), SS_TAP) == 15
+    assert tap(ladder(SS_TAP, top_ghz=4.20), SS_TAP) == 15
 
 
-def test_kvco_band_takes_the_nearer_band_below_over_the_first_above():
+def test_tap_band_takes_the_nearer_band_below_over_the_first_above():
     # band 10 is the first at or above 4.0 GHz but band 9 lies nearer, as the controller's neighbour check finds
     table = ladder(SS_TAP, top_ghz=4.45 * 1.13 ** 5)
     assert table[(10, SS_TAP)] == pytest.approx(4.45) and table[(9, SS_TAP)] == pytest.approx(3.938, abs=1e-3)
-    assert vco.kvco_band(table, SS_TAP) == 9
+    assert tap(table, SS_TAP) == 9
     table[(9, SS_TAP)], table[(10, SS_TAP)] = 3.70, 4.02
-    assert vco.kvco_band(table, SS_TAP) == 10
+    assert tap(table, SS_TAP) == 10
 
 
-def test_kvco_band_reads_the_tap_it_is_given():
-    table = ladder(0.45)
-    with pytest.raises(vco.MeasurementError):
-        vco.kvco_band(table, SS_TAP)
-    missing = ladder(SS_TAP)
-    del missing[(7, SS_TAP)]
-    with pytest.raises(vco.MeasurementError):
-        vco.kvco_band(missing, SS_TAP)
+def test_tap_band_reads_the_tap_it_is_given():
+    with pytest.raises(KeyError):
+        tap(ladder(0.45), SS_TAP)
 
 
 def test_least_rise_scales_with_the_step():
@@ -221,3 +221,65 @@ def test_a_point_that_keeps_collapsing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(vco.spicerun, "run", run)
     with pytest.raises(spicerun.SimulationError):
         vco.measure("tt", 3, 0.45, 2.0, tmp_path, tmp_path / "inverter.sp", caps={})
+
+
+# BANDS AT THE TAP
+
+def counting(table, vmid):
+    asked = []
+
+    def at(band):
+        asked.append(band)
+        return table[(band, vmid)]
+
+    return at, asked
+
+
+@pytest.mark.parametrize("top_ghz", [4.62, 4.20, 4.45 * 1.13 ** 5, 2.0 * 1.13 ** 15, 3.9])
+def test_tap_band_reads_no_more_than_the_end_bands_and_the_search(top_ghz):
+    table = ladder(SS_TAP, top_ghz=top_ghz)
+    at, asked = counting(table, SS_TAP)
+    whole = vco.blocks.controller_band(lambda band: table[(band, SS_TAP)], vco.KVCO_TARGET_GHZ)
+    assert vco.tap_band(at) == whole
+    assert asked[0] == 0 and asked[-1] == 15
+    assert len(set(asked)) <= 8
+
+
+def test_tap_band_reads_a_band_it_needs_that_is_missing():
+    table = ladder(SS_TAP)
+    del table[(11, SS_TAP)]
+    at, _ = counting(table, SS_TAP)
+    with pytest.raises(KeyError):
+        vco.tap_band(at)
+
+
+def test_rising_bands_pass_a_ladder_and_fail_a_swap_either_way():
+    table = ladder(0.35)
+    vco.rising_bands(table, 0.35)
+    for lower, upper in ((3, 4), (14, 15), (0, 1)):
+        swapped = dict(table)
+        swapped[(lower, 0.35)], swapped[(upper, 0.35)] = table[(upper, 0.35)], table[(lower, 0.35)]
+        with pytest.raises(vco.MeasurementError):
+            vco.rising_bands(swapped, 0.35)
+    flat = dict(table)
+    flat[(8, 0.35)] = table[(7, 0.35)]
+    with pytest.raises(vco.MeasurementError):
+        vco.rising_bands(flat, 0.35)
+
+
+def test_rising_bands_fail_on_a_missing_band_or_level():
+    table = ladder(0.35)
+    del table[(9, 0.35)]
+    with pytest.raises(vco.MeasurementError):
+        vco.rising_bands(table, 0.35)
+    with pytest.raises(vco.MeasurementError):
+        vco.rising_bands(ladder(0.35), 0.55)
+
+
+# LOADS
+
+def test_every_load_output_carries_its_diffusion_and_wire():
+    deck = vco.deck("tt", 8, 0.45, 2.5e-12, 1e-9, Path("inverter.sp"))
+    for name in ("ck_i", "ck_q", "ck_ib", "ck_qb", "ck_div"):
+        assert re.search(rf"(?m)^Xload_\w+ 0 vdd {name} {name}_y INVx1_ASAP7_75t_L$", deck)
+        assert re.search(rf"(?m)^C\w+ {name}_y 0 {{6\*cjfin\+cwire}}$", deck)

@@ -308,3 +308,11 @@ Figures here are from schematic runs of the block benches at the corner named, w
 ### Layout fault
 
 - **The repair after the tree alone is not a fault.** Leaving out only the repair and placement in the post-tree hook gave +1.50 ps of routed hold slack, which passes, because the worst hold slack before that repair is already +2.1 ps and the repair only adds the 20 ps margin. The fault leaves the whole hook out, which gives -115.54 ps.
+
+### Settling and run time of the block benches
+
+- **Bare load outputs collapsed the ring decks.** The load inverters on the buffer outputs had nothing on their own outputs, which swung 0.3 V in 2 ps, so a 2.5 ps step put NaN into the device state and nearly every vco point reran at 1.25 ps. Each load output now carries its six drain fins and a wire, and the vco, supply and iq decks run at 2.5 ps (tt band 8 at vmid: 2879 Newton iterations against 4825, 2.31500 against 2.31526 GHz).
+- **Start-up run held to a tight charge tolerance throughout.** The power-up with rst held is quiet after the ramp, so it now runs on its own with a 5 ps cap and the tight tolerance, and the run from release starts from every node it ended at, without the tight tolerance, which at the 2.5 ps cap only added rejected steps (tt band 15: start 2.063 ns, 5.8017 GHz and 0.021 %/ns as with the single run).
+- **Benches without the filter in their netlist.** Since the benches read R1 and C2 from the netlist that they run, the vco, iq and start-up benches, whose configured cells left out lf, stopped with "the netlist has no lf subcircuit" under signoff in the CI run of 0050dc4, while they ran from ip/ outside it. Their cells now list lf.
+- **Supply step still settling at ss.** The band switches' terminals follow VREG through 20k and their capacitors, up to 9 ns at ss, so after each 5% step the ring's frequency still moved 0.081% between the halves of its 4 ns window, over the bench's own 0.05% (CI run of 0050dc4, ss). Each stepped level now runs 8 ns before its window: 0.0058% drift and a 0.061% shift at ss (supply bench at ss, working tree after 0050dc4).
+- **Replica fault patch left behind by the pump.** The patch that wires the replica's precharge switch to the replica source's drain still carried the old diffusion line of that net (548 fins) after the pump's sources grew four times wider, so it no longer applied (CI run of 0050dc4). It now carries the 2048-fin line; at tt the pump bench reads -17.4 dBc on the first seed with it and stops there.
