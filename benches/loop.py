@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import time
 from dataclasses import replace
@@ -83,7 +84,9 @@ LOCK_STEP = 2.5e-12
 LOCK_PREVIEW = 3.2e-9
 LOCK_FIRST = 1.5e-9  # the regulator settles from its operating point first
 LOCK_TAIL = 0.3e-9
-LOCK_SETTLE = 6e-9  # the pump-off run that settles the pass gate
+# The pump-off run that settles the pass gate and the band terminals. Its frequency over the last
+# LOCK_MEASURE still moved 0.004% at ss with 6 ns, and under 0.001% with 8 ns.
+LOCK_SETTLE = 8e-9
 LOCK_MEASURE = 1.5e-9
 MISMATCH_SEED = 1
 
@@ -390,21 +393,34 @@ def ring_snapshot(vreg, prefix=""):
 # supply current follow VREG as the transistor ring does here, with VREG held by a source.
 
 def ring_point(corner, band, vring, folder, guess_hz):
-    """Frequency (Hz) and VREG current (A) of the ring with its buffers at a held VREG."""
+    """Frequency (Hz), VREG current (A) and mean phase level (fraction of VREG) of the ring with its
+    buffers at a held VREG."""
     for _ in range(2):
         stop = RING_SETTLE + (RING_PERIODS + 1.5) / guess_hz
         values = parameters({"vring": vring, "step": RING_STEP, "stop": stop}
                             | {f"bit{bit}": (band >> bit) & 1 for bit in range(4)})
-        time_s, (difference, current), _ = run_deck(
+        time_s, (difference, current, common), _ = run_deck(
             "ring", folder, f"ring_b{band:02d}_{round(vring * 1e4)}", values + initial(ring_snapshot(vring)))
-        crossings = phase.rising_edges(time_s, difference, 0.0, rearm=-0.2 * vring)
-        crossings = crossings[crossings > RING_SETTLE]
-        if len(crossings) > RING_PERIODS:
-            crossings = crossings[-(RING_PERIODS + 1):]
-            hertz = RING_PERIODS / (crossings[-1] - crossings[0])
-            return hertz, window_mean(time_s, -current, crossings[0], crossings[-1])
+        reading = ring_reading(time_s, difference, current, common, vring)
+        if reading:
+            return reading
         guess_hz /= 2
-    raise spicerun.SimulationError(f"band {band} at VREG {vring:.4f} V gave {len(crossings)} periods")
+    raise spicerun.SimulationError(f"band {band} at VREG {vring:.4f} V gave too few periods")
+
+
+def ring_reading(time_s, difference, current, common, vring):
+    """Frequency, VREG current and mean phase level over the last RING_PERIODS whole periods after
+    RING_SETTLE, from p0 - p4, the current into the VREG source and p0 + p4; None if the run holds
+    too few periods."""
+    crossings = phase.rising_edges(time_s, difference, 0.0, rearm=-0.2 * vring)
+    crossings = crossings[crossings > RING_SETTLE]
+    if len(crossings) <= RING_PERIODS:
+        return None
+    start, stop = crossings[-(RING_PERIODS + 1)], crossings[-1]
+    middle = window_mean(time_s, common, start, stop) / 2 / vring
+    if not 0.2 < middle < 0.8:
+        raise spicerun.SimulationError(f"the ring's phases average {middle:.3f} of VREG")
+    return RING_PERIODS / (stop - start), window_mean(time_s, -current, start, stop), middle
 
 
 def quadratic_root(coefficients, level):
@@ -448,29 +464,20 @@ def ring_hertz(ring, vreg):
     return math.exp(ring["lnf0"] + ring["gain"] * offset + ring["curve"] * offset ** 2)
 
 
-def lower_bound(measured, band, target):
-    """A frequency guess below the band's own, from the nearest band measured, since a guess above it
-    leaves too few periods and costs a rerun: the nearest band's frequency for a band above it, less
-    12% a band for one below, and 60% of the target before any band is measured."""
-    if not measured:
-        return 0.6 * target
-    near = min(measured, key=lambda other: (abs(other - band), other))
-    return measured[near][0] * 0.88 ** max(near - band, 0)
-
-
 def measure_ring(corner, folder, vmid):
-    """The controller's band search at the vmid tap, then the ring at three VREG points around N*fref
-    in that band."""
+    """The controller's band search with VCTRL at the vmid tap, then the ring at three VREG points
+    around N*fref in that band."""
     target = N_LOOP * FREF
-    measured = {}
 
-    def at(band):
-        if band not in measured:
-            measured[band] = ring_point(corner, band, vmid, folder, lower_bound(measured, band, target))
-        return measured[band][0]
-
-    band = blocks_module.controller_band(at, target)
-    first = measured[band]
+    # The controller presets VCTRL, not VREG, to the tap, and at ss VREG sat far enough off it in
+    # the held-VREG runs that they picked band 15 where the controller picks band 14. The search
+    # therefore runs the ring behind its regulator, as the other benches do.
+    search = Path(folder) / "search"
+    search.mkdir(parents=True, exist_ok=True)
+    (search / "inverter.sp").write_text(kitcell.cell_text(INVERTER))
+    table = blocks_module.BandTable(corner, search, vmid)
+    band = blocks_module.controller_band(table.frequency, target)
+    first = ring_point(corner, band, vmid, folder, 0.88 * table.frequency(band))
 
     # a second point for the slope, then three around the estimate
     second_v = vmid + RING_PROBE * (1 if first[0] < target else -1)
@@ -479,9 +486,10 @@ def measure_ring(corner, folder, vmid):
     estimate = vmid + math.log(target / first[0]) / slope
     if not VREG_RANGE[0] < estimate < VREG_RANGE[1]:
         raise spicerun.SimulationError(f"band {band} reaches {target / 1e9:.2f} GHz only at VREG {estimate:.3f} V")
-    points = [(v, *ring_point(corner, band, v, folder, target)) for v in (estimate - FIT_SPAN, estimate, estimate + FIT_SPAN)]
-    points += [(v, *measured) for v, measured in ((vmid, first), (second_v, second)) if abs(v - estimate) < 2 * FIT_SPAN]
-    ring = fit_ring(points, target) | {"band": band, "points": points}
+    readings = {v: ring_point(corner, band, v, folder, target) for v in (estimate - FIT_SPAN, estimate, estimate + FIT_SPAN)}
+    readings |= {v: measured for v, measured in ((vmid, first), (second_v, second)) if abs(v - estimate) < 2 * FIT_SPAN}
+    points = [(v, hertz, amperes) for v, (hertz, amperes, _) in readings.items()]
+    ring = fit_ring(points, target) | {"band": band, "points": points, "middle": readings[estimate][2]}
     if ring["residual"] > FIT_RESIDUAL or ring["current_residual"] > CURRENT_RESIDUAL:
         raise spicerun.SimulationError(f"the ring fit misses a point by {ring['residual'] * 100:.3f}% in frequency"
                                        f" and {ring['current_residual'] * 100:.2f}% in current")
@@ -638,9 +646,72 @@ def modelled_errors(corner, pump, kvco, reg_pole, step, offset_hz, cycles, n=N_L
 
 # LOCK RUN
 
+# RING STATE
+# A band capacitor carries its switch terminals through the ring's swing, and the 20k resistors
+# set only their mean, at VREG, with R*C up to 9 ns (bit 3 at ss). Started at VREG, the off
+# terminals sat up to 70 mV off their mean at ss, and the free-running deck ran 0.17% fast in its
+# first 3 ns and settled 0.027% slow only after 15 ns. The first run therefore starts each
+# terminal at VREG plus its phase's offset from the ring's mean level, and later runs start from
+# the ring as that run left it.
+
+RING_SNAPSHOT = ([f"xpll.p{k}" for k in range(8)]
+                 + [f"xpll.xring.s{bit}_{k}" for bit in range(4) for k in range(8)])
+LAST_VALUES = RING_SNAPSHOT + ["vreg", "xpll.xreg.gate", "xpll.xcp.dump"]
+LAST_VALUE = re.compile(r"^v\(([\w.]+)\)\[last\]\s*=\s*(\S+)\s*$", re.M)
+
+
+def band_terminals(phases, vreg, middle):
+    """Band switch terminals of the running ring: VREG plus each phase's offset from the ring's mean
+    level middle (V), for phases {xpll.pK: volts}."""
+    return {f"xpll.xring.s{bit}_{k}": vreg + phases[f"xpll.p{k}"] - middle for bit in range(4) for k in range(8)}
+
+
+def last_values(log):
+    """{node: volts} of LAST_VALUES, from the lines that the lock deck prints after its run."""
+    found = {name: value for name, value in LAST_VALUE.findall(log)}
+    missing = [node for node in LAST_VALUES if node not in found]
+    if missing:
+        raise spicerun.SimulationError(f"the lock deck printed no last value for {', '.join(missing)}")
+    try:
+        values = {node: float(found[node]) for node in LAST_VALUES}
+    except ValueError:
+        raise spicerun.SimulationError("the lock deck printed a last value that is not a number") from None
+    if not all(math.isfinite(value) for value in values.values()):
+        raise spicerun.SimulationError("the lock deck printed a last value that is not finite")
+    return values
+
+
+def restart_state(state, last, shift):
+    """The lock state that starts a run from where a pump-off run ended, with VCTRL and C1 moved by
+    shift. VREG and the band terminals, which sit on it, move by shift times the regulator's gain,
+    and the dump node, which follows VCTRL, by shift."""
+    lift = shift * state["regulator_gain"]
+    phases = {node: last[node] + (lift if ".xring.s" in node else 0.0) for node in RING_SNAPSHOT}
+    return state | {"vctrl": state["vctrl"] + shift, "nz": state["nz"] + shift, "vreg": last["vreg"] + lift,
+                    "gate": last["xpll.xreg.gate"], "dump": last["xpll.xcp.dump"] + shift, "phases": phases}
+
+
+def frequency_trim(state, last, error, kvco, check):
+    """The lock state restarted from a pump-off run's last values with VCTRL trimmed so that the
+    ring runs on N*fref, and the error that the check run read after the first trim.
+
+    error is the ring's frequency error (positive when fast) at the end of that run. The first trim
+    takes the fitted gain kvco (Hz/V), which on the whole deck left the ring 2.4e-5 to 3.8e-5 off
+    N*fref at tt, ss and ff. That is about 0.1 ps a cycle, which the proportional path holds as a
+    skew of about 0.5 ps, and it left the corrections 37 to 40% off the model at tt and ff. So
+    check(trial state) runs the restarted deck with the pump off and returns its error, and a
+    second step with the same gain removes most of it."""
+    hertz = N_LOOP * FREF
+    first = -error * hertz / kvco
+    check_error = check(restart_state(state, last, first))
+    return restart_state(state, last, first - check_error * hertz / kvco), check_error
+
+
 def lock_values(corner, ring, code, state, ref_edges, pump_on, stop, step=MAX_STEP):
     """Parameters, REF and pump enable sources and initial conditions of the lock deck. pump_on is
-    True for a pump enabled from the operating point on, False for one held off."""
+    True for a pump enabled from the operating point on, False for one held off. The ring starts
+    from state["phases"] where a run left it, else from its snapshot with the band terminals placed
+    by the ring fit's mean phase level."""
     vdd = spicerun.corner_value(corner, "vdd")
     values = {"step": step, "stop": stop} | band_bits(ring["band"]) | trim_bits(code) | nsel_bits(N_LOOP)
     if ref_edges:
@@ -657,9 +728,13 @@ def lock_values(corner, ring, code, state, ref_edges, pump_on, stop, step=MAX_ST
              "cmp_out": 0.0, "xpll.xcp.qb": vdd}
     nodes |= {f"xpll.xpfd.{node}": vdd * level for node, level in PFD_START.items()}
     nodes["fb"] = vdd * DIVIDER_START["q1"]
-    nodes |= ring_snapshot(vreg, "xpll.")
-    nodes |= {f"xpll.xring.s{bit}_{k}": vreg for bit in range(4) for k in range(8)}
-    nodes |= {f"xpll.xcp.{node}": state["vctrl"] for node in ("vrep", "dump", "xu", "xd")}
+    if "phases" in state:
+        nodes |= state["phases"]
+    else:
+        phases = ring_snapshot(vreg, "xpll.")
+        nodes |= phases | band_terminals(phases, vreg, ring["middle"] * vreg)
+    nodes |= {f"xpll.xcp.{node}": state["vctrl"] for node in ("vrep", "xu", "xd")}
+    nodes["xpll.xcp.dump"] = state.get("dump", state["vctrl"])
     nodes |= {f"xpll.xdiv.{node}": vdd * level for node, level in DIVIDER_START.items()}
     return parameters(values) + reference + pump + initial(nodes)
 
@@ -677,18 +752,16 @@ def lock_run(corner, ring, pump, reg_pole, state, folder):
 
 def preview_lock(corner, ring, code, state, folder, step, name, stop, pump_on):
     """The whole deck with REF held low: its FB edges, the ring's frequency error against N*fref
-    (positive when fast) over the last LOCK_MEASURE, and VREG and the pass gate averaged over the
-    last ring period. With the pump on, the first FB edge leaves DN asserted, so only the FB edges
-    up to the first one mean anything."""
+    (positive when fast) over the last LOCK_MEASURE, and the ring, VREG, pass gate and dump node at
+    its last time point. With the pump on, the first FB edge leaves DN asserted, so only the FB
+    edges up to the first one mean anything."""
     vdd = spicerun.corner_value(corner, "vdd")
-    time_s, (_, fb, _, _, _, _, _, ring_phase, vreg, gate, _), _ = run_deck(
+    time_s, (_, fb, _, _, _, _, _, ring_phase, _, _, _), _ = run_deck(
         "lock", folder, name, lock_values(corner, ring, code, state, [], pump_on, stop, step))
     fb_edges = phase.rising_edges(time_s, fb, vdd / 2)
     crossings = phase.rising_edges(time_s, ring_phase, 0.0, rearm=-0.2 * state["vreg"])
     error = phase.frequency(crossings, start=stop - LOCK_MEASURE) / (N_LOOP * FREF) - 1
-    last = (crossings[-2], crossings[-1])
-    return {"fb_edges": fb_edges, "error": error, "vreg": window_mean(time_s, vreg, *last),
-            "gate": window_mean(time_s, gate, *last)}
+    return {"fb_edges": fb_edges, "error": error, "last": last_values((Path(folder) / f"{name}.log").read_text())}
 
 
 def window_mean(time_s, values, start, stop):
@@ -729,19 +802,22 @@ def lock_cycles(corner, ring, pump, reg_pole, state, folder, step):
     """Ten judged REF cycles of the whole deck, REF placed LOCK_OFFSET ahead of where the settling
     run left it after a lead-in cycle at the settled skew.
 
-    The ring on transistors runs a little off the fitted one, and the pass gate that the fitted
-    load left settles for several ns on the real ring, so a longer preview with the pump off takes
-    the gate, VREG and the ring's own frequency from its end, and VCTRL and the filter's C1 node
-    are trimmed by the ring gain. A short preview from that state gives the first FB edge. The run
-    then repeats it with REF edges placed on FB by the settled skew, and each judged cycle's
-    correction is held to the sampled model's."""
+    The ring on transistors runs a little off the fitted one, and the pass gate and band terminals
+    settle for several ns on the real ring, so a longer preview with the pump off gives the ring's
+    own frequency at its end, and VCTRL and the filter's C1 node are trimmed by the ring gain. The
+    later runs start from the ring, VREG, pass gate and dump node as that preview left them, so the
+    ring runs on at the trimmed frequency from their first step. A short preview from that state
+    gives the first FB edge. The run then repeats it with REF edges placed on FB by the settled
+    skew, and each judged cycle's correction is held to the sampled model's."""
     vdd = spicerun.corner_value(corner, "vdd")
     state = dict(state)
     kvco = N_LOOP * FREF * ring["gain"] * state["regulator_gain"]
     settled = preview_lock(corner, ring, pump["code"], state, folder, step, "settle", LOCK_SETTLE, False)
-    shift = -settled["error"] * N_LOOP * FREF / kvco
-    state |= {"vctrl": state["vctrl"] + shift, "nz": state["nz"] + shift,
-              "vreg": settled["vreg"] + shift * state["regulator_gain"], "gate": settled["gate"]}
+
+    def check(trial):
+        return preview_lock(corner, ring, pump["code"], trial, folder, step, "check", LOCK_PREVIEW, False)["error"]
+
+    state, check_error = frequency_trim(state, settled["last"], settled["error"], kvco, check)
 
     # Enabling the pump just before the first REF edge set FB 0.6 ps late in the first cycle at tt,
     # so the pump is on from the operating point, and the preview and the run agree up to that edge.
@@ -769,7 +845,8 @@ def lock_cycles(corner, ring, pump, reg_pole, state, folder, step):
     judged = t_ref[LOCK_LEAD_IN:LOCK_LEAD_IN + LOCK_CYCLES]
     figures["power_mw"] = phase.power(time_s, vdd, current, judged[0], judged[-1]) * 1e3
     figures |= {"vctrl_end": float(vctrl[-1]), "vctrl_start": state["vctrl"], "ref_path_ps": delay * 1e12,
-                "first_error": settled["error"], "predicted": predicted, "settled_skew": state["skew"],
+                "first_error": settled["error"], "check_error": check_error, "predicted": predicted,
+                "settled_skew": state["skew"],
                 "start": start, "div_delay": divider_delay(time_s, ck_div, fb, vdd)}
     return figures
 
@@ -823,6 +900,7 @@ def two_runs(corner, folder):
     print(f"ring_current_residual_pct = {ring['current_residual'] * 100:.3f}")
     print(f"ring_current_ma = {ring['iring'] * 1e3:.4f}")
     print(f"ring_current_exponent = {ring['exponent']:.4f}")
+    print(f"ring_middle = {ring['middle']:.4f}")
 
     # the pump blocks at the lock point
     trim_folder = folder / "trim"
@@ -865,6 +943,7 @@ def two_runs(corner, folder):
     lock = lock_run(corner, ring, pump, reg_pole, settle["end"], lock_folder)
     lap("lock")
     print(f"lock_first_error_pct = {lock['first_error'] * 100:.5f}")
+    print(f"lock_check_error_pct = {lock['check_error'] * 100:.5f}")
     print(f"lock_vctrl_start = {lock['vctrl_start']:.6f}")
     print(f"lock_ref_path_ps = {lock['ref_path_ps']:.3f}")
     print(f"lock_div_delay_ps = {lock['div_delay'] * 1e12:.3f}")

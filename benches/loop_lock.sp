@@ -74,6 +74,14 @@ Cld_qby ld_qb 0 1f
 .control
 tran $&step $&stop 0 $&step
 wrdata lock.txt v(ref) v(fb) v(vctrl) i(vdd) v(xpll.xlf.nz) v(xpll.up) v(xpll.dn) v(xpll.p0)-v(xpll.p4) v(vreg) v(xpll.xreg.gate) v(xpll.ck_div)
+* the state at the last time point, from which a later run can start
+let last = length(time) - 1
+print v(xpll.p0)[last] v(xpll.p1)[last] v(xpll.p2)[last] v(xpll.p3)[last] v(xpll.p4)[last] v(xpll.p5)[last] v(xpll.p6)[last] v(xpll.p7)[last]
+print v(xpll.xring.s0_0)[last] v(xpll.xring.s0_1)[last] v(xpll.xring.s0_2)[last] v(xpll.xring.s0_3)[last] v(xpll.xring.s0_4)[last] v(xpll.xring.s0_5)[last] v(xpll.xring.s0_6)[last] v(xpll.xring.s0_7)[last]
+print v(xpll.xring.s1_0)[last] v(xpll.xring.s1_1)[last] v(xpll.xring.s1_2)[last] v(xpll.xring.s1_3)[last] v(xpll.xring.s1_4)[last] v(xpll.xring.s1_5)[last] v(xpll.xring.s1_6)[last] v(xpll.xring.s1_7)[last]
+print v(xpll.xring.s2_0)[last] v(xpll.xring.s2_1)[last] v(xpll.xring.s2_2)[last] v(xpll.xring.s2_3)[last] v(xpll.xring.s2_4)[last] v(xpll.xring.s2_5)[last] v(xpll.xring.s2_6)[last] v(xpll.xring.s2_7)[last]
+print v(xpll.xring.s3_0)[last] v(xpll.xring.s3_1)[last] v(xpll.xring.s3_2)[last] v(xpll.xring.s3_3)[last] v(xpll.xring.s3_4)[last] v(xpll.xring.s3_5)[last] v(xpll.xring.s3_6)[last] v(xpll.xring.s3_7)[last]
+print v(vreg)[last] v(xpll.xreg.gate)[last] v(xpll.xcp.dump)[last]
 quit
 .endc
 .end

@@ -42,7 +42,7 @@ Cld_divy ld_div 0 1f
 .options method=trap chgtol=1e-16
 .control
 tran $&step $&stop 0 $&step
-wrdata ring.txt v(p0)-v(p4) i(vreg)
+wrdata ring.txt v(p0)-v(p4) i(vreg) v(p0)+v(p4)
 quit
 .endc
 .end

@@ -278,11 +278,9 @@ def run_corner(corner, folder, margin=False):
     print(f"vmid_v = {vmid:.4f}")
     started = True
     for band in BANDS:
-        try:
-            start, fb_ok, _, final, drift = run_case(corner, band, True, folder, vmid)
-        except (spicerun.SimulationError, ValueError) as error:
-            print(f"{corner} band {band}: {error}", file=sys.stderr)
-            start, fb_ok, final, drift = None, False, None, None
+        # A run that fails is no figure: it ends the bench with an error, never a ring that did
+        # not start. In the CI run of 0050dc4 a netlist without the filter read startup_ok = 0.
+        start, fb_ok, _, final, drift = run_case(corner, band, True, folder, vmid)
         if start is None or not fb_ok:
             started = False
             print(f"{corner} band {band}: ring did not start or fb did not toggle", file=sys.stderr)
@@ -323,7 +321,12 @@ def main():
         passed = run_corner(corner, folder, options.margin) and passed
     # a ring that does not start is a figure for the row to judge; a failed simulation raises
     print(f"startup_ok = {int(passed)}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (spicerun.SimulationError, ValueError) as error:
+        print(f"startup failed: {error}", file=sys.stderr)
+        sys.exit(1)

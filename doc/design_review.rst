@@ -197,6 +197,42 @@ The first loop on transistors was then reviewed as built, with short runs on cop
      - The dump path has the main path's two-switch stack, and the PFD's overlap is at most 25 ps at ss.
      - ``benches/aids/pump_offset.py`` (balance skew -0.71 ps with one dump switch, -0.11 ps with two, tt) and
        ``benches/aids/pfd_check.py`` (24.8 ps at ss). The loop bench's second run carries one fixed mismatch seed.
+   * - DR-19
+     - Icp at vmid spread from 13.3 to 38.8 uA over the pump bench's ten mismatch seeds at tt (26.1 nominal), which
+       put the bandwidth over 25 MHz for about one seed in ten, while the bandwidth rows and the figure of merit
+       left mismatch out or took a helpful seed.
+     - high
+     - The bias core is a wide weak-inversion pair with a 16:1 density ratio, its outputs repeat whole branches,
+       and the pump's mirror is four times as wide, so Icp holds within 10% over the seeds (a strong-inversion core
+       was tried and missed both start-up and spread at 0.665 V). The pump runs at about 50 uA with 490 Ohm,
+       380 pF and 3.2 pF, which centres the loop near 12 MHz at tt. The model bench takes bandwidth, peaking and
+       jitter as the worst of the nominal netlist and ten seeds, each seed's gain from its own trim and Icp, and
+       the figure of merit takes the worse of the nominal and the worst seed's jitter.
+     - The pump bench prints ``icp_spread_pct`` at every corner. The model bench's ``bw_min_mhz``, ``bw_max_mhz``,
+       ``peaking_db`` and ``rj_ps`` are the worst over the seeds (``tests/test_sampled.py``,
+       ``tests/test_budget.py`` and ``tests/test_model_bench.py`` check the worst in both orders), and the loop
+       bench's ``fom_db`` uses ``loop.fom_pick`` (``tests/test_loop_fom.py``).
+   * - DR-20
+     - The controller searches the bands at a tap that is 9/14 of VDD (0.4285 V at ss, 0.4735 V at ff) while every
+       bench searched at 0.45 V, so ss and ff figures were taken in bands the controller never picks, and band 0
+       at ff ran 2.498 GHz at the real tap against 2.425 GHz.
+     - high
+     - Every band search runs at the bias block's own tap at the corner (``blocks.vmid_tap``), the vmid rows are
+       read there, and the band plan was re-centred (38.5 fF units on 20-fin switches). Each bench that uses the
+       N = 16 band runs ``blocks.check_band``, which fails unless the real-number cold start with the corner's
+       parameter file picks the same band.
+     - The vco bench's ``fmin_vmid_ghz`` and ``fmax_vmid_ghz`` at the tap (rows ``range_low_vmid`` and
+       ``range_high_vmid``), and the band check in the vco, pump, iq, model and loop benches
+       (``tests/test_band_check.py``).
+   * - DR-21
+     - The ten-cycle run started in lock and judged only T/8 and the sign of a fitted slope, so a dead pump read
+       locked in 106 of 200 noise seeds and a settled loop read unlocked.
+     - medium
+     - After a lead-in cycle REF steps 5 ps off the settled skew, each cycle's correction must match the sampled
+       model's within 30% (with a floor of 0.2 of the step), and ``spe_ps`` is the fitted asymptote.
+     - ``phase.step_lock_figures`` with ``tests/test_loop_lock.py``: a dead pump drifting 0.3 ps a cycle reads
+       unlocked, a settled loop reads locked with its offset, half or twice the model's correction and a wrong
+       sign read unlocked. The loop bench's ``locked`` and ``spe_ps`` at tt, ss and ff.
    * - DR-22
      - The layout fault moved the port share from 20% to 80% of the period, which failed setup by 2741 ps before
        any cell was placed, so it never exercised placement or routing.

@@ -165,17 +165,3 @@ def test_window_mean_weights_by_time():
     assert loop.window_mean(time, values, 0.0, 2e-9) == pytest.approx(0.5, rel=1e-3)
     assert loop.window_mean(time, values, 1.5e-9, 3e-9) == pytest.approx(0.0, abs=1e-12)
 
-
-# RING SEARCH GUESSES
-
-def test_first_guess_is_below_the_target():
-    assert loop.lower_bound({}, 7, TARGET) == pytest.approx(0.6 * TARGET)
-
-
-def test_guess_stays_below_the_band_either_side_of_the_nearest():
-    measured = {7: (3.0e9, 3e-3), 11: (3.6e9, 3e-3)}
-    assert loop.lower_bound(measured, 12, TARGET) == pytest.approx(3.6e9)
-    assert loop.lower_bound(measured, 10, TARGET) == pytest.approx(3.6e9 * 0.88)
-    assert loop.lower_bound(measured, 5, TARGET) == pytest.approx(3.0e9 * 0.88 ** 2)
-    # band 9 lies as near to 7 as to 11, and the lower band gives the guess
-    assert loop.lower_bound(measured, 9, TARGET) == pytest.approx(3.0e9)

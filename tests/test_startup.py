@@ -241,3 +241,15 @@ def test_each_end_band_runs_at_the_corner_tap(tmp_path, monkeypatch, capsys):
     runs.clear()
     startup.run_corner("ff", tmp_path, margin=True)
     assert {vmid for *_, vmid in runs} == {0.4735} and len(runs) == 4
+
+
+def test_a_failed_run_ends_the_bench_rather_than_reading_as_no_start(tmp_path, monkeypatch, capsys):
+    def case(corner, band, hold, folder, vmid):
+        raise startup.spicerun.SimulationError("the netlist has no lf subcircuit")
+
+    monkeypatch.setattr(startup.blocks, "vmid_tap", lambda corner, folder: 0.4509)
+    monkeypatch.setattr(startup, "run_case", case)
+    monkeypatch.setattr(startup.kitcell, "cell_text", lambda name: "")
+    with pytest.raises(startup.spicerun.SimulationError):
+        startup.run_corner("tt", tmp_path)
+    assert "startup_ok" not in capsys.readouterr().out

@@ -5,7 +5,7 @@ julep-clock is clocking IP for the die-to-die link of a chiplet accelerator. It 
 The design is pre-layout, on the kit's predictive BSIM-CMG models in ngspice, at 0.7 V ±5% and 0 to 105 °C. Every source and drain net carries a diffusion capacitance of 0.035 fF a fin (`ip/junction.inc`), because the kit's cards have none.
 
 ```
- REF --+--> [pfd] --UP/DN--> [cp] --VCTRL--+-- [lf] 1.3 kOhm + 170 pF || 2.8 pF, preset from a bias tap
+ REF --+--> [pfd] --UP/DN--> [cp] --VCTRL--+-- [lf] 490 Ohm + 380 pF || 3.2 pF, preset from a bias tap
        |      ^               ^  ^          |
        |      |FB       trim  |  | replica  v
        |    [div] <--+        |  +-- cmp    [reg] 5T OTA + PMOS pass --VREG--> [ring] 4 stages, 8 phases

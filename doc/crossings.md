@@ -145,3 +145,19 @@ The 59 runs under `build/crossings/` took 7973 CPU seconds in all: the crossing 
 ## After the preset fix
 
 The preset's sink and output device were doubled in ip/cp.sp after these runs. The preset bench (`benches/preset.py`, now a project row run by CI at every corner) repeats the step from 0.55 V down to 0.35 V at the corner and at its slowest crossing. It read 341 ns at tt, 300 and 617 ns at ss and at ss with 0 C, and 238 and 547 ns at ff and at ff with rscale and cscale at 1.2, against the 1024 ns of the controller's preset (direct runs of the bench on the changed netlist, 9 to 21 CPU s each). The other blocks were not rerun after this change.
+
+## On the wide bias, the 50 uA pump and the re-centred ring
+
+The bias, pump, filter and ring were all redesigned after the runs above (the review of the calibrated loop, whose moves are in the failures notes), so we ran the crossings again for the blocks that moved. Every figure is from the schematic.
+
+| Block | Run | Condition | Figures | Verdict |
+|---|---|---|---|---|
+| Bias | operating points of the bias block on the netlist of d5f169d | ss cold, ff hot, ss passives, ff passives | icp 7.61, 15.99, 16.14 and 7.63 uA, icp·rscale 9.1 to 12.9 uA, off leakage at most 0.18 nA (7.3 nA before) | the design aid's 7 to 13 uA window still fails at ff hot and ss passives, no row depends on it |
+| Regulator | operating points with 1 mA of load at VCTRL 0.55 V, same netlist | ss, ff hot, ss passives | VREG 9.0, 11.9 and 15.6 mV above VCTRL | recorded, no row depends on it |
+| Filter, loop | `model.py` on the blocks of 1792772 (decks read back: R1 490 Ohm, C1 380 pF, C2 3.2 pF, pump diode 400 fins) | ss cold | bandwidth 8.72 to 10.39 MHz, peaking 0.56 dB, RJ 2.231 ps, band 15 for N = 16, lock 2.81 us | pass |
+| Filter, loop | same | ff hot | 12.57 to 14.22 MHz, 0.84 dB, RJ 1.599 ps, band 11, lock 2.81 us | pass |
+| Filter, loop | same | ss passives | 11.92 to 13.26 MHz, 0.88 dB, RJ 1.708 ps, band 14, lock 2.81 us | pass |
+| Filter, loop | same | ff passives | 8.20 to 10.30 MHz, 0.58 dB, RJ 2.003 ps, band 11 | the band check fails, the rows hold |
+| Pump, filter | `preset.py` on the same blocks | ss cold, ff passives (each with its plain corner) | preset down 877 ns and 682 ns, against 1024 ns | pass (preset_crossing) |
+
+Bandwidth, peaking and RJ are the worst of the nominal netlist and ten mismatch seeds, and RJ is an estimate from device noise and simulated sensitivities. At ff with the passives at 1.2, 4.0 GHz falls midway between bands 10 and 11. The controller keeps band 10 on the tie and its real-number cold start locks there, while the benches' nearest-frequency search takes band 11, so the model bench's band check stops it before the cold start. The rows were read in band 11 and not in band 10. The case stands in the pending list as crossing_band.

@@ -316,3 +316,11 @@ Figures here are from schematic runs of the block benches at the corner named, w
 - **Benches without the filter in their netlist.** Since the benches read R1 and C2 from the netlist that they run, the vco, iq and start-up benches, whose configured cells left out lf, stopped with "the netlist has no lf subcircuit" under signoff in the CI run of 0050dc4, while they ran from ip/ outside it. Their cells now list lf.
 - **Supply step still settling at ss.** The band switches' terminals follow VREG through 20k and their capacitors, up to 9 ns at ss, so after each 5% step the ring's frequency still moved 0.081% between the halves of its 4 ns window, over the bench's own 0.05% (CI run of 0050dc4, ss). Each stepped level now runs 8 ns before its window: 0.0058% drift and a 0.061% shift at ss (supply bench at ss, working tree after 0050dc4).
 - **Replica fault patch left behind by the pump.** The patch that wires the replica's precharge switch to the replica source's drain still carried the old diffusion line of that net (548 fins) after the pump's sources grew four times wider, so it no longer applied (CI run of 0050dc4). It now carries the 2048-fin line; at tt the pump bench reads -17.4 dBc on the first seed with it and stops there.
+
+### Loop bench on the re-centred ring
+
+- **Band search at a held VREG.** The loop bench searched the bands with VREG held at the vmid tap, where the controller presets VCTRL, and at ss it took band 15 while the controller's cold start picks band 14, so the band check stopped it (CI run of 0050dc4). The search now runs the ring behind its regulator with VCTRL at the tap, as the other benches do.
+- **Band terminals started off their mean.** At ss in band 14 the whole deck corrected the 5 ps step about a third as fast as the model (skews 3.84 to 2.65 ps against 3.84 to 0.08 ps). The band switches' terminals were started at VREG, but they follow their phase through the capacitor and reach their mean through 20k, with R·C up to 9 ns. Started that way the free-running deck ran 0.17% fast in its first 3 ns and settled 0.027% slow only after 15 ns. The first run now starts each terminal at VREG plus its phase's offset from the ring's mean level, later runs start from the ring, VREG, pass gate and dump node where the pump-off run ended, and that run lasts 8 ns in place of 6. ss then locked with a worst miss of 19.7%.
+- **Trim left the ring off N·fref.** With the ring state carried over, the one trim step by the fitted Kvco left the deck 2.4e-5 to 3.8e-5 off frequency, about 0.1 ps a cycle, and the corrections at tt and ff missed the model by 36.7% and 39.7%. A 3.2 ns pump-off check run after the first step now gives a second step. Worst misses are 29.7%, 29.1% and 26.6% at tt, ss and ff, and the check runs read the error after the first step as +3.8e-5, -2.4e-5 and +2.9e-5 (direct runs of the loop bench on 3ba58bf with the ring-state and trim changes).
+- **The deck corrects faster than the model.** In those runs the skews fit the model's shape with 1.16, 1.26 and 1.22 times its amplitude at tt, ss and ff, while the settling run with the fitted ring agrees with the model within 1.9%. The whole deck's Kvco was within 4% of the fitted one (from the two trim steps), so the difference lies in the transistor ring, buffers or divider in lock. We have not found it, and it leaves 0.3 to 3.4 points of margin to the 30% rule.
+- **CPU.** The ring state, the longer pump-off run and the check run raised the loop bench to 1150, 971 and 1045 CPU s at tt, ss and ff (tt with its noise budget), against 856, 841 and 778 before.
