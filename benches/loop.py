@@ -64,7 +64,7 @@ REF_FIRST = 1e-9
 # corner, so each corner costs three or four points.
 SETTLE_STEP = 200e-12
 GRID_FINE = 10e-12
-GRID_WINDOW = (-50e-12, 60e-12)  # from each REF edge
+GRID_WINDOW = (-80e-12, 60e-12)  # from each REF edge, which FB's path starts about 20 ps before
 FB_WINDOW = (-30e-12, 50e-12)  # FB minus REF at the pins
 SETTLE_RC = 5  # run length in R*C1
 SETTLED_CYCLES = 10
@@ -88,6 +88,9 @@ LOCK_TAIL = 0.3e-9
 # LOCK_MEASURE still moved 0.004% at ss with 6 ns, and under 0.001% with 8 ns.
 LOCK_SETTLE = 8e-9
 LOCK_MEASURE = 1.5e-9
+# The check run reads its frequency after the restart's own transient, which still moved it by
+# 10 to 20 ppm before 3.2 ns at ss and ff.
+LOCK_CHECK = 4.7e-9
 MISMATCH_SEED = 1
 
 # The whole deck found no operating point with the divider's latches free. The snapshot leaves
@@ -751,17 +754,29 @@ def lock_run(corner, ring, pump, reg_pole, state, folder):
 
 
 def preview_lock(corner, ring, code, state, folder, step, name, stop, pump_on):
-    """The whole deck with REF held low: its FB edges, the ring's frequency error against N*fref
+    """The whole deck, with REF toggling and the pump off or with REF held low and the pump on: its
+    FB edges, the ring's frequency error against N*fref
     (positive when fast) over the last LOCK_MEASURE, and the ring, VREG, pass gate and dump node at
     its last time point. With the pump on, the first FB edge leaves DN asserted, so only the FB
     edges up to the first one mean anything."""
     vdd = spicerun.corner_value(corner, "vdd")
     time_s, (_, fb, _, _, _, _, _, ring_phase, _, _, _), _ = run_deck(
-        "lock", folder, name, lock_values(corner, ring, code, state, [], pump_on, stop, step))
+        "lock", folder, name, lock_values(corner, ring, code, state, [] if pump_on else idle_reference(stop),
+                                          pump_on, stop, step))
     fb_edges = phase.rising_edges(time_s, fb, vdd / 2)
     crossings = phase.rising_edges(time_s, ring_phase, 0.0, rearm=-0.2 * state["vreg"])
     error = phase.frequency(crossings, start=stop - LOCK_MEASURE) / (N_LOOP * FREF) - 1
     return {"fb_edges": fb_edges, "error": error, "last": last_values((Path(folder) / f"{name}.log").read_text())}
+
+
+def idle_reference(stop):
+    """REF edges every cycle from LOCK_FIRST up to stop, for a run with the pump off.
+
+    With REF held, ngspice's steps grew from 1.8 to 2.5 ps and the ring read 50 to 90 ppm slower
+    than with REF toggling at the same VREG, which left the trimmed deck 8 to 44 ppm fast in the
+    lock run. With the pump off the PFD's pulses move no charge, so any REF phase serves."""
+    return [(LOCK_FIRST + k * TREF, LOCK_FIRST + (k + 0.5) * TREF)
+            for k in range(math.ceil((stop - LOCK_FIRST) / TREF))]
 
 
 def window_mean(time_s, values, start, stop):
@@ -815,7 +830,7 @@ def lock_cycles(corner, ring, pump, reg_pole, state, folder, step):
     settled = preview_lock(corner, ring, pump["code"], state, folder, step, "settle", LOCK_SETTLE, False)
 
     def check(trial):
-        return preview_lock(corner, ring, pump["code"], trial, folder, step, "check", LOCK_PREVIEW, False)["error"]
+        return preview_lock(corner, ring, pump["code"], trial, folder, step, "check", LOCK_CHECK, False)["error"]
 
     state, check_error = frequency_trim(state, settled["last"], settled["error"], kvco, check)
 

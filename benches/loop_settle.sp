@@ -43,8 +43,28 @@ Cphase xph 0 1
 Bring vreg 0 I = iring*pwr(v(vreg)/vlock, exponent)
 Vwindow window 0 PULSE(0 1 {tref0-0.25/fref} {edge} {edge} {0.5/fref-edge} {1/fref})
 Bfb fbsrc 0 V = {vdd}*(1 - 0.5*(1 + tanh({sharp}*sin(2*pi*(fref*time + v(xph)))))*v(window))
-Xfbdrv 0 vdd fbsrc fb INVx1_ASAP7_75t_L
-Cfb fb 0 {cwire}
+
+* FB PATH
+* FB leaves the divider from its 2-fin slave node through a 4-fin buffer, with edges of 5 to
+* 9 ps. A kit inverter's 4 to 5 ps edge put the PFD's balance 0.3 to 1.0 ps later than in the
+* whole deck, so the fitted divider drives a copy of that path.
+Xfbdrv 0 vdd fbsrc fba INVx1_ASAP7_75t_L
+Cfba fba 0 {cwire}
+Nfbm_p fbm fba vdd vdd pmos_lvt l=21n nfin=2
+Nfbm_n fbm fba 0 0 nmos_lvt l=21n nfin=2
+Cfbm fbm 0 {4*cjfin+cwire}
+Nfbs_n fbs vdd fbm 0 nmos_lvt l=21n nfin=2  $ the slave's pass gate, always open
+Nfbs_p fbs 0 fbm vdd pmos_lvt l=21n nfin=2
+Nfbq_p fbq fbs vdd vdd pmos_lvt l=21n nfin=2  $ the slave's own inverter and the gate load
+Nfbq_n fbq fbs 0 0 nmos_lvt l=21n nfin=2
+Cfbq fbq 0 {4*cjfin+cwire}
+Nfbl_p fbl fbs vdd vdd pmos_lvt l=21n nfin=2
+Nfbl_n fbl fbs 0 0 nmos_lvt l=21n nfin=2
+Cfbl fbl 0 {4*cjfin+cwire}
+Cfbs fbs 0 {8*cjfin+cwire}
+Nfb_p fb fbs vdd vdd pmos_lvt l=21n nfin=4  $ the divider's output buffer
+Nfb_n fb fbs 0 0 nmos_lvt l=21n nfin=4
+Cfb fb 0 {8*cjfin+cwire}
 
 * BLOCKS
 Xbias vdd 0 bias_en tsel0 tsel1 icp ireg vtap bias

@@ -53,15 +53,15 @@ The figures below come from `signoff run signoff/julep.toml --release` on commit
 | Setup and hold slack, slow and fast Liberty with 5% derate | at least 0 ps | 471.4, 19.5 ps | | | flow bench, routed controller (OpenROAD) |
 | Violations after detailed routing | none | 0 | | | flow bench |
 
-The loop bench's figure of merit uses its own jitter estimate, 1.75 ps at tt, lower than the model bench's 2.13 ps because its mismatch seed gives the pump 59 uA of small-signal gain against 39 uA without mismatch (the pump_mismatch item of the pending list). With 2.13 ps it would be -228.1 dB.
+The figure of merit takes the worse of two jitter estimates made by the loop bench's own noise budget at tt, one with the pump's gain without mismatch and one with the worst of ten mismatch seeds, so no helpful seed sets it.
 
-Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench kicks p0 of the running ring 23 times in one transient for its impulse sensitivity, takes the drain noise of the node's devices from .noise at 16 bias points of the cycle, and adds the filter resistor, the regulator's input noise and the pump's current noise through the sampled loop. The VCTRL line is over 90% of the total at every corner. The divider and REF path are a coarse kT/C estimate, and the reference source is taken at -150 dBc/Hz. `make budget CORNER=tt` prints each source's share and draws the plot below.
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench kicks p0 of the running ring in one transient for its impulse sensitivity, takes the drain noise of the node's devices from .noise at 16 bias points of the cycle, and adds the filter resistor, the regulator's input noise and the pump's current noise through the sampled loop. The divider and REF path are a coarse kT/C estimate, and the reference source is taken at -150 dBc/Hz. `make budget CORNER=tt` prints each source's share and draws the plot below. Bandwidth, peaking and jitter are the worst of the netlist without mismatch and ten mismatch seeds, each seed with its own trim code and pump current.
 
-The four faults of the configuration were each caught: with C1 a decade small the model bench's peaking, with the lock detector sampling on the rising REF edge the logic bench's swept-skew case, with the replica's precharge switch on the replica source the pump bench's spur, and with the controller's port delays at 80% of the REF period in place of 20% the flow's setup slack.
+The four faults of the configuration are each caught: with C1 a decade small the model bench's peaking, with the lock detector sampling on the rising REF edge the logic bench's swept-skew case, with the replica's precharge switch on the replica source the pump bench's spur, and with the post-tree hook of the flow left out (no repair after the clock tree) the flow's hold slack.
 
-With every wire load doubled (0.3 fF in place of 0.15 fF, `make wireload2x`, the table in `doc/wireload2x.md`) every row still holds at every corner. The smallest margins move little: the ss top band at vmid goes from 4.66 to 4.64 GHz against 4.12, the ss I/Q spacing from 1.19 to 1.21 ps against 3 (in band 15, before the iq bench moved to the controller's band), the ff peaking from 0.68 to 0.66 dB against 1.5, the ss model agreement from 2.4 to 3.5% against 20, and the random jitter from 2.13 to 2.09 ps at tt against 4.
+With every wire load doubled (0.3 fF in place of 0.15 fF, `make wireload2x`) every row held at every corner, with the smallest margins moving little (`doc/wireload2x.md`). Those runs were made on an older design (commit 51208a3, before the wide bias, the 50 uA pump, the re-centred ring and the search at the bias tap) and were not repeated on this one.
 
-The loop bench of CI is the specification's two runs. The settling run keeps the transistor bias, regulator, PFD, pump and filter around a ring, buffer and divider fitted to the bench's own transistor ring runs, starts from a 40 ps step and lasts five R·C1. The ten-cycle run is the whole transistor deck started from the settled state, and shows ten FB edges and a correction of the right sign. One mismatch seed serves every run of the bench. The whole transistor loop from a 40 ps step is `make loop`. Run once at each corner outside CI (commit 0d0ea60), it locked at tt, ss and ff and agreed with the sampled model within 5.7%, and its results are in `doc/loop_results.md`. The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and the power-on run from 0 V at ss in `doc/poweron.md`. The search waits 16 REF cycles after each band change before it counts, which that run showed to be enough from the ring's release.
+The loop bench of CI is the specification's two runs. The settling run keeps the transistor bias, regulator, PFD, pump and filter around a ring, buffer and divider fitted to the bench's own transistor ring runs, starts from a 40 ps step and lasts five R·C1. The ten-cycle run is the whole transistor deck started from the settled state. After a lead-in cycle REF steps 5 ps off the settled skew, each cycle's correction must match the sampled model's within 30%, and the static phase error is the fitted asymptote. One mismatch seed serves every run of the bench. The whole transistor loop from a 40 ps step is `make loop`, whose last results (`doc/loop_results.md`, commit 0d0ea60) predate the current bias, pump, filter and ring. The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and the power-on run from 0 V at ss in `doc/poweron.md`. The search waits 16 REF cycles after each band change before it counts, which that run showed to be enough from the ring's release.
 
 The controller goes through the kit's stock OpenROAD flow (`make flow`, `doc/flow.md`), synthesised at the slow corner and timed at the slow and fast Liberty corners with a 5% derate. The routed block is below.
 

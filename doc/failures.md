@@ -322,5 +322,8 @@ Figures here are from schematic runs of the block benches at the corner named, w
 - **Band search at a held VREG.** The loop bench searched the bands with VREG held at the vmid tap, where the controller presets VCTRL, and at ss it took band 15 while the controller's cold start picks band 14, so the band check stopped it (CI run of 0050dc4). The search now runs the ring behind its regulator with VCTRL at the tap, as the other benches do.
 - **Band terminals started off their mean.** At ss in band 14 the whole deck corrected the 5 ps step about a third as fast as the model (skews 3.84 to 2.65 ps against 3.84 to 0.08 ps). The band switches' terminals were started at VREG, but they follow their phase through the capacitor and reach their mean through 20k, with R·C up to 9 ns. Started that way the free-running deck ran 0.17% fast in its first 3 ns and settled 0.027% slow only after 15 ns. The first run now starts each terminal at VREG plus its phase's offset from the ring's mean level, later runs start from the ring, VREG, pass gate and dump node where the pump-off run ended, and that run lasts 8 ns in place of 6. ss then locked with a worst miss of 19.7%.
 - **Trim left the ring off N·fref.** With the ring state carried over, the one trim step by the fitted Kvco left the deck 2.4e-5 to 3.8e-5 off frequency, about 0.1 ps a cycle, and the corrections at tt and ff missed the model by 36.7% and 39.7%. A 3.2 ns pump-off check run after the first step now gives a second step. Worst misses are 29.7%, 29.1% and 26.6% at tt, ss and ff, and the check runs read the error after the first step as +3.8e-5, -2.4e-5 and +2.9e-5 (direct runs of the loop bench on 3ba58bf with the ring-state and trim changes).
-- **The deck corrects faster than the model.** In those runs the skews fit the model's shape with 1.16, 1.26 and 1.22 times its amplitude at tt, ss and ff, while the settling run with the fitted ring agrees with the model within 1.9%. The whole deck's Kvco was within 4% of the fitted one (from the two trim steps), so the difference lies in the transistor ring, buffers or divider in lock. We have not found it, and it leaves 0.3 to 3.4 points of margin to the 30% rule.
-- **CPU.** The ring state, the longer pump-off run and the check run raised the loop bench to 1150, 971 and 1045 CPU s at tt, ss and ff (tt with its noise budget), against 856, 841 and 778 before.
+- **The deck corrected faster than the model.** In those runs the skews fit the model's shape with 1.16, 1.26 and 1.22 times its amplitude at tt, ss and ff, while the settling run agreed with the model within 1.9%. The loop gain was not the cause: from each FB cycle's ring phase against VCTRL the whole deck's Kvco/f read 6.10, 4.68 and 5.76 /V against the fit's 6.14, 4.78 and 5.63 /V, and the filter driven with each cycle's measured charge tracked VCTRL within 2 uV. The deck settled toward another skew, for two reasons.
+  - The divider's FB leaves a 2-fin slave node through a 4-fin buffer, with 20 to 80% edges of 6.2, 8.8 and 4.8 ps, while the settling deck drove FB from a kit inverter (4.2, 5.2 and 3.6 ps). On the pump's charge-curve deck the divider's path moved the balance by -0.55, -1.05 and -0.34 ps. The settling deck now drives FB through a copy of that path, and its settled skew moved by -0.49, -1.30 and -0.46 ps.
+  - With REF held in the pump-off runs, ngspice's steps grew from 1.8 to 2.5 ps, and the ring read 50 to 90 ppm slower than with REF toggling at the same VREG (within 0.5 uV), so the trimmed deck ran 8 to 44 ppm fast in the lock run. The pump-off runs now carry REF edges every cycle, and the check run lasts 4.7 ns, so that it reads past the restart's own transient.
+  With both, the worst misses are 12.7%, 10.0% and 11.3% and the fit amplitudes 1.02, 0.93 and 0.99 at tt, ss and ff, with static phase errors of 0.30, 0.15 and 0.09 ps (direct runs of the loop bench on a5499d1 with these changes).
+- **CPU.** The ring state, the longer pump-off run and the check run raised the loop bench to 1150, 971 and 1045 CPU s at tt, ss and ff (tt with its noise budget), against 856, 841 and 778 before. The divider's FB path in the settling deck and REF toggling in the pump-off runs raised it again, to 1467, 1246 and 1340 CPU s, so the PLL's configuration no longer keeps within 8,000 CPU s.
