@@ -161,9 +161,9 @@ The margin is the distance to the limit in the row's unit, negative when the lim
 Every analog block in these runs is the schematic, and the netlist column says so. What each bench makes of it differs:
 
 - The vco, supply, pump, iq, startup, divstop and preset rows are transistor runs of the blocks at the corner. The pump and iq benches take the worst of 10 and 16 mismatch seeds.
-- `bandwidth_low`, `bandwidth_high` and `peaking` come from the sampled loop model, whose parameters the model bench measures on the transistor blocks at the same corner. `lock_time` comes from the real-number models around the RTL, fitted the same way.
-- `random_jitter` is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench combines the ring's impulse sensitivity from one transient with the device noise from .noise runs at 16 points of the cycle, and adds the filter resistor, the regulator's input noise and the pump's current noise through the sampled loop.
-- The loop rows come from the two runs of the loop bench, with mismatch seed 1. `lock`, `static_phase_error` and `power` come from ten REF cycles of the whole PLL on transistors, started from the settled state. `model_agreement` compares the settling run (transistor bias, regulator, PFD, pump and filter around a ring and divider fitted to the bench's own transistor runs) with the sampled model. `fom` is an estimate, from the bench's own noise budget (1.75 ps at tt) and its ten-cycle power.
+- `bandwidth_low`, `bandwidth_high` and `peaking` come from the sampled loop model, whose parameters the model bench measures on the transistor blocks at the same corner, and each is the worst of the netlist without mismatch and ten mismatch seeds, every seed with its own trim code and pump current. `lock_time` comes from the real-number models around the RTL, fitted the same way.
+- `random_jitter` is an estimate, the worst of the nominal netlist and the ten seeds. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench combines the ring's impulse sensitivity from one transient with the device noise from .noise runs at 16 points of the cycle, and adds the filter resistor, the regulator's input noise and the pump's current noise through the sampled loop.
+- The loop rows come from the two runs of the loop bench, with mismatch seed 1. `model_agreement` compares the settling run (transistor bias, regulator, PFD, pump and filter around a ring and divider fitted to the bench's own transistor runs) with the sampled model. `lock`, `static_phase_error` and `power` come from the whole PLL on transistors, started from the settled state: after a lead-in cycle REF steps 5 ps off the settled skew, each of ten cycles' corrections must match the sampled model's within 30%, and the static phase error is the fitted asymptote. `fom` is an estimate from the bench's own noise budget at tt, the worse of the nominal pump and the worst of ten seeds, with the ten-cycle power.
 - The logic rows come from the RTL in Icarus and Verilator around the real-number models, and no transistor corner bears on them.
 
 ### Other figures
@@ -203,7 +203,7 @@ The divider and REF path are a coarse kT/C estimate, and the reference source is
 
 The power bench (`benches/aids/power.py` with its deck `benches/aids/power.sp`) runs the whole PLL on transistors at tt and 4.0 GHz with every block on its own ammeter from one VDD. It finds the N = 16 lock point as the model bench does (the controller's band search at vmid, VCTRL from the band's fitted curve, and the trim search there), runs a short preview with the pump off for the first FB edge, and then places REF on FB with the pump on. Power is averaged over two REF cycles. A first run of four cycles moved by 0.1% from one cycle to the next. The ring is metered between VREG and its supply pin, and its share of VDD is its current times VDD, so it includes the drop across the regulator's pass device. The regulator line is what the regulator draws beyond that. A bias current is counted in the block whose supply it leaves, so the pump's 10 uA is in the pump and the regulator's in the bias. The serializer inputs and the REF driver are on supplies of their own and are not counted, as in the loop bench.
 
-Both columns are from the schematic at tt on the netlists of commit 473f9cd, one run without mismatch and one with the loop bench's mismatch seed 1.
+Both columns are from the schematic at tt on the netlists of commit 473f9cd, one run without mismatch and one with the loop bench's mismatch seed 1. That design predates the wide bias, the 50 uA pump and the re-centred ring, and the bench was not run again on the current one, whose loop bench reads the total in the results above.
 
 | Block | No mismatch | Share | Mismatch seed 1 |
 |---|---|---|---|
@@ -236,7 +236,7 @@ No analog block is drawn, so we stand in for layout by doubling the wire load on
 - the random jitter at tt from 2.13 to 2.09 ps against 4 ps (estimate),
 - the power at tt from 3.40 to 3.42 mW against 20 mW.
 
-These runs were made on the benches and netlists of commit 51208a3 and compared with the signoff run of commit 9ebdfa6. The full table is in `doc/wireload2x.md`.
+These runs were made on the benches and netlists of commit 51208a3 and compared with the signoff run of commit 9ebdfa6, before the wide bias, the 50 uA pump, the re-centred ring and the band search at the bias tap, and they were not repeated on the current design. The full table is in `doc/wireload2x.md`.
 
 ### Plots
 
@@ -258,10 +258,10 @@ The plots are made by `make plots` from the last tt runs of the vco bench, the l
 
 ## Open items
 
-These items stand on the pending list (`signoff/pending`). None of them is a row of the specification, and the release run passed with them open.
+These items stand on the pending list (`signoff/pending`). None of them is a row of the specification.
 
-- The power-on run from 0 V (`benches/poweron.py`, `make poweron`) met both of its rows at ss in the release run: the first band count was 13 against 12.89 with VCTRL held at the tap, and VCTRL stayed within 0.18 mV of the tap. It took 943 CPU s there, which CI's 9000 s cannot carry beside the flow and its fault, so CI does not run it (`doc/poweron.md`).
-- The pump's small-signal current spreads with mismatch, set by the beta multiplier's core and its 1:1 output mirror. Over its 10 seeds the pump bench reads Icp at vmid from 13.3 to 38.8 uA at tt (16.9 to 35.1 at ss, 14.6 to 48.7 at ff) against 26 uA without mismatch. The spur does not depend on it, but the bandwidth rows are taken without mismatch and do not cover it.
-- At ss with VCTRL at 0.55 V the UP source has 97 mV across it and its current falls 9.4% from 0.45 to 0.55 V, so it leaves saturation at the top of the window. The trim still covers it.
-- The dump-node buffer sits 10.5 mV above VCTRL at 0.35 V and 9.3 mV below it at 0.55 V at ss, so the pump sources see a step of that size when they are steered.
-- Over the crossings the bias reference gives 6.9 to 16.1 uA against the 7 to 13 uA that its own check expects. The loop rows hold at every crossing (`doc/crossings.md`).
+- The UP source leaves saturation at the top of the VCTRL window now that the pump runs at about 50 uA. At ss with VCTRL at 0.55 V it has 64.8 mV across it and Iup is 15% below its vmid value (47.3 against 55.8 uA). At the lock points for N = 10 to 16 it keeps 145 to 224 mV at every corner (cp_check at the model bench's lock points), and Iup stays inside the trim span everywhere.
+- At ff with the passives at 1.2, 4.0 GHz falls midway between bands 10 and 11. The controller keeps band 10 on the tie and its real-number cold start locks there, while the benches' nearest-frequency search takes band 11, so the model bench's band check fails at that crossing (`doc/crossings.md`). Bandwidth, peaking and jitter hold there in band 11 and were not measured in band 10.
+- The receive-side deskew DLL is not built yet.
+
+The power-on run from 0 V (`make poweron`) stays outside CI for its CPU. On the current bias, pump, filter and ring it met both of its checks at ss (first count 12 against 12.24 with VCTRL held at the tap, VCTRL within 0.20 mV of the tap, `doc/poweron.md`).

@@ -327,3 +327,7 @@ Figures here are from schematic runs of the block benches at the corner named, w
   - With REF held in the pump-off runs, ngspice's steps grew from 1.8 to 2.5 ps, and the ring read 50 to 90 ppm slower than with REF toggling at the same VREG (within 0.5 uV), so the trimmed deck ran 8 to 44 ppm fast in the lock run. The pump-off runs now carry REF edges every cycle, and the check run lasts 4.7 ns, so that it reads past the restart's own transient.
   With both, the worst misses are 12.7%, 10.0% and 11.3% and the fit amplitudes 1.02, 0.93 and 0.99 at tt, ss and ff, with static phase errors of 0.30, 0.15 and 0.09 ps (direct runs of the loop bench on a5499d1 with these changes).
 - **CPU.** The ring state, the longer pump-off run and the check run raised the loop bench to 1150, 971 and 1045 CPU s at tt, ss and ff (tt with its noise budget), against 856, 841 and 778 before. The divider's FB path in the settling deck and REF toggling in the pump-off runs raised it again, to 1467, 1246 and 1340 CPU s, so the PLL's configuration no longer keeps within 8,000 CPU s.
+
+### Controller flow CPU
+
+- **No stock setting shortens the detailed router.** The flow takes 700 to 890 CPU s, of which the detailed router takes 450 to 515 s, and it runs twice in CI (clean and with the layout fault). Its first iteration always left 260 to 406 violations over all 25 windows, so the second re-routes nearly everything. At 40% utilisation and density 0.55 the router took 486 s against 468 s and left one violation. M2 to M7 took 509 s. One tie cell for all flip-flops left 406 violations and took 548 s. Clocks on M2 gave no gain. One free site beside each cell cut pin access from about 96 to 42 s, and with 50% utilisation and the stock metrics reports left out the whole flow took 800 s against 890 s side by side, with 453.07 and 18.24 ps of slack and no violation. We kept the committed settings, since that 10% lies within the run-to-run spread of one setting under load (697, 814 and 890 s).
