@@ -19,38 +19,39 @@ Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/pll.sp` only 
 
 ## Results
 
-The figures below come from `signoff run signoff/julep.toml --release` on commit ef93f61, which ended SIGNOFF PASS with all four faults caught (10315 CPU s, 35 minutes on 8 cores). The datasheet (`doc/datasheet.md`) gives every row with its margin. The circuit figures are from the schematic (no block is drawn). Each row names its bench, and the loop rows also name the run within the bench. Random jitter and the figure of merit are estimates from device noise and simulated sensitivities.
+The figures below come from CI's `signoff run signoff/julep.toml` on commit ea96ff4 (`.ci/run` in a fresh clone), which ended SIGNOFF PASS with all four faults caught. That run took 9796 CPU s (69 minutes on 8 cores with three benches at once), of which the loop bench took 3380 s over its three corners. The datasheet (`doc/datasheet.md`) gives every row with its margin. The circuit figures are from the schematic (no block is drawn). Each row names its bench, and the loop rows also name the run within the bench. Bands are searched at the bias block's vmid tap (0.4509, 0.4285 and 0.4735 V at tt, ss and ff), where the controller searches, and every bench that uses the N = 16 band checks it against the real-number cold start. Random jitter and the figure of merit are estimates from device noise and simulated sensitivities.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest band at 0.35 V | at most 2.5 GHz | 0.640 | 0.548 | 0.885 | vco bench |
-| Highest band at 0.55 V | at least 4.0 GHz | 8.33 | 6.58 | 10.08 | vco bench |
-| End bands at 0.45 V | at most 2.425, at least 4.12 GHz | 1.45, 5.56 | 1.03, 4.66 | 2.17, 6.68 | vco bench |
-| Band overlap | at least 25% | 81.4% | 75.3% | 85.8% | vco bench |
-| Kvco at 4 GHz and vmid | (sizes the filter) | 23.4 GHz/V | 19.6 GHz/V | 26.3 GHz/V | vco bench |
-| Supply step of ±5% | at most 0.5% | 0.018% | 0.031% | 0.013% | supply bench |
-| Regulator pole, DC PSRR | (plan: 150 MHz, 35 dB) | 385 MHz, 59.0 dB | 231 MHz, 51.5 dB | 602 MHz, 58.2 dB | supply bench |
-| OTA input noise, 1 to 125 MHz | (plan: 5 nV/rtHz) | 3.44 | 4.50 | 2.92 | supply bench, .noise |
-| Reference spur after trim | at most -35 dBc | -98.8 dBc | -98.0 dBc | -100.9 dBc | pump bench, worst of 10 mismatch seeds |
-| I/Q spacing, untrimmed, at 4.0 GHz | at most 3 ps | 0.91 ps | 1.06 ps | 0.72 ps | iq bench, worst of 16 mismatch seeds, in the band the controller picks (direct runs after 8b93f07) |
-| Loop bandwidth over N | 4 to 25 MHz | 15.3 to 16.4 | 13.8 to 15.3 | 15.3 to 15.8 | model bench, sampled model |
-| Peaking over N | at most 1.5 dB | 0.49 | 0.41 | 0.68 | model bench, sampled model |
-| Random jitter, 1 to 125 MHz at 4.0 GHz | at most 4 ps | 2.13 ps | 2.00 ps | 1.94 ps | model bench, noise budget (estimate) |
-| Random jitter by source: VCTRL line, ring, pump | | 2.05, 0.52, 0.17 ps | 1.90, 0.57, 0.17 ps | 1.88, 0.41, 0.15 ps | model bench, noise budget (estimate) |
-| Pump gain near balance, DC Icp | | 38.6, 26.1 uA | 41.5, 26.6 uA | 44.5, 30.9 uA | model bench, charge curve |
-| Cold start to lock, N = 10 to 16 | stretch, 3 us | 2.81 us | 2.81 us | 2.81 us | model bench, real-number models around the RTL |
-| Lock on transistors, N = 16 | locked | locked | locked | locked | loop bench, ten-cycle run |
-| Static phase error | at most 10 ps | 0.11 ps | 0.68 ps | 0.44 ps | loop bench, ten-cycle run, mismatch seed 1 |
-| Power at 4.0 GHz | at most 20 mW | 3.40 mW | 2.94 mW | 4.68 mW | loop bench, ten-cycle run |
-| Figure of merit | stretch, at most -217 dB | -229.8 dB | | | loop bench, its own noise budget (1.75 ps, estimate) with the ten-cycle power |
-| Model against transistors | at most 20% | 1.2% | 2.4% | 1.1% | loop bench, settling run against the sampled model |
-| First band count after power-on from 0 V, VCTRL off the tap | no edge off, at most 5 mV | | 13 (12.89 held), 0.18 mV | | poweron bench, release run only (not in CI, for its CPU) |
-| Ring start-up from VREG = 0 | starts | starts | starts | starts | start-up bench |
+| Lowest band at 0.35 V | at most 2.5 GHz | 0.570 | 0.489 | 0.792 | vco bench |
+| Highest band at 0.55 V | at least 4.0 GHz | 8.64 | 6.87 | 10.40 | vco bench |
+| End bands at the vmid tap | at most 2.425, at least 4.12 GHz | 1.318, 5.805 | 0.830, 4.412 | 2.268, 7.791 | vco bench |
+| Band overlap | at least 25% | 82.2% | 77.4% | 85.3% | vco bench |
+| Kvco at 4 GHz and vmid | (sizes the filter) | 24.7 GHz/V | 18.9 GHz/V | 22.5 GHz/V | vco bench |
+| Supply step of ±5% | at most 0.5% | 0.017% | 0.061% | 0.026% | supply bench |
+| Regulator pole, DC PSRR | (plan: 150 MHz, 35 dB) | 390 MHz, 69.3 dB | 234 MHz, 54.0 dB | 630 MHz, 56.1 dB | supply bench |
+| OTA input noise, 1 to 125 MHz | (plan: 5 nV/rtHz) | 3.37 | 4.29 | 2.89 | supply bench, .noise |
+| Pump current at vmid over mismatch | (review: within ±10%) | 47.9 to 52.6 uA, 5.8% | 52.8 to 56.8 uA, 4.9% | 54.7 to 60.5 uA, 6.4% | pump bench, 10 mismatch seeds |
+| Reference spur after trim | at most -35 dBc | -101.0 dBc | -97.3 dBc | -106.8 dBc | pump bench, worst of 10 mismatch seeds |
+| I/Q spacing, untrimmed, at 4.0 GHz | at most 3 ps | 1.18 ps | 1.37 ps | 0.95 ps | iq bench, worst of 16 mismatch seeds |
+| Loop bandwidth over N | 4 to 25 MHz | 9.81 to 12.19 | 10.45 to 12.34 | 9.06 to 10.27 | model bench, sampled model, worst of nominal and 10 seeds |
+| Peaking over N | at most 1.5 dB | 0.69 | 0.49 | 1.08 | model bench, sampled model, worst of nominal and 10 seeds |
+| Random jitter, 1 to 125 MHz at 4.0 GHz | at most 4 ps | 1.99 ps | 1.77 ps | 1.71 ps | model bench, noise budget, worst seed (estimate) |
+| Random jitter by source: VCTRL line, ring, pump | | 1.91, 0.56, 0.09 ps | 1.65, 0.62, 0.09 ps | 1.65, 0.40, 0.08 ps | model bench, noise budget, worst seed (estimate) |
+| Pump gain near balance, DC Icp | | 77.0, 51.3 uA | 88.2, 54.8 uA | 85.6, 58.9 uA | model bench, charge curve, no mismatch |
+| Cold start to lock, N = 10 to 16 | stretch, 3 us | 2.68 us | 2.68 us | 2.81 us | model bench, real-number models around the RTL |
+| Lock on transistors, N = 16 | locked | locked, worst miss 12.7% | locked, 10.0% | locked, 11.3% | loop bench, ten-cycle run from a 5 ps step |
+| Static phase error | at most 10 ps | 0.30 ps | 0.15 ps | 0.09 ps | loop bench, ten-cycle run, fitted asymptote, mismatch seed 1 |
+| Power at 4.0 GHz | at most 20 mW | 3.37 mW | 2.85 mW | 5.42 mW | loop bench, ten-cycle run |
+| Figure of merit | stretch, at most -217 dB | -228.6 dB | | | loop bench, its own noise budget (2.03 ps, worst seed, estimate) with the ten-cycle power |
+| Model against transistors | at most 20% | 2.4% | 3.5% | 2.2% | loop bench, settling run against the sampled model |
+| First band count after power-on from 0 V, VCTRL off the tap | no edge off, at most 5 mV | | 12 (12.24 held), 0.20 mV | | poweron bench, `make poweron` on 43b8d39 (not in CI, for its CPU) |
+| Ring start-up from VREG = 0, bands 0 and 15 | starts | 6.85, 2.07 ns | 10.78, 2.92 ns | 4.03, 1.44 ns | start-up bench |
 | FB edges with the divider's clock held | none | 0 | 0 | 0 | divstop bench |
-| Preset step down to vlow, corner and its slowest crossing | at most 1024 ns | 341 ns | 617 ns | 547 ns | preset bench |
+| Preset step down to vlow, corner and its slowest crossing | at most 1024 ns | 462 ns | 877 ns | 682 ns | preset bench |
 | Logic bench failures, cases | 0, at least 8 | 0 of 44 | | | rtl bench (Icarus and Verilator) |
 | Outputs unknown after reset | 0 | 0 | | | rtl bench, Icarus reset test |
-| Setup and hold slack, slow and fast Liberty with 5% derate | at least 0 ps | 471.4, 19.5 ps | | | flow bench, routed controller (OpenROAD) |
+| Setup and hold slack, slow and fast Liberty with 5% derate | at least 0 ps | 470.9, 19.5 ps | | | flow bench, routed controller (OpenROAD) |
 | Violations after detailed routing | none | 0 | | | flow bench |
 
 The figure of merit takes the worse of two jitter estimates made by the loop bench's own noise budget at tt, one with the pump's gain without mismatch and one with the worst of ten mismatch seeds, so no helpful seed sets it.
@@ -75,7 +76,7 @@ The controller goes through the kit's stock OpenROAD flow (`make flow`, `doc/flo
 
 ![Routed julep_ctrl](doc/julep_ctrl_routed.png)
 
-The plots are made by `make plots` from the vco bench, the loop bench's settling run and the noise budget at tt, and the routed controller by `$PYTHON_EXE flow/plot.py` from the flow's GDS.
+The plots are made by `make plots` from the vco bench, the loop bench's settling run and the model bench's noise budget at tt in CI's run of ea96ff4, and the routed controller by `$PYTHON_EXE flow/plot.py` from the flow's GDS of an earlier run with the same settings.
 
 ## Use
 

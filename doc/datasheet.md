@@ -92,7 +92,7 @@ After reset, software writes CTRL with enable, start and nsel set. The controlle
 4. The pump trim sets the DN code by a 5-bit binary search on the comparator with VCTRL preset.
 5. The preset is released and the pump enabled. Lock is declared after four windows of exactly 32 FB edges, and the trim runs again at the live VCTRL and is frozen.
 
-STATUS.lock then reads 1. The cold start to lock took 2.81 us at every corner in the real-number model in the release run of commit ef93f61 (the `lock_time` row below).
+STATUS.lock then reads 1. The cold start to lock took 2.68 to 2.81 us over N and the corners in the real-number model in CI's run of ea96ff4 (the `lock_time` row below).
 
 ### Division ratio
 
@@ -115,7 +115,7 @@ In lock, every 32-cycle window is checked, and one window with any other count t
 
 ## Results
 
-The rows below are the specification's and the project's own, with their limits. The table was made by `tools/rows_table.py` from `build/signoff/julep/spec/values.csv` of `signoff run signoff/julep.toml --release` on commit ef93f61, which ended SIGNOFF PASS with all four faults caught. The power-on rows ran in that run only. CI no longer runs them, for its CPU (open items below). To make the table again from another run:
+The rows below are the specification's and the project's own, with their limits. The table was made by `tools/rows_table.py` from `build/signoff/julep/spec/values.csv` of CI's `signoff run signoff/julep.toml` on commit ea96ff4, in which every row was met. The power-on rows are no longer rows: `make poweron` runs outside CI for its CPU, and its last result is under Open items. To make the table again from another run:
 
 ```
 .venv/bin/python tools/rows_table.py build/signoff/julep/spec/values.csv > table.md
@@ -126,36 +126,34 @@ The margin is the distance to the limit in the row's unit, negative when the lim
 <!-- rows table: tools/rows_table.py -->
 | Row | Limit | tt | ss | ff | Least margin | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| `range_low` | at most 2.5 GHz | 0.6401 | 0.5482 | 0.885 | +1.615 GHz (ff) | vco | schematic |
-| `range_high` | at least 4 GHz | 8.335 | 6.578 | 10.08 | +2.578 GHz (ss) | vco | schematic |
-| `band_overlap` | at least 25 % | 81.38 | 75.27 | 85.8 | +50.27 % (ss) | vco | schematic |
-| `supply_step` | at most 0.5 % | 0.01823 | 0.03083 | 0.01269 | +0.4692 % (ss) | supply | schematic |
-| `reference_spur` | at most -35 dBc | -98.79 | -97.95 | -100.9 | +62.95 dBc (ss) | pump | schematic |
-| `iq_spacing` | at most 3 ps | 0.907 | 1.063 | 0.722 | +1.937 ps (ss) | iq | schematic |
-| `bandwidth_low` | at least 4 MHz | 15.34 | 13.78 | 15.29 | +9.784 MHz (ss) | model | schematic |
-| `bandwidth_high` | at most 25 MHz | 16.4 | 15.28 | 15.8 | +8.599 MHz (tt) | model | schematic |
-| `peaking` | at most 1.5 dB | 0.487 | 0.408 | 0.677 | +0.823 dB (ff) | model | schematic |
-| `random_jitter` | at most 4 ps | 2.129 | 2 | 1.935 | +1.871 ps (tt) | model | schematic |
-| `lock_time` | at most 3 us (stretch) | 2.81 | 2.81 | 2.81 | +0.19 us (tt, ss, ff), stretch | model | schematic |
+| `range_low` | at most 2.5 GHz | 0.5702 | 0.4886 | 0.7923 | +1.708 GHz (ff) | vco | schematic |
+| `range_high` | at least 4 GHz | 8.639 | 6.872 | 10.4 | +2.872 GHz (ss) | vco | schematic |
+| `band_overlap` | at least 25 % | 82.18 | 77.35 | 85.31 | +52.35 % (ss) | vco | schematic |
+| `supply_step` | at most 0.5 % | 0.01655 | 0.06105 | 0.02649 | +0.4389 % (ss) | supply | schematic |
+| `reference_spur` | at most -35 dBc | -101 | -97.3 | -106.8 | +62.3 dBc (ss) | pump | schematic |
+| `iq_spacing` | at most 3 ps | 1.181 | 1.366 | 0.948 | +1.634 ps (ss) | iq | schematic |
+| `bandwidth_low` | at least 4 MHz | 9.812 | 10.45 | 9.064 | +5.064 MHz (ff) | model | schematic |
+| `bandwidth_high` | at most 25 MHz | 12.19 | 12.34 | 10.27 | +12.66 MHz (ss) | model | schematic |
+| `peaking` | at most 1.5 dB | 0.688 | 0.489 | 1.082 | +0.418 dB (ff) | model | schematic |
+| `random_jitter` | at most 4 ps | 1.995 | 1.772 | 1.707 | +2.005 ps (tt) | model | schematic |
+| `lock_time` | at most 3 us (stretch) | 2.682 | 2.682 | 2.81 | +0.19 us (ff), stretch | model | schematic |
 | `lock_typical` | at least 1 | 1 |  |  | +0 | loop | schematic |
 | `lock` | at least 1 | 1 | 1 | 1 | +0 (tt, ss, ff) | loop | schematic |
-| `static_phase_error` | at most 10 ps | 0.111 | 0.68 | 0.437 | +9.32 ps (ss) | loop | schematic |
-| `power` | at most 20 mW | 3.396 |  |  | +16.6 mW | loop | schematic |
-| `model_agreement` | at most 20 % | 1.207 | 2.399 | 1.129 | +17.6 % (ss) | loop | schematic |
-| `fom` | at most -217 dB (stretch) | -229.8 |  |  | +12.84 dB, stretch | loop | schematic |
+| `static_phase_error` | at most 10 ps | 0.295 | 0.148 | 0.088 | +9.705 ps (tt) | loop | schematic |
+| `power` | at most 20 mW | 3.372 |  |  | +16.63 mW | loop | schematic |
+| `model_agreement` | at most 20 % | 2.363 | 3.546 | 2.191 | +16.45 % (ss) | loop | schematic |
+| `fom` | at most -217 dB (stretch) | -228.6 |  |  | +11.59 dB, stretch | loop | schematic |
 | `logic_bench` | at most 0 | 0 |  |  | +0 | rtl | configured |
 | `logic_cases` | at least 8 | 44 |  |  | +36 | rtl | configured |
 | `logic_reset` | at most 0 | 0 |  |  | +0 | rtl | configured |
-| `setup_slack` | at least 0 ps | 471.4 |  |  | +471.4 ps | flow | configured |
-| `hold_slack` | at least 0 ps | 19.52 |  |  | +19.52 ps | flow | configured |
+| `setup_slack` | at least 0 ps | 470.9 |  |  | +470.9 ps | flow | configured |
+| `hold_slack` | at least 0 ps | 19.47 |  |  | +19.47 ps | flow | configured |
 | `route_violations` | at most 0 | 0 |  |  | +0 | flow | configured |
-| `power_on_count` (project) | at most 0 |  | 0 |  | +0 | poweron | schematic |
-| `power_on_vctrl` (project) | at most 5 mV |  | 0.18 |  | +4.82 mV | poweron | schematic |
-| `range_low_vmid` (project) | at most 2.425 GHz | 1.454 | 1.031 | 2.169 | +0.2563 GHz (ff) | vco | schematic |
-| `range_high_vmid` (project) | at least 4.12 GHz | 5.557 | 4.662 | 6.678 | +0.5424 GHz (ss) | vco | schematic |
+| `range_low_vmid` (project) | at most 2.425 GHz | 1.318 | 0.8304 | 2.268 | +0.1568 GHz (ff) | vco | schematic |
+| `range_high_vmid` (project) | at least 4.12 GHz | 5.805 | 4.412 | 7.79 | +0.2917 GHz (ss) | vco | schematic |
 | `ring_startup` (project) | at least 1 | 1 | 1 | 1 | +0 (tt, ss, ff) | startup | schematic |
 | `div_clockless` (project) | at most 0 | 0 | 0 | 0 | +0 (tt, ss, ff) | divstop | schematic |
-| `preset_crossing` (project) | at most 1024 ns | 340.8 | 616.5 | 546.9 | +407.5 ns (ss) | preset | schematic |
+| `preset_crossing` (project) | at most 1024 ns | 461.5 | 877.3 | 681.6 | +146.7 ns (ss) | preset | schematic |
 <!-- end of rows table -->
 
 Every analog block in these runs is the schematic, and the netlist column says so. What each bench makes of it differs:
@@ -168,34 +166,37 @@ Every analog block in these runs is the schematic, and the netlist column says s
 
 ### Other figures
 
-These figures gate nothing, but they describe the blocks. They come from CI's run on commit 3a22796, from the bench named in each line. The release run moved none of them by more than 0.2%.
+These figures gate nothing, but they describe the blocks. They come from CI's run on commit ea96ff4, from the bench named in each line, on the schematic.
 
 | Figure | tt | ss | ff | Bench and source |
 |---|---|---|---|---|
-| Kvco at 4 GHz and vmid | 23.4 GHz/V | 19.6 GHz/V | 26.3 GHz/V | vco, schematic (bands 13, 15, 11) |
-| Band, VCTRL and Kvco at the N = 16 lock point | 13, 0.444 V, 22.8 GHz/V | 14, 0.456 V, 15.5 GHz/V | 10, 0.450 V, 24.7 GHz/V | model, schematic |
-| Regulator pole with the ring as load | 385 MHz | 231 MHz | 602 MHz | supply, schematic |
-| Regulator DC PSRR | 59.0 dB | 51.5 dB | 58.2 dB | supply, schematic |
-| Regulator OTA input noise, 1 to 125 MHz | 3.44 nV/√Hz | 4.50 nV/√Hz | 2.92 nV/√Hz | supply, schematic (.noise) |
-| Pump DC current (mean of UP and DN) | 26.1 uA | 26.6 uA | 30.9 uA | model, schematic |
-| Pump gain near balance | 38.6 uA | 41.5 uA | 44.5 uA | model, schematic (charge curve of PFD and pump) |
-| Trim code at the N = 16 lock point | 14 | 13 | 13 | model, schematic, no mismatch |
-| PFD delay, divider delay | 55.9, 34.8 ps | 74.7, 45.5 ps | 45.1, 28.3 ps | model, schematic |
-| Power at 4.0 GHz | 3.40 mW | 2.94 mW | 4.68 mW | loop, ten-cycle transistor run, mismatch seed 1 |
+| vmid tap of the bias block | 0.4509 V | 0.4285 V | 0.4735 V | every bench, operating point |
+| End bands at the vmid tap | 1.318, 5.805 GHz | 0.830, 4.412 GHz | 2.268, 7.791 GHz | vco |
+| Kvco at 4 GHz and vmid | 24.7 GHz/V (band 13) | 18.9 GHz/V (band 14) | 22.5 GHz/V (band 9) | vco |
+| Band, VCTRL and Kvco at the N = 16 lock point | 13, 0.441 V, 24.7 GHz/V | 14, 0.447 V, 16.5 GHz/V | 9, 0.471 V, 22.8 GHz/V | model |
+| Regulator pole with the ring as load | 390 MHz | 234 MHz | 630 MHz | supply |
+| Regulator DC PSRR | 69.3 dB | 54.0 dB | 56.1 dB | supply |
+| Regulator OTA input noise, 1 to 125 MHz | 3.37 nV/√Hz | 4.29 nV/√Hz | 2.89 nV/√Hz | supply (.noise) |
+| Pump DC current at the lock point, no mismatch | 51.3 uA | 54.8 uA | 58.9 uA | model |
+| Pump gain near balance, no mismatch | 77.0 uA | 88.2 uA | 85.6 uA | model (charge curve of PFD and pump) |
+| Pump current at vmid over 10 mismatch seeds | 47.9 to 52.6 uA (5.8%) | 52.8 to 56.8 uA (4.9%) | 54.7 to 60.5 uA (6.4%) | pump |
+| Trim code at the N = 16 lock point, no mismatch | 15 | 14 | 13 | model |
+| PFD delay, divider delay | 56.1, 34.8 ps | 74.9, 45.5 ps | 45.3, 28.3 ps | model |
 
-Random jitter from 1 to 125 MHz at 4.0 GHz, by source, is an estimate from the model bench's noise budget. The VCTRL line (the filter resistor, the regulator's OTA and its pass device, seen through Kvco) is over 90% of the total at every corner.
+Random jitter from 1 to 125 MHz at 4.0 GHz, by source, is an estimate from the model bench's noise budget, shown for the worst of the ten mismatch seeds (seed 2 at every corner). The VCTRL line (the filter resistor, the regulator's OTA and its pass device, seen through Kvco) is 87 to 94% of the variance.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| VCTRL line | 2.05 ps | 1.90 ps | 1.88 ps |
-| of which the filter resistor | 1.58 ps | 1.41 ps | 1.47 ps |
-| of which the regulator OTA | 1.31 ps | 1.28 ps | 1.17 ps |
-| Ring | 0.52 ps | 0.57 ps | 0.41 ps |
-| Pump | 0.17 ps | 0.17 ps | 0.15 ps |
-| Reference source (-150 dBc/Hz) | 0.13 ps | 0.12 ps | 0.13 ps |
-| REF path | 0.05 ps | 0.06 ps | 0.04 ps |
-| Divider | 0.04 ps | 0.05 ps | 0.03 ps |
-| Total (RSS) | 2.13 ps | 2.00 ps | 1.94 ps |
+| VCTRL line | 1.91 ps | 1.65 ps | 1.65 ps |
+| of which the filter resistor | 1.20 ps | 1.01 ps | 1.05 ps |
+| of which the regulator OTA | 1.48 ps | 1.31 ps | 1.28 ps |
+| Ring | 0.56 ps | 0.62 ps | 0.40 ps |
+| Reference source (-150 dBc/Hz) | 0.11 ps | 0.11 ps | 0.10 ps |
+| Pump | 0.09 ps | 0.09 ps | 0.08 ps |
+| REF path | 0.04 ps | 0.06 ps | 0.03 ps |
+| Divider | 0.03 ps | 0.04 ps | 0.03 ps |
+| Total (RSS), worst seed | 1.99 ps | 1.77 ps | 1.71 ps |
+| Total without mismatch | 1.94 ps | 1.74 ps | 1.66 ps |
 
 The divider and REF path are a coarse kT/C estimate, and the reference source is an assumed floor, not a measurement. `make budget CORNER=tt` prints each share and draws the phase-noise plot.
 
@@ -240,7 +241,7 @@ These runs were made on the benches and netlists of commit 51208a3 and compared 
 
 ### Plots
 
-The plots are made by `make plots` from the last tt runs of the vco bench, the loop bench's settling run and the noise budget.
+The plots are made by `make plots` from the tt runs of the vco bench, the loop bench's settling run and the model bench's noise budget in CI's run of ea96ff4.
 
 ![Tuning curves at tt](tuning_tt.png)
 
@@ -252,7 +253,7 @@ The plots are made by `make plots` from the last tt runs of the vco bench, the l
 
 ## Controller layout
 
-`julep_ctrl` goes through the kit's stock OpenROAD flow with `make flow`, which is described in `doc/flow.md`. It is synthesised at the slow corner and placed, clock-tree built, routed and timed at the slow and fast Liberty corners with a 5% derate. In the release run of ef93f61 the worst setup slack was 471.4 ps (the FB counter's increment at slow), the worst hold slack 19.5 ps (between the two synchroniser stages at fast), and the detailed router left no violation. The block holds 1522 cells and 130 tap cells on a die 19.8 um square. These figures are from the routed layout of the flow, which sign-off does not read back (the logic has no block configuration), and the flow's LVS step is left out because it fails as installed.
+`julep_ctrl` goes through the kit's stock OpenROAD flow with `make flow`, which is described in `doc/flow.md`. It is synthesised at the slow corner and placed, clock-tree built, routed and timed at the slow and fast Liberty corners with a 5% derate. In CI's run of ea96ff4 the worst setup slack was 470.9 ps and the worst hold slack 19.5 ps, and the detailed router left no violation. In the release run of ef93f61, with the same RTL and settings, the worst setup path was the FB counter's increment at slow and the worst hold path lay between the two synchroniser stages at fast, and the block held 1522 cells and 130 tap cells on a die 19.8 um square. These figures are from the routed layout of the flow, which sign-off does not read back (the logic has no block configuration), and the flow's LVS step is left out because it fails as installed.
 
 ![Routed julep_ctrl](julep_ctrl_routed.png)
 

@@ -326,7 +326,7 @@ Figures here are from schematic runs of the block benches at the corner named, w
   - The divider's FB leaves a 2-fin slave node through a 4-fin buffer, with 20 to 80% edges of 6.2, 8.8 and 4.8 ps, while the settling deck drove FB from a kit inverter (4.2, 5.2 and 3.6 ps). On the pump's charge-curve deck the divider's path moved the balance by -0.55, -1.05 and -0.34 ps. The settling deck now drives FB through a copy of that path, and its settled skew moved by -0.49, -1.30 and -0.46 ps.
   - With REF held in the pump-off runs, ngspice's steps grew from 1.8 to 2.5 ps, and the ring read 50 to 90 ppm slower than with REF toggling at the same VREG (within 0.5 uV), so the trimmed deck ran 8 to 44 ppm fast in the lock run. The pump-off runs now carry REF edges every cycle, and the check run lasts 4.7 ns, so that it reads past the restart's own transient.
   With both, the worst misses are 12.7%, 10.0% and 11.3% and the fit amplitudes 1.02, 0.93 and 0.99 at tt, ss and ff, with static phase errors of 0.30, 0.15 and 0.09 ps (direct runs of the loop bench on a5499d1 with these changes).
-- **CPU.** The ring state, the longer pump-off run and the check run raised the loop bench to 1150, 971 and 1045 CPU s at tt, ss and ff (tt with its noise budget), against 856, 841 and 778 before. The divider's FB path in the settling deck and REF toggling in the pump-off runs raised it again, to 1467, 1246 and 1340 CPU s, so the PLL's configuration no longer keeps within 8,000 CPU s.
+- **CPU.** The ring state, the longer pump-off run and the check run raised the loop bench to 1150, 971 and 1045 CPU s at tt, ss and ff (tt with its noise budget), against 856, 841 and 778 before. The divider's FB path in the settling deck and REF toggling in the pump-off runs raised it again, to 1467, 1246 and 1340 CPU s in direct runs under load and 1250, 1002 and 1128 s in CI, and the PLL's configuration took 9796 CPU s in CI's run of ea96ff4, over the 8,000 s it should keep within (spec 8090 s by the benches' own counts, the four faults the rest).
 
 ### Controller flow CPU
 
