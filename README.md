@@ -60,7 +60,7 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis and
 
 The four faults of the configuration are each caught: with C1 a decade small the model bench's peaking, with the lock detector sampling on the rising REF edge the logic bench's swept-skew case, with the replica's precharge switch on the replica source the pump bench's spur, and with the post-tree hook of the flow left out (no repair after the clock tree) the flow's hold slack.
 
-With every wire load doubled (0.3 fF in place of 0.15 fF, `make wireload2x`) every row held at every corner, with the smallest margins moving little (`doc/wireload2x.md`). Those runs were made on an older design (commit 51208a3, before the wide bias, the 50 uA pump, the re-centred ring and the search at the bias tap) and were not repeated on this one.
+With every wire load doubled (0.3 fF in place of 0.15 fF, `make wireload2x`, the table in `doc/wireload2x.md`, run on the benches and netlists of ea96ff4 against CI's run of that commit) every row still holds at every corner. The smallest margins move little: the ff lowest band at vmid stays at 2.268 GHz against 2.425, the ss highest band at vmid goes from 4.41 to 4.39 GHz against 4.12, the ff peaking from 1.08 to 1.05 dB against 1.5, the ss preset stays at 877 ns against 1024, and the tt static phase error from 0.30 to 0.44 ps against 10. The loop still locks at every corner, with worst correction misses of 14.2%, 13.2% and 8.2% at tt, ss and ff.
 
 The loop bench of CI is the specification's two runs. The settling run keeps the transistor bias, regulator, PFD, pump and filter around a ring, buffer and divider fitted to the bench's own transistor ring runs, starts from a 40 ps step and lasts five R·C1. The ten-cycle run is the whole transistor deck started from the settled state. After a lead-in cycle REF steps 5 ps off the settled skew, each cycle's correction must match the sampled model's within 30%, and the static phase error is the fitted asymptote. One mismatch seed serves every run of the bench. The whole transistor loop from a 40 ps step is `make loop`, whose last results (`doc/loop_results.md`, commit 0d0ea60) predate the current bias, pump, filter and ring. The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and the power-on run from 0 V at ss in `doc/poweron.md`. The search waits 16 REF cycles after each band change before it counts, which that run showed to be enough from the ring's release.
 

@@ -230,14 +230,15 @@ The bench is a design aid outside CI. `.venv/bin/python benches/aids/power.py --
 
 No analog block is drawn, so we stand in for layout by doubling the wire load on every local net (0.3 fF in place of 0.15 fF) and running every corner bench again (`make wireload2x`). Every row still holds at every corner. The smallest margins move little:
 
-- the highest band at vmid at ss goes from 4.66 to 4.64 GHz against 4.12 GHz,
-- the I/Q spacing at ss from 1.19 to 1.21 ps against 3 ps (in band 15, before the iq bench moved to the band that the controller picks),
-- the peaking at ff from 0.68 to 0.66 dB against 1.5 dB,
-- the model agreement at ss from 2.4 to 3.5% against 20%,
-- the random jitter at tt from 2.13 to 2.09 ps against 4 ps (estimate),
-- the power at tt from 3.40 to 3.42 mW against 20 mW.
+- the lowest band at vmid at ff stays at 2.268 GHz against 2.425 GHz,
+- the highest band at vmid at ss goes from 4.41 to 4.39 GHz against 4.12 GHz,
+- the peaking at ff from 1.08 to 1.05 dB against 1.5 dB,
+- the preset at ss stays at 877 ns against 1024 ns,
+- the model agreement at ss from 3.5 to 4.8% against 20%,
+- the static phase error at tt from 0.30 to 0.44 ps against 10 ps,
+- the random jitter at tt from 1.99 to 1.95 ps against 4 ps (estimate).
 
-These runs were made on the benches and netlists of commit 51208a3 and compared with the signoff run of commit 9ebdfa6, before the wide bias, the 50 uA pump, the re-centred ring and the band search at the bias tap, and they were not repeated on the current design. The full table is in `doc/wireload2x.md`.
+These runs were made on the benches and netlists of commit ea96ff4 and compared with CI's run of that commit. The full table is in `doc/wireload2x.md`.
 
 ### Plots
 
