@@ -81,7 +81,6 @@ LOCK_LEAD_IN = 1
 START_SPREAD = 2e-12  # s, how far the first judged skew may lie from the offset
 # With diffusion capacitance on every node the whole deck is tried at twice the whole run's cap.
 LOCK_STEP = 2.5e-12
-LOCK_PREVIEW = 3.2e-9
 LOCK_FIRST = 1.5e-9  # the regulator settles from its operating point first
 LOCK_TAIL = 0.3e-9
 # The pump-off run that settles the pass gate and the band terminals. Its frequency over the last
@@ -753,16 +752,13 @@ def lock_run(corner, ring, pump, reg_pole, state, folder):
             print(f"lock run: the step collapsed with a {step * 1e12:.2f} ps cap, rerun with half")
 
 
-def preview_lock(corner, ring, code, state, folder, step, name, stop, pump_on):
-    """The whole deck, with REF toggling and the pump off or with REF held low and the pump on: its
-    FB edges, the ring's frequency error against N*fref
-    (positive when fast) over the last LOCK_MEASURE, and the ring, VREG, pass gate and dump node at
-    its last time point. With the pump on, the first FB edge leaves DN asserted, so only the FB
-    edges up to the first one mean anything."""
+def preview_lock(corner, ring, code, state, folder, step, name, stop):
+    """The whole deck with the pump off and REF toggling: its FB edges, the ring's frequency error
+    against N*fref (positive when fast) over the last LOCK_MEASURE, and the ring, VREG, pass gate
+    and dump node at its last time point."""
     vdd = spicerun.corner_value(corner, "vdd")
     time_s, (_, fb, _, _, _, _, _, ring_phase, _, _, _), _ = run_deck(
-        "lock", folder, name, lock_values(corner, ring, code, state, [] if pump_on else idle_reference(stop),
-                                          pump_on, stop, step))
+        "lock", folder, name, lock_values(corner, ring, code, state, idle_reference(stop), False, stop, step))
     fb_edges = phase.rising_edges(time_s, fb, vdd / 2)
     crossings = phase.rising_edges(time_s, ring_phase, 0.0, rearm=-0.2 * state["vreg"])
     error = phase.frequency(crossings, start=stop - LOCK_MEASURE) / (N_LOOP * FREF) - 1
@@ -777,6 +773,14 @@ def idle_reference(stop):
     lock run. With the pump off the PFD's pulses move no charge, so any REF phase serves."""
     return [(LOCK_FIRST + k * TREF, LOCK_FIRST + (k + 0.5) * TREF)
             for k in range(math.ceil((stop - LOCK_FIRST) / TREF))]
+
+
+def first_fb_edge(fb_edges):
+    """The first FB edge after LOCK_FIRST, from which the lock run's REF edges are placed."""
+    later = [edge for edge in fb_edges if edge >= LOCK_FIRST]
+    if not later:
+        raise spicerun.SimulationError(f"the check run gave FB edges at {list(fb_edges)}, none after {LOCK_FIRST:.1e} s")
+    return float(min(later))
 
 
 def window_mean(time_s, values, start, stop):
@@ -821,27 +825,28 @@ def lock_cycles(corner, ring, pump, reg_pole, state, folder, step):
     settle for several ns on the real ring, so a longer preview with the pump off gives the ring's
     own frequency at its end, and VCTRL and the filter's C1 node are trimmed by the ring gain. The
     later runs start from the ring, VREG, pass gate and dump node as that preview left them, so the
-    ring runs on at the trimmed frequency from their first step. A short preview from that state
-    gives the first FB edge. The run then repeats it with REF edges placed on FB by the settled
-    skew, and each judged cycle's correction is held to the sampled model's."""
+    ring runs on at the trimmed frequency from their first step. A pump-off check run from that
+    state gives a second trim step and the first FB edge. The run then repeats it with REF edges
+    placed on FB by the settled skew, and each judged cycle's correction is held to the sampled
+    model's."""
     vdd = spicerun.corner_value(corner, "vdd")
     state = dict(state)
     kvco = N_LOOP * FREF * ring["gain"] * state["regulator_gain"]
-    settled = preview_lock(corner, ring, pump["code"], state, folder, step, "settle", LOCK_SETTLE, False)
+    settled = preview_lock(corner, ring, pump["code"], state, folder, step, "settle", LOCK_SETTLE)
+    checked = {}
 
     def check(trial):
-        return preview_lock(corner, ring, pump["code"], trial, folder, step, "check", LOCK_CHECK, False)["error"]
+        checked.update(preview_lock(corner, ring, pump["code"], trial, folder, step, "check", LOCK_CHECK))
+        return checked["error"]
 
     state, check_error = frequency_trim(state, settled["last"], settled["error"], kvco, check)
 
-    # Enabling the pump just before the first REF edge set FB 0.6 ps late in the first cycle at tt,
-    # so the pump is on from the operating point, and the preview and the run agree up to that edge.
-    fb_edges = preview_lock(corner, ring, pump["code"], state, folder, step, "preview", LOCK_PREVIEW, True)["fb_edges"]
-    if len(fb_edges) < 1 or fb_edges[0] < LOCK_FIRST:
-        raise spicerun.SimulationError(f"the preview gave FB edges at {fb_edges}, none after {LOCK_FIRST:.1e} s")
-
+    # The check run starts from the same ring and divider state, so its first FB edge places REF.
+    # The second trim moves that edge by the check error times its time, under 0.2 ps, and the
+    # first judged skew is held to START_SPREAD of the offset.
+    fb_first = first_fb_edge(checked["fb_edges"])
     delay = reference_delay(corner, folder)
-    edges = lock_reference(fb_edges[0], state["skew"], delay)
+    edges = lock_reference(fb_first, state["skew"], delay)
     stop = edges[-1][0] + delay + LOCK_TAIL
     time_s, (ref, fb, vctrl, current, _, _, _, _, _, _, ck_div), _ = run_deck(
         "lock", folder, "lock", lock_values(corner, ring, pump["code"], state, edges, True, stop, step))

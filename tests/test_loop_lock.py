@@ -245,3 +245,25 @@ def test_prediction_follows_the_gain_and_the_start_frequency():
     fast = loop.predicted_skews("tt", bench_pump(), 23e9, 490e6, 2e6)
     assert strong[0] - strong[1] == pytest.approx(2 * (base[0] - base[1]), rel=0.05)
     assert np.all(fast[1:] < base[1:])
+
+
+def test_reference_placed_from_the_first_fb_edge_after_the_regulator_settles():
+    edges = [0.4e-9, loop.LOCK_FIRST + 0.7e-9, loop.LOCK_FIRST + 4.7e-9]
+    assert loop.first_fb_edge(edges) == pytest.approx(loop.LOCK_FIRST + 0.7e-9)
+    assert loop.first_fb_edge(list(reversed(edges))) == pytest.approx(loop.LOCK_FIRST + 0.7e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [0.2e-9, 1.0e-9]])
+def test_no_fb_edge_after_the_regulator_settles_fails(edges):
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.first_fb_edge(edges)
+
+
+def test_idle_reference_toggles_every_cycle_up_to_the_stop():
+    stop = loop.LOCK_FIRST + 2.5 * loop.TREF
+    edges = loop.idle_reference(stop)
+    assert len(edges) == 3
+    assert edges[0] == pytest.approx((loop.LOCK_FIRST, loop.LOCK_FIRST + 0.5 * loop.TREF))
+    assert np.diff([rise for rise, _ in edges]) == pytest.approx([loop.TREF] * 2)
+    assert all(rise < fall < rise + loop.TREF for rise, fall in edges)
+    assert edges[-1][0] < stop
