@@ -13,6 +13,7 @@ BENCHES = ROOT / "benches"
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(BENCHES)]
 
 import blocks  # noqa: E402
+import budget  # noqa: E402
 import kitcell  # noqa: E402
 import phase  # noqa: E402
 import pumpdeck  # noqa: E402
@@ -65,32 +66,6 @@ def window_points(vmid):
     return (VLOW, vmid, VHIGH)
 
 
-def flip_search(decide, guess):
-    """The code that the controller's MSB-first search reaches, found by walking from a guess.
-
-    decide(code) is True while DN is too weak. For decisions that fall once with the code, the
-    search ends on the last True code; this walk confirms that flip with two decisions when the
-    guess is right. Returns (code, pinned) as trimsearch.binary_search does."""
-    def ask(code):
-        weak = decide(code)
-        if not isinstance(weak, bool):
-            raise TypeError(f"decision at code {code} is {weak!r}, not a bool")
-        return weak
-
-    code = min(max(int(guess), 0), CODES - 1)
-    if ask(code):
-        while code < CODES - 1:
-            if not ask(code + 1):
-                return code, False
-            code += 1
-        return code, True
-    while code > 0:
-        code -= 1
-        if ask(code):
-            return code, False
-    return 0, True
-
-
 def guess_code(current_low, current_high):
     """Last code at which the replica still gives net UP current, from its currents at codes 0 and 31."""
     if not (math.isfinite(current_low) and math.isfinite(current_high)):
@@ -101,15 +76,9 @@ def guess_code(current_low, current_high):
     return min(max(math.floor(crossing), 0), CODES - 1)
 
 
-def replica_current(corner, vctrl, code, folder):
-    """Net replica current into vrep held at vctrl with cal_rst low, at an operating point."""
-    body = (pumpdeck.fixture(corner, code, cal_rst=(0, [])) + pumpdeck.held(vctrl)
-            + f"Vrep xcp.vrep 0 {vctrl}\n")
-    return blocks._operating_point(corner, body, folder, f"replica_{code}", {"irep": "i(vrep)"})["irep"]
-
-
 def trim_search(corner, vctrl, folder):
-    guess = guess_code(replica_current(corner, vctrl, 0, folder), replica_current(corner, vctrl, CODES - 1, folder))
+    guess = guess_code(budget.replica_current(corner, vctrl, 0, folder),
+                       budget.replica_current(corner, vctrl, CODES - 1, folder))
     decisions = []
 
     def decide(code):
@@ -117,7 +86,7 @@ def trim_search(corner, vctrl, folder):
         decisions.append((code, weak, swing))
         return weak
 
-    code, pinned = flip_search(decide, guess)
+    code, pinned = trimsearch.flip_search(decide, guess)
     steps = ", ".join(f"{trial} {int(weak)} ({swing:+.1f} mV)" for trial, weak, swing in decisions)
     print(f"trim from guess {guess}: {steps}", file=sys.stderr)
     return code, pinned

@@ -6,52 +6,9 @@ import numpy as np
 import pytest
 
 import pump
-import trimsearch
 
 CASES = Path(__file__).resolve().parent / "cases"
 TREF = 4e-9
-
-
-def threshold_decisions(threshold, trials=None):
-    def decide(code):
-        if trials is not None:
-            trials.append(code)
-        return code <= threshold
-    return decide
-
-
-# TRIM WALK
-
-@pytest.mark.parametrize("threshold", range(-1, 32))
-def test_walk_ends_where_the_binary_search_does(threshold):
-    expected = trimsearch.binary_search(threshold_decisions(threshold))
-    for guess in range(32):
-        assert pump.flip_search(threshold_decisions(threshold), guess) == expected
-
-
-def test_a_right_guess_takes_two_decisions():
-    trials = []
-    assert pump.flip_search(threshold_decisions(19, trials), 19) == (19, False)
-    assert trials == [19, 20]
-    trials.clear()
-    assert pump.flip_search(threshold_decisions(19, trials), 20) == (19, False)
-    assert trials == [20, 19]
-
-
-def test_walk_pins_at_both_ends():
-    assert pump.flip_search(lambda code: True, 5) == (31, True)
-    assert pump.flip_search(lambda code: False, 5) == (0, True)
-
-
-def test_guess_outside_the_codes_is_clamped():
-    assert pump.flip_search(threshold_decisions(3), -7) == (3, False)
-    assert pump.flip_search(threshold_decisions(28), 99) == (28, False)
-
-
-@pytest.mark.parametrize("garbled", [None, "1", 1, 0.0])
-def test_garbled_decision_fails(garbled):
-    with pytest.raises(TypeError):
-        pump.flip_search(lambda code: garbled, 10)
 
 
 def test_guess_from_the_replica_currents():
