@@ -406,17 +406,20 @@ def fitted_lock_points(table, gain, curve):
 RING_STOP_RUN = 8e-9
 RING_STOP_BAND = 0
 RING_STOP_BRACKET = (0.2, 0.35)  # V of VCTRL, stopped and running (vco bench, band 0 at vlow)
+# The ring runs slowly near its stop, and a 5 ps cap read the same edges and the end VREG within 2 uV
+# of 2.5 ps at tt, ss and ff for 40% less CPU. A 10 ps cap collapsed at 0.2 ns.
+RING_STOP_CAPS = (5e-12, 2.5e-12, 1.25e-12)
 
 
 def ring_runs(corner, band, vctrl, folder):
     """Whether the ring gives two rising edges in a RING_STOP_RUN from its snapshot, and its VREG at the end."""
     name = f"stop_{round(vctrl * 1000)}"
-    for cap in (vco.MAX_STEP_S, vco.MAX_STEP_S / 2):
+    for cap in RING_STOP_CAPS:
         try:
             spicerun.run(vco.deck(corner, band, vctrl, cap, RING_STOP_RUN, folder / "inverter.sp"), folder, name)
             break
         except spicerun.SimulationError as problem:
-            if "timestep too small" not in str(problem).lower() or cap < vco.MAX_STEP_S:
+            if "timestep too small" not in str(problem).lower() or cap == RING_STOP_CAPS[-1]:
                 raise
     rows = np.array(spicerun.read_vectors(folder / "wave.txt"))
     (folder / "wave.txt").rename(folder / f"{name}.txt")
@@ -446,7 +449,9 @@ def ring_stop(corner, folder, steps=2):
 # REGULATOR POLE
 
 REG_SETTLE = 3e-9
-REG_OBSERVE = 5e-9
+# A run cut 4 ns after the step read the pole within 0.05% and the offset within 3 uV of one cut at
+# 5 ns, at tt, ss and ff (276 MHz at ss is the slowest pole).
+REG_OBSERVE = 4e-9
 REG_STEP = 0.01
 REG_EDGE = 20e-12
 
@@ -561,13 +566,20 @@ def check_band(corner, band, folder, n=N_LOOP, params=None):
         picked = rtl.cold_start_result(folder, params, n)["band"]
     except rtl.BenchError as problem:
         raise spicerun.SimulationError(f"band check at {corner}: {problem}") from None
+    return require_band(corner, band, picked, n)
+
+
+def require_band(corner, band, picked, n=N_LOOP):
+    """picked, the band of a cold start at N, unless it differs from the band that the bench runs."""
     if picked != band:
         raise spicerun.SimulationError(f"the bench runs band {band} at {corner} for N = {n}, "
                                        f"where the controller's cold start picks band {picked}")
     return picked
 
 
-DIVIDER_FB_CYCLES = 4  # the divider check runs 13, but the delay is read once the count has joined its cycle
+# The divider check runs 13. From its slowest start state the count joins its cycle after six clocks,
+# and the delay reads the same from the first FB edge after that, so three give two whole counts.
+DIVIDER_FB_CYCLES = 3
 
 
 def divider_delay(corner, folder):

@@ -18,8 +18,9 @@ import spicerun  # noqa: E402
 import trimsearch  # noqa: E402
 
 INVERTER = "INVx1_ASAP7_75t_L"
-# the bandwidth needs the slope near the balance only, so the bench takes fewer skews than the loop bench
-MODEL_SKEWS = (-20e-12, -12e-12, -6e-12, -3e-12, 0.0, 3e-12, 6e-12, 12e-12, 20e-12)
+# The gain is read 5 ps either side of the balance, which lies within 1 ps of zero at every corner,
+# so no skew beyond 12 ps is ever read.
+MODEL_SKEWS = (-12e-12, -6e-12, -3e-12, 0.0, 3e-12, 6e-12, 12e-12)
 RNM_NAMES = (["fref_hz"] + [f"ring_hz_b{band}" for band in range(16)]
              + ["ring_table_v", "ring_gain_per_v", "ring_curve_per_v2", "ring_stop_v", "reg_pole_hz", "reg_offset_v",
                 "icp_up_a", "idn_code0_a", "idn_code31_a", "cal_offset_a", "preset_r_ohm",
@@ -32,6 +33,31 @@ RNM_NOTES = {
     "cal_offset_a": "from the trim code at the N = 16 lock VCTRL and the vmid currents, to half an LSB",
     "reg_offset_v": "after a 10 mV VCTRL step at the N = 16 lock point",
 }
+
+
+# TRIM
+
+def trim_code(corner, vctrl, folder):
+    """Trim code at VCTRL from comparator steps on transistors, started at the replica's operating-point code.
+
+    The MSB-first search takes five transient steps. The operating point leaves out the comparator's
+    offset but lands within a code of the transistor search at tt, ss and ff, so the walk from it
+    usually needs two steps."""
+    folder = Path(folder)
+    guess, _ = trimsearch.binary_search(lambda trial: budget.replica_current(corner, vctrl, trial, folder) > 0)
+    print(f"trim_code_op = {guess}")
+    trace = []
+
+    def decide(code):
+        weak, swing = trimsearch.compare(corner, vctrl, code, folder)
+        print(f"step {len(trace)}: code {code:2d} cmp_out {int(weak)} vrep-vctrl {swing:.1f} mV")
+        trace.append(code)
+        return weak
+
+    code, pinned = trimsearch.flip_search(decide, guess)
+    if pinned:
+        raise trimsearch.TrimPinned(code)
+    return code
 
 
 # MEASUREMENTS
@@ -51,7 +77,7 @@ def measure(corner, folder):
     print(f"cpu_ring_s = {blocks.cpu_seconds():.1f}", flush=True)
 
     # trim and pump at the N = 16 lock
-    code = trimsearch.search(corner, lock["vctrl"], folder / "trim")
+    code = trim_code(corner, lock["vctrl"], folder / "trim")
     sweep = blocks.pump_sweep(corner, lock["vctrl"], code, folder / "pump", MODEL_SKEWS)
     up, down = blocks.pump_dc(corner, lock["vctrl"], code, folder / "pump")
     found |= {"code": code, "charge": sweep["curve"], "pfd_delay": sweep["pfd_delay"],
@@ -243,10 +269,11 @@ def main():
     # COLD START
     # The real-number models around the RTL take the parameters just measured. Their cold start at
     # N = 16 must pick the band that the loop above was measured in.
-    blocks.check_band(corner, lock["band"], folder / "coldstart", params=params)
+    starts = {blocks.N_LOOP: rtl.cold_start_result(folder / "coldstart", params, blocks.N_LOOP)}
+    blocks.require_band(corner, lock["band"], starts[blocks.N_LOOP]["band"])
     print(f"band_check_n{blocks.N_LOOP} = {lock['band']}")
-    starts = {n: rtl.cold_start_result(folder / "coldstart", params, n) for n in blocks.N_ALL}
-    for n, result in starts.items():
+    starts |= {n: rtl.cold_start_result(folder / "coldstart", params, n) for n in blocks.N_ALL if n != blocks.N_LOOP}
+    for n, result in sorted(starts.items()):
         print(f"coldstart_band_n{n} = {result['band']}")
         print(f"lock_time_us_n{n} = {result['lock_us']:.4f}")
     print(f"lock_time_us = {max(result['lock_us'] for result in starts.values()):.4f}")

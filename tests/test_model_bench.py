@@ -282,3 +282,12 @@ def test_the_nominal_loop_counts_where_it_is_worse():
     assert (flipped["bw_min"], flipped["bw_min_seed"]) == (8e6, 1)
     assert (flipped["bw_max"], flipped["bw_max_seed"]) == (14e6, 0)
     assert (flipped["peaking_max"], flipped["peaking_seed"]) == (0.7, 1)
+
+
+# TRIM WALK
+
+@pytest.mark.parametrize("band, picked", [(13, 14), (14, 13)])
+def test_the_band_check_fails_on_another_band(band, picked):
+    assert blocks.require_band("tt", band, band) == band
+    with pytest.raises(spicerun.SimulationError):
+        blocks.require_band("tt", band, picked)
