@@ -22,16 +22,24 @@ INVERTER = "INVx1_ASAP7_75t_L"
 # POWER-UP TIMING
 RAMP = 1e-9
 RST_RELEASE = 6e-9
-# Band 0 at ss needs 9.7 ns from release to its eighth steady period, band 15 at most 3.0 ns,
-# so band 15 stops early to save CPU time.
-STOP = {0: 20e-9, 15: 14e-9}
-# The power-up with rst held is quiet after the ramp. It runs on its own to HELD_UNTIL with a
-# 5 ps cap under a tight charge tolerance, and the run from release starts from every node
-# voltage it ended at. At tt in band 15 that read the start, end frequency and drift of the
-# single run (2.063 ns, 5.8017 GHz, 0.021 %/ns) in 15812 Newton iterations against 18244. A
-# 10 ps cap collapsed just after the ramp at ff in band 0.
+# Band 0 at ss needs 10.8 ns from release to its eighth steady period, band 15 at most 2.9 ns,
+# so band 15 stops 6 ns after release. Its drift is fitted over the last 3 ns, which begin after
+# its start at every corner. Against the 8 ns run this read the same start times at tt, ss and
+# ff, end frequencies within 0.02% and drifts within 0.02 %/ns.
+STOP = {0: 20e-9, 15: 12e-9}
+DRIFT_SPAN = {0: 5e-9, 15: 3e-9}
+# The power-up with rst held runs on its own under a tight charge tolerance, and the run from
+# release starts from every node voltage it ended at. At tt in band 15 that read the start, end
+# frequency and drift of the single run (2.063 ns, 5.8017 GHz, 0.021 %/ns) in 15812 Newton
+# iterations against 18244. The ramp runs to QUIET_FROM with a 5 ps cap, because a 10 ps cap
+# collapsed just after it at ff in band 0. The quiet rest goes on from there with a 20 ps cap,
+# which ended within 7 uV of the 5 ps run on every node at tt and ff and within 3 mV on two latch
+# nodes at ss, and read the same start times, fb edges and first ring edges (tt band 0, ss bands
+# 0 and 15). A 50 ps cap collapsed at ss.
 HELD_UNTIL = RST_RELEASE - 0.1e-9
 HELD_STEP = 5e-12
+QUIET_FROM = 2e-9
+QUIET_STEP = 20e-12
 EDGE = 20e-12
 DRIVE_OHMS = 1000
 
@@ -156,12 +164,12 @@ def final_state(path):
     return state
 
 
-def deck(corner, band, hold, probe, vmid, step=MAX_STEP, until=None, state=None):
+def deck(corner, band, hold, probe, vmid, step=MAX_STEP, until=None, state=None, since=HELD_UNTIL):
     """The start-up run. until stops a run with rst held there and writes every vector; state starts
-    the run from the node voltages of such a run, with every source moved back by HELD_UNTIL."""
+    the run from the node voltages of such a run at since, with every source moved back by since."""
     vdd = spicerun.corner_value(corner, "vdd")
     resistor, _, c2 = spicerun.filter_values(corner)
-    offset = 0.0 if state is None else HELD_UNTIL
+    offset = 0.0 if state is None else since
     bits = {"bias_en": 1, "reg_en": 1, "tsel0": 0, "tsel1": 0} | NSEL
     bits |= {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     pins = "".join(drive(name, level, vdd, offset=offset) for name, level in bits.items())
@@ -181,7 +189,8 @@ def deck(corner, band, hold, probe, vmid, step=MAX_STEP, until=None, state=None)
     else:
         # only the end is kept, since every vector of the whole run fills 15 MB
         options = "method=trap chgtol=1e-16"
-        analysis = f"tran {MAX_STEP:.4e} {until:.4e} {until - 4 * HELD_STEP:.4e} {step:.4e} uic"
+        analysis = (f"tran {MAX_STEP:.4e} {until - offset:.4e} {until - offset - 4 * step:.4e} {step:.4e}"
+                    f"{' uic' if state is None else ''}")
         record = f"set wr_singlescale\nset wr_vecnames\nwrdata {probe} all"
     return f"""julep-clock start-up {corner} band {band} {'with' if hold else 'without'} rst
 {spicerun.header(corner)}
@@ -247,9 +256,12 @@ def run_case(corner, band, hold, folder, vmid):
     probe = f"{name}.dat"
     state, offset = None, 0.0
     if hold:
-        held = f"{name}_held.txt"
-        _run(lambda step: deck(corner, band, True, held, vmid, step, until=HELD_UNTIL), folder, f"{name}_held",
+        ramp, held = f"{name}_ramp.txt", f"{name}_held.txt"
+        _run(lambda step: deck(corner, band, True, ramp, vmid, step, until=QUIET_FROM), folder, f"{name}_ramp",
              (HELD_STEP, MAX_STEP))
+        ramped = final_state(folder / ramp)
+        _run(lambda step: deck(corner, band, True, held, vmid, step, until=HELD_UNTIL, state=ramped, since=QUIET_FROM),
+             folder, f"{name}_held", (QUIET_STEP, HELD_STEP))
         state, offset = final_state(folder / held), HELD_UNTIL
     _run(lambda step: deck(corner, band, hold, probe, vmid, step, state=state), folder, name, (MAX_STEP, MAX_STEP / 2))
     time, columns, _ = phase.read_wrdata(folder / probe)
@@ -265,7 +277,7 @@ def run_case(corner, band, hold, folder, vmid):
     late = ck_edges[ck_edges > RST_RELEASE]
     if len(late) > FINAL_PERIODS:
         final = 1 / float(np.mean(np.diff(late)[-FINAL_PERIODS:]))
-        drift = period_drift(late)
+        drift = period_drift(late, DRIFT_SPAN[band])
     alive = running(ck_edges, RST_RELEASE, float(time[-1]))
     return start, toggles(fb_edges, fb_falls, RST_RELEASE), alive, final, drift
 

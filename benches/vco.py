@@ -128,6 +128,38 @@ def least_rise(v_from, v_to):
     return LEAST_RISE ** ((v_to - v_from) / 0.1)
 
 
+def initial_solution(log_text):
+    """Node voltages of the initial transient solution that ngspice prints in its log, without
+    branch currents."""
+    _, found, rest = log_text.partition("Initial Transient Solution")
+    if not found:
+        raise MeasurementError("the log holds no initial transient solution")
+    lines = iter(rest.splitlines())
+    for line in lines:
+        if line.split()[:1] == ["Node"]:
+            break
+    else:
+        raise MeasurementError("the initial transient solution has no table")
+    nodes = {}
+    for line in lines:
+        words = line.split()
+        if not nodes and set(line) <= {"-", " "}:
+            continue
+        if not words:
+            break
+        try:
+            name, volts = words[0], float(words[1])
+        except (IndexError, ValueError):
+            raise MeasurementError(f"unreadable line in the initial transient solution: {line!r}") from None
+        if len(words) != 2 or not np.isfinite(volts):
+            raise MeasurementError(f"unreadable line in the initial transient solution: {line!r}")
+        if "#" not in name:
+            nodes[name] = volts
+    if not nodes:
+        raise MeasurementError("the initial transient solution names no node")
+    return nodes
+
+
 def mean_power_mw(time_s, current, vdd):
     """Mean power in mW from a supply whose branch current is current (ngspice sign, negative out)."""
     time_s = np.asarray(time_s, dtype=float)
@@ -144,7 +176,7 @@ def mean_power_mw(time_s, current, vdd):
 
 # DECK
 
-def deck(corner, band, vctrl, step_s, stop_s, inverter_path, gate=None):
+def deck(corner, band, vctrl, step_s, stop_s, inverter_path, gate=None, nodeset=None):
     bits = "\n".join(f"Vband{bit} band{bit}_src 0 {{vdd*{(band >> bit) & 1}}}\n"
                      f"Rband{bit} band{bit}_src band{bit} 1k\nCband{bit} band{bit} 0 1f" for bit in range(4))
     snapshot = " ".join(f"v(p{k})={vctrl * (0.5 + 0.5 * np.sin(np.pi * (0.125 - k / 4))):.4f}" for k in range(8))
@@ -157,6 +189,15 @@ def deck(corner, band, vctrl, step_s, stop_s, inverter_path, gate=None):
                       for name in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
     loads += f"\nXload_div 0 vdd ck_div ck_div_y {INVERTER}"
     loads += "".join(f"\nCload_{name} {name}_y 0 {{6*cjfin+cwire}}" for name in ("ck_i", "ck_q", "ck_ib", "ck_qb", "ck_div"))
+    solver = ("* Plain Newton fails from the snapshot and gmin stepping takes over, so the operating point\n"
+              "* starts with gmin stepping: 2778 against 2879 iterations at tt in band 8, the same frequency.\n"
+              ".option method=trap noopiter")
+    # From a nearby point's solution Newton converges in 5 to 17 iterations, where gmin stepping
+    # takes 370 to 500, and lands on the same solution.
+    if nodeset:
+        items = [f"v({node})={volts:.6g}" for node, volts in nodeset.items()]
+        solver = ("* Newton starts from the solution of the previous point\n.option method=trap\n"
+                  + "\n".join(".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)))
     return f"""vco band {band} vctrl {vctrl}
 {spicerun.header(corner)}
 .include {inverter_path}
@@ -198,9 +239,7 @@ Nicp icp icp vdd vdd pmos_lvt l=42n nfin=4
 Cvtap vtap 0 1f
 {loads}
 
-* Plain Newton fails from the snapshot and gmin stepping takes over, so the operating point
-* starts with gmin stepping: 2778 against 2879 iterations at tt in band 8, the same frequency.
-.option method=trap noopiter
+{solver}
 .tran {step_s:.4g} {stop_s:.4g} 0 {step_s:.4g}
 .control
 set wr_singlescale
@@ -213,22 +252,26 @@ wrdata wave.txt v(p0)-v(p4) v(vreg) v(xreg.gate) i(Vdd)
 
 
 def measure(corner, band, vctrl, guess_ghz, folder, inverter_path, gate=None, settle=SETTLE_S,
-            periods=MEASURE_PERIODS, with_power=False, caps=None):
+            periods=MEASURE_PERIODS, with_power=False, caps=None, solutions=None):
     """Run one point, rerunning if the guess set too coarse a step or too short a run, and
     with a halved step cap, at most twice, if the step collapsed.
 
     Returns GHz, mean VREG and the final pass gate voltage, and with_power adds the mean power
     drawn from VDD over the measured periods in mW. A caps dict carries a halved cap on to the
-    next points of a sweep."""
+    next points of a sweep, and a solutions dict the last operating point, from which a point
+    with a known pass gate starts its own."""
     caps = {} if caps is None else caps
     cap = caps.get("step", MAX_STEP_S)
+    # A point without a pass gate start keeps gmin stepping, because from another point's solution
+    # Newton failed there in two of three tries at tt.
+    nodeset = None if solutions is None or gate is None else solutions.get("last")
     for _ in range(4):
         period = 1e-9 / guess_ghz
         step = min(period / STEPS_PER_PERIOD, cap)
         stop = settle + (periods + 1) * period
         name = f"b{band:02d}_v{round(vctrl * 1000)}"
         try:
-            spicerun.run(deck(corner, band, vctrl, step, stop, inverter_path, gate), folder, name)
+            spicerun.run(deck(corner, band, vctrl, step, stop, inverter_path, gate, nodeset), folder, name)
         except spicerun.SimulationError:
             log = folder / f"{name}.log"
             collapsed = log.exists() and "timestep too small" in log.read_text().lower()
@@ -238,6 +281,8 @@ def measure(corner, band, vctrl, guess_ghz, folder, inverter_path, gate=None, se
             cap /= 2
             caps["step"] = cap
             continue
+        if solutions is not None:
+            solutions["last"] = initial_solution((folder / f"{name}.log").read_text())
         rows = np.array(spicerun.read_vectors(folder / "wave.txt"))
         (folder / "wave.txt").rename(folder / f"{name}.txt")
         settled = rows[:, 0] > settle
@@ -274,7 +319,7 @@ def main():
     print(f"vmid_v = {vmid:.4f}", flush=True)
     levels = {"low": VLOW, "mid": vmid, "high": VHIGH}
 
-    table, supply, gate, caps = {}, {}, {}, {}
+    table, supply, gate, caps, solutions = {}, {}, {}, {}, {}
 
     def point(band, level, guess):
         """One sweep point, its pass gate started from the nearest band measured at this level."""
@@ -284,7 +329,8 @@ def main():
         start = None if nearest is None else gate[(nearest, vctrl)]
         settle = SETTLE_S if start is None else SWEEP_SETTLE_S[level]
         table[(band, vctrl)], supply[(band, vctrl)], gate[(band, vctrl)] = measure(
-            arguments.corner, band, vctrl, guess, folder, inverter_path, start, settle, SWEEP_PERIODS, caps=caps)
+            arguments.corner, band, vctrl, guess, folder, inverter_path, start, settle, SWEEP_PERIODS, caps=caps,
+            solutions=solutions)
         print(f"band {band:2d} vctrl {vctrl:.4f} V: {table[(band, vctrl)]:.3f} GHz, "
               f"vreg {supply[(band, vctrl)]:.4f} V", flush=True)
         return table[(band, vctrl)]
@@ -318,7 +364,7 @@ def main():
     # in the band of the controller's search for 4.0 GHz, which the real-number cold start must pick too
     blocks.check_band(arguments.corner, band, folder / "band_check")
     around = [measure(arguments.corner, band, vctrl, 0.95 * table[(band, vmid)], folder, inverter_path,
-                      gate[(band, vmid)], with_power=True, caps=caps)
+                      gate[(band, vmid)], with_power=True, caps=caps, solutions=solutions)
               for vctrl in (vmid - KVCO_STEP, vmid + KVCO_STEP)]
     kvco = slope(around[0][0], around[1][0], 2 * KVCO_STEP)
     power = (around[0][3] + around[1][3]) / 2

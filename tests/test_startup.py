@@ -107,19 +107,22 @@ def test_a_failed_run_that_did_not_collapse_is_not_repeated(tmp_path, monkeypatc
     assert len(calls) == 1
 
 
-def fake_runs(collapse_held=0, collapse_release=0):
-    """A stand-in for spicerun.run: held runs write a named record of two nodes, runs from release
-    write nothing; each kind collapses its first given number of times."""
-    calls = {"held": [], "release": []}
+def fake_runs(collapse_ramp=0, collapse_quiet=0, collapse_release=0):
+    """A stand-in for spicerun.run: the held runs write a named record of two nodes (VREG at 0.40 V
+    after the ramp and 0.45 V before release), runs from release write nothing; each kind collapses
+    its first given number of times."""
+    calls = {"ramp": [], "quiet": [], "release": []}
+    collapses = {"ramp": collapse_ramp, "quiet": collapse_quiet, "release": collapse_release}
 
     def run(deck, folder, name):
-        kind = "held" if " all\n" in deck else "release"
+        kind = "release" if " all\n" not in deck else "ramp" if name.endswith("_ramp") else "quiet"
         calls[kind].append(deck)
-        if len(calls[kind]) <= {"held": collapse_held, "release": collapse_release}[kind]:
+        if len(calls[kind]) <= collapses[kind]:
             (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
             raise startup.spicerun.SimulationError("timestep too small")
-        if kind == "held":
-            (folder / f"{name}.txt").write_text("time vreg xring.s0_1 vdd#branch\n0 0 0 0\n5.9e-9 0.45 0.3 -1e-3\n")
+        vreg = {"ramp": 0.40, "quiet": 0.45}.get(kind)
+        if vreg:
+            (folder / f"{name}.txt").write_text(f"time vreg xring.s0_1 vdd#branch\n0 0 0 0\n1e-9 {vreg} 0.3 -1e-3\n")
         return {}
 
     return run, calls
@@ -130,23 +133,37 @@ def test_a_collapsed_run_is_repeated_once_with_half_the_cap(tmp_path, monkeypatc
     monkeypatch.setattr(startup.spicerun, "run", run)
     with pytest.raises(startup.spicerun.SimulationError):
         startup.run_case("tt", 0, True, tmp_path, 0.45)
-    assert len(calls["held"]) == 1 and len(calls["release"]) == 2
+    assert len(calls["ramp"]) == 1 and len(calls["quiet"]) == 1 and len(calls["release"]) == 2
     assert "tran 1.2500e-12" in calls["release"][1]
     assert (tmp_path / "b0_rst_collapsed.log").exists()
 
 
-def test_a_collapsed_held_run_is_repeated_at_the_release_cap(tmp_path, monkeypatch):
-    run, calls = fake_runs(collapse_held=1, collapse_release=5)
+def test_a_collapsed_ramp_run_is_repeated_at_the_release_cap(tmp_path, monkeypatch):
+    run, calls = fake_runs(collapse_ramp=1, collapse_release=5)
     monkeypatch.setattr(startup.spicerun, "run", run)
     with pytest.raises(startup.spicerun.SimulationError):
         startup.run_case("tt", 15, True, tmp_path, 0.45)
-    assert len(calls["held"]) == 2
-    assert f"tran {startup.MAX_STEP:.4e} {startup.HELD_UNTIL:.4e} " in calls["held"][1]
-    assert f" {startup.MAX_STEP:.4e} uic\n" in calls["held"][1]
+    assert len(calls["ramp"]) == 2
+    assert f"tran {startup.MAX_STEP:.4e} {startup.QUIET_FROM:.4e} " in calls["ramp"][1]
+    assert f" {startup.MAX_STEP:.4e} uic\n" in calls["ramp"][1]
     # the run from release starts from the held record's nodes, not from its branch current
     release = calls["release"][0]
     assert ".ic v(vreg)=0.45 v(xring.s0_1)=0.3\n" in release
     assert "#branch" not in release.split(".options")[0].split("* NEXT STAGES")[-1]
+
+
+def test_a_collapsed_quiet_run_is_repeated_at_the_held_cap_from_the_ramp_state(tmp_path, monkeypatch):
+    run, calls = fake_runs(collapse_quiet=1, collapse_release=5)
+    monkeypatch.setattr(startup.spicerun, "run", run)
+    with pytest.raises(startup.spicerun.SimulationError):
+        startup.run_case("tt", 0, True, tmp_path, 0.45)
+    assert len(calls["ramp"]) == 1 and len(calls["quiet"]) == 2
+    assert f" {startup.QUIET_STEP:.4e}\n" in calls["quiet"][0]
+    assert f" {startup.HELD_STEP:.4e}\n" in calls["quiet"][1]
+    for quiet in calls["quiet"]:
+        assert ".ic v(vreg)=0.4 v(xring.s0_1)=0.3\n" in quiet
+        assert " uic" not in quiet
+    assert ".ic v(vreg)=0.45 v(xring.s0_1)=0.3\n" in calls["release"][0]
 
 
 # HELD POWER-UP
@@ -159,6 +176,21 @@ def test_held_deck_stops_before_release_and_writes_every_vector():
     assert startup.HELD_STEP > startup.MAX_STEP
     assert "wrdata held.txt all" in held and "set wr_vecnames" in held
     assert ".ic v(vctrl)=0.450000" in held
+
+
+def test_quiet_deck_goes_on_from_the_ramp_to_just_before_release():
+    state = {"vreg": 0.4012, "xbias.nbias": 0.2180}
+    quiet = startup.deck("tt", 0, True, "held.txt", 0.45, startup.QUIET_STEP, until=startup.HELD_UNTIL,
+                         state=state, since=startup.QUIET_FROM)
+    length = startup.HELD_UNTIL - startup.QUIET_FROM
+    assert (f"tran 2.5000e-12 {length:.4e} {length - 4 * startup.QUIET_STEP:.4e} "
+            f"{startup.QUIET_STEP:.4e}\n") in quiet
+    assert startup.RAMP < startup.QUIET_FROM < startup.HELD_UNTIL
+    assert "Vdd vdd 0 PWL(0.0000e+00 0.7)" in quiet
+    assert (f"Vrst drv_rst 0 PWL(0.0000e+00 0.7 {startup.RST_RELEASE - startup.QUIET_FROM:.4e} 0.7 "
+            f"{startup.RST_RELEASE + startup.EDGE - startup.QUIET_FROM:.4e} 0)") in quiet
+    assert ".ic v(vreg)=0.4012 v(xbias.nbias)=0.218" in quiet
+    assert "chgtol=1e-16" in quiet and "wrdata held.txt all" in quiet
 
 
 def test_release_deck_moves_every_source_back_and_starts_from_the_state():
@@ -208,6 +240,15 @@ def test_drift_of_a_slowing_clock_is_positive_and_sized():
     drift = startup.period_drift(clock(periods), span=5e-9)
     assert drift == pytest.approx(0.32, rel=0.05)
     assert startup.period_drift(clock(periods[::-1]), span=5e-9) < 0
+
+
+def test_a_short_span_leaves_out_the_start_before_it():
+    # 170 ps periods after a start that shrinks them from 230 ps over the first 2 ns
+    start = 230e-12 - 6e-12 * np.arange(10)
+    edges = clock(np.concatenate([start, [170e-12] * 25]))
+    assert abs(startup.period_drift(edges, span=3e-9)) < 1e-6
+    assert startup.period_drift(edges, span=edges[-1] - edges[0]) < -0.5
+    assert edges[-1] - edges[10] > 3e-9
 
 
 def test_drift_needs_edges():

@@ -185,6 +185,14 @@ def test_power_rejects_short_garbled_or_empty_windows(time, current):
 
 # STEP CAP
 
+def write_ring_wave(folder):
+    """wave.txt of a 2 GHz ring, as the vco deck writes it."""
+    time = np.arange(0.0, 4e-9, 1e-12)
+    rows = ["time v(p0)-v(p4) v(vreg) v(xreg.gate) i(vdd)"]
+    rows += [f"{t:.6e} {0.4 * np.sin(2 * np.pi * 2e9 * t):.6e} 0.45 0.2 -3e-3" for t in time]
+    (Path(folder) / "wave.txt").write_text("\n".join(rows) + "\n")
+
+
 def fake_runs(collapses):
     """A stand-in for spicerun.run that collapses the first runs, then writes a 2 GHz ring."""
     decks = []
@@ -195,10 +203,7 @@ def fake_runs(collapses):
         if len(decks) <= collapses:
             (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
             raise spicerun.SimulationError("timestep too small")
-        time = np.arange(0.0, 4e-9, 1e-12)
-        rows = ["time v(p0)-v(p4) v(vreg) v(xreg.gate) i(vdd)"]
-        rows += [f"{t:.6e} {0.4 * np.sin(2 * np.pi * 2e9 * t):.6e} 0.45 0.2 -3e-3" for t in time]
-        (folder / "wave.txt").write_text("\n".join(rows) + "\n")
+        write_ring_wave(folder)
         return {}
 
     return run, decks
@@ -283,3 +288,73 @@ def test_every_load_output_carries_its_diffusion_and_wire():
     for name in ("ck_i", "ck_q", "ck_ib", "ck_qb", "ck_div"):
         assert re.search(rf"(?m)^Xload_\w+ 0 vdd {name} {name}_y INVx1_ASAP7_75t_L$", deck)
         assert re.search(rf"(?m)^C\w+ {name}_y 0 {{6\*cjfin\+cwire}}$", deck)
+
+
+# OPERATING POINT
+
+def test_initial_solution_reads_the_nodes_and_drops_the_branch_currents():
+    nodes = vco.initial_solution((CASES / "vco_initial_solution.log").read_text())
+    assert len(nodes) == 11
+    assert nodes["xreg.gate"] == pytest.approx(0.4166)
+    assert nodes["tsel0"] == pytest.approx(1.47261e-09)
+    assert nodes["p0"] == pytest.approx(0.3118)
+    assert not any("#" in name for name in nodes)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Initial Transient Solution", "Transient Solution"),
+    lambda text: text.replace("xreg.gate                               0.4166", "xreg.gate   0.41x6"),
+    lambda text: text.replace("p0                                      0.3118", "p0 0.3118 0.2"),
+    lambda text: text.replace("xreg.gate                               0.4166", "xreg.gate   nan"),
+    lambda text: text.split("vdd      ")[0],
+])
+def test_initial_solution_of_a_garbled_log_fails(change):
+    text = change((CASES / "vco_initial_solution.log").read_text())
+    with pytest.raises(vco.MeasurementError):
+        vco.initial_solution(text)
+
+
+def test_deck_starts_newton_from_a_nodeset_only_when_given_one():
+    plain = vco.deck("tt", 8, 0.45, 2.5e-12, 1e-9, Path("inverter.sp"), 0.41)
+    assert ".option method=trap noopiter" in plain and ".nodeset" not in plain
+    nodes = {f"n{k}": 0.1 * k for k in range(10)} | {"xreg.gate": 0.4166}
+    started = vco.deck("tt", 8, 0.45, 2.5e-12, 1e-9, Path("inverter.sp"), 0.41, nodes)
+    assert "noopiter" not in started and re.search(r"(?m)^\.option method=trap$", started)
+    written = re.findall(r"v\(([\w.]+)\)=(\S+)", " ".join(re.findall(r"(?m)^\.nodeset (.*)$", started)))
+    assert {name: float(volts) for name, volts in written} == pytest.approx(nodes)
+
+
+def solved_runs():
+    """A stand-in for spicerun.run that writes a 2 GHz ring and a log whose solution names the band."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        folder = Path(folder)
+        band = int(re.match(r"vco band (\d+)", deck).group(1))
+        (folder / f"{name}.log").write_text("Initial Transient Solution\n-----\n\nNode  Voltage\n----  -------\n"
+                                            f"vdd 0.7\nmarker {band}\nvdd#branch -0.004\n\n")
+        write_ring_wave(folder)
+        return {}
+
+    return run, decks
+
+
+def test_a_point_with_a_known_gate_starts_from_the_previous_solution(tmp_path, monkeypatch):
+    run, decks = solved_runs()
+    monkeypatch.setattr(vco.spicerun, "run", run)
+    solutions = {}
+    vco.measure("tt", 3, 0.45, 2.0, tmp_path, tmp_path / "inverter.sp", solutions=solutions)
+    vco.measure("tt", 4, 0.45, 2.0, tmp_path, tmp_path / "inverter.sp", gate=0.2, solutions=solutions)
+    vco.measure("tt", 5, 0.55, 2.0, tmp_path, tmp_path / "inverter.sp", solutions=solutions)
+    vco.measure("tt", 6, 0.55, 2.0, tmp_path, tmp_path / "inverter.sp", gate=0.2, solutions=solutions)
+    assert "noopiter" in decks[0] and "noopiter" in decks[2]
+    assert "v(marker)=3" in decks[1] and "v(marker)=5" in decks[3]
+    assert solutions["last"] == {"vdd": 0.7, "marker": 6.0}
+
+
+def test_a_caller_without_solutions_keeps_the_gmin_start(tmp_path, monkeypatch):
+    run, decks = solved_runs()
+    monkeypatch.setattr(vco.spicerun, "run", run)
+    vco.measure("tt", 3, 0.45, 2.0, tmp_path, tmp_path / "inverter.sp", gate=0.2)
+    assert "noopiter" in decks[0] and ".nodeset" not in decks[0]
