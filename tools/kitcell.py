@@ -1,5 +1,6 @@
 """Copy one ASAP7 standard cell into a file that ngspice can load, as its schematic or its extracted netlist."""
 
+import functools
 import os
 import re
 import sys
@@ -45,8 +46,14 @@ def cell_text(name, view="schematic"):
 
 
 def _schematic(name):
-    ports = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", _library("sp").read_text())
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends", _library("cdl").read_text())
+    return _schematic_from(name, _library("sp"), _library("cdl"))
+
+
+# Benches ask for the same cell once a deck, and each search of the library takes about 0.1 s.
+@functools.lru_cache(maxsize=None)
+def _schematic_from(name, netlist_path, cdl_path):
+    ports = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist_path.read_text())
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends", cdl_path.read_text())
     if not ports or not body:
         raise KeyError(f"{name} is not a cell of {LIBRARY}")
     devices = [line for line in body.group(0).splitlines()[1:-1] if line.strip()]
