@@ -366,7 +366,10 @@ def fit_gain(low, middle, high, step):
 
 def controller_band(frequency, target, bands=16):
     """The controller's band search, frequency(band) giving the vmid frequency: binary search for the
-    first band at or above the target, then the nearest of it and its neighbours."""
+    first band at or above the target, then the nearer of it and the band below.
+
+    The band above the result runs faster still, so it can't be nearer, and it is not measured. The
+    controller likewise counts only the lower neighbour of its own result."""
     low, high = 0, bands - 1
     while low < high:
         middle = (low + high) // 2
@@ -374,7 +377,7 @@ def controller_band(frequency, target, bands=16):
             low = middle + 1
         else:
             high = middle
-    candidates = [band for band in (low - 1, low, low + 1) if 0 <= band < bands]
+    candidates = [band for band in (low - 1, low) if 0 <= band < bands]
     return min(candidates, key=lambda band: abs(frequency(band) - target))
 
 

@@ -126,10 +126,19 @@ def test_controller_band_is_the_nearest_after_the_search(target, band):
     assert blocks.controller_band(frequencies.__getitem__, target) == band
 
 
-def test_controller_band_checks_a_non_monotonic_neighbour():
+def test_controller_band_checks_only_the_band_below():
     frequencies = [1e9 * (1 + 0.1 * k) for k in range(16)]
     frequencies[7] = 1.85e9  # above its upper neighbour, so the search stops there
-    assert blocks.controller_band(frequencies.__getitem__, 1.79e9) == 8
+    asked = []
+
+    def frequency(band):
+        asked.append(band)
+        return frequencies[band]
+
+    assert blocks.controller_band(frequency, 1.79e9) == 7
+    assert 8 not in asked
+    frequencies[6] = 1.78e9
+    assert blocks.controller_band(frequencies.__getitem__, 1.79e9) == 6
 
 
 # PARAMETER FILE
