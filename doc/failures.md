@@ -331,3 +331,22 @@ Figures here are from schematic runs of the block benches at the corner named, w
 ### Controller flow CPU
 
 - **No stock setting shortens the detailed router.** The flow takes 700 to 890 CPU s, of which the detailed router takes 450 to 515 s, and it runs twice in CI (clean and with the layout fault). Its first iteration always left 260 to 406 violations over all 25 windows, so the second re-routes nearly everything. At 40% utilisation and density 0.55 the router took 486 s against 468 s and left one violation. M2 to M7 took 509 s. One tie cell for all flip-flops left 406 violations and took 548 s. Clocks on M2 gave no gain. One free site beside each cell cut pin access from about 96 to 42 s, and with 50% utilisation and the stock metrics reports left out the whole flow took 800 s against 890 s side by side, with 453.07 and 18.24 ps of slack and no violation. We kept the committed settings, since that 10% lies within the run-to-run spread of one setting under load (697, 814 and 890 s).
+
+### CPU of the PLL's configuration
+
+CI's run of 26f98ee took 9402 CPU s against the 8,000 s that the PLL's configuration should keep within. The benches were profiled one run at a time and each cut below kept its bench's figures. Unless stated, the runs are direct bench runs (`signoff sim`) before and after, side by side under the same load, on the schematic.
+
+- **Pump-on preview of the whole deck.** The loop bench ran 3.2 ns of the whole deck with the pump on only to find the first FB edge. The pump-off check run starts from the same ring and divider state, so its first FB edge now places REF, and the second trim step moves that edge by under 0.2 ps. The judged cycles started 5.146, 5.042 and 5.292 ps off the settled skew at tt, ss and ff (5.152, 5.059 and 5.045 ps in CI's run of 26f98ee), with misses of 12.5, 7.9 and 9.5% and static phase errors of 0.28, 0.15 and 0.14 ps. The lock runs took 515, 355 and 649 CPU s under a load of about eight.
+- **Whole-deck numerics.** In 10 ns of the whole deck at tt, 90% of the time goes into device evaluation, 29% of the time points are rejected, and each point takes 3.5 Newton iterations. Saving only the vectors that the bench reads gave no gain. Caps of 1.25 to 2.0 ps in place of 2.5 ps removed the rejections but took as many iterations (23,000 to 26,000). Gear took 67% more Newton iterations. A trtol of 10 or 15 or a reltol of 2e-3 cut the CPU by 18 to 32%, but ran the ring 72 to 117 ppm slower than the 2.5 ps cap (which runs 100 ppm slower than a 1.25 ps cap). The trim removes an error that is the same in every run, but the ten cycles depend on its being the same with the pump on and off, so we kept the tolerances.
+- **Trim steps precharged for nothing.** Each trim step precharged the replica for 4 ns from an operating point that already had cal_rst high, and no node moved by more than 1.3 uV in that time (tt). The replica is now released at 0.5 ns, and the run ends 0.1 ns after the read: 1255 time points against 2035, with every code and every swing to 0.1 mV unchanged in the pump, loop and model benches at tt, ss and ff.
+- **A collapsed trim step cost 25 to 30 CPU s.** After a trapezoidal collapse the step was rerun with backward Euler at 1 ps. It now tries backward Euler at the 5 ps cap first, which gave the trapezoidal decision in all 66 trim steps of the pump bench and the 1 ps decision in the three steps that collapsed, for 3.5 against 12.8 CPU s.
+- **Model bench's trim from the top bit.** The model bench ran the controller's five-step search on transistors. It now walks from the replica's operating-point code, which lay within one code of the transistor search at every corner, so it takes two steps and ends on the same code.
+- **Model bench's charge curve beyond its reach.** The gain is read 5 ps either side of the balance, which lies within 1 ps of zero, so the skews of ±20 ps were never read. The curve now ends at ±12 ps (bandwidth within 0.11%).
+- **Cold start at N = 16 twice.** The model bench ran it once for the band check and again for the lock time. One run now serves both.
+- **Ring stop, divider delay and regulator step.** A 5 ps cap on the ring-stop runs read the same edges and end VREG within 2 uV (a 10 ps cap collapsed). Three FB cycles of the divider read its delay within 0.0001 ps of four. The regulator step observed for 4 ns in place of 5 read the pole within 0.05% and the offset within 3 uV.
+- **Operating points by gmin stepping.** Every vco point solved its operating point from the frozen snapshot by gmin stepping, 370 to 500 Newton iterations, about a fifth of a short point. Each point now passes its initial solution to the next as a nodeset, and Newton converges in 5 to 17 iterations onto the same solution. Band 0 at each level keeps gmin stepping, because a nodeset from another band failed there twice in three tries at tt. The tuning table came out the same at tt, ss and ff, and the bench took 149.5, 191.7 and 155.3 against 163.9, 213.2 and 174.6 CPU s.
+- **Start-up runs longer than their measurement.** Band 15 starts within 2.9 ns of release at every corner, so it now stops 6 ns after release, with its drift fitted over the last 3 ns. The held power-up is quiet from 1 ns after the ramp and goes on from 2 ns at a 20 ps cap (a 50 ps cap collapsed at ss). Start times were unchanged, and the bench took 85.3, 77.0 and 78.7 against 94.4, 84.6 and 87.5 CPU s.
+- **Band above the search's result.** The benches' band search also measured the band above the first band at or above the target, which runs faster still and so can never be the nearer one. The controller counts only the band below its result, and the benches now do the same, one ring run fewer in the pump, iq and loop benches (pump and iq figures unchanged at tt).
+- **Kit cells read once a deck.** Each search of the cell library took about 0.1 s, once for every deck that carries a kit inverter. The text is now read once a process.
+- **Cuts not taken.** Two ns of settling before the first charge kick left the period check with four edges. The kick run's settling at a 2.5 ps step collapsed at tt. A lower guess for the gain point below vmid moved the ring gain by 0.8%. The supply bench's 5% step up settles in 6 ns, but that gained 3 to 4% and moved the tt shift from 0.0166% to 0.0150%. The iq seeds' settling and the iq search's guess are no longer than their figures need (the worst seed read 1.207, 1.181 and 1.145 ps at 0.2, 0.4 and 0.8 ns of settling).
+- **Flow settings.** One free site beside every cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1) let pin access solve each cell alone, 26 to 35 in place of 71 to 80 CPU s, and the stock metrics reports and the grid's IR-drop analysis, which no figure reads, are left out. Side by side under load the clean flow took 633, 642 and 719 against 676, 680 and 776 CPU s, and the fault run 632 and 649 against 735 and 741 s, with 443.66 and 19.43 ps of setup and hold slack, no violation, and -115.44 ps of hold slack under the fault. Utilisation 50 with the padding gave 627 against 621 s and stays at 55. No router setting helps: its first three iterations re-route every net of each window, and the first always leaves violations in every window (mostly rechecks at window edges and M2 end-of-line keep-outs).

@@ -25,6 +25,8 @@ The final session reads `6_1_fill.sdc`, and the script also checks that this fil
 - Hold is repaired to 20 ps (`HOLD_SLACK_MARGIN`) to leave room for the extraction after routing.
 - Port delays count from the mean clock arrival at the registers, as sign-off counts them (`at_mean_arrival` from `/opt/signoff/sdc.tcl`). The stock CTS step repairs timing before that is known, so it is skipped (`SKIP_CTS_REPAIR_TIMING = 1`), and `post_cts.tcl` reads the SDC again with the tree built and then repairs and legalises. The path of the SDC reaches it as `JULEP_SDC`, because `SDC_FILE` is unset by then.
 - The detailed router reuses the pin access that the global route step has already computed (`-no_pin_access`), which saves about a minute of CPU.
+- Detailed placement keeps one free site on each side of every cell (`CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1`). Pin access then treats each cell alone instead of whole rows of abutting cells, and it took 26 to 35 s in place of 71 to 80 s.
+- The stock metrics reports and the IR-drop analysis of the final report are left out (`SKIP_REPORT_METRICS = 1`, with `PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES` empty), because no figure reads them.
 - Synthesis gives 1300 cells, of which 175 are flip-flops. The core is square at 55% utilisation with a placement density of 0.70. The detailed router took less CPU on this core than at 30% or 40%.
 - The block routes on M2 to M5 (`MAX_ROUTING_LAYER`), global placement skips its routability passes (`GPL_ROUTABILITY_DRIVEN = 0`), and the repair after global route is left out (`SKIP_INCREMENTAL_REPAIR = 1`), because the post-tree repair already closes setup and hold. Together these took the clean run from 606 to 537 CPU s with the slacks within 0.5 ps. M5 alone gave 561 s and M6 582 s.
 - The detailed router stops after its fifth iteration (`-droute_end_iter 4`). Every clean run ended by the fourth. The later iterations widen their windows, and in a run of an earlier fault one of them took 6.5 minutes and 3 GB on a single violation. Whatever is left is counted by the violation row.
@@ -63,6 +65,17 @@ The figures below come from `flow/flow.py` run on the tree of commit ef93f61 (de
 Every flip-flop is DFFASRHQNx1, the only one in the library with an asynchronous clear, so each one takes a tie cell on its unused set input. The slowest REF path (1467 ps slack at slow) is the Gray to binary decode after the synchroniser, which starts on the falling edge. The crossing bounds leave 830 ps for the Gray bits (fb to clk) and 819 ps for the count's reset (clk to fb) at slow. The worst hold path runs between the two synchroniser stages.
 
 Most of the CPU goes to routing. The detailed router took 322 s and the global route step 82 s (66 s of it the pin access). The other steps took 2 to 22 s each, much of it reading the Liberty files of both corners again. The CPU is well over the 300 s that we aimed for, and we found no setting of the stock flow that brings it there.
+
+The cell padding and the report settings came after these runs. We ran `flow/flow.py --dir DIR` on copies of the tree with the settings before and after them side by side, two flows at a time, three pairs of clean runs and two pairs of runs with the layout fault applied.
+
+| Run | Settings | Setup slack | Hold slack | Violations | Router iterations | CPU |
+|---|---|---|---|---|---|---|
+| Clean | before | 470.87 ps | 19.47 ps | 0 | 292, 5, 7, 0 | 676, 680, 776 s |
+| Clean | padded | 443.66 ps | 19.43 ps | 0 | 356, 20, 8, 0 | 633, 642, 719 s |
+| Fault | before | 470.91 ps | -115.54 ps | 0 | 281, 29, 10, 0 | 735, 741 s |
+| Fault | padded | 446.75 ps | -115.44 ps | 0 | 333, 20, 9, 0 | 632, 649 s |
+
+The router iterations give the violations left after each one. In every pair the global route step took about 50 s less and the steps other than routing 8 to 25 s less. The detailed router re-routes every net in its first three iterations whatever the first one leaves, and it skips only the windows that hold no violation, so its CPU follows the layout rather than the count. It took 0 to 32 s more on the padded clean layout and 24 to 25 s less on the padded fault layout. The clean run took 38 to 57 s less and the fault run 92 to 102 s less. The worst setup path is still the FB counter's increment at slow, and the worst hold path is still in the clk group at fast.
 
 ## Layout fault
 
