@@ -19,7 +19,7 @@ Every block is one hand-written SPICE subcircuit in `ip/`, and `ip/pll.sp` only 
 
 ## Results
 
-The figures below come from CI's `signoff run signoff/julep.toml` on commit ea96ff4 (`.ci/run` in a fresh clone), which ended SIGNOFF PASS with all four faults caught. That run took 9796 CPU s (69 minutes on 8 cores with three benches at once), of which the loop bench took 3380 s over its three corners. The datasheet (`doc/datasheet.md`) gives every row with its margin. The circuit figures are from the schematic (no block is drawn). Each row names its bench, and the loop rows also name the run within the bench. Bands are searched at the bias block's vmid tap (0.4509, 0.4285 and 0.4735 V at tt, ss and ff), where the controller searches, and every bench that uses the N = 16 band checks it against the real-number cold start. Random jitter and the figure of merit are estimates from device noise and simulated sensitivities.
+The figures below come from CI's `signoff run signoff/julep.toml` on commit 081b61f (`.ci/run` in a fresh clone), which ended SIGNOFF PASS with all four faults caught. That run took 7368 CPU s with its fault reruns (78 minutes on 8 cores with two benches at once), of which the loop bench took 2625 s over its three corners. The datasheet (`doc/datasheet.md`) gives every row with its margin. The circuit figures are from the schematic (no block is drawn). Each row names its bench, and the loop rows also name the run within the bench. Bands are searched at the bias block's vmid tap (0.4509, 0.4285 and 0.4735 V at tt, ss and ff), where the controller searches, and every bench that uses the N = 16 band checks it against the real-number cold start. Random jitter and the figure of merit are estimates from device noise and simulated sensitivities.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -34,14 +34,14 @@ The figures below come from CI's `signoff run signoff/julep.toml` on commit ea96
 | Pump current at vmid over mismatch | (review: within ±10%) | 47.9 to 52.6 uA, 5.8% | 52.8 to 56.8 uA, 4.9% | 54.7 to 60.5 uA, 6.4% | pump bench, 10 mismatch seeds |
 | Reference spur after trim | at most -35 dBc | -101.0 dBc | -97.3 dBc | -106.8 dBc | pump bench, worst of 10 mismatch seeds |
 | I/Q spacing, untrimmed, at 4.0 GHz | at most 3 ps | 1.18 ps | 1.37 ps | 0.95 ps | iq bench, worst of 16 mismatch seeds |
-| Loop bandwidth over N | 4 to 25 MHz | 9.81 to 12.19 | 10.45 to 12.34 | 9.06 to 10.27 | model bench, sampled model, worst of nominal and 10 seeds |
+| Loop bandwidth over N | 4 to 25 MHz | 9.80 to 12.18 | 10.44 to 12.33 | 9.07 to 10.27 | model bench, sampled model, worst of nominal and 10 seeds |
 | Peaking over N | at most 1.5 dB | 0.69 | 0.49 | 1.08 | model bench, sampled model, worst of nominal and 10 seeds |
-| Random jitter, 1 to 125 MHz at 4.0 GHz | at most 4 ps | 1.99 ps | 1.77 ps | 1.71 ps | model bench, noise budget, worst seed (estimate) |
+| Random jitter, 1 to 125 MHz at 4.0 GHz | at most 4 ps | 2.00 ps | 1.77 ps | 1.71 ps | model bench, noise budget, worst seed (estimate) |
 | Random jitter by source: VCTRL line, ring, pump | | 1.91, 0.56, 0.09 ps | 1.65, 0.62, 0.09 ps | 1.65, 0.40, 0.08 ps | model bench, noise budget, worst seed (estimate) |
-| Pump gain near balance, DC Icp | | 77.0, 51.3 uA | 88.2, 54.8 uA | 85.6, 58.9 uA | model bench, charge curve, no mismatch |
+| Pump gain near balance, DC Icp | | 76.9, 51.3 uA | 88.2, 54.8 uA | 85.6, 58.9 uA | model bench, charge curve, no mismatch |
 | Cold start to lock, N = 10 to 16 | stretch, 3 us | 2.68 us | 2.68 us | 2.81 us | model bench, real-number models around the RTL |
-| Lock on transistors, N = 16 | locked | locked, worst miss 12.7% | locked, 10.0% | locked, 11.3% | loop bench, ten-cycle run from a 5 ps step |
-| Static phase error | at most 10 ps | 0.30 ps | 0.15 ps | 0.09 ps | loop bench, ten-cycle run, fitted asymptote, mismatch seed 1 |
+| Lock on transistors, N = 16 | locked | locked, worst miss 12.5% | locked, 7.9% | locked, 9.5% | loop bench, ten-cycle run from a 5 ps step |
+| Static phase error | at most 10 ps | 0.28 ps | 0.15 ps | 0.14 ps | loop bench, ten-cycle run, fitted asymptote, mismatch seed 1 |
 | Power at 4.0 GHz | at most 20 mW | 3.37 mW | 2.85 mW | 5.42 mW | loop bench, ten-cycle run |
 | Figure of merit | stretch, at most -217 dB | -228.6 dB | | | loop bench, its own noise budget (2.03 ps, worst seed, estimate) with the ten-cycle power |
 | Model against transistors | at most 20% | 2.4% | 3.5% | 2.2% | loop bench, settling run against the sampled model |
@@ -51,7 +51,7 @@ The figures below come from CI's `signoff run signoff/julep.toml` on commit ea96
 | Preset step down to vlow, corner and its slowest crossing | at most 1024 ns | 462 ns | 877 ns | 682 ns | preset bench |
 | Logic bench failures, cases | 0, at least 8 | 0 of 44 | | | rtl bench (Icarus and Verilator) |
 | Outputs unknown after reset | 0 | 0 | | | rtl bench, Icarus reset test |
-| Setup and hold slack, slow and fast Liberty with 5% derate | at least 0 ps | 470.9, 19.5 ps | | | flow bench, routed controller (OpenROAD) |
+| Setup and hold slack, slow and fast Liberty with 5% derate | at least 0 ps | 443.7, 19.4 ps | | | flow bench, routed controller (OpenROAD) |
 | Violations after detailed routing | none | 0 | | | flow bench |
 
 The figure of merit takes the worse of two jitter estimates made by the loop bench's own noise budget at tt, one with the pump's gain without mismatch and one with the worst of ten mismatch seeds, so no helpful seed sets it.
@@ -76,7 +76,7 @@ The controller goes through the kit's stock OpenROAD flow (`make flow`, `doc/flo
 
 ![Routed julep_ctrl](doc/julep_ctrl_routed.png)
 
-The plots are made by `make plots` from the vco bench, the loop bench's settling run and the model bench's noise budget at tt in CI's run of ea96ff4, and the routed controller by `$PYTHON_EXE flow/plot.py` from the flow's GDS of an earlier run with the same settings.
+The plots are made by `make plots` from the vco bench, the loop bench's settling run and the model bench's noise budget at tt in CI's run of 081b61f, and the routed controller by `$PYTHON_EXE flow/plot.py --dir` from the flow's GDS of that run.
 
 ## Use
 

@@ -92,7 +92,7 @@ After reset, software writes CTRL with enable, start and nsel set. The controlle
 4. The pump trim sets the DN code by a 5-bit binary search on the comparator with VCTRL preset.
 5. The preset is released and the pump enabled. Lock is declared after four windows of exactly 32 FB edges, and the trim runs again at the live VCTRL and is frozen.
 
-STATUS.lock then reads 1. The cold start to lock took 2.68 to 2.81 us over N and the corners in the real-number model in CI's run of ea96ff4 (the `lock_time` row below).
+STATUS.lock then reads 1. The cold start to lock took 2.68 to 2.81 us over N and the corners in the real-number model in CI's run of 081b61f (the `lock_time` row below).
 
 ### Division ratio
 
@@ -115,7 +115,7 @@ In lock, every 32-cycle window is checked, and one window with any other count t
 
 ## Results
 
-The rows below are the specification's and the project's own, with their limits. The table was made by `tools/rows_table.py` from `build/signoff/julep/spec/values.csv` of CI's `signoff run signoff/julep.toml` on commit ea96ff4, in which every row was met. The power-on rows are no longer rows: `make poweron` runs outside CI for its CPU, and its last result is under Open items. To make the table again from another run:
+The rows below are the specification's and the project's own, with their limits. The table was made by `tools/rows_table.py` from `build/signoff/julep/spec/values.csv` of CI's `signoff run signoff/julep.toml` on commit 081b61f, in which every row was met. The power-on rows are no longer rows: `make poweron` runs outside CI for its CPU, and its last result is under Open items. To make the table again from another run:
 
 ```
 .venv/bin/python tools/rows_table.py build/signoff/julep/spec/values.csv > table.md
@@ -132,25 +132,25 @@ The margin is the distance to the limit in the row's unit, negative when the lim
 | `supply_step` | at most 0.5 % | 0.01655 | 0.06105 | 0.02649 | +0.4389 % (ss) | supply | schematic |
 | `reference_spur` | at most -35 dBc | -101 | -97.3 | -106.8 | +62.3 dBc (ss) | pump | schematic |
 | `iq_spacing` | at most 3 ps | 1.181 | 1.366 | 0.948 | +1.634 ps (ss) | iq | schematic |
-| `bandwidth_low` | at least 4 MHz | 9.812 | 10.45 | 9.064 | +5.064 MHz (ff) | model | schematic |
-| `bandwidth_high` | at most 25 MHz | 12.19 | 12.34 | 10.27 | +12.66 MHz (ss) | model | schematic |
-| `peaking` | at most 1.5 dB | 0.688 | 0.489 | 1.082 | +0.418 dB (ff) | model | schematic |
-| `random_jitter` | at most 4 ps | 1.995 | 1.772 | 1.707 | +2.005 ps (tt) | model | schematic |
+| `bandwidth_low` | at least 4 MHz | 9.802 | 10.44 | 9.067 | +5.067 MHz (ff) | model | schematic |
+| `bandwidth_high` | at most 25 MHz | 12.18 | 12.33 | 10.27 | +12.67 MHz (ss) | model | schematic |
+| `peaking` | at most 1.5 dB | 0.689 | 0.489 | 1.082 | +0.418 dB (ff) | model | schematic |
+| `random_jitter` | at most 4 ps | 1.996 | 1.773 | 1.706 | +2.004 ps (tt) | model | schematic |
 | `lock_time` | at most 3 us (stretch) | 2.682 | 2.682 | 2.81 | +0.19 us (ff), stretch | model | schematic |
 | `lock_typical` | at least 1 | 1 |  |  | +0 | loop | schematic |
 | `lock` | at least 1 | 1 | 1 | 1 | +0 (tt, ss, ff) | loop | schematic |
-| `static_phase_error` | at most 10 ps | 0.295 | 0.148 | 0.088 | +9.705 ps (tt) | loop | schematic |
+| `static_phase_error` | at most 10 ps | 0.275 | 0.145 | 0.136 | +9.725 ps (tt) | loop | schematic |
 | `power` | at most 20 mW | 3.372 |  |  | +16.63 mW | loop | schematic |
 | `model_agreement` | at most 20 % | 2.363 | 3.546 | 2.191 | +16.45 % (ss) | loop | schematic |
 | `fom` | at most -217 dB (stretch) | -228.6 |  |  | +11.59 dB, stretch | loop | schematic |
 | `logic_bench` | at most 0 | 0 |  |  | +0 | rtl | configured |
 | `logic_cases` | at least 8 | 44 |  |  | +36 | rtl | configured |
 | `logic_reset` | at most 0 | 0 |  |  | +0 | rtl | configured |
-| `setup_slack` | at least 0 ps | 470.9 |  |  | +470.9 ps | flow | configured |
-| `hold_slack` | at least 0 ps | 19.47 |  |  | +19.47 ps | flow | configured |
+| `setup_slack` | at least 0 ps | 443.7 |  |  | +443.7 ps | flow | configured |
+| `hold_slack` | at least 0 ps | 19.43 |  |  | +19.43 ps | flow | configured |
 | `route_violations` | at most 0 | 0 |  |  | +0 | flow | configured |
 | `range_low_vmid` (project) | at most 2.425 GHz | 1.318 | 0.8304 | 2.268 | +0.1568 GHz (ff) | vco | schematic |
-| `range_high_vmid` (project) | at least 4.12 GHz | 5.805 | 4.412 | 7.79 | +0.2917 GHz (ss) | vco | schematic |
+| `range_high_vmid` (project) | at least 4.12 GHz | 5.806 | 4.412 | 7.79 | +0.2917 GHz (ss) | vco | schematic |
 | `ring_startup` (project) | at least 1 | 1 | 1 | 1 | +0 (tt, ss, ff) | startup | schematic |
 | `div_clockless` (project) | at most 0 | 0 | 0 | 0 | +0 (tt, ss, ff) | divstop | schematic |
 | `preset_crossing` (project) | at most 1024 ns | 461.5 | 877.3 | 681.6 | +146.7 ns (ss) | preset | schematic |
@@ -166,7 +166,7 @@ Every analog block in these runs is the schematic, and the netlist column says s
 
 ### Other figures
 
-These figures gate nothing, but they describe the blocks. They come from CI's run on commit ea96ff4, from the bench named in each line, on the schematic.
+These figures gate nothing, but they describe the blocks. They come from CI's run on commit 081b61f, from the bench named in each line, on the schematic.
 
 | Figure | tt | ss | ff | Bench and source |
 |---|---|---|---|---|
@@ -178,7 +178,7 @@ These figures gate nothing, but they describe the blocks. They come from CI's ru
 | Regulator DC PSRR | 69.3 dB | 54.0 dB | 56.1 dB | supply |
 | Regulator OTA input noise, 1 to 125 MHz | 3.37 nV/√Hz | 4.29 nV/√Hz | 2.89 nV/√Hz | supply (.noise) |
 | Pump DC current at the lock point, no mismatch | 51.3 uA | 54.8 uA | 58.9 uA | model |
-| Pump gain near balance, no mismatch | 77.0 uA | 88.2 uA | 85.6 uA | model (charge curve of PFD and pump) |
+| Pump gain near balance, no mismatch | 76.9 uA | 88.2 uA | 85.6 uA | model (charge curve of PFD and pump) |
 | Pump current at vmid over 10 mismatch seeds | 47.9 to 52.6 uA (5.8%) | 52.8 to 56.8 uA (4.9%) | 54.7 to 60.5 uA (6.4%) | pump |
 | Trim code at the N = 16 lock point, no mismatch | 15 | 14 | 13 | model |
 | PFD delay, divider delay | 56.1, 34.8 ps | 74.9, 45.5 ps | 45.3, 28.3 ps | model |
@@ -195,8 +195,8 @@ Random jitter from 1 to 125 MHz at 4.0 GHz, by source, is an estimate from the m
 | Pump | 0.09 ps | 0.09 ps | 0.08 ps |
 | REF path | 0.04 ps | 0.06 ps | 0.03 ps |
 | Divider | 0.03 ps | 0.04 ps | 0.03 ps |
-| Total (RSS), worst seed | 1.99 ps | 1.77 ps | 1.71 ps |
-| Total without mismatch | 1.94 ps | 1.74 ps | 1.66 ps |
+| Total (RSS), worst seed | 2.00 ps | 1.77 ps | 1.71 ps |
+| Total without mismatch | 1.94 ps | 1.75 ps | 1.66 ps |
 
 The divider and REF path are a coarse kT/C estimate, and the reference source is an assumed floor, not a measurement. `make budget CORNER=tt` prints each share and draws the phase-noise plot.
 
@@ -242,7 +242,7 @@ These runs were made on the benches and netlists of commit ea96ff4 and compared 
 
 ### Plots
 
-The plots are made by `make plots` from the tt runs of the vco bench, the loop bench's settling run and the model bench's noise budget in CI's run of ea96ff4.
+The plots are made by `make plots` from the tt runs of the vco bench, the loop bench's settling run and the model bench's noise budget in CI's run of 081b61f.
 
 ![Tuning curves at tt](tuning_tt.png)
 
@@ -254,7 +254,7 @@ The plots are made by `make plots` from the tt runs of the vco bench, the loop b
 
 ## Controller layout
 
-`julep_ctrl` goes through the kit's stock OpenROAD flow with `make flow`, which is described in `doc/flow.md`. It is synthesised at the slow corner and placed, clock-tree built, routed and timed at the slow and fast Liberty corners with a 5% derate. In CI's run of ea96ff4 the worst setup slack was 470.9 ps and the worst hold slack 19.5 ps, and the detailed router left no violation. In the release run of ef93f61, with the same RTL and settings, the worst setup path was the FB counter's increment at slow and the worst hold path lay between the two synchroniser stages at fast, and the block held 1522 cells and 130 tap cells on a die 19.8 um square. These figures are from the routed layout of the flow, which sign-off does not read back (the logic has no block configuration), and the flow's LVS step is left out because it fails as installed.
+`julep_ctrl` goes through the kit's stock OpenROAD flow with `make flow`, which is described in `doc/flow.md`. It is synthesised at the slow corner and placed, clock-tree built, routed and timed at the slow and fast Liberty corners with a 5% derate. In CI's run of 081b61f the worst setup slack was 443.7 ps and the worst hold slack 19.4 ps, and the detailed router left no violation. In the release run of ef93f61, with the same RTL and settings, the worst setup path was the FB counter's increment at slow and the worst hold path lay between the two synchroniser stages at fast, and the block held 1522 cells and 130 tap cells on a die 19.8 um square. These figures are from the routed layout of the flow, which sign-off does not read back (the logic has no block configuration), and the flow's LVS step is left out because it fails as installed.
 
 ![Routed julep_ctrl](julep_ctrl_routed.png)
 

@@ -350,3 +350,4 @@ CI's run of 26f98ee took 9402 CPU s against the 8,000 s that the PLL's configura
 - **Kit cells read once a deck.** Each search of the cell library took about 0.1 s, once for every deck that carries a kit inverter. The text is now read once a process.
 - **Cuts not taken.** Two ns of settling before the first charge kick left the period check with four edges. The kick run's settling at a 2.5 ps step collapsed at tt. A lower guess for the gain point below vmid moved the ring gain by 0.8%. The supply bench's 5% step up settles in 6 ns, but that gained 3 to 4% and moved the tt shift from 0.0166% to 0.0150%. The iq seeds' settling and the iq search's guess are no longer than their figures need (the worst seed read 1.207, 1.181 and 1.145 ps at 0.2, 0.4 and 0.8 ns of settling).
 - **Flow settings.** One free site beside every cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1) let pin access solve each cell alone, 26 to 35 in place of 71 to 80 CPU s, and the stock metrics reports and the grid's IR-drop analysis, which no figure reads, are left out. Side by side under load the clean flow took 633, 642 and 719 against 676, 680 and 776 CPU s, and the fault run 632 and 649 against 735 and 741 s, with 443.66 and 19.43 ps of setup and hold slack, no violation, and -115.44 ps of hold slack under the fault. Utilisation 50 with the padding gave 627 against 621 s and stays at 55. No router setting helps: its first three iterations re-route every net of each window, and the first always leaves violations in every window (mostly rechecks at window edges and M2 end-of-line keep-outs).
+- **Result.** With these cuts and two benches at once, CI's run of 081b61f took 7368 CPU s for the PLL's configuration with its fault reruns (the benches' own counts come to 5994 s, of which the loop bench took 910, 814 and 901 s at tt, ss and ff), and the whole CI run 7450 s. Every row was met and every fault caught.
