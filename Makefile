@@ -4,8 +4,9 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/julep.toml
+DESKEW := signoff/deskew.toml
 
-.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending loop-two-runs supply divstop rnm-params rtl coldstart bringup budget wireload2x poweron flow power rows-table clean
+.PHONY: setup test loop model vco startup devices dr5 pump-offset plots signoff pending loop-two-runs supply divstop rnm-params rtl coldstart bringup budget wireload2x poweron flow power rows-table line dll dll-whole dll-behave deskew-signoff clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -19,6 +20,7 @@ $(VENV)/.done: requirements.txt
 test: setup
 	$(PY) -m pytest -q tests
 	signoff validate $(CONFIG)
+	signoff validate $(DESKEW)
 
 # BENCHES
 loop: setup
@@ -81,9 +83,28 @@ include sw/bringup.mk
 
 bringup: bringup-run
 
+# DESKEW DLL
+line: setup
+	$(PY) benches/line.py --corner $(CORNER) --dir build/line/$(CORNER)
+
+# CI's form of the dll bench
+dll: setup
+	$(PY) benches/dll.py --corner $(CORNER) --dir build/dll/$(CORNER)
+
+# the dll bench with the whole deck at a corner where CI leaves it out
+dll-whole: setup
+	$(PY) benches/dll.py --whole --corner $(CORNER) --dir build/dll-whole/$(CORNER)
+
+# the behavioural first loop
+dll-behave: setup
+	$(PY) benches/dll.py --behavioural --corner $(CORNER) --dir build/dll-behave/$(CORNER)
+
 # SIGN-OFF
 signoff: setup
 	signoff run $(CONFIG)
+
+deskew-signoff: setup
+	signoff run $(DESKEW)
 
 pending:
 	@cat signoff/pending

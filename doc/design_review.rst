@@ -242,3 +242,57 @@ The first loop on transistors was then reviewed as built, with short runs on cop
        which pass after placement with ideal clocks.
      - The fault ``flow_no_post_cts_hook`` fails the flow bench's ``hold_slack`` row (-115.54 ps at slow, against
        19.47 ps on the clean tree, at about the clean run's CPU).
+
+Deskew DLL
+----------
+
+The deskew DLL's plan was reviewed by reading alone, before its first loop was built. Parts that are
+not built yet stand in ``signoff/pending`` under ``deskew:`` or as ``deskew_`` parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DL-1
+     - A band search at vmid rejects a line that meets both delay rows (D(vmid) of the fastest band near 1.39T
+       at ss and 4.0 GHz, the slowest under T/2 at ff and 2.5 GHz), and the lock check accepts a line stalled
+       short of one period.
+     - high
+     - The line is budgeted at each corner's own vmid tap with a 3-bit band, the bracket is confirmed at the vlow
+       preset, and lock also needs VCTRL inside a clocked window (``psmp``).
+     - The line bench prints the band table at the bias block's vlow, vmid and vhigh taps at tt, ss and ff, and
+       ``bracket_misses``, the rates from 2.5 to 4.0 GHz for which no band passes the controller's rule
+       (``tests/test_line.py`` holds the rule's cases). The stalled-line case of the logic bench waits for the
+       controller (``deskew_drtl``).
+   * - DL-2
+     - Bias, trim and four 32-cycle windows alone take 1082 ns at 2.5 GHz, over the 1 µs lock row.
+     - high
+     - Waits are set in time, and lock is four windows of 8 cycles.
+     - ``lock_time_ns`` of the DLL's model bench at 2.5 GHz, not built yet (``deskew_dmodel``,
+       ``deskew_controller``).
+   * - DL-3
+     - Taps at VREGD swing reach the VDD-powered detector late by 10 to 20 ps, an error that moves with VREGD.
+     - high
+     - Every tap leaves the line through the same restorer to VDD, and REF is t0 through a start gate equal to
+       FB's (``ip/dline.sp``, ``ip/dstart.sp``).
+     - ``spe_ps`` of the dll bench's whole deck (row ``static_phase_error``), run at tt in CI and at ss and ff
+       by ``make dll-whole``. The interpolator's DNL waits for its bench (``deskew_pi``).
+   * - DL-4
+     - Training put code_q on a bit edge and missed eyes that wrap past code 63.
+     - medium
+     - Data at four times the clock rate, four samplers on the true and complement outputs, the sweep taken as a
+       circle, and code_q 16 codes after code_i.
+     - Logic bench cases with skews across a whole period, not built yet (``deskew_drtl``).
+   * - DL-5
+     - A whole transistor DLL from the shortest delay costs about five times the CPU budget.
+     - medium
+     - The transistor loop starts from the band search's state, and the dll bench takes the two-run form: a
+       settling run with the line fitted at the corner, then the whole deck from the settled state.
+     - CI's CPU table (``tools/cputime.py``), printed for each configuration, and the dll bench's own
+       ``cpu_*_s`` laps. The whole deck still costs about 550 CPU s a corner, so CI runs it at tt alone and
+       the rows it measures stay open at ss and ff.

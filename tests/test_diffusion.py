@@ -6,7 +6,8 @@ import diffusion
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = (ROOT / "tests" / "cases" / "diffusion_inverter_pair.sp").read_text()
-BLOCKS = ["bias", "reg", "ring", "buf", "div", "pfd", "cp", "lf"]
+BLOCKS = ["bias", "reg", "ring", "buf", "div", "pfd", "cp", "lf",
+          "rxbuf", "dline", "dstart", "psmp", "pi", "smp", "dcap"]
 
 
 def test_a_fully_carried_netlist_has_no_problem():

@@ -126,3 +126,19 @@ def test_filter_values_without_a_filter_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     with pytest.raises(spicerun.SimulationError):
         spicerun.filter_values("tt")
+
+
+def test_use_points_at_the_deskew_limits(monkeypatch):
+    for name in ("LIMITS", "CONFIG", "BLOCKS"):
+        monkeypatch.setattr(spicerun, name, getattr(spicerun, name))
+    spicerun.use("deskew")
+    assert spicerun.LIMITS.name == "deskew.limits.toml"
+    assert spicerun.CONFIG.name == "deskew.toml"
+    assert "dline" in spicerun.BLOCKS and "ring" not in spicerun.BLOCKS
+    assert spicerun.missed_rows("line", {"delay_min_ps": 230.0, "delay_max_ps": 450.0}) == ["delay_min"]
+    assert spicerun.missed_rows("line", {"delay_min_ps": 200.0, "delay_max_ps": 430.0}) == ["delay_max"]
+
+
+def test_unknown_configuration_fails():
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.use("nokit")

@@ -16,6 +16,12 @@ LIMITS = ROOT / "signoff" / "julep.limits.toml"
 CONFIG = ROOT / "signoff" / "julep.toml"
 BLOCKS = ["bias", "reg", "ring", "buf", "div", "pfd", "cp", "lf"]
 
+# the deskew DLL's benches call use("deskew") before anything else
+CONFIGURATIONS = {
+    "julep": ["bias", "reg", "ring", "buf", "div", "pfd", "cp", "lf"],
+    "deskew": ["bias", "reg", "pfd", "cp", "div", "rxbuf", "dline", "dstart", "psmp", "pi", "smp", "dcap"],
+}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", re.M)
 
@@ -36,6 +42,16 @@ FATAL = [
 
 class SimulationError(RuntimeError):
     pass
+
+
+def use(name):
+    """Point the limits, configuration and default block list at one IP's configuration."""
+    global LIMITS, CONFIG, BLOCKS
+    if name not in CONFIGURATIONS:
+        raise SimulationError(f"no configuration named {name!r}")
+    LIMITS = ROOT / "signoff" / f"{name}.limits.toml"
+    CONFIG = ROOT / "signoff" / f"{name}.toml"
+    BLOCKS = list(CONFIGURATIONS[name])
 
 
 def corners():
@@ -86,8 +102,9 @@ def includes():
     return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("include", [])
 
 
-def netlist(blocks=BLOCKS):
+def netlist(blocks=None):
     """The subcircuits of the named blocks: signoff's copy when it runs us, else ip/."""
+    blocks = BLOCKS if blocks is None else blocks
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     return "".join((ROOT / "ip" / f"{block}.sp").read_text() + "\n" for block in blocks)

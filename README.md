@@ -78,6 +78,41 @@ The controller goes through the kit's stock OpenROAD flow (`make flow`, `doc/flo
 
 The plots are made by `make plots` from the vco bench, the loop bench's settling run and the model bench's noise budget at tt in CI's run of 081b61f, and the routed controller by `$PYTHON_EXE flow/plot.py --dir` from the flow's GDS of that run.
 
+## Deskew DLL
+
+The deskew DLL is the receive-side IP of the same link. It locks an eight-stage delay line to one period of the forwarded clock, so its taps are eight phases 45° apart from 2.5 to 4.0 GHz, and two phase interpolators place one lane's sampling clocks in steps of T/64. The line's supply is regulated from VCTRL by a second instance of the PLL's regulator, and the PLL's detector and self-calibrated pump drive a single loop capacitor. REF is the line's own input tap t0 and FB its last tap t8, both restored to VDD and passed through identical start gates, so the loop locks t8 − t0 to one period and never pairs an input edge with the line edge it caused.
+
+```
+ pad --[rxbuf]--ck--> [dline] t0 .. t8 (restored) --t0--> [dstart] --ref--> [pfd] --UP/DN--> [cp] --VCTRL--+-- [dcap]
+          |                | band[2:0]        |  --t8--> [dstart] --fb---^            trim ^  ^ replica |
+          |                |                  |                                            |  +-- cmp   v
+          |                |                  +--> [psmp] early[3:0], vwin[1:0]     [reg] --VREGD--> dline
+          |                +--> [pi] x2 code_i, code_q --> ck_i ck_ib ck_q ck_qb --> [smp] x4 <-- data pad
+          +--ckd--> [div] /16 --> ck_ctrl                                                           [bias]
+```
+
+Every block is one SPICE subcircuit in `ip/` (rxbuf, dline, dstart, psmp, pi, smp, dcap), and `ip/deskew.sp` only connects them with the PLL's bias, reg, pfd, cp and div. Its configuration is `signoff/deskew.toml`, which includes the locked `signoff/deskew.limits.toml`. The controller is not written yet, so the dll bench drives the start itself: bias, the regulator with VCTRL preset at vmid, the band that the controller's rule picks from the line's band table, and the pump trim at vmid.
+
+The dll bench takes the two-run form. A settling run closes the loop on the transistor bias, regulator, detector, pump, capacitor and start gates around a line fitted at the corner, from the band search's start state. The whole transistor DLL (every block, with both interpolators, four data samplers and a 1010 lane) then starts 10 ps above the settled delay, and its ten judged cycles must follow the sampled model (`model/dsampled.py`).
+
+The figures below are from the schematic, in direct runs of this commit's benches on the working tree: `benches/line.py --corner C` for the line, `benches/dll.py --corner tt` for the dll bench as CI runs it, and `benches/dll.py --whole --corner C` (`make dll-whole`) at ss and ff, where CI leaves the whole deck out to hold the DLL's configuration within its CPU budget. The loop bandwidth is the sampled model's, fitted from the charge curve, Kd and regulator pole that the dll bench measures, and is not the row of the DLL's model bench, which is not built yet.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Shortest line delay | at most 225 ps | 106.3 | 142.8 | 81.6 | line bench |
+| Longest line delay | at least 440 ps | 931.4 | 1243.7 | 569.8 | line bench |
+| Rates from 2.5 to 4.0 GHz with no band bracketing T (DL-1) | | 0 | 0 | 0 | line bench, `bracket_misses` |
+| Band picked, start error at vmid, 2.5 and 4.0 GHz | | 2, -10.7%; 5, -6.6% | 4, -0.9%; 7, -22.5% | 0, -30.9%; 2, -7.7% | dll bench |
+| Kd at lock, 2.5 and 4.0 GHz | | 2.33, 1.39 ns/V | 1.95, 1.45 ns/V | 2.89, 1.35 ns/V | dll bench, line fit |
+| Loop bandwidth, 2.5 and 4.0 GHz | (5 to 100 MHz) | 45.2, 42.1 MHz | 38.9, 47.7 MHz | 82.8, 57.5 MHz | dll bench, sampled model |
+| Lock on transistors, 2.5 and 4.0 GHz | locked | yes, yes | yes, yes | no, yes | dll bench, whole deck |
+| Worst correction miss against the model, 2.5 and 4.0 GHz | (lock needs at most 30%) | 25.4%, 14.6% | 23.7%, 27.0% | 55.3%, 29.3% | dll bench, whole deck |
+| Static phase error, worst of 2.5 and 4.0 GHz | at most 2 ps | 0.48 ps | 1.67 ps | 0.77 ps | dll bench, whole deck |
+| Power at 4.0 GHz | at most 5 mW at tt | 2.72 mW | 1.97 mW | 3.58 mW | dll bench, whole deck |
+| Model against the settling run | within 20% | 46.0% | 28.8% | 13.9% | dll bench, settling run |
+
+The whole deck holds every DLL block on transistors, with one mismatch seed, both interpolators at codes 0 and 16, the four data samplers on a 1010 lane and the window comparators on the controller's clock. Its two runs take 611 of the dll bench's 885 CPU s at tt, and the bench takes 255 and 277 CPU s without them at ss and ff. The settling run corrects more slowly than the sampled model at 4.0 GHz (tt), so the model's agreement is open. The rows that no bench measures yet stand in `signoff/pending` under `deskew:`.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog 13, Verilator 5.046, the ASAP7 kit under `$PDK_ROOT`, and OpenROAD with Yosys and OpenROAD-flow-scripts (asap7 platform) at `$FLOW_HOME` for the controller's flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
@@ -113,13 +148,17 @@ make test            # the project's tests; CI runs this, then signoff run
 | `make rows-table` | the rows table of `doc/datasheet.md` from the last signoff run |
 | `make plots RUN=... RUN_NAME=...` | the PNG plots in `doc/` from the tt folders of one signoff run, each titled with that run |
 | `make signoff` | `signoff run signoff/julep.toml`, every bench at tt, ss and ff |
+| `make line CORNER=ss` | the DLL's line bench: band table at the corner's vlow, vmid and vhigh taps |
+| `make dll CORNER=tt` | the DLL's dll bench: band pick, line fit, charge curve, settling run and the whole transistor DLL at 2.5 and 4.0 GHz |
+| `make dll-behave CORNER=tt` | the DLL's behavioural first loop, with and without the start gates |
+| `make deskew-signoff` | `signoff run signoff/deskew.toml` |
 
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `ip/` | the eight blocks, the top level and the diffusion estimate |
+| `ip/` | the PLL's eight blocks and its top level, the DLL's seven blocks and its top level, and the diffusion estimate |
 | `rtl/` | julep_ctrl and its FB counter |
 | `model/` | the sampled loop model (Python) and the real-number block models (SystemVerilog) |
 | `tb/` | the logic bench, the reset test, the bring-up top and the model parameters of each corner |

@@ -351,3 +351,37 @@ CI's run of 26f98ee took 9402 CPU s against the 8,000 s that the PLL's configura
 - **Cuts not taken.** Two ns of settling before the first charge kick left the period check with four edges. The kick run's settling at a 2.5 ps step collapsed at tt. A lower guess for the gain point below vmid moved the ring gain by 0.8%. The supply bench's 5% step up settles in 6 ns, but that gained 3 to 4% and moved the tt shift from 0.0166% to 0.0150%. The iq seeds' settling and the iq search's guess are no longer than their figures need (the worst seed read 1.207, 1.181 and 1.145 ps at 0.2, 0.4 and 0.8 ns of settling).
 - **Flow settings.** One free site beside every cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1) let pin access solve each cell alone, 26 to 35 in place of 71 to 80 CPU s, and the stock metrics reports and the grid's IR-drop analysis, which no figure reads, are left out. Side by side under load the clean flow took 633, 642 and 719 against 676, 680 and 776 CPU s, and the fault run 632 and 649 against 735 and 741 s, with 443.66 and 19.43 ps of setup and hold slack, no violation, and -115.44 ps of hold slack under the fault. Utilisation 50 with the padding gave 627 against 621 s and stays at 55. No router setting helps: its first three iterations re-route every net of each window, and the first always leaves violations in every window (mostly rechecks at window edges and M2 end-of-line keep-outs).
 - **Result.** With these cuts and two benches at once, CI's run of 081b61f took 7368 CPU s for the PLL's configuration with its fault reruns (the benches' own counts come to 5994 s, of which the loop bench took 910, 814 and 901 s at tt, ss and ff), and the whole CI run 7450 s. Every row was met and every fault caught.
+
+## Deskew DLL first loop
+
+Figures below are from the dll and line benches run directly (`benches/dll.py --corner tt`, `benches/line.py --corner C`) on the schematic, unless a note names another run.
+
+- **Line at the corner's own taps.** The first line met both delay rows but its band table was taken at 0.45 V. At the bias block's own vlow, vmid and vhigh taps every corner now has a band with T/2 < D(vmid) < T < D(vlow) for every rate from 2.5 to 4.0 GHz (``bracket_misses`` 0 at tt, ss and ff), with D from 106.3 to 931.4 ps at tt, 142.8 to 1243.7 ps at ss and 81.6 to 569.8 ps at ff.
+- **Regulator at the line's load.** With a quiet line VREGD floated near 0.69 V on the draft line, and when the clock started the line drew about 2 mA, so VREGD fell to 0.27 V, rang for about 3 ns and the line lost edges. The benches now start VREGD at its running level. In the whole deck VREGD still rings by 20 to 35 mV with a period near 2 ns when the clock starts (tt, 4.0 GHz), and with the pump held off D moved 2 ps between 4 and 5.5 ns and stayed within 0.3 ps from 6 ns (tt, 2.5 GHz). The dll bench turns the pump on at 6 ns. A bench current source that drew the line's current from VREGD until the line filled moved the ringing only 0.7 ns earlier, so it was not kept. The controller must wait for the regulator after the clock reaches the line, and the regulator's damping at the line's load is still open.
+- **First detector cycle.** With T/2 < D < T, FB's first edge passes its start gate a cycle before REF's first edge, and the detector holds DN for 2T − D once. The transistor detector also comes out of its operating point with DN set. The pump is enabled at a falling t0 edge after the first REF edge.
+- **An input phase step lasts one cycle.** A DLL has no memory of the input phase, so a step at the input gives one cycle of error and nothing to compare with the model. The whole-deck run starts with D 10 ps above the settled delay instead.
+- **Mismatched bias at vhigh.** The operating point of the bias block with mismatch seed 1 diverged at the vhigh tap (1e20 V at tt, ngspice reported no failure), while the nominal block gave 0.5506 V. The taps come from a resistor ladder with no mismatch, so the dll bench reads them from the nominal bias, and the preset-tap reader's range check fails on such a value.
+- **Restorer latch at time zero.** In the settling deck the fitted t0 tap started at mid-swing, which left its restorer's latch balanced, and the operating point failed (gmin and source stepping). The fitted taps now start a quarter period into their cycle and each restorer latch gets an initial state.
+- **Window comparators kick VCTRL.** With 8-fin input devices the two clocked window comparators moved VCTRL by 0.18 mV on every edge of the controller's clock, 0.4 ps of D at 2.5 GHz (tt, pump held off). With 2-fin inputs the step is 0.04 mV, and the 10 mV offset sigma is small against the 100 mV window.
+- **Whole deck against the fitted line.** The whole deck settles a few ps away from the settling run's balance, because the line's taps carry the samplers, the interpolators and the start gates that the fitted line does not. The lock run therefore judges the response from the first judged skew to the whole deck's own fitted asymptote.
+- **Divider load on the line's input.** In the whole deck the skew's corrections alternated about the model's by ±0.4 ps from cycle to cycle, and the first runs missed the lock judgement by 31.2% and 32.3% of a correction at 2.5 and 4.0 GHz (tt). The period of t0 alternated by 0.2 to 0.4 ps, because the divider's clock input load changes with its first stage's state and it hung on ck, which also drives the line. The receiver now has a separate stage for the divider, and the misses fell to 26.9% and 13.7% at the same settings.
+- **Line start at ss.** At ss and 4.0 GHz in band 7 the line's delay fell from 302 to 280 ps over the first ns after the clock reached it, with VREGD held, and the line fit read a spread of 22.5 ps in its first level. The fit now holds its first level from time zero and reads it from 2 ns, and each level lasts 1.6 ns, so that a level at 2.5 GHz holds at least two whole edges with a t0 edge after the last.
+- **Operating point of the whole deck.** Gmin stepping failed on the lock, settling and pump decks at every corner and took about 70 CPU s a deck before source stepping found the operating point. At ff source stepping failed as well, until the detector's latches were given their idle state as in the PLL's lock deck. The decks now go straight to source stepping, which gave the same operating point at tt in 11 CPU s. KLU found the ff operating point too, but failed at tt.
+- **Pump start after the preset.** In the settling run the pump came on 1.6 ns after the preset's release, and VCTRL moved at a tenth of its later rate for the first 10 cycles, while the pump's dump buffer settled. The model then missed the response by 111% at 4.0 GHz (tt). The pump now comes on 4 ns after the release.
+- **CPU of the whole deck.** With both interpolators (544 devices) the whole deck costs about 30 CPU s a simulated ns, twice the deck without them, and the pump stays off for the first 6 ns while the regulator settles. The dll bench took about 850 CPU s a corner with the whole deck at both rates, so the DLL's configuration would need about 2,650 CPU s at three corners against its 2,500. The whole deck runs at tt alone in CI (``make dll-whole`` runs it at another corner), and the rows that it alone measures stand open at ss and ff. A 2 ps step cap in place of 1 ps cut the time points by 40% but not the CPU.
+- **Pump current.** The plan sized the DLL's loop for Icp near 25 uA, but the DLL instantiates the PLL's pump unchanged at 50 uA, and the charge curves read 67 to 82 uA of charge gain at the lock points. The loop capacitor was sized from those measured gains and the measured Kd (39 to 83 MHz in the sampled model over the corners).
+- **Lock at ff and 2.5 GHz.** At ff the band search leaves D at 0.69T at 2.5 GHz, the loop corrects 0.17 of the error a cycle, and the whole deck's corrections missed the model's by up to 55.3%, so it does not read locked there (direct run of `make dll-whole CORNER=ff`). It locks at 4.0 GHz at ff and at both rates at tt and ss.
+
+### Behavioural loop and the swaps
+
+The first loop was closed on behavioural blocks (`benches/aids/dll_behavioural.sp`: a fitted line, XSPICE start gates and detector, a B-source pump at 80 uA and a one-pole regulator at 300 MHz). It locked from D(vmid) = 0.55T and 0.85T at 2.5 and 4.0 GHz, and with the start gates bypassed it slid to 0.083 of its start delay (a false lock). Each block was then swapped for its transistors one at a time at tt and 4.0 GHz from 0.85T, with skews taken at the taps (runs of the swap decks, outside CI). Every swap locked.
+
+| Swap | Cycles to 1 ps | Settled skew | What moved |
+|---|---|---|---|
+| none | 45 | -0.06 ps | |
+| detector | 39, from a pump enabled after the first REF edge | -0.59 ps | The detector comes up with DN set. Its net pulse is 1.1 to 1.25 times the skew, since the reset pulse shortens as the skew grows. |
+| pump at code 16 | 184 | -0.68 ps | The charge per pulse came to about 40 uA against the deck's 80 uA, and the parked replica adds about 0.11 pF, so the share corrected per cycle fell from 0.069 to 0.027. A small net UP charge at zero skew leaves FB 0.68 ps early. |
+| start gates | 51 | -0.45 ps | FB's gate is 0.31 ps slower than REF's, because fb also drives the REF gate's arm input. |
+| line, band 5 from 0.95T | 25 (30 behavioural) | +0.49 ps | The regulator rings near 0.7 GHz where the deck has one pole at 300 MHz, so the skew overshot to +13.2 ps. Kd near lock was 1.26 ns/V against the deck's 1.2 ns/V. |
+
+The behavioural pump's 80 uA is about twice the transistor pump's charge gain at code 16, so the behavioural loop runs about 2.5 times faster than the transistor loop. The dll bench sizes nothing from it: its sampled model takes the charge curve, Kd and the regulator's pole measured at the corner.
