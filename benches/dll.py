@@ -16,6 +16,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
 import blocks as blocks_module  # noqa: E402
 import kitcell  # noqa: E402
+import line as line_bench  # noqa: E402
 import phase  # noqa: E402
 import regulator  # noqa: E402
 import spicerun  # noqa: E402
@@ -23,8 +24,6 @@ import trimsearch  # noqa: E402
 from loop import PFD_START, initial, parameters  # noqa: E402
 from model import dsampled  # noqa: E402
 from model.sampled import ChargeCurve, small_signal_gain  # noqa: E402
-
-spicerun.use("deskew")
 
 RATES = (2.5e9, 4.0e9)
 POWER_RATE = 4.0e9
@@ -98,9 +97,9 @@ LOCK_START = 0.5e-9
 # and stayed within 0.3 ps from 6 ns (tt, 2.5 GHz).
 LOCK_FIRST = 6e-9
 LOCK_LEAD_IN = 1
-# The whole deck costs about 550 CPU s a corner with its two rates, and with it at every corner the
-# DLL's configuration would take about 2,650 CPU s against its 2,500 (direct runs at tt, ss and ff).
-# Until the regulator's start transient is cut, it runs at tt alone.
+# The whole deck costs about 610 CPU s a corner with its two rates, and with it at every corner the
+# DLL's configuration would take about 2,800 CPU s against its 2,500 (CI's run of 0be9525 and
+# direct runs at ss and ff). Until the regulator's start transient is cut, it runs at tt alone.
 WHOLE_DECK_CORNERS = ("tt",)
 LOCK_CYCLES = 10
 LOCK_STEP = 1e-12
@@ -243,7 +242,6 @@ def quiet_delays(corner, band, levels, folder):
 
 def band_table(corner, folder, cells):
     """The line bench's band table at the corner's own taps, measured once for both rates."""
-    import line as line_bench
     try:
         return line_bench.band_table(corner, folder, cells)
     except line_bench.MeasurementError as problem:
@@ -665,7 +663,7 @@ def show(name, value, form=".4f"):
     print(f"{name} = {value:{form}}", flush=True)
 
 
-def measure_rate(corner, rate, taps, table, code, cells, c, folder, laps):
+def measure_rate(corner, rate, taps, table, code, cells, c, folder, laps, whole):
     """Band search, line fit, charge curve, regulator pole, settling run and lock run at one rate."""
     tag = rate_tag(rate)
     period = 1 / rate
@@ -725,7 +723,7 @@ def measure_rate(corner, rate, taps, table, code, cells, c, folder, laps):
     show(f"vctrl_settled_{tag}", settle["end"]["vctrl"])
     show(f"model_error_{tag}_pct", error_pct, ".2f")
     laps.lap(f"settle_{tag}")
-    if corner not in WHOLE_DECK_CORNERS:
+    if not whole:
         return {"model_error_pct": error_pct}
 
     lock = lock_run(corner, rate, band, code, settle["end"], line, pump, reg_pole, c, folder)
@@ -750,7 +748,9 @@ def measure_rate(corner, rate, taps, table, code, cells, c, folder, laps):
     return result
 
 
-def bench(corner, folder):
+def bench(corner, folder, whole=False):
+    """The dll bench at one corner, with the whole deck where WHOLE_DECK_CORNERS or whole asks for it."""
+    whole = whole or corner in WHOLE_DECK_CORNERS
     laps = Laps()
     folder.mkdir(parents=True, exist_ok=True)
     taps = blocks_module.preset_taps(corner, folder / "bias")
@@ -784,14 +784,14 @@ def bench(corner, folder):
     results, failures = {}, []
     for rate in RATES:
         try:
-            results[rate] = measure_rate(corner, rate, taps, table, code, cells, c, folder / rate_tag(rate), laps)
+            results[rate] = measure_rate(corner, rate, taps, table, code, cells, c, folder / rate_tag(rate), laps, whole)
         except (BenchError, spicerun.SimulationError, ValueError) as problem:
             print(f"{rate / 1e9:.1f} GHz: {problem}", file=sys.stderr, flush=True)
             failures.append(rate)
             results[rate] = {"locked": 0}
             laps.lap(f"failed_{rate_tag(rate)}")
 
-    if corner in WHOLE_DECK_CORNERS or failures:
+    if whole or failures:
         show("locked", min(result["locked"] for result in results.values()), "d")
     else:
         print(f"the whole deck is not run at {corner}, so locked, spe_ps and power_mw are not printed", flush=True)
@@ -871,13 +871,14 @@ def main():
     parser.add_argument("--behavioural", action="store_true", help="the aid deck's behavioural loop alone")
     parser.add_argument("--whole", action="store_true", help="run the whole deck at this corner too")
     options = parser.parse_args()
-    if options.whole:
-        global WHOLE_DECK_CORNERS
-        WHOLE_DECK_CORNERS = (*WHOLE_DECK_CORNERS, options.corner)
+    spicerun.use("deskew")
     folder = Path(options.dir or f"build/dll/{options.corner}").resolve()
     began = time.time()
     try:
-        passed = (behavioural if options.behavioural else bench)(options.corner, folder)
+        if options.behavioural:
+            passed = behavioural(options.corner, folder)
+        else:
+            passed = bench(options.corner, folder, options.whole)
     except (BenchError, spicerun.SimulationError, ValueError) as problem:
         print(f"dll bench: {problem}", file=sys.stderr, flush=True)
         show("locked", 0, "d")

@@ -10,11 +10,10 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path[:0] = [str(ROOT / "tools"), str(BENCHES)]
-import spicerun  # noqa: E402
 
-spicerun.use("deskew")
 import blocks  # noqa: E402
 import phase  # noqa: E402
+import spicerun  # noqa: E402
 
 BANDS = range(8)
 LEVELS = ("low", "mid", "high")
@@ -380,6 +379,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args()
+    spicerun.use("deskew")
     folder = Path(arguments.dir or f"build/line/{arguments.corner}").resolve()
     table = band_table(arguments.corner, folder)
     delays = table.delays

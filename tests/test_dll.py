@@ -12,7 +12,6 @@ import phase  # noqa: E402
 from model import dsampled  # noqa: E402
 from model.sampled import ChargeCurve  # noqa: E402
 
-CONFIGURATION = "deskew"
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 0.7

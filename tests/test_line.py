@@ -6,7 +6,6 @@ import pytest
 
 import line
 
-CONFIGURATION = "deskew"
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

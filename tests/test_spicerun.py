@@ -142,3 +142,10 @@ def test_use_points_at_the_deskew_limits(monkeypatch):
 def test_unknown_configuration_fails():
     with pytest.raises(spicerun.SimulationError):
         spicerun.use("nokit")
+
+
+def test_use_takes_the_blocks_from_the_configuration(monkeypatch):
+    for name in ("LIMITS", "CONFIG", "BLOCKS"):
+        monkeypatch.setattr(spicerun, name, getattr(spicerun, name))
+    spicerun.use("julep")
+    assert spicerun.BLOCKS == ["bias", "reg", "ring", "buf", "div", "pfd", "cp", "lf"]

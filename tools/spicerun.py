@@ -16,12 +16,6 @@ LIMITS = ROOT / "signoff" / "julep.limits.toml"
 CONFIG = ROOT / "signoff" / "julep.toml"
 BLOCKS = ["bias", "reg", "ring", "buf", "div", "pfd", "cp", "lf"]
 
-# the deskew DLL's benches call use("deskew") before anything else
-CONFIGURATIONS = {
-    "julep": ["bias", "reg", "ring", "buf", "div", "pfd", "cp", "lf"],
-    "deskew": ["bias", "reg", "pfd", "cp", "div", "rxbuf", "dline", "dstart", "psmp", "pi", "smp", "dcap"],
-}
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", re.M)
 
@@ -45,13 +39,16 @@ class SimulationError(RuntimeError):
 
 
 def use(name):
-    """Point the limits, configuration and default block list at one IP's configuration."""
+    """Point the limits, configuration and default block list at one IP's configuration, whose
+    [library] cells are the blocks. The deskew DLL's benches call use("deskew") first."""
     global LIMITS, CONFIG, BLOCKS
-    if name not in CONFIGURATIONS:
+    config, limits = ROOT / "signoff" / f"{name}.toml", ROOT / "signoff" / f"{name}.limits.toml"
+    if not (config.is_file() and limits.is_file()):
         raise SimulationError(f"no configuration named {name!r}")
-    LIMITS = ROOT / "signoff" / f"{name}.limits.toml"
-    CONFIG = ROOT / "signoff" / f"{name}.toml"
-    BLOCKS = list(CONFIGURATIONS[name])
+    cells = tomllib.loads(config.read_text()).get("library", {}).get("cells")
+    if not cells:
+        raise SimulationError(f"{config.name} lists no [library] cells")
+    LIMITS, CONFIG, BLOCKS = limits, config, list(cells)
 
 
 def corners():

@@ -368,7 +368,7 @@ Figures below are from the dll and line benches run directly (`benches/dll.py --
 - **Line start at ss.** At ss and 4.0 GHz in band 7 the line's delay fell from 302 to 280 ps over the first ns after the clock reached it, with VREGD held, and the line fit read a spread of 22.5 ps in its first level. The fit now holds its first level from time zero and reads it from 2 ns, and each level lasts 1.6 ns, so that a level at 2.5 GHz holds at least two whole edges with a t0 edge after the last.
 - **Operating point of the whole deck.** Gmin stepping failed on the lock, settling and pump decks at every corner and took about 70 CPU s a deck before source stepping found the operating point. At ff source stepping failed as well, until the detector's latches were given their idle state as in the PLL's lock deck. The decks now go straight to source stepping, which gave the same operating point at tt in 11 CPU s. KLU found the ff operating point too, but failed at tt.
 - **Pump start after the preset.** In the settling run the pump came on 1.6 ns after the preset's release, and VCTRL moved at a tenth of its later rate for the first 10 cycles, while the pump's dump buffer settled. The model then missed the response by 111% at 4.0 GHz (tt). The pump now comes on 4 ns after the release.
-- **CPU of the whole deck.** With both interpolators (544 devices) the whole deck costs about 30 CPU s a simulated ns, twice the deck without them, and the pump stays off for the first 6 ns while the regulator settles. The dll bench took about 850 CPU s a corner with the whole deck at both rates, so the DLL's configuration would need about 2,650 CPU s at three corners against its 2,500. The whole deck runs at tt alone in CI (``make dll-whole`` runs it at another corner), and the rows that it alone measures stand open at ss and ff. A 2 ps step cap in place of 1 ps cut the time points by 40% but not the CPU.
+- **CPU of the whole deck.** With both interpolators (544 devices) the whole deck costs about 30 CPU s a simulated ns, twice the deck without them, and the pump stays off for the first 6 ns while the regulator settles. The dll bench took 892 CPU s at tt with the whole deck at both rates (CI's run of 0be9525) and 816 and 966 CPU s with it at ss and ff (direct runs), so the DLL's configuration would need about 2,800 CPU s at three corners against its 2,500. The whole deck runs at tt alone in CI (``make dll-whole`` runs it at another corner), and the rows that it alone measures stand open at ss and ff. A 2 ps step cap in place of 1 ps cut the time points by 40% but not the CPU.
 - **Pump current.** The plan sized the DLL's loop for Icp near 25 uA, but the DLL instantiates the PLL's pump unchanged at 50 uA, and the charge curves read 67 to 82 uA of charge gain at the lock points. The loop capacitor was sized from those measured gains and the measured Kd (39 to 83 MHz in the sampled model over the corners).
 - **Lock at ff and 2.5 GHz.** At ff the band search leaves D at 0.69T at 2.5 GHz, the loop corrects 0.17 of the error a cycle, and the whole deck's corrections missed the model's by up to 55.3%, so it does not read locked there (direct run of `make dll-whole CORNER=ff`). It locks at 4.0 GHz at ff and at both rates at tt and ss.
 
