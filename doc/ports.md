@@ -73,7 +73,7 @@ Every block is one subcircuit in `ip/NAME.sp`, and `ip/pll.sp` only connects the
 
 | Port | Direction | Meaning |
 |---|---|---|
-| up, upb, dn, dnb | in | from pfd; up sources Icp = 25 uA into vctrl, dn sinks it |
+| up, upb, dn, dnb | in | from pfd; up sources Icp (about 50 uA) into vctrl, dn sinks it |
 | vctrl | inout | the filter node |
 | icp | in | 10 uA bias, drawn out of the pump's PMOS diode |
 | trim0 to trim4 | in | DN current from 75% (0) to 125% (31) of nominal |
@@ -86,4 +86,4 @@ Every block is one subcircuit in `ip/NAME.sp`, and `ip/pll.sp` only connects the
 
 ## lf
 
-`.subckt lf vctrl vss`: R = 1.3 kOhm in series with C1 = 170 pF, C2 = 2.8 pF in parallel, each scaled by rscale or cscale.
+`.subckt lf vctrl vss`: R = 490 Ohm in series with C1 = 380 pF, C2 = 3.2 pF in parallel, each scaled by rscale or cscale.
